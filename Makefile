@@ -1,0 +1,47 @@
+# WINDS build and test
+
+# This machine's environment names another kit, so the kit is set here.
+export PDK := ihp-sg13g2
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LIBRARY := $(wildcard winds/*.tcl winds/*/*.tcl)
+
+.PHONY: all layouts test unit signoff kit clean
+
+all: layouts
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; it must name the folder that holds $(PDK)"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "no $(MAGICRC): PDK_ROOT or PDK is wrong"; exit 1; }
+
+# One top cell per layout, from its cell script
+build/gds/%.gds: cells/%.tcl cells/%.spice tools/build_cell.tcl $(LIBRARY) | kit
+	@mkdir -p build/log
+	@echo "magic: $*"
+	@WINDS_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) tools/build_cell.tcl \
+		</dev/null >build/log/$*.log 2>&1 || { cat build/log/$*.log; exit 1; }
+	@grep -q "build $*: writing views" build/log/$*.log || { cat build/log/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Unit tests first, then every sign-off configuration whatever they gave
+test: layouts
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: layouts
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build

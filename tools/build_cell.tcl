@@ -1,0 +1,25 @@
+# Build one layout cell in Magic
+
+set root [pwd]
+set cell $env(WINDS_CELL)
+lappend auto_path $root
+package require winds
+
+# Draw
+drc off
+puts "build $cell: drawing"
+load $cell -silent
+if {[catch {source [file join $root cells $cell.tcl]} message]} {
+    puts stderr "build $cell: $message\n$::errorInfo"
+    exit 1
+}
+
+# Write the views
+file mkdir [file join $root build mag] [file join $root build gds]
+select top cell
+puts "build $cell: writing views"
+cd [file join $root build mag]
+save $cell
+gds write [file join $root build gds $cell.gds]
+cd $root
+quit -noprompt

@@ -1,0 +1,134 @@
+# Parameter checks for the layout generators
+
+namespace eval winds::layout {
+    # Device layers and the kit's minimum channel length (Gat.a3, Gat.a4)
+    variable devices [dict create \
+        sg13_hv_nmos {lmin 0.45 rule Gat.a3 diff hvndiff gate hvnmos sdc hvndc \
+                      tap hvpsd tapc hvpsc well {}} \
+        sg13_hv_pmos {lmin 0.40 rule Gat.a4 diff hvpdiff gate hvpmos sdc hvpdc \
+                      tap hvnsd tapc hvnsc well nwell}]
+
+    # A finger needs 0.16 um of contact and 0.07 um of diffusion on each side,
+    # which is more than the kit's own minimum width of 0.15 um.
+    variable wmin_kit 0.15
+    variable wmin 0.30
+    variable wmax 50.0
+    variable lmax 20.0
+}
+
+proc winds::layout::fail {who message} {
+    return -code error -errorcode {WINDS PARAM} "$who: $message"
+}
+
+# Reject keys that no generator reads
+proc winds::layout::known {who params keys} {
+    if {[llength $params] % 2} {
+        fail $who "parameters must come as name and value pairs, got '$params'"
+    }
+    foreach key [dict keys $params] {
+        if {$key ni $keys} {
+            fail $who "unknown parameter $key (known: [join $keys {, }])"
+        }
+    }
+}
+
+# Fetch one parameter and hold it to its limits
+proc winds::layout::param {who params key args} {
+    set opts [dict merge {-min {} -max {} -unit {} -why {} -integer 0 -grid 0 -choices {} -text 0} $args]
+    if {![dict exists $params $key]} {
+        if {[dict exists $opts -default]} {
+            return [dict get $opts -default]
+        }
+        fail $who "parameter $key is missing"
+    }
+    set value [dict get $params $key]
+    set unit [dict get $opts -unit]
+    set why [dict get $opts -why]
+    if {$why ne ""} {
+        set why " ($why)"
+    }
+
+    set choices [dict get $opts -choices]
+    if {[llength $choices]} {
+        if {$value ni $choices} {
+            fail $who "$key = '$value' is not one of [join $choices {, }]"
+        }
+        return $value
+    }
+    if {[dict get $opts -text]} {
+        return $value
+    }
+
+    if {[dict get $opts -integer]} {
+        if {![string is entier -strict $value]} {
+            fail $who "$key = '$value' is not a whole number"
+        }
+    } elseif {![string is double -strict $value] || [string match -nocase *n* $value]} {
+        # the second test refuses nan and inf
+        fail $who "$key = '$value' is not a number"
+    }
+
+    set min [dict get $opts -min]
+    if {$min ne "" && $value < $min} {
+        fail $who "$key = $value is below the minimum of $min$unit$why"
+    }
+    set max [dict get $opts -max]
+    if {$max ne "" && $value > $max} {
+        fail $who "$key = $value is above the maximum of $max$unit$why"
+    }
+    if {[dict get $opts -grid]} {
+        set nm [expr {$value * 1000.0}]
+        if {abs($nm - 5 * round($nm / 5.0)) > 1e-6} {
+            fail $who "$key = $value is off the 0.005 um manufacturing grid"
+        }
+    }
+    return $value
+}
+
+# Fetch a device type and its table
+proc winds::layout::device {who params} {
+    variable devices
+    set type [param $who $params type -choices [dict keys $devices]]
+    return [dict get $devices $type]
+}
+
+# Fetch a finger width and length for a device type
+proc winds::layout::size {who params dev} {
+    variable wmin
+    variable wmin_kit
+    variable wmax
+    variable lmax
+    set type [dict get $params type]
+    set w [param $who $params w -min $wmin -max $wmax -unit " um" -grid 1 \
+        -why "a finger must hold a contact; the kit's own minimum is $wmin_kit um"]
+    set l [param $who $params l -min [dict get $dev lmin] -max $lmax -unit " um" -grid 1 \
+        -why "the kit's minimum for $type, rule [dict get $dev rule]"]
+    return [list $w $l]
+}
+
+# Fetch a net name
+proc winds::layout::netname {who params key} {
+    set net [param $who $params $key -text 1]
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+        fail $who "$key = '$net' is not a net name (a letter, then letters, digits or _)"
+    }
+    return $net
+}
+
+# Fetch a rectangle in um
+proc winds::layout::rect {who params key} {
+    set box [param $who $params $key -text 1]
+    if {[llength $box] != 4} {
+        fail $who "$key = '$box' is not a rectangle {x1 y1 x2 y2}"
+    }
+    foreach value $box {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            fail $who "$key = '$box' holds '$value', which is not a number"
+        }
+    }
+    lassign $box x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        fail $who "$key = '$box' is empty or inverted"
+    }
+    return $box
+}

@@ -1,0 +1,97 @@
+# Guard ring of substrate or well contacts
+
+proc winds::layout::guardring_plan {params} {
+    variable rule
+    set who winds::layout::guardring
+    known $who $params {type box width net taps}
+    set dev [device $who $params]
+    set box [rect $who $params box]
+    foreach value $box {
+        param $who [list box $value] box -grid 1
+    }
+    # The thick-oxide band over a ring is its width and 0.27 um each side (TGO.a),
+    # and it must be 0.86 um wide (TGO.f).
+    set wmin [um [dict get $rule tap_width]]
+    set width [param $who $params width -default 0.35 -min $wmin -max 5.0 -unit " um" -grid 1 \
+        -why "the thick-oxide band over the ring must be 0.86 um wide, rule TGO.f"]
+    lassign $box x1 y1 x2 y2
+    foreach {key size} [list width [expr {$x2 - $x1}] height [expr {$y2 - $y1}]] {
+        if {$size < 1.0} {
+            fail $who "box $key = [format %.3f $size] is below the minimum of 1.0 um (room for the diffusion and its contacts)"
+        }
+    }
+    set default [expr {[dict get $params type] eq "sg13_hv_pmos" ? "VDD" : "VSS"}]
+    if {![dict exists $params net]} {
+        dict set params net $default
+    }
+    set net [netname $who $params net]
+
+    # Ties are Metal1 rectangles inside the box, reached sideways
+    set taps [param $who $params taps -default {} -text 1]
+    foreach tap $taps {
+        set tie [rect $who [list tap $tap] tap]
+        lassign $tie a b c d
+        if {$a < $x1 || $c > $x2 || $b < $y1 || $d > $y2} {
+            fail $who "tap = '$tap' lies outside box '$box'"
+        }
+    }
+    return [dict create dev $dev box [lmap v $box {nm $v}] width [nm $width] net $net \
+        taps [lmap tap $taps {lmap v $tap {nm $v}}]]
+}
+
+# Draw a closed ring around a box and return its terminals
+proc winds::layout::guardring {args} {
+    variable rule
+    if {[llength $args] == 1} {
+        set args [lindex $args 0]
+    }
+    set plan [guardring_plan $args]
+    dict with plan {}
+    lassign $box ix1 iy1 ix2 iy2
+    set ox1 [expr {$ix1 - $width}]
+    set oy1 [expr {$iy1 - $width}]
+    set ox2 [expr {$ix2 + $width}]
+    set oy2 [expr {$iy2 + $width}]
+    set enc [dict get $rule diff_cont]
+    set end [expr {[dict get $rule cont_space] - $enc}]
+
+    # Diffusion and metal on four sides
+    set sides [list \
+        [list $ox1 $oy1 $ox2 $iy1] [list $ox1 $iy2 $ox2 $oy2] \
+        [list $ox1 $iy1 $ix1 $iy2] [list $ix2 $iy1 $ox2 $iy2]]
+    set terminals {}
+    foreach side $sides {
+        paintabs [dict get $dev tap] {*}$side
+    }
+
+    # Contact strips stop short of the corners
+    paintabs [dict get $dev tapc] [expr {$ix1 + $end}] [expr {$oy1 + $enc}] [expr {$ix2 - $end}] [expr {$iy1 - $enc}]
+    paintabs [dict get $dev tapc] [expr {$ix1 + $end}] [expr {$iy2 + $enc}] [expr {$ix2 - $end}] [expr {$oy2 - $enc}]
+    paintabs [dict get $dev tapc] [expr {$ox1 + $enc}] [expr {$iy1 + $end}] [expr {$ix1 - $enc}] [expr {$iy2 - $end}]
+    paintabs [dict get $dev tapc] [expr {$ix2 + $enc}] [expr {$iy1 + $end}] [expr {$ox2 - $enc}] [expr {$iy2 - $end}]
+    foreach side $sides {
+        paintabs m1 {*}$side
+        lappend terminals [list $net m1 [urect $side]]
+    }
+
+    # Well under a PMOS ring (NW.e1)
+    set outer [list $ox1 $oy1 $ox2 $oy2]
+    set well [dict get $dev well]
+    if {$well ne ""} {
+        set outer [list [expr {$ox1 - 620}] [expr {$oy1 - 620}] [expr {$ox2 + 620}] [expr {$oy2 + 620}]]
+        paintabs $well {*}$outer
+    }
+
+    # Tie Metal1 pads to the nearer side
+    foreach tap $taps {
+        lassign $tap a b c d
+        if {$a + $c < $ix1 + $ix2} {
+            paintabs m1 $ix1 $b $c $d
+        } else {
+            paintabs m1 $a $b $ix2 $d
+        }
+    }
+
+    return [dict create terminals $terminals bbox [urect $outer] \
+        inner [urect $box] ring [urect [list $ox1 $oy1 $ox2 $oy2]]]
+}

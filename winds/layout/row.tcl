@@ -1,0 +1,222 @@
+# One diffusion strip of gate fingers
+
+# Check the parameters of a row and work out its source and drain nets
+proc winds::layout::row_plan {params} {
+    set who winds::layout::row
+    known $who $params {type w l pattern nets dummy x y flip sdorder gateorder reach}
+    set dev [device $who $params]
+    lassign [size $who $params $dev] w l
+    set x [param $who $params x -default 0 -grid 1]
+    set y [param $who $params y -default 0 -grid 1]
+    set flip [param $who $params flip -default 0 -choices {0 1}]
+    set reach [param $who $params reach -default 0 -min 0 -max 100 -unit " um" -grid 1]
+    set dummy [param $who $params dummy -default DUMMY -text 1]
+
+    set pattern [param $who $params pattern -text 1]
+    if {![regexp {^[A-Z]+$} $pattern]} {
+        fail $who "pattern = '$pattern' must be capital letters, one a finger, D for a dummy"
+    }
+    if {[string length $pattern] > 200} {
+        fail $who "pattern = '$pattern' has [string length $pattern] fingers, above the maximum of 200"
+    }
+    if {![regexp {^(D*)([A-CE-Z]+)(D*)$} $pattern -> left core right]} {
+        fail $who "pattern = '$pattern' must hold device fingers, with dummies (D) only at its two ends"
+    }
+
+    # Nets of each device
+    set nets [param $who $params nets -text 1]
+    if {[catch {dict size $nets}]} {
+        fail $who "nets = '$nets' is not a dictionary of device letters"
+    }
+    foreach letter [lsort -unique [split $core ""]] {
+        if {![dict exists $nets $letter]} {
+            fail $who "nets has no entry for device $letter of pattern $pattern"
+        }
+        set terms [dict get $nets $letter]
+        if {[catch {dict size $terms}]} {
+            fail $who "nets of device $letter = '$terms' is not a dictionary of d, g and s"
+        }
+        foreach key {d g s} {
+            netname $who $terms $key
+        }
+    }
+
+    # Shared boundaries between different devices must be sources
+    set count [string length $pattern]
+    set letters [split $pattern ""]
+    set pos [lrepeat [expr {$count + 1}] {}]
+    for {set i 1} {$i < $count} {incr i} {
+        set a [lindex $letters [expr {$i - 1}]]
+        set b [lindex $letters $i]
+        if {$a eq "D" || $b eq "D" || $a eq $b} {
+            continue
+        }
+        set sa [dict get $nets $a s]
+        set sb [dict get $nets $b s]
+        if {$sa ne $sb} {
+            fail $who "pattern = '$pattern' puts $a beside $b, which share a source contact, but their sources differ ($sa, $sb)"
+        }
+        lset pos $i [list s $sa]
+    }
+
+    # Alternate source and drain along each run of one device
+    set first [string length $left]
+    set last [expr {$first + [string length $core] - 1}]
+    set i $first
+    while {$i <= $last} {
+        set letter [lindex $letters $i]
+        set j $i
+        while {$j < $last && [lindex $letters [expr {$j + 1}]] eq $letter} {
+            incr j
+        }
+        set run [expr {$j - $i + 1}]
+        set inner [expr {$i > $first && $j < $last}]
+        if {$inner && $run % 2} {
+            fail $who "pattern = '$pattern' has $run finger(s) of $letter between other devices at finger $i; such a run must be even, so that both its ends are sources"
+        }
+        set phase 0
+        if {[lindex $pos $i] eq "" && [lindex $pos [expr {$j + 1}]] ne ""} {
+            set phase [expr {$run % 2}]
+        }
+        for {set k $i} {$k <= $j + 1} {incr k} {
+            set key [expr {($k - $i + $phase) % 2 ? "d" : "s"}]
+            lset pos $k [list $key [dict get $nets $letter $key]]
+        }
+        set i [expr {$j + 1}]
+    }
+
+    # Dummies take the net of their inner neighbour on both sides
+    for {set k 0} {$k < $first} {incr k} {
+        lset pos $k [lindex $pos $first]
+    }
+    for {set k [expr {$last + 2}]} {$k <= $count} {incr k} {
+        lset pos $k [lindex $pos [expr {$last + 1}]]
+    }
+
+    # Track order, nearest the diffusion first
+    set sdnets {}
+    foreach entry $pos {
+        if {[lindex $entry 1] ni $sdnets} {
+            lappend sdnets [lindex $entry 1]
+        }
+    }
+    set gatenets {}
+    foreach letter [split $core ""] {
+        set net [dict get $nets $letter g]
+        if {$net ni $gatenets} {
+            lappend gatenets $net
+        }
+    }
+    set sdorder [param $who $params sdorder -default $sdnets -text 1]
+    set gateorder [param $who $params gateorder -default $gatenets -text 1]
+    foreach {key want have} [list sdorder $sdnets $sdorder gateorder $gatenets $gateorder] {
+        if {[lsort $want] ne [lsort -unique $have] || [llength $have] != [llength $want]} {
+            fail $who "$key = '$have' must list each of these nets once: [join [lsort $want] {, }]"
+        }
+    }
+
+    return [dict create dev $dev w [nm $w] l [nm $l] x [nm $x] y [nm $y] flip $flip \
+        reach [nm $reach] letters $letters pos $pos nets $nets dummy $dummy \
+        sdorder $sdorder gateorder $gateorder]
+}
+
+# Draw a row and return its terminals
+proc winds::layout::row {args} {
+    variable rule
+    variable frame
+    if {[llength $args] == 1} {
+        set args [lindex $args 0]
+    }
+    set plan [row_plan $args]
+    dict with plan {}
+
+    set cont [dict get $rule cont]
+    set enc [dict get $rule diff_cont]
+    set gap [dict get $rule cont_gate]
+    set pitch [dict get $rule track_pitch]
+    set half [expr {[dict get $rule track] / 2}]
+    set count [llength $letters]
+
+    # Contact and gate positions along x
+    set cx {}
+    set gx {}
+    set at $enc
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend cx $at
+        if {$i < $count} {
+            lappend gx [expr {$at + $cont + $gap}]
+            set at [expr {$at + $cont + $gap + $l + $gap}]
+        }
+    }
+    set width [expr {[lindex $cx end] + $cont + $enc}]
+
+    # Track heights, local
+    set pcbot [expr {-[dict get $rule pcont_diff] - $cont}]
+    set polybot [expr {$pcbot - [dict get $rule poly_cont]}]
+    set sdy {}
+    foreach net $sdorder {
+        lappend sdy $net [expr {$w + $pitch + [llength $sdy] / 2 * $pitch}]
+    }
+    set gy {}
+    foreach net $gateorder {
+        lappend gy $net [expr {$polybot - 490 - [llength $gy] / 2 * $pitch}]
+    }
+
+    set frame [dict create dx $x dy $y flip $flip height $w]
+
+    # Diffusion, gates and contacts
+    paint [dict get $dev diff] 0 0 $width $w
+    set terminals {}
+    for {set i 0} {$i < $count} {incr i} {
+        set g [lindex $gx $i]
+        set gend [expr {$g + $l}]
+        paint [dict get $dev gate] $g 0 $gend $w
+        paint poly $g $w $gend [expr {$w + [dict get $rule endcap]}]
+        paint poly $g $polybot $gend 0
+        paint pc [expr {$g + 70}] $pcbot [expr {$gend - 70}] [expr {$pcbot + $cont}]
+        set pad [paint m1 [expr {$g + 20}] $pcbot [expr {$gend - 20}] [expr {$pcbot + $cont}]]
+
+        set letter [lindex $letters $i]
+        if {$letter eq "D"} {
+            lappend terminals [list $dummy m1 [urect $pad]]
+            continue
+        }
+        set net [dict get $nets $letter g]
+        set xc [expr {$g + $l / 10 * 5}]
+        set ty [dict get $gy $net]
+        paint m1 [expr {$xc - 100}] $ty [expr {$xc + 100}] $pcbot
+        lassign [place $xc $ty $xc $ty] ax ay
+        via via1 m1 m2 $ax $ay
+    }
+    for {set i 0} {$i <= $count} {incr i} {
+        set c [lindex $cx $i]
+        set net [lindex $pos $i 1]
+        set ty [dict get $sdy $net]
+        paint [dict get $dev sdc] $c $enc [expr {$c + $cont}] [expr {$w - $enc}]
+        paint m1 $c [expr {$enc - [dict get $rule m1_end]}] [expr {$c + $cont}] $ty
+        set xc [expr {$c + $cont / 2}]
+        lassign [place $xc $ty $xc $ty] ax ay
+        via via1 m1 m2 $ax $ay
+    }
+
+    # Tracks
+    set left [expr {-$reach}]
+    set right [expr {$width + $reach}]
+    foreach {net ty} [concat $sdy $gy] {
+        set track [paint m2 $left [expr {$ty - $half}] $right [expr {$ty + $half}]]
+        lappend terminals [list $net m2 [urect $track]]
+    }
+
+    # Extent
+    set top [expr {$w + $pitch * [llength $sdorder] + $half}]
+    set bottom $polybot
+    if {[llength $gateorder]} {
+        set bottom [expr {[lindex $gy end] - $half}]
+    }
+    set bbox [urect [place $left $bottom $right $top]]
+    set diff [urect [place 0 0 $width $w]]
+    set frame {dx 0 dy 0 flip 0 height 0}
+    return [dict create terminals $terminals bbox $bbox diff $diff \
+        pitch [um [expr {$l + 2 * $gap + $cont}]] sdnets $sdorder gatenets $gateorder \
+        positions [lmap entry $pos {lindex $entry 1}]]
+}
