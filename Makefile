@@ -29,11 +29,14 @@ build/gds/%.gds: cells/%.tcl cells/%.spice tools/build_cell.tcl $(LIBRARY) | kit
 
 # Unit tests first, then every sign-off configuration whatever they gave
 test: layouts
-	@status=0; \
+	@status=0; start=$$(date +%s); \
 	tclsh tests/all.tcl || status=1; \
+	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; \
 	for config in $(CONFIGS); do \
+		start=$$(date +%s); \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
+		echo "stage signoff $$config: $$(( $$(date +%s) - start )) s"; \
 	done; \
 	exit $$status
 

@@ -1,0 +1,234 @@
+# Layout parameter check tests
+package require tcltest
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require winds
+
+set nmos {type sg13_hv_nmos w 1 l 0.45 pattern DABBAD nets {A {d D1 g G1 s S} B {d D2 g G2 s S}}}
+set pmos [dict replace $nmos type sg13_hv_pmos l 0.4]
+set pair {type sg13_hv_nmos w 1 l 0.45 fingers 2 rows 1}
+set ring {type sg13_hv_nmos box {0 0 1 1}}
+
+# Expect a parameter error holding this text
+proc refused {command text} {
+    if {![catch {uplevel 1 $command} message]} {
+        return "accepted"
+    }
+    if {![string match *$text* $message]} {
+        return "wrong message: $message"
+    }
+    return refused
+}
+
+# Row: finger width
+tcltest::test row-w-kit {a finger below the kit's minimum} -body {
+    refused {winds::layout::row [dict replace $nmos w 0.145]} \
+        {w = 0.145 is below the minimum of 0.30 um}
+} -result refused
+tcltest::test row-w-contact {a finger just too narrow for its contact} -body {
+    refused {winds::layout::row [dict replace $nmos w 0.295]} \
+        {w = 0.295 is below the minimum of 0.30 um (a finger must hold a contact}
+} -result refused
+tcltest::test row-w-min {the narrowest finger} -body {
+    dict get [winds::layout::row_plan [dict replace $nmos w 0.3]] w
+} -result 300
+tcltest::test row-w-max {the widest finger} -body {
+    dict get [winds::layout::row_plan [dict replace $nmos w 50]] w
+} -result 50000
+tcltest::test row-w-over {a finger just too wide} -body {
+    refused {winds::layout::row [dict replace $nmos w 50.005]} {w = 50.005 is above the maximum of 50.0 um}
+} -result refused
+tcltest::test row-w-grid {a finger off the grid} -body {
+    refused {winds::layout::row [dict replace $nmos w 1.0025]} {w = 1.0025 is off the 0.005 um manufacturing grid}
+} -result refused
+tcltest::test row-w-garbled {a finger width with a unit} -body {
+    refused {winds::layout::row [dict replace $nmos w 1u]} {w = '1u' is not a number}
+} -result refused
+tcltest::test row-w-nan {a finger width of nan} -body {
+    refused {winds::layout::row [dict replace $nmos w nan]} {w = 'nan' is not a number}
+} -result refused
+tcltest::test row-w-missing {no finger width} -body {
+    refused {winds::layout::row [dict remove $nmos w]} {parameter w is missing}
+} -result refused
+
+# Row: channel length
+tcltest::test row-l-nmos {an NMOS just below the hv minimum} -body {
+    refused {winds::layout::row [dict replace $nmos l 0.445]} \
+        {l = 0.445 is below the minimum of 0.45 um (the kit's minimum for sg13_hv_nmos, rule Gat.a3)}
+} -result refused
+tcltest::test row-l-nmos-min {an NMOS at the hv minimum} -body {
+    dict get [winds::layout::row_plan [dict replace $nmos l 0.45]] l
+} -result 450
+tcltest::test row-l-pmos {a PMOS just below its hv minimum} -body {
+    refused {winds::layout::row [dict replace $pmos l 0.395]} \
+        {l = 0.395 is below the minimum of 0.40 um (the kit's minimum for sg13_hv_pmos, rule Gat.a4)}
+} -result refused
+tcltest::test row-l-pmos-min {a PMOS at its hv minimum} -body {
+    dict get [winds::layout::row_plan [dict replace $pmos l 0.4]] l
+} -result 400
+tcltest::test row-l-over {a channel just too long} -body {
+    refused {winds::layout::row [dict replace $nmos l 20.005]} {l = 20.005 is above the maximum of 20.0 um}
+} -result refused
+tcltest::test row-l-max {the longest channel} -body {
+    dict get [winds::layout::row_plan [dict replace $nmos l 20]] l
+} -result 20000
+tcltest::test row-l-garbled {a channel length that is not a number} -body {
+    refused {winds::layout::row [dict replace $nmos l 0,45]} {l = '0,45' is not a number}
+} -result refused
+
+# Row: device type
+tcltest::test row-type-unknown {a thin-oxide device is not drawn} -body {
+    refused {winds::layout::row [dict replace $nmos type sg13_lv_nmos]} \
+        {type = 'sg13_lv_nmos' is not one of sg13_hv_nmos, sg13_hv_pmos}
+} -result refused
+tcltest::test row-type-missing {no device type} -body {
+    refused {winds::layout::row [dict remove $nmos type]} {parameter type is missing}
+} -result refused
+tcltest::test row-unknown-key {a misspelt parameter} -body {
+    refused {winds::layout::row [dict replace $nmos width 1]} {unknown parameter width}
+} -result refused
+tcltest::test row-odd-args {parameters without values} -body {
+    refused {winds::layout::row type sg13_hv_nmos w} {must come as name and value pairs}
+} -result refused
+
+# Row: finger pattern
+tcltest::test row-pattern-nets {source and drain nets along DABBAD} -body {
+    dict get [winds::layout::row_plan $nmos] pos
+} -result {{d D1} {d D1} {s S} {d D2} {s S} {d D1} {d D1}}
+tcltest::test row-pattern-even {an inner run of fingers must be even} -body {
+    refused {winds::layout::row [dict replace $nmos pattern DABABD]} \
+        {has 1 finger(s) of B between other devices at finger 2}
+} -result refused
+tcltest::test row-pattern-inner-dummy {a dummy inside the row} -body {
+    refused {winds::layout::row [dict replace $nmos pattern ADB]} \
+        {with dummies (D) only at its two ends}
+} -result refused
+tcltest::test row-pattern-dummies {a row of dummies alone} -body {
+    refused {winds::layout::row [dict replace $nmos pattern DD]} {must hold device fingers}
+} -result refused
+tcltest::test row-pattern-case {a pattern in small letters} -body {
+    refused {winds::layout::row [dict replace $nmos pattern dabbad]} {must be capital letters}
+} -result refused
+tcltest::test row-pattern-device {a letter with no nets} -body {
+    refused {winds::layout::row [dict replace $nmos pattern DACCAD]} {nets has no entry for device C}
+} -result refused
+tcltest::test row-pattern-long {a pattern just past 200 fingers} -body {
+    refused {winds::layout::row [dict replace $nmos pattern [string repeat A 201]]} \
+        {has 201 fingers, above the maximum of 200}
+} -result refused
+tcltest::test row-pattern-longest {a pattern of 200 fingers} -body {
+    llength [dict get [winds::layout::row_plan [dict replace $nmos pattern [string repeat A 200]]] pos]
+} -result 201
+tcltest::test row-sources {two devices side by side need one source} -body {
+    refused {winds::layout::row [dict replace $nmos nets {A {d D1 g G1 s S1} B {d D2 g G2 s S2}}]} \
+        {but their sources differ (S1, S2)}
+} -result refused
+tcltest::test row-net-name {a net name that starts with a digit} -body {
+    refused {winds::layout::row [dict replace $nmos nets {A {d 1X g G1 s S} B {d D2 g G2 s S}}]} \
+        {d = '1X' is not a net name}
+} -result refused
+tcltest::test row-nets-garbled {nets that are not a dictionary} -body {
+    refused {winds::layout::row [dict replace $nmos nets {A}]} {is not a dictionary}
+} -result refused
+tcltest::test row-sdorder {a track order missing a net} -body {
+    refused {winds::layout::row [dict replace $nmos sdorder {S D1}]} \
+        {sdorder = 'S D1' must list each of these nets once: D1, D2, S}
+} -result refused
+tcltest::test row-origin-grid {a row placed off the grid} -body {
+    refused {winds::layout::row [dict replace $nmos x 0.0001]} {x = 0.0001 is off the 0.005 um manufacturing grid}
+} -result refused
+
+# Pair
+tcltest::test pair-fingers-odd {an odd finger count cannot be common-centroid} -body {
+    refused {winds::layout::pair [dict replace $pair fingers 3]} \
+        {fingers = 3 cannot be placed common-centroid in 1 row(s); it must be even}
+} -result refused
+tcltest::test pair-fingers-odd-two-rows {two rows need an even count too} -body {
+    refused {winds::layout::pair [dict replace $pair fingers 3 rows 2]} {it must be even}
+} -result refused
+tcltest::test pair-fingers-few {a single finger a side} -body {
+    refused {winds::layout::pair [dict replace $pair fingers 1]} {fingers = 1 is below the minimum of 2}
+} -result refused
+tcltest::test pair-fingers-many {a finger count just past the maximum} -body {
+    refused {winds::layout::pair [dict replace $pair fingers 65]} {fingers = 65 is above the maximum of 64}
+} -result refused
+tcltest::test pair-fingers-most {the largest finger count} -body {
+    dict get [winds::layout::pair_plan [dict replace $pair fingers 64]] rows
+} -result 1
+tcltest::test pair-fingers-garbled {a finger count that is not whole} -body {
+    refused {winds::layout::pair [dict replace $pair fingers 2.5]} {fingers = '2.5' is not a whole number}
+} -result refused
+tcltest::test pair-rows {three rows} -body {
+    refused {winds::layout::pair [dict replace $pair rows 3]} {rows = '3' is not one of 1, 2}
+} -result refused
+tcltest::test pair-dummies-none {a row end without a dummy} -body {
+    refused {winds::layout::pair [dict replace $pair dummies 0]} {dummies = 0 is below the minimum of 1}
+} -result refused
+tcltest::test pair-dummies-many {five dummies a side} -body {
+    refused {winds::layout::pair [dict replace $pair dummies 5]} {dummies = 5 is above the maximum of 4}
+} -result refused
+tcltest::test pair-l {a pair just below the hv minimum} -body {
+    refused {winds::layout::pair [dict replace $pair l 0.445]} {l = 0.445 is below the minimum of 0.45 um}
+} -result refused
+tcltest::test pair-w {a pair just below the finger minimum} -body {
+    refused {winds::layout::pair [dict replace $pair w 0.295]} {w = 0.295 is below the minimum of 0.30 um}
+} -result refused
+tcltest::test pair-missing {a pair with no finger count} -body {
+    refused {winds::layout::pair [dict remove $pair fingers]} {parameter fingers is missing}
+} -result refused
+tcltest::test pair-nets-same {two terminals on one net} -body {
+    refused {winds::layout::pair [dict replace $pair nets {d1 X d2 X}]} {must name five different nets}
+} -result refused
+tcltest::test pair-nets-key {an unknown terminal} -body {
+    refused {winds::layout::pair [dict replace $pair nets {drain X}]} {unknown parameter drain}
+} -result refused
+tcltest::test pair-patterns-one {one row is ABBA repeated} -body {
+    dict get [winds::layout::pair_plan [dict replace $pair fingers 4]] patterns
+} -result DABBAABBAD
+tcltest::test pair-patterns-two {two rows are cross-coupled} -body {
+    dict get [winds::layout::pair_plan [dict replace $pair fingers 6 rows 2 dummies 2]] patterns
+} -result {DDABBAABDD DDBAABBADD}
+
+# Guard ring
+tcltest::test ring-width-narrow {a ring just below its width} -body {
+    refused {winds::layout::guardring [dict replace $ring width 0.315]} \
+        {width = 0.315 is below the minimum of 0.320 um (the thick-oxide band over the ring must be 0.86 um wide, rule TGO.f)}
+} -result refused
+tcltest::test ring-width-min {a ring at its minimum width} -body {
+    dict get [winds::layout::guardring_plan [dict replace $ring width 0.32]] width
+} -result 320
+tcltest::test ring-width-wide {a ring just past its maximum width} -body {
+    refused {winds::layout::guardring [dict replace $ring width 5.005]} {width = 5.005 is above the maximum of 5.0 um}
+} -result refused
+tcltest::test ring-box-small {a box just too small} -body {
+    refused {winds::layout::guardring [dict replace $ring box {0 0 0.995 2}]} \
+        {box width = 0.995 is below the minimum of 1.0 um}
+} -result refused
+tcltest::test ring-box-smallest {the smallest box} -body {
+    dict get [winds::layout::guardring_plan $ring] box
+} -result {0 0 1000 1000}
+tcltest::test ring-box-garbled {a box of three numbers} -body {
+    refused {winds::layout::guardring [dict replace $ring box {0 0 1}]} {is not a rectangle}
+} -result refused
+tcltest::test ring-box-word {a box holding a word} -body {
+    refused {winds::layout::guardring [dict replace $ring box {0 0 one 1}]} {holds 'one', which is not a number}
+} -result refused
+tcltest::test ring-box-inverted {a box given upside down} -body {
+    refused {winds::layout::guardring [dict replace $ring box {0 1 1 0}]} {is empty or inverted}
+} -result refused
+tcltest::test ring-box-missing {a ring with no box} -body {
+    refused {winds::layout::guardring [dict remove $ring box]} {parameter box is missing}
+} -result refused
+tcltest::test ring-type {a ring for an unknown device} -body {
+    refused {winds::layout::guardring [dict replace $ring type pmos]} {type = 'pmos' is not one of}
+} -result refused
+tcltest::test ring-tap-outside {a tie outside the box} -body {
+    refused {winds::layout::guardring [dict replace $ring taps {{0.5 0.5 1.5 0.7}}]} {lies outside box}
+} -result refused
+tcltest::test ring-net-default {a PMOS ring is tied to VDD} -body {
+    dict get [winds::layout::guardring_plan [dict replace $ring type sg13_hv_pmos]] net
+} -result VDD
+
+tcltest::cleanupTests

@@ -1,0 +1,121 @@
+# WINDS
+
+WINDS is a Tcl library of Magic layout generators for the IHP SG13G2 process. It draws the matched structures of analog blocks from the kit's thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos): rows of gate fingers with shared source and drain contacts, common-centroid differential pairs with dummies, and guard rings of substrate or well contacts. Capacitor arrays (cap_cmim), segmented rppd resistors and ratioed mirrors follow, and the library is proved by building a two-stage Miller op-amp and the first integrator of a switched-capacitor delta-sigma modulator from it.
+
+Every device size is written once, in the cell's schematic. A cell script reads W, L and the finger count of each device from the schematic by instance name and calls the generators, so the layout follows the schematic and LVS catches any drift.
+
+## What you need
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command, installed on the machine; only a last line of SIGNOFF PASS is signed off |
+| Magic | draws the layouts and writes GDS |
+| KLayout, netgen | DRC and LVS, run by `signoff` |
+| ngspice | simulation of the benches |
+| xschem | schematics of the larger blocks and benches |
+| tclsh 8.6, tcllib, make, git | unit tests and the build |
+| IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
+
+The environment of some machines names another kit in `PDK`. The Makefile and `.ci/run` export `PDK=ihp-sg13g2` and stop with a message when the kit is not found under `PDK_ROOT`.
+
+## Building and testing
+
+On a fresh machine two commands do all the work:
+
+```
+make          # builds every layout into build/mag/CELL.mag and build/gds/CELL.gds
+make test     # runs the unit tests, then signoff run on every configuration
+```
+
+`make test` runs sign-off whatever the unit tests gave, and fails when either fails. `.ci/run` installs what the project uses, runs both commands, prints the time of each stage and ends with the list of open items in `signoff/pending`.
+
+A sign-off run ends in one verdict line. SIGNOFF PASS is the only signed-off result. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, which is the normal state while blocks are still being built.
+
+## Using the generators
+
+Load the package into Magic after the kit's magicrc, then call a generator with name and value pairs. Lengths are in um and must lie on the 0.005 um grid.
+
+```
+lappend auto_path /path/to/winds
+package require winds
+set pair [winds::layout::pair type sg13_hv_nmos w 5 l 3 fingers 4 rows 2 \
+    nets {d1 OUTP d2 OUTN g1 INP g2 INN s TAIL}]
+winds::layout::guardring type sg13_hv_nmos box [winds::layout::grow [dict get $pair bbox] 0.6] \
+    taps [winds::layout::findall [dict get $pair terminals] VSS m1]
+```
+
+Every generator checks all its parameters before it draws. A bad value stops the build with a message that names the parameter, the value and the limit, for example `winds::layout::pair: l = 0.4 is below the minimum of 0.45 um (the kit's minimum for sg13_hv_nmos, rule Gat.a3)`.
+
+Each generator returns a dictionary. Its `terminals` entry is a list of `{net layer {x1 y1 x2 y2}}`, and its `bbox` entry is the extent of what was drawn.
+
+### `winds::layout::row`
+
+Draws one diffusion strip of gate fingers. Each letter of the pattern is a finger: `D` is a dummy and any other capital letter is a device. Neighbouring fingers share their source and drain contacts. Where two different devices meet, the shared contact is their common source, so a run of one device between two others must hold an even number of fingers. Dummies stand only at the two ends of the row. A dummy's source and drain take the net beside it, and its gate pad is returned as a terminal on the dummy net for you to tie to the bulk.
+
+| Parameter | Meaning | Range |
+|---|---|---|
+| `type` | `sg13_hv_nmos` or `sg13_hv_pmos` | |
+| `w` | finger width, um | 0.30 to 50 (a contact must fit; the kit's own minimum is 0.15) |
+| `l` | channel length, um | 0.45 (NMOS) or 0.40 (PMOS) to 20 |
+| `pattern` | finger letters, such as `DABBAD` | up to 200 fingers |
+| `nets` | per device letter, a dictionary of `d`, `g` and `s` | |
+| `dummy` | net name given to the dummy gate pads | default `DUMMY` |
+| `x`, `y` | lower left corner of the diffusion, um | default 0 |
+| `flip` | 1 puts the gates above the diffusion | default 0 |
+| `sdorder`, `gateorder` | order of the Metal2 tracks, nearest the diffusion first | default: order of appearance |
+| `reach` | how far the tracks run past the diffusion, um | 0 to 100 |
+
+Gate contacts lie below the diffusion and source and drain contacts on it. Each net gets one horizontal Metal2 track, above the row for sources and drains and below it for gates.
+
+### `winds::layout::pair`
+
+Draws a common-centroid differential pair with dummies at both ends of every row. One row repeats ABBA. Two rows are cross-coupled: the upper row is the lower one with A and B exchanged, and it is flipped so that the source and drain tracks of both rows meet between them. Metal3 columns beside the rows join the like tracks of the two rows.
+
+| Parameter | Meaning | Range |
+|---|---|---|
+| `type`, `w`, `l` | as for a row | |
+| `fingers` | fingers of each device | 2 to 64, even |
+| `rows` | 1 or 2 | default 1 |
+| `dummies` | dummy fingers at each end of a row | 1 to 4, default 1 |
+| `nets` | `d1`, `d2`, `g1`, `g2`, `s` | default `D1 D2 G1 G2 S` |
+| `bulk` | net of the dummy gate pads | default `VSS` (NMOS) or `VDD` (PMOS) |
+| `x`, `y` | lower left corner of the first row's diffusion | default 0 |
+
+### `winds::layout::guardring`
+
+Draws a closed ring around a box, with Metal1 over the whole ring. Around NMOS it is a ring of p+ substrate contacts. Around PMOS it is a ring of n+ well contacts, and an n-well that reaches 0.62 um beyond the ring (NW.e1) covers the ring and everything inside it. Contacts stop short of the corners, and the diffusion and Metal1 run through them.
+
+| Parameter | Meaning | Range |
+|---|---|---|
+| `type` | device type inside the ring | |
+| `box` | inner edge of the ring, `{x1 y1 x2 y2}` in um | at least 1 um each way |
+| `width` | ring width, um | 0.32 to 5, default 0.35 |
+| `net` | ring net | default `VSS` (NMOS) or `VDD` (PMOS) |
+| `taps` | Metal1 rectangles inside the box to tie to the ring, such as dummy gate pads | |
+
+The minimum width comes from the thick-oxide marker. The marker reaches 0.27 um past every thick-oxide diffusion (TGO.a), so over a ring that stands apart from the devices it is a band of the ring width plus 0.54 um, which must be at least 0.86 um wide (TGO.f).
+
+## Test cells
+
+| Cell | Contents | Schematic |
+|---|---|---|
+| `winds_pair_test` | N1, the op-amp input pair at 60 um2 of gate per device (four 5 um by 3 um fingers, two rows), in a p+ ring; N2, a small NMOS pair (two 1 um by 0.45 um fingers, one row), in a p+ ring; P1, a PMOS pair (four 2.5 um by 1.3 um fingers, two rows) in its n-well with an n+ ring | `cells/winds_pair_test.spice` |
+| `winds_guardring_test` | one NMOS in a p+ ring and one PMOS in an n+ ring, both rings at the minimum width | `cells/winds_guardring_test.spice` |
+
+Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for N2 and P1. The substrate rings are `VSS` and the PMOS ring is `VDD`.
+
+## Tests
+
+`tclsh tests/all.tcl` runs every `tests/*.test` file and ends with `N passed, N failed`. A failing case that is kept in and listed in `signoff/pending` as `winds:miss:NAME` with its reason is reported as a miss and does not fail the run. A listed case that passes fails the run until its row is removed.
+
+| File | Covers |
+|---|---|
+| `tests/layout_params.test` | every parameter limit of the generators, just past and just inside, and missing or garbled values |
+| `tests/layout_draw.test` | a row and ring drawn in Magic: terminals, and the devices that extraction finds |
+| `tests/driver.test` | the test driver itself |
+| `tests/pending_history.test` | the history of `signoff/pending`: a row once removed never comes back |
+| `tests/build.test` | the build stops with a message on a wrong kit |
+
+## Open items
+
+`signoff/pending` lists every specification row not met yet and every cell, bench, view and fault not built yet. CI prints it at the end of each run.
