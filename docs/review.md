@@ -21,10 +21,10 @@ The plan of WINDS was reviewed before any code was written, and every finding ne
 
 ## Cases of the second review
 
-Three cases were raised by reading the plan. None of the blocks they concern is built yet, so none could be simulated. Each holds for the plan as written, and its rule is stated here so that the block is built to it. Each has its own row in `signoff/pending` until the block and its test exist.
+Three cases were raised by reading the plan. None of the blocks they concern is built yet, so none could be simulated. Each holds for the plan as written, and its rule is stated here so that the block is built to it. The pending rows of those blocks (`winds:cell:winds_integrator`, `winds:bench:integ` and `winds:trim:calibration`) carry the rule in their reasons until the block and its test exist.
 
-**Integrator feedback input** (`winds:case:integrator_feedback`). The first integrator of a delta-sigma modulator must subtract the quantiser's reference charge in every period, and the plan gives it no port, switch or capacitor for that. Its summing node is internal, so the user cannot add the path outside, and with a constant input 0.2 V above mid-supply the output would ramp to a rail whatever the quantiser decides. The rows that exist (coefficient and settling) use only the input path, so they would not see it. The integrator must have a feedback reference input (a port for each reference level, or one reference and a polarity input from the quantiser) switched onto the sampling capacitor, or onto a capacitor of its own, in the integrating phase. The `integ` bench must measure the gain of both the input and the feedback path.
+**Integrator feedback input.** The first integrator of a delta-sigma modulator must subtract the quantiser's reference charge in every period, and the plan gives it no port, switch or capacitor for that. Its summing node is internal, so the user cannot add the path outside, and with a constant input 0.2 V above mid-supply the output would ramp to a rail whatever the quantiser decides. The rows that exist (coefficient and settling) use only the input path, so they would not see it. The integrator must have a feedback reference input (a port for each reference level, or one reference and a polarity input from the quantiser) switched onto the sampling capacitor, or onto a capacitor of its own, in the integrating phase. The `integ` bench must measure the gain of both the input and the feedback path.
 
-**Early clock phases for bottom-plate sampling** (`winds:case:integrator_early_phases`). Bottom-plate sampling works only when the switch on the common-mode side of the sampling capacitor opens before the input switch. With two phases and their complements alone, both switches open on the same edge, and the input switch's charge, which depends on the signal, enters the capacitor as distortion that the loop does not suppress. The integrator must take early-falling versions of both phases, with their complements, as ports (or make them in an internal delay circuit), drive the common-mode-side and summing-node switches from them, and the cell's description must state the edge order.
+**Early clock phases for bottom-plate sampling.** Bottom-plate sampling works only when the switch on the common-mode side of the sampling capacitor opens before the input switch. With two phases and their complements alone, both switches open on the same edge, and the input switch's charge, which depends on the signal, enters the capacitor as distortion that the loop does not suppress. The integrator must take early-falling versions of both phases, with their complements, as ports (or make them in an internal delay circuit), drive the common-mode-side and summing-node switches from them, and the cell's description must state the edge order.
 
-**Clamping the trim code** (`winds:case:trim_clamp`). Refusing to clamp the computed code fails parts that code 15 (or 0) would bring into the 20 to 30 MHz window, such as a part at ff_cold with 6% of bias mismatch, which computes code 16 and stays at about 33 MHz at code 8 while code 15 would give about 25.6 MHz. That weakens the design to catch a fault. A clamp does not hide a reversed trim either, because at tt a reversed part computes code 18, is clamped to 15 and lands at about 19.4 MHz. The calibration must clamp the computed code to 0 to 15, measure again, and fail the part only when GBW is then outside 20 to 30 MHz. The bit order is checked by the sixteen-code `trim` sweep, and `[[fault]] trim_reversed` must still fail `spec:gbw`, which `docs/trim.md` will show by hand calculation with the clamp in place.
+**Clamping the trim code.** Refusing to clamp the computed code fails parts that code 15 (or 0) would bring into the 20 to 30 MHz window, such as a part at ff_cold with 6% of bias mismatch, which computes code 16 and stays at about 33 MHz at code 8 while code 15 would give about 25.6 MHz. That weakens the design to catch a fault. A clamp does not hide a reversed trim either, because at tt a reversed part computes code 18, is clamped to 15 and lands at about 19.4 MHz. The calibration must clamp the computed code to 0 to 15, measure again, and fail the part only when GBW is then outside 20 to 30 MHz. The bit order is checked by the sixteen-code `trim` sweep, and `[[fault]] trim_reversed` must still fail `spec:gbw`, which `docs/trim.md` will show by hand calculation with the clamp in place.
