@@ -157,6 +157,12 @@ tcltest::test pair-fingers-many {a finger count just past the maximum} -body {
 tcltest::test pair-fingers-most {the largest finger count} -body {
     dict get [winds::layout::pair_plan [dict replace $pair fingers 64]] rows
 } -result 1
+tcltest::test pair-fingers-fewest {the smallest finger count} -body {
+    dict get [winds::layout::pair_plan $pair] patterns
+} -result DABBAD
+tcltest::test pair-dummies-most {four dummies a side} -body {
+    dict get [winds::layout::pair_plan [dict replace $pair dummies 4]] patterns
+} -result DDDDABBADDDD
 tcltest::test pair-fingers-garbled {a finger count that is not whole} -body {
     refused {winds::layout::pair [dict replace $pair fingers 2.5]} {fingers = '2.5' is not a whole number}
 } -result refused
@@ -201,6 +207,12 @@ tcltest::test ring-width-min {a ring at its minimum width} -body {
 } -result 320
 tcltest::test ring-width-wide {a ring just past its maximum width} -body {
     refused {winds::layout::guardring [dict replace $ring width 5.005]} {width = 5.005 is above the maximum of 5.0 um}
+} -result refused
+tcltest::test ring-width-max {a ring at its maximum width} -body {
+    dict get [winds::layout::guardring_plan [dict replace $ring width 5.0]] width
+} -result 5000
+tcltest::test ring-width-garbled {a ring width that is not a number} -body {
+    refused {winds::layout::guardring [dict replace $ring width wide]} {width = 'wide' is not a number}
 } -result refused
 tcltest::test ring-box-small {a box just too small} -body {
     refused {winds::layout::guardring [dict replace $ring box {0 0 0.995 2}]} \
