@@ -1,0 +1,26 @@
+* winds_limits_test schematic
+
+* The generators at their limits: L1 and L2 are pairs at the minimum finger
+* width and length, L2 with four dummies at each row end; L3 is a row whose
+* end runs are odd, in a ring of the maximum width; L4 is an empty n-well
+* ring at the smallest box and the minimum width.
+.subckt winds_limits_test L1_D1 L1_D2 L1_G1 L1_G2 L1_S L2_D1 L2_D2 L2_G1 L2_G2 L2_S
++ L3_D1 L3_D2 L3_G1 L3_G2 L3_S L4_W VDD VSS
+
+* NMOS pair, one row, minimum size
+XL1A L1_D1 L1_G1 L1_S VSS sg13_hv_nmos w=0.6u l=0.45u ng=2
+XL1B L1_D2 L1_G2 L1_S VSS sg13_hv_nmos w=0.6u l=0.45u ng=2
+XL1D L1_D1 VSS L1_D1 VSS sg13_hv_nmos w=0.6u l=0.45u ng=2
+
+* PMOS pair, two rows, minimum size, four dummies at each end
+XL2A L2_D1 L2_G1 L2_S VDD sg13_hv_pmos w=0.6u l=0.4u ng=2
+XL2B L2_D2 L2_G2 L2_S VDD sg13_hv_pmos w=0.6u l=0.4u ng=2
+XL2DA L2_D1 VDD L2_D1 VDD sg13_hv_pmos w=2.4u l=0.4u ng=8
+XL2DB L2_D2 VDD L2_D2 VDD sg13_hv_pmos w=2.4u l=0.4u ng=8
+
+* NMOS row DAAABBBD
+XL3A L3_D1 L3_G1 L3_S VSS sg13_hv_nmos w=1.5u l=0.45u ng=3
+XL3B L3_D2 L3_G2 L3_S VSS sg13_hv_nmos w=1.5u l=0.45u ng=3
+XL3DA L3_D1 VSS L3_D1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XL3DB L3_D2 VSS L3_D2 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+.ends

@@ -33,10 +33,10 @@ A sign-off run ends in one verdict line. SIGNOFF PASS is the only signed-off res
 
 ## Using the generators
 
-Load the package into Magic after the kit's magicrc, then call a generator with name and value pairs. Lengths are in um and must lie on the 0.005 um grid.
+Load the package into Magic after the kit's magicrc, then call a generator with name and value pairs. Lengths are in um and must lie on the 0.005 um grid. In the example, `root` holds the folder of this repository.
 
 ```
-lappend auto_path /path/to/winds
+lappend auto_path $root
 package require winds
 set pair [winds::layout::pair type sg13_hv_nmos w 5 l 3 fingers 4 rows 2 \
     nets {d1 OUTP d2 OUTN g1 INP g2 INN s TAIL}]
@@ -97,12 +97,15 @@ The minimum width comes from the thick-oxide marker. The marker reaches 0.27 um 
 
 ## Test cells
 
-| Cell | Contents | Schematic |
+| Cell | Contents | Area, um2 |
 |---|---|---|
-| `winds_pair_test` | N1, the op-amp input pair at 60 um2 of gate per device (four 5 um by 3 um fingers, two rows), in a p+ ring; N2, a small NMOS pair (two 1 um by 0.45 um fingers, one row), in a p+ ring; P1, a PMOS pair (four 2.5 um by 1.3 um fingers, two rows) in its n-well with an n+ ring | `cells/winds_pair_test.spice` |
-| `winds_guardring_test` | one NMOS in a p+ ring and one PMOS in an n+ ring, both rings at the minimum width | `cells/winds_guardring_test.spice` |
+| `winds_pair_test` | N1, the op-amp input pair at 60 um2 of gate per device (four 5 um by 3 um fingers, two rows), in a p+ ring; N2, a small NMOS pair (two 1 um by 0.45 um fingers, one row), in a p+ ring; P1, a PMOS pair (four 2.5 um by 1.3 um fingers, two rows) in its n-well with an n+ ring | 1173.8 |
+| `winds_guardring_test` | one NMOS in a p+ ring and one PMOS in an n+ ring, both rings at the minimum width | 78.2 |
+| `winds_limits_test` | the generators at their limits: an NMOS pair at the minimum finger width and length in one row; a PMOS pair at its minimum size in two rows with four dummies at each end; a row with odd end runs (DAAABBBD) in a ring of the maximum width; an empty n-well ring at the smallest box | 836.2 |
 
-Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for N2 and P1. The substrate rings are `VSS` and the PMOS ring is `VDD`.
+Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS` and the PMOS rings are `VDD`.
+
+In a single row the pattern ABBA puts device A at both ends, so both end dummies share the drain of A and add their diffusion and gate overlap to that net only. Two cross-coupled rows share the dummies evenly between the two drains.
 
 ## Tests
 

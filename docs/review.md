@@ -1,6 +1,6 @@
 # Review table
 
-The plan of WINDS was reviewed before any code was written, and every finding needs a test or a run that would fail if the fault came back. This table names that test or run for each finding. Where the part that will hold it is not built yet, the table names that part, and its row stays in `signoff/pending`.
+The design review of the plan found twelve faults (DR1 to DR12), and every finding needs a test or a run that would fail if the fault came back. This table names that test or run for each finding. Where the part that will hold it is not built yet, the table names that part, and its row stays in `signoff/pending`.
 
 ## Findings of the first review
 
