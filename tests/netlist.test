@@ -1,0 +1,42 @@
+# Schematic reader tests
+package require tcltest
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require winds
+set sample [winds::netlist::read [file join $root tests cases netlist_sample.spice]]
+
+tcltest::test netlist-value-micro {a value in um} -body {
+    winds::netlist::value 0.45u
+} -result 4.5e-7
+tcltest::test netlist-value-meg {meg is not milli} -body {
+    list [winds::netlist::value 2meg] [winds::netlist::value 2m]
+} -result {2000000.0 0.002}
+tcltest::test netlist-value-garbled {a value that is not a number} -body {
+    winds::netlist::value u5
+} -returnCodes error -result {winds::netlist: 'u5' is not a SPICE number}
+
+tcltest::test netlist-fingers {a continued line with fingers} -body {
+    winds::netlist::fingers $sample XM1
+} -result {model sg13_hv_nmos w 5 l 3 fingers 4}
+tcltest::test netlist-spaces {spaces around the equals signs} -body {
+    winds::netlist::fingers $sample XM2
+} -result {model sg13_hv_nmos w 1.5 l 0.45 fingers 1}
+tcltest::test netlist-multiplier {a multiplier is refused} -body {
+    winds::netlist::fingers $sample XM3
+} -returnCodes error -match glob -result {*instance XM3 has m = 2*}
+tcltest::test netlist-ng-garbled {a finger count that is not a number} -body {
+    winds::netlist::fingers $sample XM4
+} -returnCodes error -match glob -result {*instance XM4 has ng = 'two'*}
+tcltest::test netlist-no-width {an instance without a width} -body {
+    winds::netlist::fingers $sample XM5
+} -returnCodes error -result {winds::netlist: instance XM5 has no w}
+tcltest::test netlist-no-instance {an instance that is not there} -body {
+    winds::netlist::fingers $sample XM9
+} -returnCodes error -result {winds::netlist: no instance XM9 in the schematic}
+tcltest::test netlist-no-file {a schematic that is not there} -body {
+    winds::netlist::read [file join $root tests cases absent.spice]
+} -returnCodes error -match glob -result {winds::netlist: cannot read schematic *absent.spice}
+
+tcltest::cleanupTests

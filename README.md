@@ -114,6 +114,7 @@ In a single row the pattern ABBA puts device A at both ends, so both end dummies
 | File | Covers |
 |---|---|
 | `tests/layout_params.test` | every parameter limit of the generators, just past and just inside, and missing or garbled values |
+| `tests/netlist.test` | the schematic reader that gives the layout its device sizes |
 | `tests/layout_draw.test` | a row and ring drawn in Magic: terminals, and the devices that extraction finds |
 | `tests/driver.test` | the test driver itself |
 | `tests/pending_history.test` | the history of `signoff/pending`: a row once removed never comes back |
