@@ -6,32 +6,21 @@ set gap 3.0
 set left 0.0
 set rings {}
 
-# Size of a schematic instance as generator parameters
-proc sized {schematic device} {
-    set size [winds::netlist::fingers $schematic $device]
-    dict create type [dict get $size model] w [dict get $size w] l [dict get $size l] \
-        fingers [dict get $size fingers]
-}
-
 # Pairs at the minimum size
 foreach {name device extra} {L1 XL1A {rows 1 dummies 1} L2 XL2A {rows 2 dummies 4}} {
-    set params [dict merge [sized $schematic $device] $extra]
-    set plan [winds::layout::pair_plan $params]
-    set well [expr {[dict get $params type] eq "sg13_hv_pmos" ? 0.62 : 0.0}]
-    set x [expr {$left + $well + 0.32 + $margin + [dict get $plan reach]}]
+    set size [winds::netlist::fingers $schematic $device]
     set nets [dict create d1 ${name}_D1 d2 ${name}_D2 g1 ${name}_G1 g2 ${name}_G2 s ${name}_S]
-    set pair [winds::layout::pair [dict merge $params [dict create x $x y 0 nets $nets]]]
+    set both [winds::layout::ringed {*}$extra type [dict get $size model] w [dict get $size w] \
+        l [dict get $size l] fingers [dict get $size fingers] nets $nets \
+        left $left margin $margin width 0.32]
+    set pair [dict get $both pair]
     puts "winds_limits_test: $name [dict get $pair patterns]"
-    set bulk [expr {$well > 0 ? "VDD" : "VSS"}]
-    set ring [winds::layout::guardring type [dict get $params type] width 0.32 \
-        box [winds::layout::grow [dict get $pair bbox] $margin] \
-        taps [winds::layout::findall [dict get $pair terminals] $bulk m1]]
-    dict set rings $name $ring
+    dict set rings $name [dict get $both ring]
     foreach key {d1 d2 g1 g2 s} {
         set net [dict get $nets $key]
         winds::layout::pin $net m2 [winds::layout::find [dict get $pair terminals] $net m2]
     }
-    set left [expr {[lindex [dict get $ring bbox] 2] + $gap}]
+    set left [expr {[lindex [dict get $both ring bbox] 2] + $gap}]
 }
 
 # Row with odd end runs in the widest ring
@@ -54,14 +43,14 @@ set ring [winds::layout::guardring type sg13_hv_pmos width 0.32 net L4_W \
     box [list $x 0 [expr {$x + 1.0}] 1.0]]
 winds::layout::pin L4_W m1 [winds::layout::find [dict get $ring terminals] L4_W m1]
 
-# Join the substrate rings across the PMOS pair's well
-lassign [dict get $rings L1 ring] - ay1 ax2 -
-lassign [dict get $rings L3 ring] bx1 - - -
+# Join the substrate rings under the PMOS pair's well
+lassign [dict get $rings L1 ring] ax1 ay1 - -
+lassign [dict get $rings L3 ring] bx1 by1 - -
 lassign [dict get $rings L2 bbox] - wy1 - -
 set y [expr {min($ay1, $wy1) - 2.0}]
-foreach rect [list [list [lindex [dict get $rings L1 ring] 0] $y $bx1 [expr {$y + 0.5}]] \
-        [list [lindex [dict get $rings L1 ring] 0] $y [expr {[lindex [dict get $rings L1 ring] 0] + 0.5}] $ay1] \
-        [list $bx1 $y [expr {$bx1 + 0.5}] [lindex [dict get $rings L3 ring] 1]]] {
+foreach rect [list [list $ax1 $y $bx1 [expr {$y + 0.5}]] \
+        [list $ax1 $y [expr {$ax1 + 0.5}] $ay1] \
+        [list $bx1 $y [expr {$bx1 + 0.5}] $by1]] {
     lassign $rect x1 y1 x2 y2
     magic::box values ${x1}um ${y1}um ${x2}um ${y2}um
     magic::paint m1

@@ -17,28 +17,14 @@ set left 0.0
 set drawn {}
 foreach {name choice} $pairs {
     set size [winds::netlist::fingers $schematic [dict get $choice device]]
-    set params [dict create type [dict get $size model] w [dict get $size w] \
-        l [dict get $size l] fingers [dict get $size fingers] rows [dict get $choice rows]]
-    set plan [winds::layout::pair_plan $params]
-    set well [expr {[dict get $params type] eq "sg13_hv_pmos" ? 0.62 : 0.0}]
-    set x [expr {$left + $well + $ringwidth + $margin + [dict get $plan reach]}]
     set nets [dict create d1 ${name}_D1 d2 ${name}_D2 g1 ${name}_G1 g2 ${name}_G2 s ${name}_S]
-    set pair [winds::layout::pair [dict merge $params [dict create x $x y 0 nets $nets]]]
+    set both [winds::layout::ringed type [dict get $size model] w [dict get $size w] \
+        l [dict get $size l] fingers [dict get $size fingers] rows [dict get $choice rows] \
+        nets $nets left $left margin $margin width $ringwidth]
+    dict set drawn $name $both
+    set pair [dict get $both pair]
     puts "winds_pair_test: $name [dict get $pair patterns]"
-
-    # Ring, with the dummy gates tied to it
-    set taps {}
-    foreach term [dict get $pair terminals] {
-        lassign $term net layer rect
-        if {$layer eq "m1"} {
-            lappend taps $rect
-        }
-    }
-    set box [winds::layout::grow [dict get $pair bbox] $margin]
-    set ring [winds::layout::guardring type [dict get $params type] box $box \
-        width $ringwidth taps $taps]
-    dict set drawn $name [dict create pair $pair ring $ring]
-    set left [expr {[lindex [dict get $ring bbox] 2] + $gap}]
+    set left [expr {[lindex [dict get $both ring bbox] 2] + $gap}]
 
     foreach key {d1 d2 g1 g2 s} {
         set net [dict get $nets $key]

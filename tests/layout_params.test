@@ -197,6 +197,17 @@ tcltest::test pair-patterns-two {two rows are cross-coupled} -body {
     dict get [winds::layout::pair_plan [dict replace $pair fingers 6 rows 2 dummies 2]] patterns
 } -result {DDABBAABDD DDBAABBADD}
 
+# Pair in its ring
+tcltest::test ringed-margin {a margin just below the tested minimum} -body {
+    refused {winds::layout::ringed [dict replace $pair margin 0.595]} {margin = 0.595 is below the minimum of 0.6 um}
+} -result refused
+tcltest::test ringed-width {a ring just below its width} -body {
+    refused {winds::layout::ringed [dict replace $pair width 0.315]} {width = 0.315 is below the minimum of 0.320 um}
+} -result refused
+tcltest::test ringed-fingers {an odd pair is refused before the ring is drawn} -body {
+    refused {winds::layout::ringed [dict replace $pair fingers 3]} {fingers = 3 cannot be placed common-centroid}
+} -result refused
+
 # Guard ring
 tcltest::test ring-width-narrow {a ring just below its width} -body {
     refused {winds::layout::guardring [dict replace $ring width 0.315]} \

@@ -114,3 +114,31 @@ proc winds::layout::pair {args} {
     set bbox [bounds [list [dict get $lower bbox] [dict get $upper bbox]]]
     return [dict create terminals $terminals bbox $bbox patterns $patterns]
 }
+
+# Draw a pair inside its own guard ring, the ring's outer left edge at left
+proc winds::layout::ringed {args} {
+    if {[llength $args] == 1} {
+        set args [lindex $args 0]
+    }
+    set who winds::layout::ringed
+    set margin [param $who $args margin -default 0.6 -min 0.6 -max 10.0 -unit " um" -grid 1 \
+        -why "room between the pair's tracks and the ring"]
+    set left [param $who $args left -default 0 -grid 1]
+    set params [dict remove $args margin width left]
+
+    # Check the pair and the ring before drawing either
+    set plan [pair_plan $params]
+    set ringparams [dict create type [dict get $params type] box {0 0 1 1}]
+    if {[dict exists $args width]} {
+        dict set ringparams width [dict get $args width]
+    }
+    set width [um [dict get [guardring_plan $ringparams] width]]
+
+    set well [expr {[dict get $params type] eq "sg13_hv_pmos" ? 0.62 : 0.0}]
+    dict set params x [um [nm [expr {$left + $well + $width + $margin + [dict get $plan reach]}]]]
+    set pair [pair $params]
+    set ring [guardring type [dict get $params type] width $width \
+        box [grow [dict get $pair bbox] $margin] \
+        taps [findall [dict get $pair terminals] [dict get $plan bulk] m1]]
+    return [dict create pair $pair ring $ring]
+}

@@ -81,6 +81,10 @@ Draws a common-centroid differential pair with dummies at both ends of every row
 | `bulk` | net of the dummy gate pads | default `VSS` (NMOS) or `VDD` (PMOS) |
 | `x`, `y` | lower left corner of the first row's diffusion | default 0 |
 
+### `winds::layout::ringed`
+
+Draws a pair inside its own guard ring and ties the dummy gates to the ring. It takes the pair's parameters, except `x`, and three of its own: `left` (the outer left edge of the ring, or of the n-well around a PMOS ring), `margin` (room between the pair and the ring, 0.6 to 10 um, default 0.6) and `width` (the ring width). It returns the dictionaries of both as `pair` and `ring`.
+
 ### `winds::layout::guardring`
 
 Draws a closed ring around a box, with Metal1 over the whole ring. Around NMOS it is a ring of p+ substrate contacts. Around PMOS it is a ring of n+ well contacts, and an n-well that reaches 0.62 um beyond the ring (NW.e1) covers the ring and everything inside it. Contacts stop short of the corners, and the diffusion and Metal1 run through them.
