@@ -1,16 +1,17 @@
 * winds_limits_test schematic
 
 * The generators at their limits: L1 and L2 are pairs at the minimum finger
-* width and length, L2 with four dummies at each row end; L3 is a row whose
-* end runs are odd, in a ring of the maximum width; L4 is an empty n-well
-* ring at the smallest box and the minimum width.
+* width and length and the fewest fingers of one and two rows, L2 with four
+* dummies at each row end; L3 is a row whose end runs are odd, in a ring of
+* the maximum width; L4 is an empty n-well ring at the smallest box and the
+* minimum width.
 .subckt winds_limits_test L1_D1 L1_D2 L1_G1 L1_G2 L1_S L2_D1 L2_D2 L2_G1 L2_G2 L2_S
 + L3_D1 L3_D2 L3_G1 L3_G2 L3_S L4_W VDD VSS
 
-* NMOS pair, one row, minimum size
-XL1A L1_D1 L1_G1 L1_S VSS sg13_hv_nmos w=0.6u l=0.45u ng=2
-XL1B L1_D2 L1_G2 L1_S VSS sg13_hv_nmos w=0.6u l=0.45u ng=2
-XL1D L1_D1 VSS L1_D1 VSS sg13_hv_nmos w=0.6u l=0.45u ng=2
+* NMOS pair, one row, minimum size, dummies on the source
+XL1A L1_D1 L1_G1 L1_S VSS sg13_hv_nmos w=1.2u l=0.45u ng=4
+XL1B L1_D2 L1_G2 L1_S VSS sg13_hv_nmos w=1.2u l=0.45u ng=4
+XL1D L1_S VSS L1_S VSS sg13_hv_nmos w=0.6u l=0.45u ng=2
 
 * PMOS pair, two rows, minimum size, four dummies at each end
 XL2A L2_D1 L2_G1 L2_S VDD sg13_hv_pmos w=0.6u l=0.4u ng=2

@@ -8,7 +8,7 @@ package require winds
 
 set nmos {type sg13_hv_nmos w 1 l 0.45 pattern DABBAD nets {A {d D1 g G1 s S} B {d D2 g G2 s S}}}
 set pmos [dict replace $nmos type sg13_hv_pmos l 0.4]
-set pair {type sg13_hv_nmos w 1 l 0.45 fingers 2 rows 1}
+set pair {type sg13_hv_nmos w 1 l 0.45 fingers 4 rows 1}
 set ring {type sg13_hv_nmos box {0 0 1 1}}
 
 # Expect a parameter error holding this text
@@ -44,10 +44,10 @@ tcltest::test row-w-grid {a finger off the grid} -body {
     refused {winds::layout::row [dict replace $nmos w 1.0025]} {w = 1.0025 is off the 0.005 um manufacturing grid}
 } -result refused
 tcltest::test row-w-garbled {a finger width with a unit} -body {
-    refused {winds::layout::row [dict replace $nmos w 1u]} {w = '1u' is not a number}
+    refused {winds::layout::row [dict replace $nmos w 1u]} {w = '1u' is not a decimal number}
 } -result refused
 tcltest::test row-w-nan {a finger width of nan} -body {
-    refused {winds::layout::row [dict replace $nmos w nan]} {w = 'nan' is not a number}
+    refused {winds::layout::row [dict replace $nmos w nan]} {w = 'nan' is not a decimal number}
 } -result refused
 tcltest::test row-w-missing {no finger width} -body {
     refused {winds::layout::row [dict remove $nmos w]} {parameter w is missing}
@@ -75,7 +75,7 @@ tcltest::test row-l-max {the longest channel} -body {
     dict get [winds::layout::row_plan [dict replace $nmos l 20]] l
 } -result 20000
 tcltest::test row-l-garbled {a channel length that is not a number} -body {
-    refused {winds::layout::row [dict replace $nmos l 0,45]} {l = '0,45' is not a number}
+    refused {winds::layout::row [dict replace $nmos l 0,45]} {l = '0,45' is not a decimal number}
 } -result refused
 
 # Row: device type
@@ -134,37 +134,61 @@ tcltest::test row-nets-garbled {nets that are not a dictionary} -body {
 } -result refused
 tcltest::test row-sdorder {a track order missing a net} -body {
     refused {winds::layout::row [dict replace $nmos sdorder {S D1}]} \
-        {sdorder = 'S D1' must list each of these nets once: D1, D2, S}
+        {sdorder = 'S D1' has no track for net D2}
+} -result refused
+tcltest::test row-sdorder-other {a track order naming a gate net} -body {
+    refused {winds::layout::row [dict replace $nmos sdorder {S D1 D2 G1}]} \
+        {sdorder = 'S D1 D2 G1' names G1, which is not a source or drain net of pattern DABBAD}
+} -result refused
+tcltest::test row-sdorder-twice {a source track on both sides of the drains} -body {
+    dict get [winds::layout::row_plan [dict replace $nmos sdorder {S D1 D2 S}]] sdorder
+} -result {S D1 D2 S}
+tcltest::test row-gateorder-dummy {dummy tracks on both sides of the gates} -body {
+    dict get [winds::layout::row_plan [dict replace $nmos dummy VSS gateorder {VSS G1 G2 VSS}]] gateorder
+} -result {VSS G1 G2 VSS}
+tcltest::test row-gateorder-nodummy {a dummy track in a row without dummies} -body {
+    refused {winds::layout::row [dict replace $nmos pattern ABBA dummy VSS gateorder {VSS G1 G2}]} \
+        {gateorder = 'VSS G1 G2' names VSS, which is not a gate net of pattern ABBA}
+} -result refused
+tcltest::test row-sdstraps {a strap length that is not known} -body {
+    refused {winds::layout::row [dict replace $nmos sdstraps long]} {sdstraps = 'long' is not one of own, outer}
 } -result refused
 tcltest::test row-origin-grid {a row placed off the grid} -body {
     refused {winds::layout::row [dict replace $nmos x 0.0001]} {x = 0.0001 is off the 0.005 um manufacturing grid}
 } -result refused
 
 # Pair
-tcltest::test pair-fingers-odd {an odd finger count cannot be common-centroid} -body {
-    refused {winds::layout::pair [dict replace $pair fingers 3]} \
-        {fingers = 3 cannot be placed common-centroid in 1 row(s); it must be even}
+tcltest::test pair-fingers-six {one row needs a multiple of four fingers} -body {
+    refused {winds::layout::pair [dict replace $pair fingers 6]} \
+        {fingers = 6 cannot be placed common-centroid in 1 row(s) with both drains alike; it must be a multiple of 4}
 } -result refused
-tcltest::test pair-fingers-odd-two-rows {two rows need an even count too} -body {
-    refused {winds::layout::pair [dict replace $pair fingers 3 rows 2]} {it must be even}
+tcltest::test pair-fingers-odd-two-rows {two rows need an even count} -body {
+    refused {winds::layout::pair [dict replace $pair fingers 3 rows 2]} {it must be a multiple of 2}
 } -result refused
-tcltest::test pair-fingers-few {a single finger a side} -body {
-    refused {winds::layout::pair [dict replace $pair fingers 1]} {fingers = 1 is below the minimum of 2}
+tcltest::test pair-fingers-few {two fingers a side in one row} -body {
+    refused {winds::layout::pair [dict replace $pair fingers 2]} \
+        {fingers = 2 is below the minimum of 4 (one row holds four fingers a device at the least; take rows 2 for fewer)}
 } -result refused
+tcltest::test pair-fingers-few-two-rows {a single finger a side in two rows} -body {
+    refused {winds::layout::pair [dict replace $pair fingers 1 rows 2]} {fingers = 1 is below the minimum of 2}
+} -result refused
+tcltest::test pair-fingers-fewest-two-rows {two fingers a side in two rows} -body {
+    dict get [winds::layout::pair_plan [dict replace $pair fingers 2 rows 2]] patterns
+} -result {DABD DBAD}
 tcltest::test pair-fingers-many {a finger count just past the maximum} -body {
     refused {winds::layout::pair [dict replace $pair fingers 65]} {fingers = 65 is above the maximum of 64}
 } -result refused
 tcltest::test pair-fingers-most {the largest finger count} -body {
     dict get [winds::layout::pair_plan [dict replace $pair fingers 64]] rows
 } -result 1
-tcltest::test pair-fingers-fewest {the smallest finger count} -body {
+tcltest::test pair-fingers-fewest {the smallest finger count in one row} -body {
     dict get [winds::layout::pair_plan $pair] patterns
-} -result DABBAD
+} -result DAABBBBAAD
 tcltest::test pair-dummies-most {four dummies a side} -body {
     dict get [winds::layout::pair_plan [dict replace $pair dummies 4]] patterns
-} -result DDDDABBADDDD
+} -result DDDDAABBBBAADDDD
 tcltest::test pair-fingers-garbled {a finger count that is not whole} -body {
-    refused {winds::layout::pair [dict replace $pair fingers 2.5]} {fingers = '2.5' is not a whole number}
+    refused {winds::layout::pair [dict replace $pair fingers 2.5]} {fingers = '2.5' is not a whole decimal number}
 } -result refused
 tcltest::test pair-rows {three rows} -body {
     refused {winds::layout::pair [dict replace $pair rows 3]} {rows = '3' is not one of 1, 2}
@@ -190,9 +214,9 @@ tcltest::test pair-nets-same {two terminals on one net} -body {
 tcltest::test pair-nets-key {an unknown terminal} -body {
     refused {winds::layout::pair [dict replace $pair nets {drain X}]} {unknown parameter drain}
 } -result refused
-tcltest::test pair-patterns-one {one row is ABBA repeated} -body {
-    dict get [winds::layout::pair_plan [dict replace $pair fingers 4]] patterns
-} -result DABBAABBAD
+tcltest::test pair-patterns-one {one row is AABBBBAA repeated, ending in sources} -body {
+    dict get [winds::layout::pair_plan [dict replace $pair fingers 8]] patterns
+} -result DAABBBBAAAABBBBAAD
 tcltest::test pair-patterns-two {two rows are cross-coupled} -body {
     dict get [winds::layout::pair_plan [dict replace $pair fingers 6 rows 2 dummies 2]] patterns
 } -result {DDABBAABDD DDBAABBADD}
@@ -205,8 +229,59 @@ tcltest::test ringed-width {a ring just below its width} -body {
     refused {winds::layout::ringed [dict replace $pair width 0.315]} {width = 0.315 is below the minimum of 0.320 um}
 } -result refused
 tcltest::test ringed-fingers {an odd pair is refused before the ring is drawn} -body {
-    refused {winds::layout::ringed [dict replace $pair fingers 3]} {fingers = 3 cannot be placed common-centroid}
+    refused {winds::layout::ringed [dict replace $pair fingers 5 rows 2]} {fingers = 5 cannot be placed common-centroid}
 } -result refused
+tcltest::test ringed-x {the pair's x is not taken beside the ring's left edge} -body {
+    refused {winds::layout::ringed [dict replace $pair x 5]} \
+        {x = '5' is not taken; ringed places the pair from left, the outer left edge of its ring}
+} -result refused
+tcltest::test ringed-unknown {a misspelt ring parameter} -body {
+    refused {winds::layout::ringed [dict replace $pair margins 1]} {winds::layout::ringed: unknown parameter margins}
+} -result refused
+
+# Decimal numbers only
+tcltest::test number-hex-w {a finger width in hexadecimal} -body {
+    refused {winds::layout::pair [dict replace $pair w 0x1]} {w = '0x1' is not a decimal number}
+} -result refused
+tcltest::test number-hex-fingers {a finger count in hexadecimal} -body {
+    refused {winds::layout::pair [dict replace $pair fingers 0x10]} {fingers = '0x10' is not a whole decimal number}
+} -result refused
+tcltest::test number-octal-fingers {a leading zero, which Tcl reads as octal} -body {
+    refused {winds::layout::pair [dict replace $pair fingers 010]} {fingers = '010' is not a whole decimal number}
+} -result refused
+tcltest::test number-octal-w {a width with a leading zero} -body {
+    refused {winds::layout::pair [dict replace $pair w 010]} {w = '010' is not a decimal number}
+} -result refused
+tcltest::test number-binary-dummies {a dummy count in binary} -body {
+    refused {winds::layout::pair [dict replace $pair dummies 0b1]} {dummies = '0b1' is not a whole decimal number}
+} -result refused
+tcltest::test number-hex-box {a ring box holding a hexadecimal corner} -body {
+    refused {winds::layout::guardring [dict replace $ring box {0 0 0x2 1}]} {holds '0x2', which is not a decimal number}
+} -result refused
+tcltest::test number-decimal-forms {a fraction without a leading zero and an exponent} -body {
+    dict get [winds::layout::row_plan [dict replace $nmos w 1.5e0 l .45]] w
+} -result 1500
+
+# Reasons of the maxima
+tcltest::test reason-l-max {a channel just too long gives the reason of the maximum} -body {
+    catch {winds::layout::pair [dict replace $pair l 20.005]} message
+    set message
+} -result {winds::layout::pair: l = 20.005 is above the maximum of 20.0 um (the longest channel that the generators draw)}
+tcltest::test reason-w-max {a finger just too wide gives the reason of the maximum} -body {
+    refused {winds::layout::pair [dict replace $pair w 50.005]} \
+        {w = 50.005 is above the maximum of 50.0 um (the widest finger that the generators draw)}
+} -result refused
+
+# Bulk apart from the signal nets
+foreach key {d1 d2 g1 g2 s} net {OUTP OUTN INP INN TAIL} {
+    tcltest::test pair-bulk-$key "the bulk on the $key net is refused" -body {
+        refused {winds::layout::pair [dict replace $pair nets {d1 OUTP d2 OUTN g1 INP g2 INN s TAIL} bulk $net]} \
+            "bulk = '$net' is the $key net of the pair"
+    } -result refused
+}
+tcltest::test pair-bulk-own {a bulk of its own is taken} -body {
+    dict get [winds::layout::pair_plan [dict replace $pair bulk SUB]] bulk
+} -result SUB
 
 # Guard ring
 tcltest::test ring-width-narrow {a ring just below its width} -body {
@@ -223,7 +298,7 @@ tcltest::test ring-width-max {a ring at its maximum width} -body {
     dict get [winds::layout::guardring_plan [dict replace $ring width 5.0]] width
 } -result 5000
 tcltest::test ring-width-garbled {a ring width that is not a number} -body {
-    refused {winds::layout::guardring [dict replace $ring width wide]} {width = 'wide' is not a number}
+    refused {winds::layout::guardring [dict replace $ring width wide]} {width = 'wide' is not a decimal number}
 } -result refused
 tcltest::test ring-box-small {a box just too small} -body {
     refused {winds::layout::guardring [dict replace $ring box {0 0 0.995 2}]} \
@@ -236,7 +311,7 @@ tcltest::test ring-box-garbled {a box of three numbers} -body {
     refused {winds::layout::guardring [dict replace $ring box {0 0 1}]} {is not a rectangle}
 } -result refused
 tcltest::test ring-box-word {a box holding a word} -body {
-    refused {winds::layout::guardring [dict replace $ring box {0 0 one 1}]} {holds 'one', which is not a number}
+    refused {winds::layout::guardring [dict replace $ring box {0 0 one 1}]} {holds 'one', which is not a decimal number}
 } -result refused
 tcltest::test ring-box-inverted {a box given upside down} -body {
     refused {winds::layout::guardring [dict replace $ring box {0 1 1 0}]} {is empty or inverted}

@@ -32,9 +32,17 @@ proc winds::layout::known {who params keys} {
     }
 }
 
+# Tell a plain decimal number; Tcl would also read 0x10, 0b1, 0o7 and 010 as numbers
+proc winds::layout::decimal {value {integer 0}} {
+    if {$integer} {
+        return [regexp {^[+-]?(0|[1-9][0-9]*)$} $value]
+    }
+    return [regexp {^[+-]?(0|[1-9][0-9]*)(\.[0-9]*)?([eE][+-]?[0-9]+)?$|^[+-]?\.[0-9]+([eE][+-]?[0-9]+)?$} $value]
+}
+
 # Fetch one parameter and hold it to its limits
 proc winds::layout::param {who params key args} {
-    set opts [dict merge {-min {} -max {} -unit {} -why {} -integer 0 -grid 0 -choices {} -text 0} $args]
+    set opts [dict merge {-min {} -max {} -unit {} -why {} -whymax {} -integer 0 -grid 0 -choices {} -text 0} $args]
     if {![dict exists $params $key]} {
         if {[dict exists $opts -default]} {
             return [dict get $opts -default]
@@ -43,10 +51,8 @@ proc winds::layout::param {who params key args} {
     }
     set value [dict get $params $key]
     set unit [dict get $opts -unit]
-    set why [dict get $opts -why]
-    if {$why ne ""} {
-        set why " ($why)"
-    }
+    set why [expr {[dict get $opts -why] eq "" ? "" : " ([dict get $opts -why])"}]
+    set whymax [expr {[dict get $opts -whymax] eq "" ? "" : " ([dict get $opts -whymax])"}]
 
     set choices [dict get $opts -choices]
     if {[llength $choices]} {
@@ -60,12 +66,11 @@ proc winds::layout::param {who params key args} {
     }
 
     if {[dict get $opts -integer]} {
-        if {![string is entier -strict $value]} {
-            fail $who "$key = '$value' is not a whole number"
+        if {![decimal $value 1]} {
+            fail $who "$key = '$value' is not a whole decimal number"
         }
-    } elseif {![string is double -strict $value] || [string match -nocase *n* $value]} {
-        # the second test refuses nan and inf
-        fail $who "$key = '$value' is not a number"
+    } elseif {![decimal $value]} {
+        fail $who "$key = '$value' is not a decimal number"
     }
 
     set min [dict get $opts -min]
@@ -74,7 +79,7 @@ proc winds::layout::param {who params key args} {
     }
     set max [dict get $opts -max]
     if {$max ne "" && $value > $max} {
-        fail $who "$key = $value is above the maximum of $max$unit$why"
+        fail $who "$key = $value is above the maximum of $max$unit$whymax"
     }
     if {[dict get $opts -grid]} {
         set nm [expr {$value * 1000.0}]
@@ -100,9 +105,11 @@ proc winds::layout::size {who params dev} {
     variable lmax
     set type [dict get $params type]
     set w [param $who $params w -min $wmin -max $wmax -unit " um" -grid 1 \
-        -why "a finger must hold a contact; the kit's own minimum is $wmin_kit um"]
+        -why "a finger must hold a contact; the kit's own minimum is $wmin_kit um" \
+        -whymax "the widest finger that the generators draw"]
     set l [param $who $params l -min [dict get $dev lmin] -max $lmax -unit " um" -grid 1 \
-        -why "the kit's minimum for $type, rule [dict get $dev rule]"]
+        -why "the kit's minimum for $type, rule [dict get $dev rule]" \
+        -whymax "the longest channel that the generators draw"]
     return [list $w $l]
 }
 
@@ -122,8 +129,8 @@ proc winds::layout::rect {who params key} {
         fail $who "$key = '$box' is not a rectangle {x1 y1 x2 y2}"
     }
     foreach value $box {
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            fail $who "$key = '$box' holds '$value', which is not a number"
+        if {![decimal $value]} {
+            fail $who "$key = '$box' holds '$value', which is not a decimal number"
         }
     }
     lassign $box x1 y1 x2 y2

@@ -2,18 +2,19 @@
 
 # Finger patterns of each row, device A and B
 proc winds::layout::pair_patterns {fingers rows dummies} {
-    set unit ABBA
-    set per [expr {$fingers / $rows}]
-    set first ""
-    for {set i 0} {$i < 2 * $per} {incr i} {
-        append first [string index $unit [expr {$i % 4}]]
-    }
     set ends [string repeat D $dummies]
-    set patterns [list $ends$first$ends]
-    if {$rows == 2} {
-        lappend patterns $ends[string map {A B B A} $first]$ends
+
+    # One row ends in sources, so both drains hold as many contacts and no dummy
+    if {$rows == 1} {
+        return [list $ends[string repeat AABBBBAA [expr {$fingers / 4}]]$ends]
     }
-    return $patterns
+
+    # Two rows are cross-coupled, each drain ending one row
+    set first ""
+    for {set i 0} {$i < $fingers} {incr i} {
+        append first [string index ABBA [expr {$i % 4}]]
+    }
+    return [list $ends$first$ends $ends[string map {A B B A} $first]$ends]
 }
 
 proc winds::layout::pair_plan {params} {
@@ -22,9 +23,12 @@ proc winds::layout::pair_plan {params} {
     set dev [device $who $params]
     size $who $params $dev
     set rows [param $who $params rows -default 1 -choices {1 2}]
-    set fingers [param $who $params fingers -integer 1 -min 2 -max 64]
-    if {$fingers % 2} {
-        fail $who "fingers = $fingers cannot be placed common-centroid in $rows row(s); it must be even"
+    # One row needs AABBBBAA at the least, so that both drains hold as many contacts
+    set step [expr {$rows == 1 ? 4 : 2}]
+    set fingers [param $who $params fingers -integer 1 -min $step -max 64 \
+        -why [expr {$rows == 1 ? "one row holds four fingers a device at the least; take rows 2 for fewer" : ""}]]
+    if {$fingers % $step} {
+        fail $who "fingers = $fingers cannot be placed common-centroid in $rows row(s) with both drains alike; it must be a multiple of $step"
     }
     set dummies [param $who $params dummies -default 1 -integer 1 -min 1 -max 4]
     set defaults {d1 D1 d2 D2 g1 G1 g2 G2 s S}
@@ -45,6 +49,11 @@ proc winds::layout::pair_plan {params} {
     if {[dict exists $params bulk]} {
         set bulk [netname $who $params bulk]
     }
+    dict for {key net} $nets {
+        if {$net eq $bulk} {
+            fail $who "bulk = '$bulk' is the $key net of the pair; the dummy gates and shields must not lie on a signal net"
+        }
+    }
     set x [param $who $params x -default 0 -grid 1]
     set y [param $who $params y -default 0 -grid 1]
     # Two rows need room for the Metal3 columns beside them
@@ -64,14 +73,17 @@ proc winds::layout::pair {args} {
     set devnets [dict create \
         A [dict create d [dict get $nets d1] g [dict get $nets g1] s [dict get $nets s]] \
         B [dict create d [dict get $nets d2] g [dict get $nets g2] s [dict get $nets s]]]
-    set sd [list [dict get $nets s] [dict get $nets d1] [dict get $nets d2]]
-    set gates [list [dict get $nets g1] [dict get $nets g2]]
+    dict with nets {}
     set base [dict create type [dict get $args type] w [dict get $args w] l [dict get $args l] \
-        nets $devnets dummy $bulk sdorder $sd gateorder $gates]
+        nets $devnets dummy $bulk sdorder [list $s $d1 $d2] gateorder [list $g1 $g2]]
 
-    # One row: tracks are the terminals
+    # One row: a source track on both sides of the drain tracks and a bulk
+    # track on both sides of the gate tracks, so that both drains and both gates
+    # see the same neighbours. Source and drain straps all reach the outer
+    # source track, so that neither drain strap is the longer.
     if {$rows == 1} {
-        set row [row [dict merge $base [dict create pattern [lindex $patterns 0] x $x y $y]]]
+        set row [row [dict merge $base [dict create pattern [lindex $patterns 0] x $x y $y \
+            sdorder [list $s $d1 $d2 $s] gateorder [list $bulk $g1 $g2 $bulk] sdstraps outer]]]
         return [dict create terminals [dict get $row terminals] bbox [dict get $row bbox] \
             patterns $patterns]
     }
@@ -81,8 +93,10 @@ proc winds::layout::pair {args} {
     set lower [row [dict merge $base [dict create pattern [lindex $patterns 0] \
         x $x y $y reach $reach]]]
     set upper_y [um [expr {[nm $y] + $w + 4200}]]
+    # The upper row takes the tracks in the opposite order, so that each drain
+    # and each gate holds one inner and one outer track.
     set upper [row [dict merge $base [dict create pattern [lindex $patterns 1] \
-        x $x y $upper_y flip 1 reach $reach]]]
+        x $x y $upper_y flip 1 reach $reach sdorder [list $s $d2 $d1] gateorder [list $g2 $g1]]]]
     set terminals [concat [dict get $lower terminals] [dict get $upper terminals]]
 
     # Join like tracks with Metal3 columns on both sides
@@ -121,6 +135,10 @@ proc winds::layout::ringed {args} {
         set args [lindex $args 0]
     }
     set who winds::layout::ringed
+    if {[dict exists $args x]} {
+        fail $who "x = '[dict get $args x]' is not taken; ringed places the pair from left, the outer left edge of its ring"
+    }
+    known $who $args {type w l fingers rows dummies nets bulk y left margin width}
     set margin [param $who $args margin -default 0.6 -min 0.6 -max 10.0 -unit " um" -grid 1 \
         -why "room between the pair's tracks and the ring"]
     set left [param $who $args left -default 0 -grid 1]

@@ -3,7 +3,7 @@
 # Check the parameters of a row and work out its source and drain nets
 proc winds::layout::row_plan {params} {
     set who winds::layout::row
-    known $who $params {type w l pattern nets dummy x y flip sdorder gateorder reach}
+    known $who $params {type w l pattern nets dummy x y flip sdorder gateorder reach sdstraps}
     set dev [device $who $params]
     lassign [size $who $params $dev] w l
     set x [param $who $params x -default 0 -grid 1]
@@ -11,6 +11,7 @@ proc winds::layout::row_plan {params} {
     set flip [param $who $params flip -default 0 -choices {0 1}]
     set reach [param $who $params reach -default 0 -min 0 -max 100 -unit " um" -grid 1]
     set dummy [param $who $params dummy -default DUMMY -text 1]
+    set sdstraps [param $who $params sdstraps -default own -choices {own outer}]
 
     set pattern [param $who $params pattern -text 1]
     if {![regexp {^[A-Z]+$} $pattern]} {
@@ -109,15 +110,27 @@ proc winds::layout::row_plan {params} {
     }
     set sdorder [param $who $params sdorder -default $sdnets -text 1]
     set gateorder [param $who $params gateorder -default $gatenets -text 1]
+
+    # A net may hold several tracks, such as a source on both sides of the
+    # drains, and the dummy net may shield the gate tracks.
     foreach {key want have} [list sdorder $sdnets $sdorder gateorder $gatenets $gateorder] {
-        if {[lsort $want] ne [lsort -unique $have] || [llength $have] != [llength $want]} {
-            fail $who "$key = '$have' must list each of these nets once: [join [lsort $want] {, }]"
+        set extra [expr {$key eq "gateorder" && [string length $left$right] ? [list $dummy] : {}}]
+        set names [lsort -unique $have]
+        foreach net $want {
+            if {$net ni $names} {
+                fail $who "$key = '$have' has no track for net $net"
+            }
+        }
+        foreach net $names {
+            if {$net ni $want && $net ni $extra} {
+                fail $who "$key = '$have' names $net, which is not a [expr {$key eq "sdorder" ? "source or drain" : "gate"}] net of pattern $pattern"
+            }
         }
     }
 
     return [dict create dev $dev w [nm $w] l [nm $l] x [nm $x] y [nm $y] flip $flip \
         reach [nm $reach] letters $letters pos $pos nets $nets dummy $dummy \
-        sdorder $sdorder gateorder $gateorder]
+        sdorder $sdorder gateorder $gateorder sdstraps $sdstraps]
 }
 
 # Draw a row and return its terminals
@@ -154,13 +167,19 @@ proc winds::layout::row {args} {
     set pcbot [expr {-[dict get $rule pcont_diff] - $cont}]
     set polybot [expr {$pcbot - [dict get $rule poly_cont]}]
     set sdy {}
+    set depth 0
     foreach net $sdorder {
-        lappend sdy $net [expr {$w + $pitch + [llength $sdy] / 2 * $pitch}]
+        dict lappend sdy $net [expr {$w + $pitch + $depth * $pitch}]
+        incr depth
     }
     set gy {}
+    set depth 0
     foreach net $gateorder {
-        lappend gy $net [expr {$polybot - 490 - [llength $gy] / 2 * $pitch}]
+        dict lappend gy $net [expr {$polybot - 490 - $depth * $pitch}]
+        incr depth
     }
+    set sdtop [expr {$w + [llength $sdorder] * $pitch}]
+    set gatebottom [expr {$polybot - 490 - ([llength $gateorder] - 1) * $pitch}]
 
     set frame [dict create dx $x dy $y flip $flip height $w]
 
@@ -179,39 +198,51 @@ proc winds::layout::row {args} {
         set letter [lindex $letters $i]
         if {$letter eq "D"} {
             lappend terminals [list $dummy m1 [urect $pad]]
-            continue
+            if {![dict exists $gy $dummy]} {
+                continue
+            }
+            set net $dummy
+        } else {
+            set net [dict get $nets $letter g]
         }
-        set net [dict get $nets $letter g]
         set xc [expr {$g + $l / 10 * 5}]
-        set ty [dict get $gy $net]
-        paint m1 [expr {$xc - 100}] $ty [expr {$xc + 100}] $pcbot
-        lassign [place $xc $ty $xc $ty] ax ay
-        via via1 m1 m2 $ax $ay
+        set tys [dict get $gy $net]
+        set end [tcl::mathfunc::min {*}$tys]
+        paint m1 [expr {$xc - 100}] $end [expr {$xc + 100}] $pcbot
+        foreach ty $tys {
+            lassign [place $xc $ty $xc $ty] ax ay
+            via via1 m1 m2 $ax $ay
+        }
     }
     for {set i 0} {$i <= $count} {incr i} {
         set c [lindex $cx $i]
         set net [lindex $pos $i 1]
-        set ty [dict get $sdy $net]
+        set tys [dict get $sdy $net]
         paint [dict get $dev sdc] $c $enc [expr {$c + $cont}] [expr {$w - $enc}]
-        paint m1 $c [expr {$enc - [dict get $rule m1_end]}] [expr {$c + $cont}] $ty
+        set end [expr {$sdstraps eq "outer" ? $sdtop : [tcl::mathfunc::max {*}$tys]}]
+        paint m1 $c [expr {$enc - [dict get $rule m1_end]}] [expr {$c + $cont}] $end
         set xc [expr {$c + $cont / 2}]
-        lassign [place $xc $ty $xc $ty] ax ay
-        via via1 m1 m2 $ax $ay
+        foreach ty $tys {
+            lassign [place $xc $ty $xc $ty] ax ay
+            via via1 m1 m2 $ax $ay
+        }
     }
 
     # Tracks
     set left [expr {-$reach}]
     set right [expr {$width + $reach}]
-    foreach {net ty} [concat $sdy $gy] {
-        set track [paint m2 $left [expr {$ty - $half}] $right [expr {$ty + $half}]]
-        lappend terminals [list $net m2 [urect $track]]
+    foreach {net tys} [concat $sdy $gy] {
+        foreach ty $tys {
+            set track [paint m2 $left [expr {$ty - $half}] $right [expr {$ty + $half}]]
+            lappend terminals [list $net m2 [urect $track]]
+        }
     }
 
     # Extent
-    set top [expr {$w + $pitch * [llength $sdorder] + $half}]
+    set top [expr {$sdtop + $half}]
     set bottom $polybot
     if {[llength $gateorder]} {
-        set bottom [expr {[lindex $gy end] - $half}]
+        set bottom [expr {$gatebottom - $half}]
     }
     set bbox [urect [place $left $bottom $right $top]]
     set diff [urect [place 0 0 $width $w]]
