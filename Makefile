@@ -27,17 +27,19 @@ build/gds/%.gds: cells/%.tcl cells/%.spice tools/build_cell.tcl $(LIBRARY) | kit
 	@grep -q "build $*: writing views" build/log/$*.log || { cat build/log/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# Unit tests first, then every sign-off configuration whatever they gave
+# Every sign-off configuration, then the unit tests and own measurements,
+# which read the netlists that sign-off extracted, whatever sign-off gave
 test: layouts
-	@status=0; start=$$(date +%s); \
-	tclsh tests/all.tcl || status=1; \
-	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; \
+	@status=0; \
 	for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \
 		echo "stage signoff $$config: $$(( $$(date +%s) - start )) s"; \
 	done; \
+	start=$$(date +%s); \
+	tclsh tests/all.tcl || status=1; \
+	echo "stage unit tests: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
 unit:

@@ -4,9 +4,10 @@
 * width and length and the fewest fingers of one and two rows, L2 with four
 * dummies at each row end; L3 is a row whose end runs are odd, in a ring of
 * the maximum width; L4 is an empty n-well ring at the smallest box and the
-* minimum width.
+* minimum width; L5 is a PMOS pair of the most fingers in one row, at the
+* minimum size, on a bulk net of its own.
 .subckt winds_limits_test L1_D1 L1_D2 L1_G1 L1_G2 L1_S L2_D1 L2_D2 L2_G1 L2_G2 L2_S
-+ L3_D1 L3_D2 L3_G1 L3_G2 L3_S L4_W VDD VSS
++ L3_D1 L3_D2 L3_G1 L3_G2 L3_S L4_W L5_D1 L5_D2 L5_G1 L5_G2 L5_S L5_B VDD VSS
 
 * NMOS pair, one row, minimum size, dummies on the source
 XL1A L1_D1 L1_G1 L1_S VSS sg13_hv_nmos w=1.2u l=0.45u ng=4
@@ -24,4 +25,9 @@ XL3A L3_D1 L3_G1 L3_S VSS sg13_hv_nmos w=1.5u l=0.45u ng=3
 XL3B L3_D2 L3_G2 L3_S VSS sg13_hv_nmos w=1.5u l=0.45u ng=3
 XL3DA L3_D1 VSS L3_D1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XL3DB L3_D2 VSS L3_D2 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* PMOS pair, one row, 64 fingers a device at the minimum size
+XL5A L5_D1 L5_G1 L5_S L5_B sg13_hv_pmos w=19.2u l=0.4u ng=64
+XL5B L5_D2 L5_G2 L5_S L5_B sg13_hv_pmos w=19.2u l=0.4u ng=64
+XL5D L5_S L5_B L5_S L5_B sg13_hv_pmos w=0.6u l=0.4u ng=2
 .ends

@@ -7,7 +7,8 @@ set left 0.0
 set rings {}
 
 # Pairs at the minimum size
-foreach {name device extra} {L1 XL1A {rows 1 dummies 1} L2 XL2A {rows 2 dummies 4}} {
+foreach {name device extra} {L1 XL1A {rows 1 dummies 1} L2 XL2A {rows 2 dummies 4}
+        L5 XL5A {rows 1 dummies 1 bulk L5_B}} {
     set size [winds::netlist::fingers $schematic $device]
     set nets [dict create d1 ${name}_D1 d2 ${name}_D2 g1 ${name}_G1 g2 ${name}_G2 s ${name}_S]
     set both [winds::layout::ringed {*}$extra type [dict get $size model] w [dict get $size w] \
@@ -43,11 +44,11 @@ set ring [winds::layout::guardring type sg13_hv_pmos width 0.32 net L4_W \
     box [list $x 0 [expr {$x + 1.0}] 1.0]]
 winds::layout::pin L4_W m1 [winds::layout::find [dict get $ring terminals] L4_W m1]
 
-# Join the substrate rings under the PMOS pair's well
+# Join the substrate rings under the PMOS pairs' wells
 lassign [dict get $rings L1 ring] ax1 ay1 - -
 lassign [dict get $rings L3 ring] bx1 by1 - -
-lassign [dict get $rings L2 bbox] - wy1 - -
-set y [expr {min($ay1, $wy1) - 2.0}]
+set bottoms [lmap name {L1 L2 L3 L5} {lindex [dict get $rings $name bbox] 1}]
+set y [expr {[tcl::mathfunc::min {*}$bottoms] - 2.0}]
 foreach rect [list [list $ax1 $y $bx1 [expr {$y + 0.5}]] \
         [list $ax1 $y [expr {$ax1 + 0.5}] $ay1] \
         [list $bx1 $y [expr {$bx1 + 0.5}] $by1]] {
@@ -58,3 +59,4 @@ foreach rect [list [list $ax1 $y $bx1 [expr {$y + 0.5}]] \
 
 winds::layout::pin VSS m1 [lindex [dict get $rings L1 terminals] 0 2]
 winds::layout::pin VDD m1 [lindex [dict get $rings L2 terminals] 0 2]
+winds::layout::pin L5_B m1 [lindex [dict get $rings L5 terminals] 0 2]

@@ -176,6 +176,50 @@ tcltest::test wiring-cli-no-pairs {a netlist with no pairs is a usage error} -bo
     list [lindex [runTool [input small.spice]] 0] [lindex [runTool] 0]
 } -result {2 2}
 
+# Draw two Metal2 tracks in Magic and return the capacitor between them and
+# the wiring total of the first track
+proc extractTracks {length width space} {
+    global env root scratch
+    set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    if {[auto_execok magic] eq ""} {
+        error "magic is not on PATH"
+    }
+    if {![file readable $magicrc]} {
+        error "the kit's Magic startup file $magicrc is missing"
+    }
+    set work [file join $scratch tracks_$space]
+    file mkdir $work
+    set env(PDK) ihp-sg13g2
+    set env(WINDS_TRACKS) [list $length $width $space]
+    puts "  magic: drawing [input tracks.tcl], $space um apart"
+    cd $work
+    set status [catch {exec timeout 300 magic -dnull -noconsole -rcfile $magicrc [input tracks.tcl] </dev/null 2>@1} log]
+    cd $root
+    set netlist [file join $work tracks.spice]
+    if {$status || ![file exists $netlist]} {
+        error "magic did not extract the tracks: $log"
+    }
+
+    # Pick the coupling capacitor and the first track's own capacitors
+    set coupling {}
+    set own 0.0
+    foreach capacitor [winds::wiring::capacitors $netlist] {
+        lassign $capacitor name first second value
+        if {[lsort [list $first $second]] eq {TRACK_A TRACK_B}} {
+            lappend coupling $value
+        }
+        if {"TRACK_A" in [list $first $second]} {
+            set own [expr {$own + $value}]
+        }
+    }
+    if {[llength $coupling] != 1} {
+        error "expected one capacitor between TRACK_A and TRACK_B, found [llength $coupling]"
+    }
+    set total [dict get [winds::wiring::read $netlist] TRACK_A]
+    puts [format "  TRACK_A total %.4f fF, of which %.4f fF to TRACK_B" [expr {$total * 1e15}] [expr {[lindex $coupling 0] * 1e15}]]
+    return [list [lindex $coupling 0] $total $own]
+}
+
 # Hand estimate of the coupling between two Metal2 tracks of length L, width w,
 # thickness t and spacing s, from the SG13G2 Process Specification: t = TMET2
 # (section 2.16), and the oxide permittivity as the Metal2-Metal3 area
@@ -195,54 +239,23 @@ tcltest::test wiring-hand {extracted Metal2 coupling agrees with the hand estima
     set modulus [expr {$space / ($space + 2.0 * $width)}]
     set fringe [expr {[ellipticK [expr {sqrt(1.0 - $modulus * $modulus)}]] / [ellipticK $modulus]}]
     set hand [expr {$permittivity * $length * ($thickness / $space + $fringe) * 1e-18}]
-
-    # Draw and extract the tracks in Magic
-    set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    if {[auto_execok magic] eq ""} {
-        error "magic is not on PATH"
-    }
-    if {![file readable $magicrc]} {
-        error "the kit's Magic startup file $magicrc is missing"
-    }
-    set work [file join $scratch tracks]
-    file mkdir $work
-    set env(PDK) ihp-sg13g2
-    set env(WINDS_TRACKS) [list $length $width $space]
-    puts "  magic: drawing [input tracks.tcl]"
-    cd $work
-    set status [catch {exec timeout 300 magic -dnull -noconsole -rcfile $magicrc [input tracks.tcl] </dev/null 2>@1} log]
-    cd $root
-    set netlist [file join $work tracks.spice]
-    if {$status || ![file exists $netlist]} {
-        error "magic did not extract the tracks: $log"
-    }
-
-    # Compare the coupling capacitor with the hand estimate
-    set coupling {}
-    foreach capacitor [winds::wiring::capacitors $netlist] {
-        lassign $capacitor name first second value
-        if {[lsort [list $first $second]] eq {TRACK_A TRACK_B}} {
-            lappend coupling $value
-        }
-    }
-    if {[llength $coupling] != 1} {
-        error "expected one capacitor between TRACK_A and TRACK_B, found [llength $coupling]"
-    }
-    set coupling [lindex $coupling 0]
+    lassign [extractTracks $length $width $space] coupling total own
     set ratio [expr {$coupling / $hand}]
     puts [format "  coupling: extracted %.4f fF, hand %.4f fF, ratio %.3f" [expr {$coupling * 1e15}] [expr {$hand * 1e15}] $ratio]
-
-    # Check that the net total holds the coupling and the track's own capacitor to the substrate
-    set totals [winds::wiring::read $netlist]
-    set own 0.0
-    foreach capacitor [winds::wiring::capacitors $netlist] {
-        lassign $capacitor name first second value
-        if {"TRACK_A" in [list $first $second]} {
-            set own [expr {$own + $value}]
-        }
-    }
-    puts [format "  TRACK_A total %.4f fF" [expr {[dict get $totals TRACK_A] * 1e15}]]
-    list [expr {abs($ratio - 1.0) <= 0.35}] [expr {abs([dict get $totals TRACK_A] - $own) <= 1e-6 * $own && $own > $coupling}]
+    list [expr {abs($ratio - 1.0) <= 0.35}] [expr {abs($total - $own) <= 1e-6 * $own && $own > $coupling}]
 } -result {1 1}
+
+# The pair's own tracks are 0.3 um wide at a 0.6 um pitch, so 0.3 um apart.
+# Hand value from the kit's Metal2 sidewall capacitance in its Magic
+# extraction rules, 40.981 aF/um with an offset of -0.033 um, which Magic
+# turns into value x L / (s + offset).
+tcltest::test wiring-hand-drawn {coupling at the pair's track spacing against the kit's sidewall figure} -body {
+    lassign {20.0 0.3 0.3} length width space
+    set hand [expr {40.981 * $length / ($space - 0.033) * 1e-18}]
+    lassign [extractTracks $length $width $space] coupling
+    set ratio [expr {$coupling / $hand}]
+    puts [format "  coupling: extracted %.4f fF, hand %.4f fF, ratio %.3f" [expr {$coupling * 1e15}] [expr {$hand * 1e15}] $ratio]
+    expr {abs($ratio - 1.0) <= 0.35}
+} -result 1
 
 tcltest::cleanupTests

@@ -14,8 +14,13 @@ if {[catch {source [file join $root cells $cell.tcl]} message]} {
     exit 1
 }
 
-# Write the views
-file mkdir [file join $root build mag] [file join $root build gds]
+# Write the views and the matched nets
+file mkdir [file join $root build mag] [file join $root build gds] [file join $root build matched]
+set channel [open [file join $root build matched $cell.txt] w]
+foreach pair $winds::layout::matched {
+    puts $channel $pair
+}
+close $channel
 select top cell
 puts "build $cell: writing views"
 cd [file join $root build mag]

@@ -11,6 +11,9 @@ namespace eval winds::layout {
 
     # Current frame: offset in nm and vertical flip about the frame's own height
     variable frame {dx 0 dy 0 flip 0 height 0}
+
+    # Net pairs that must carry equal wiring, in drawing order
+    variable matched {}
 }
 
 proc winds::layout::nm {um} {

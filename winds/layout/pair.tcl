@@ -74,6 +74,8 @@ proc winds::layout::pair {args} {
         A [dict create d [dict get $nets d1] g [dict get $nets g1] s [dict get $nets s]] \
         B [dict create d [dict get $nets d2] g [dict get $nets g2] s [dict get $nets s]]]
     dict with nets {}
+    variable matched
+    lappend matched [list $d1 $d2] [list $g1 $g2]
     set base [dict create type [dict get $args type] w [dict get $args w] l [dict get $args l] \
         nets $devnets dummy $bulk sdorder [list $s $d1 $d2] gateorder [list $g1 $g2]]
 
@@ -155,7 +157,7 @@ proc winds::layout::ringed {args} {
     set well [expr {[dict get $params type] eq "sg13_hv_pmos" ? 0.62 : 0.0}]
     dict set params x [um [nm [expr {$left + $well + $width + $margin + [dict get $plan reach]}]]]
     set pair [pair $params]
-    set ring [guardring type [dict get $params type] width $width \
+    set ring [guardring type [dict get $params type] width $width net [dict get $plan bulk] \
         box [grow [dict get $pair bbox] $margin] \
         taps [findall [dict get $pair terminals] [dict get $plan bulk] m1]]
     return [dict create pair $pair ring $ring]

@@ -24,10 +24,10 @@ On a fresh machine two commands do all the work:
 
 ```
 make          # builds every layout into build/mag/CELL.mag and build/gds/CELL.gds
-make test     # runs the unit tests, then signoff run on every configuration
+make test     # runs signoff run on every configuration, then the unit tests
 ```
 
-`make test` runs sign-off whatever the unit tests gave, and fails when either fails. `.ci/run` installs what the project uses, runs both commands, prints the time of each stage and ends with the list of open items in `signoff/pending`.
+`make test` runs the unit tests whatever sign-off gave, and fails when either fails. The unit tests come second because `tests/wiring_cells.test` measures the netlists that sign-off extracted. `.ci/run` installs what the project uses, runs both commands, prints the time of each stage and ends with the list of open items in `signoff/pending`.
 
 A sign-off run ends in one verdict line. SIGNOFF PASS is the only signed-off result. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, which is the normal state while blocks are still being built.
 
@@ -44,7 +44,7 @@ winds::layout::guardring type sg13_hv_nmos box [winds::layout::grow [dict get $p
     taps [winds::layout::findall [dict get $pair terminals] VSS m1]
 ```
 
-Every generator checks all its parameters before it draws. A bad value stops the build with a message that names the parameter, the value and the limit, for example `winds::layout::pair: l = 0.4 is below the minimum of 0.45 um (the kit's minimum for sg13_hv_nmos, rule Gat.a3)`.
+Every generator checks all its parameters before it draws. A bad value stops the build with a message that names the parameter, the value and the limit, for example `winds::layout::pair: l = 0.4 is below the minimum of 0.45 um (the kit's minimum for sg13_hv_nmos, rule Gat.a3)`. Numbers are plain decimals. Tcl would read `0x10`, `0b1` and `010` as numbers too, and `010` as octal eight, so such values are refused.
 
 Each generator returns a dictionary. Its `terminals` entry is a list of `{net layer {x1 y1 x2 y2}}`, and its `bbox` entry is the extent of what was drawn.
 
@@ -63,27 +63,34 @@ Draws one diffusion strip of gate fingers. Each letter of the pattern is a finge
 | `x`, `y` | lower left corner of the diffusion, um | default 0 |
 | `flip` | 1 puts the gates above the diffusion | default 0 |
 | `sdorder`, `gateorder` | order of the Metal2 tracks, nearest the diffusion first | default: order of appearance |
+| `sdstraps` | `own`: each source and drain strap ends at the farthest track of its net; `outer`: every strap reaches the outermost track | default `own` |
 | `reach` | how far the tracks run past the diffusion, um | 0 to 100 |
 
-Gate contacts lie below the diffusion and source and drain contacts on it. Each net gets one horizontal Metal2 track, above the row for sources and drains and below it for gates.
+Gate contacts lie below the diffusion and source and drain contacts on it. Each net gets a horizontal Metal2 track, above the row for sources and drains and below it for gates. A net may be named more than once in `sdorder` or `gateorder` to get a track at each place, and the dummy net may be named in `gateorder`, in which case the dummy gates are strapped to its tracks as well.
 
 ### `winds::layout::pair`
 
-Draws a common-centroid differential pair with dummies at both ends of every row. One row repeats ABBA. Two rows are cross-coupled: the upper row is the lower one with A and B exchanged, and it is flipped so that the source and drain tracks of both rows meet between them. Metal3 columns beside the rows join the like tracks of the two rows.
+Draws a common-centroid differential pair with dummies at both ends of every row, routed so that the two drains carry the same wiring, and so do the two gates.
+
+Two rows are cross-coupled. The lower row repeats ABBA, and the upper row is the lower one with A and B exchanged, flipped so that the source and drain tracks of both rows meet between them. The upper row also takes its tracks in the opposite order (source, D2, D1 against source, D1, D2, and G2, G1 against G1, G2), so each drain and each gate holds one inner and one outer track, and each row ends in the drain of a different device. Metal3 columns beside the rows join the like tracks of the two rows: the source on both sides, D1 and G1 on the left, D2 and G2 on the right.
+
+One row repeats AABBBBAA, so it ends in sources, both drains hold as many contacts, and the dummies sit on the source. A source track lies on both sides of the two drain tracks and a bulk track on both sides of the two gate tracks, so both drains and both gates have the same neighbours, and every source and drain strap reaches the outer source track.
 
 | Parameter | Meaning | Range |
 |---|---|---|
 | `type`, `w`, `l` | as for a row | |
-| `fingers` | fingers of each device | 2 to 64, even |
+| `fingers` | fingers of each device | one row: 4 to 64, a multiple of 4; two rows: 2 to 64, even |
 | `rows` | 1 or 2 | default 1 |
 | `dummies` | dummy fingers at each end of a row | 1 to 4, default 1 |
-| `nets` | `d1`, `d2`, `g1`, `g2`, `s` | default `D1 D2 G1 G2 S` |
-| `bulk` | net of the dummy gate pads | default `VSS` (NMOS) or `VDD` (PMOS) |
+| `nets` | `d1`, `d2`, `g1`, `g2`, `s`, five different nets | default `D1 D2 G1 G2 S` |
+| `bulk` | net of the dummy gates and of the bulk tracks, none of the five pair nets | default `VSS` (NMOS) or `VDD` (PMOS) |
 | `x`, `y` | lower left corner of the first row's diffusion | default 0 |
+
+The dummy gate pads are returned as Metal1 terminals on the bulk net, for you to tie to the bulk. `ringed` ties them to its ring.
 
 ### `winds::layout::ringed`
 
-Draws a pair inside its own guard ring and ties the dummy gates to the ring. It takes the pair's parameters, except `x`, and three of its own: `left` (the outer left edge of the ring, or of the n-well around a PMOS ring), `margin` (room between the pair and the ring, 0.6 to 10 um, default 0.6) and `width` (the ring width). It returns the dictionaries of both as `pair` and `ring`.
+Draws a pair inside its own guard ring and ties the dummy gates to the ring. It takes the pair's parameters, except `x`, which it refuses, and three of its own: `left` (the outer left edge of the ring, or of the n-well around a PMOS ring), `margin` (room between the pair and the ring, 0.6 to 10 um, default 0.6) and `width` (the ring width). It returns the dictionaries of both as `pair` and `ring`.
 
 ### `winds::layout::guardring`
 
@@ -103,13 +110,34 @@ The minimum width comes from the thick-oxide marker. The marker reaches 0.27 um 
 
 | Cell | Contents | Area, um2 |
 |---|---|---|
-| `winds_pair_test` | N1, the op-amp input pair at 60 um2 of gate per device (four 5 um by 3 um fingers, two rows), in a p+ ring; N2, a small NMOS pair (two 1 um by 0.45 um fingers, one row), in a p+ ring; P1, a PMOS pair (four 2.5 um by 1.3 um fingers, two rows) in its n-well with an n+ ring | 1173.8 |
+| `winds_pair_test` | N1, the op-amp input pair at 60 um2 of gate per device (four 5 um by 3 um fingers, two rows), in a p+ ring; N2, a small NMOS pair (four 0.5 um by 0.45 um fingers, one row), in a p+ ring; P1, a PMOS pair (four 2.5 um by 1.3 um fingers, two rows) in its n-well with an n+ ring | 1293.1 |
 | `winds_guardring_test` | one NMOS in a p+ ring and one PMOS in an n+ ring, both rings at the minimum width | 78.2 |
-| `winds_limits_test` | the generators at their limits: an NMOS pair at the minimum finger width and length in one row; a PMOS pair at its minimum size in two rows with four dummies at each end; a row with odd end runs (DAAABBBD) in a ring of the maximum width; an empty n-well ring at the smallest box | 836.2 |
+| `winds_limits_test` | the generators at their limits: an NMOS pair at the minimum finger width and length and the fewest fingers of one row (four); a PMOS pair at its minimum size and the fewest fingers of two rows (two), with four dummies at each end; a row with odd end runs (DAAABBBD) in a ring of the maximum width; an empty n-well ring at the smallest box; a PMOS pair at the minimum size with the most fingers in one row (64), on a bulk net of its own | 2879.5 |
 
-Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS` and the PMOS rings are `VDD`.
+Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`.
 
-In a single row the pattern ABBA puts device A at both ends, so both end dummies share the drain of A and add their diffusion and gate overlap to that net only. Two cross-coupled rows share the dummies evenly between the two drains.
+## Matched wiring
+
+The two drains of a pair must carry the same wiring capacitance, and so must the two gates, because a fully differential loop filter needs both halves alike. The library's limit is 5% between the matched nets of a primitive, taken as |Ca - Cb| / min(Ca, Cb).
+
+`tools/matched_wiring.tcl` reads an extracted netlist and a list of net pairs, sums every capacitor on each net (to the substrate, to the ring and to every other net, the other net of the pair included), and prints each net's figure and the imbalance. Every call of `winds::layout::pair` records its two net pairs, the build writes them to `build/matched/CELL.txt`, and `tests/wiring_cells.test` judges each pair on the netlist that `signoff run` extracted. The figures below are from that test after `signoff run signoff/primitives.toml`.
+
+| Cell | Pair | Net figures, fF | Imbalance |
+|---|---|---|---|
+| `winds_pair_test` | N1_D1 / N1_D2 | 19.50 / 19.50 | 0.00% |
+| | N1_G1 / N1_G2 | 21.89 / 21.88 | 0.03% |
+| | N2_D1 / N2_D2 | 3.75 / 3.75 | 0.07% |
+| | N2_G1 / N2_G2 | 4.15 / 4.08 | 1.69% |
+| | P1_D1 / P1_D2 | 12.13 / 12.13 | 0.00% |
+| | P1_G1 / P1_G2 | 10.89 / 10.89 | 0.05% |
+| `winds_limits_test` | L1_D1 / L1_D2 | 3.69 / 3.69 | 0.08% |
+| | L1_G1 / L1_G2 | 4.09 / 4.02 | 1.66% |
+| | L2_D1 / L2_D2 | 10.34 / 10.34 | 0.01% |
+| | L2_G1 / L2_G2 | 6.73 / 6.72 | 0.12% |
+| | L5_D1 / L5_D2 | 47.37 / 47.41 | 0.09% |
+| | L5_G1 / L5_G2 | 49.46 / 51.05 | 3.23% |
+
+Two rows balance to within rounding, because exchanging the rows and the two devices maps the layout onto itself. One row cannot be balanced that way. Device A holds both row ends, next to the dummies, and one gate track lies nearer the devices than the other, so the gates of a row differ by a few percent. The bulk tracks around the gate tracks keep this difference below the limit, and they add wiring capacitance to the gates (N2 rises from 1.8 fF to 4.1 fF a gate). Where gate capacitance matters more than the last percent of matching, use two rows.
 
 ## Tests
 
@@ -122,8 +150,12 @@ In a single row the pattern ABBA puts device A at both ends, so both end dummies
 | `tests/layout_draw.test` | a row and ring drawn in Magic: terminals, and the devices that extraction finds |
 | `tests/driver.test` | the test driver itself |
 | `tests/pending_history.test` | the history of `signoff/pending`: a row once removed never comes back |
+| `tests/matched_wiring.test` | the matched-wiring measurement: the limit, either net the larger, garbled and missing input, and two hand calculations of Metal2 coupling |
+| `tests/wiring_cells.test` | every matched pair of every built cell, on the netlists that sign-off extracted |
 | `tests/build.test` | the build stops with a message on a wrong kit |
 
 ## Open items
 
 `signoff/pending` lists every specification row not met yet and every cell, bench, view and fault not built yet. CI prints it at the end of each run.
+
+A row once removed never comes back. `tools/pending_history.tcl` reads every version of the list along the first-parent history and judges the current one. A key in the current list fails when an earlier version removed it, or removed a wildcard row that covers it (removing `opamp:spec:*` and adding `opamp:spec:dc_gain*` later fails). Narrowing a row in one commit, such as `opamp:spec:gbw*` to `opamp:spec:gbw`, is not a return. A row that came back and was removed again in a later commit is printed and does not fail, and so is a garbled line in an old version, while a garbled line in the current list fails. Rows whose reason starts with `tool:` may come and go. A `winds:miss:NAME` row returns only as the same key, because the removed `winds:miss:*` row was the permission to list misses, not an item.

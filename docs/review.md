@@ -1,6 +1,6 @@
 # Review table
 
-The design review of the plan found twelve faults (DR1 to DR12), and every finding needs a test or a run that would fail if the fault came back. This table names that test or run for each finding. Where the part that will hold it is not built yet, the table names that part, and its row stays in `signoff/pending`.
+The design review of the plan found sixteen faults (DR1 to DR16) in three rounds, and every finding needs a test or a run that would fail if the fault came back. This table names that test or run for each finding. Where the part that will hold it is not built yet, the table names that part, and its row stays in `signoff/pending`.
 
 ## Findings of the first review
 
@@ -13,8 +13,8 @@ The design review of the plan found twelve faults (DR1 to DR12), and every findi
 | DR5 | The nulling resistor M8 did not track M6. | Phase margin at all three corners after extraction, and `[[fault]] m6_shrink`. | not built yet (`opamp:spec:phase_margin*`, `winds:fault:m6_shrink`) |
 | DR6 | Supply current and the speed rows pulled against each other across corners. | The current table of `docs/sizing.md` against the simulated branch currents, and the supply-current row at ss_hot. | not built yet (`winds:sizing:own_design`, `opamp:spec:supply_current*`) |
 | DR7 | Nothing held the bias start-up. | `spec:startup` at three corners, and `[[fault]] startup_cut`. | not built yet (`opamp:spec:startup*`, `winds:fault:startup_cut`) |
-| DR8 | A listed miss would have turned CI red. | `tests/driver.test`: an unlisted failure, a listed failure, a stale listed row, a garbled row (no reason, and a wildcard), a row naming no case, a missing list, a file that dies and a skipped case. `make test` runs sign-off whatever the unit tests gave. | covered |
-| DR9 | A met row could be listed again. | `tests/pending_history.test`: a re-added row, a dropped row, a row back only in the working tree, a `tool:` row, a garbled line, a missing file, a shallow clone, and the project's own history, which gates CI. | covered |
+| DR8 | A listed miss would have turned CI red. | `tests/driver.test`: an unlisted failure, a listed failure, a stale listed row, a garbled row (no reason, and a wildcard), a row naming no case, a missing list, a file that dies and a skipped case. `make test` runs sign-off and then the unit tests, each whatever the other gave. | covered |
+| DR9 | A met row could be listed again. | `tests/pending_history.test`: a re-added row still present and one mended by a later commit, a dropped row, a row back only in the working tree, a `tool:` row, a removed wildcard covering a later key, a narrowing and a later re-widening, misses, garbled and doubled lines in old and current versions, a missing file, a shallow clone, and the project's own history, which gates CI. | covered |
 | DR10 | CI could not end within 60 minutes on two cores. | `.ci/run` prints the time of every stage, and `make test` the time of the unit tests and of each sign-off configuration. Full characterisation stays out of CI. | covered for the primitives; the op-amp and integrator budgets come with those blocks |
 | DR11 | The nine steps give too little gate area for the offset row. | `winds_pair_test` holds the input pair at 60 um2 of gate per device (N1) through DRC, LVS and extraction. The offset row with 40 samples and the sizing's estimate come with the op-amp. | layout covered; offset row not built yet (`opamp:spec:offset*`) |
 | DR12 | The worked example cannot be reached from the paper's Table I. | The worked-example unit test of the hand sizing. | not built yet (`winds:sizing:worked_example`) |
@@ -28,3 +28,25 @@ Three cases were raised by reading the plan. None of the blocks they concern is 
 **Early clock phases for bottom-plate sampling.** Bottom-plate sampling works only when the switch on the common-mode side of the sampling capacitor opens before the input switch. With two phases and their complements alone, both switches open on the same edge, and the input switch's charge, which depends on the signal, enters the capacitor as distortion that the loop does not suppress. The integrator must take early-falling versions of both phases, with their complements, as ports (or make them in an internal delay circuit), drive the common-mode-side and summing-node switches from them, and the cell's description must state the edge order.
 
 **Clamping the trim code.** Refusing to clamp the computed code fails parts that code 15 (or 0) would bring into the 20 to 30 MHz window, such as a part at ff_cold with 6% of bias mismatch, which computes code 16 and stays at about 33 MHz at code 8 while code 15 would give about 25.6 MHz. That weakens the design to catch a fault. A clamp does not hide a reversed trim either, because at tt a reversed part computes code 18, is clamped to 15 and lands at about 19.4 MHz. The calibration must clamp the computed code to 0 to 15, measure again, and fail the part only when GBW is then outside 20 to 30 MHz. The bit order is checked by the sixteen-code `trim` sweep, and `[[fault]] trim_reversed` must still fail `spec:gbw`, which `docs/trim.md` will show by hand calculation with the clamp in place.
+
+## Findings of the second and third reviews
+
+| DR | Finding | Test or run | State |
+|---|---|---|---|
+| DR13 | The integrator had no feedback input. | `integ` bench figures for the input and the feedback path at three corners, and a short closed-loop run with a one-bit quantiser model. | not built yet (`winds:cell:winds_integrator`, `winds:bench:integ`) |
+| DR14 | Bottom-plate sampling had no early phases. | An `integ` case with the early phase delayed onto the late one, against the correct order. | not built yet (`winds:cell:winds_integrator`, `winds:bench:integ`) |
+| DR15 | Refusing to clamp the trim code failed good parts. | `[[fault]] trim_reversed` fails `spec:gbw` with the clamp in place, the `trim` sweep at tt, and the hand calculation in `docs/trim.md`. | not built yet (`winds:trim:calibration`, `winds:fault:trim_reversed`, `winds:bench:trim`) |
+| DR16 | With the clamp, R0 = 16 RLSB let a reversed trim pass. | `[[fault]] trim_reversed` with R0 = 8 RLSB, and `docs/trim.md` with the design's own GBW at code 8 per corner. | not built yet (`winds:fault:trim_reversed`) |
+
+## Repair of the first cells
+
+The first cells were repaired in three parts after a probe of twenty pairs with random legal parameters found unequal wiring on the matched nets, parameter values that the checks let through, and a history check that a mended mistake could turn red for good.
+
+| Part | Finding | Test or run | State |
+|---|---|---|---|
+| Matched wiring | The fixed track order (source, D1, D2) put the D1 track beside the source, and the two drains of a common-centroid pair differed by 60% to 76% in wiring capacitance. | Two rows take their tracks in opposite orders, and one row repeats AABBBBAA with a source track on both sides of the drains and a bulk track on both sides of the gates. `tools/matched_wiring.tcl` measures every pair that a cell draws (`tests/wiring_cells.test` on the netlists of `signoff run signoff/primitives.toml`), against the 5% limit in the README. `tests/matched_wiring.test` tests the measurement and compares it with two hand calculations of Metal2 coupling. | covered; worst pair 3.23% (L5 gates) |
+| Matched wiring, one row | One row cannot balance two fingers a device: device A holds both drain ends and one more contact. | One row takes a multiple of four fingers a device (`pair-fingers-few`, `pair-fingers-six`); two rows take two. | covered |
+| Parameter checks | `ringed` took `x` and dropped it; hexadecimal (and octal, binary) numbers passed; a bulk on one of the pair's own nets passed; a channel just too long gave the reason of the minimum. | `ringed-x`, `number-hex-w`, `number-hex-fingers`, `number-octal-fingers`, `number-octal-w`, `number-binary-dummies`, `number-hex-box`, `pair-bulk-d1` to `pair-bulk-s`, `reason-l-max` and `reason-w-max` in `tests/layout_params.test`. | covered |
+| Ring net of `ringed` | `ringed` drew its ring on the type's default net whatever bulk it was given, so the dummy gates of a pair with a bulk of its own were tied to VDD or VSS. | The ring takes the pair's bulk. L5 of `winds_limits_test` sits on `L5_B`, which LVS holds. | covered |
+| Pending history | A re-added row, or a garbled line, in any commit failed every later run, even after a later commit mended it. | `tools/pending_history.tcl` judges the current list. `tests/pending_history.test` holds a mended re-add (passes, printed), a standing re-add (fails), an old garbled line (printed), a current garbled line (fails), a wildcard removal covering a later key (fails), a narrowing in one commit (passes) and a later re-widening (fails). | covered |
+
