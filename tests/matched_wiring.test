@@ -104,11 +104,11 @@ tcltest::test wiring-missing-net {a net with no capacitor fails and is named} -b
 
 tcltest::test wiring-missing-file {a missing netlist fails and is named} -body {
     failure {winds::wiring::read [input absent.spice]}
-} -returnCodes error -match glob -result "cannot read [input absent.spice]: *"
+} -returnCodes error -result "winds::netlist: cannot read [input absent.spice]"
 
 tcltest::test wiring-garbled-value {a value that is not a number fails with its line} -body {
     failure {winds::wiring::read [input garbled_value.spice]}
-} -returnCodes error -result "[input garbled_value.spice] line 4: capacitor C2: '1.2.3f' is not a number"
+} -returnCodes error -result "[input garbled_value.spice] line 4: capacitor C2: winds::netlist: '1.2.3f' is not a SPICE number"
 
 tcltest::test wiring-missing-node {a capacitor with one node fails with its line} -body {
     failure {winds::wiring::read [input missing_node.spice]}
@@ -127,8 +127,8 @@ tcltest::test wiring-two-cells {capacitors in two subcircuits fail} -body {
 } -returnCodes error -match glob -result "[input two_cells.spice] line 7: capacitors in two subcircuits ('inner' and 'outer')*"
 
 tcltest::test wiring-unknown-scale {a value with an unknown scale fails} -body {
-    failure {winds::wiring::number 3x}
-} -returnCodes error -result {'3x' has an unknown scale 'x'}
+    failure {winds::netlist::value 3x}
+} -returnCodes error -result {winds::netlist: '3x' has an unknown scale 'x'}
 
 tcltest::test wiring-suffixes {each value form gives the right farads} -body {
     set totals [winds::wiring::read [input suffixes.spice]]

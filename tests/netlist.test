@@ -13,6 +13,12 @@ tcltest::test netlist-value-micro {a value in um} -body {
 tcltest::test netlist-value-meg {meg is not milli} -body {
     list [winds::netlist::value 2meg] [winds::netlist::value 2m]
 } -result {2000000.0 0.002}
+tcltest::test netlist-value-octal {a leading zero is decimal, not octal} -body {
+    list [format %.6g [winds::netlist::value 010u]] [winds::netlist::value 010]
+} -result {1e-05 10.0}
+tcltest::test netlist-value-unit {a unit after the scale is dropped, an unknown scale is refused} -body {
+    list [format %.6g [winds::netlist::value 1.5fF]] [catch {winds::netlist::value 5V} message] $message
+} -result {1.5e-15 1 {winds::netlist: '5V' has an unknown scale 'v'}}
 tcltest::test netlist-value-garbled {a value that is not a number} -body {
     winds::netlist::value u5
 } -returnCodes error -result {winds::netlist: 'u5' is not a SPICE number}

@@ -1,8 +1,9 @@
 # Matched wiring capacitance
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] winds netlist.tcl]
+
 namespace eval winds::wiring {
     variable limit 5.0
-    variable scales {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     variable usage "usage: tclsh tools/matched_wiring.tcl NETLIST NETA NETB ?NETA NETB ...?"
 }
 
@@ -12,64 +13,9 @@ proc winds::wiring::say {text} {
     flush stdout
 }
 
-# Convert a SPICE number with its scale suffix
-proc winds::wiring::number {text} {
-    variable scales
-    if {![regexp {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)([A-Za-z]*)$} $text -> mantissa letters]} {
-        error "'$text' is not a number"
-    }
-
-    # Scan the mantissa rather than hand it to expr, which reads a leading zero as octal
-    scan $mantissa %g value
-    set scale 1.0
-    if {$letters ne ""} {
-        set scale ""
-        foreach {suffix factor} $scales {
-            if {[string match $suffix* [string tolower $letters]]} {
-                set scale $factor
-                break
-            }
-        }
-        if {$scale eq ""} {
-            error "'$text' has an unknown scale '$letters'"
-        }
-    }
-    set value [expr {$value * $scale}]
-    if {!($value > -Inf && $value < Inf)} {
-        error "'$text' is out of range"
-    }
-    return $value
-}
-
 # Read the capacitors of a netlist as name, two nodes and farads
 proc winds::wiring::capacitors {path} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read $path: $channel"
-    }
-    set status [catch {::read $channel} text]
-    close $channel
-    if {$status} {
-        error "cannot read $path: $text"
-    }
-
-    # Join continuation lines, keeping the number of the first line
-    set statements {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $statements]} {
-                error "$path line $number: a continuation line with no line to continue"
-            }
-            lset statements end 1 "[lindex $statements end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend statements [list $number $line]
-    }
+    set statements [winds::netlist::statements $path]
 
     # Check each capacitor line
     set found {}
@@ -94,7 +40,7 @@ proc winds::wiring::capacitors {path} {
             error "$path line $number: capacitor line '$line' is not a name, two nodes and a value"
         }
         lassign $words name first second text
-        if {[catch {number $text} value]} {
+        if {[catch {winds::netlist::value $text} value]} {
             error "$path line $number: capacitor $name: $value"
         }
         if {$value < 0} {

@@ -8,39 +8,67 @@ proc winds::netlist::fail {message} {
 
 # Value of a SPICE number with its scale suffix
 proc winds::netlist::value {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    set text [string tolower $text]
-    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*$} $text -> number suffix]} {
+    set scales {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([A-Za-z]*)$} $text -> mantissa letters]} {
         fail "'$text' is not a SPICE number"
     }
-    if {$suffix eq ""} {
-        return [expr {double($number)}]
+
+    # Scan the mantissa, because expr reads a leading zero as octal
+    scan $mantissa %g number
+    set letters [string tolower $letters]
+    set scale 1.0
+    if {$letters ne ""} {
+        set scale ""
+        foreach {suffix factor} $scales {
+            if {[string match $suffix* $letters]} {
+                set scale $factor
+                break
+            }
+        }
+        if {$scale eq ""} {
+            fail "'$text' has an unknown scale '$letters'"
+        }
     }
-    return [expr {$number * [dict get $scales $suffix]}]
+    set number [expr {$number * $scale}]
+    if {!($number > -Inf && $number < Inf)} {
+        fail "'$text' is out of range"
+    }
+    return $number
 }
 
-# Instance lines of a file, continuations joined
-proc winds::netlist::read {path} {
-    if {![file readable $path]} {
-        fail "cannot read schematic $path"
+# Statements of a file with the number of each first line, continuations joined
+proc winds::netlist::statements {path} {
+    if {[catch {open $path} channel]} {
+        fail "cannot read $path"
     }
-    set channel [open $path]
-    set lines {}
-    foreach line [split [::read $channel] \n] {
+    set text [::read $channel]
+    close $channel
+    set statements {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
         if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                fail "$path starts with a continuation line"
+            if {![llength $statements]} {
+                fail "$path line $number continues no line"
             }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            lset statements end 1 "[lindex $statements end 1] [string range $line 1 end]"
             continue
         }
-        lappend lines $line
+        lappend statements [list $number $line]
     }
-    close $channel
+    return $statements
+}
+
+# Instances of a schematic by name
+proc winds::netlist::read {path} {
+    if {![file readable $path]} {
+        fail "cannot read schematic $path"
+    }
+    set lines [lmap statement [statements $path] {lindex $statement 1}]
     set devices [dict create]
     foreach line $lines {
         set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
