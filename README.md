@@ -90,7 +90,7 @@ The dummy gate pads are returned as Metal1 terminals on the bulk net, for you to
 
 ### `winds::layout::ringed`
 
-Draws a pair inside its own guard ring and ties the dummy gates to the ring. It takes the pair's parameters, except `x`, which it refuses, and three of its own: `left` (the outer left edge of the ring, or of the n-well around a PMOS ring), `margin` (room between the pair and the ring, 0.6 to 10 um, default 0.6) and `width` (the ring width). It returns the dictionaries of both as `pair` and `ring`.
+Draws a pair inside its own guard ring, on the pair's bulk net, and ties the dummy gates to the ring. It takes the pair's parameters, except `x`, which it refuses, and three of its own: `left` (the outer left edge of the ring, or of the n-well around a PMOS ring), `margin` (room between the pair and the ring, 0.6 to 10 um, default 0.6) and `width` (the ring width). It returns the dictionaries of both as `pair` and `ring`.
 
 ### `winds::layout::guardring`
 
