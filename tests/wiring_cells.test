@@ -21,7 +21,8 @@ foreach path [lsort [glob -directory [file join $root signoff] *.toml]] {
     }
 }
 
-# Judge one pair on the netlist that sign-off extracted
+# Judge one pair on the netlist that sign-off extracted, read once a cell
+set totals [dict create]
 proc judgeCell {cell pair} {
     global root configs
     if {![dict exists $configs $cell]} {
@@ -36,7 +37,11 @@ proc judgeCell {cell pair} {
     if {![file exists $layout] || [file mtime $netlist] < [file mtime $layout]} {
         error "$netlist is older than $layout; run signoff run signoff/$config.toml again"
     }
-    set result [lindex [winds::wiring::judge [winds::wiring::read $netlist] [list $pair]] 0]
+    global totals
+    if {![dict exists $totals $netlist]} {
+        dict set totals $netlist [winds::wiring::read $netlist]
+    }
+    set result [lindex [winds::wiring::judge [dict get $totals $netlist] [list $pair]] 0]
     puts "  $cell: [winds::wiring::describe $result]"
     return [expr {[dict get $result pass] ? "pass" : "fail"}]
 }
