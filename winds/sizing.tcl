@@ -1,0 +1,427 @@
+# Hand sizing of the two-stage Miller op-amp
+
+namespace eval winds::sizing {
+    variable here [file dirname [file normalize [info script]]]
+    variable pi [expr {acos(-1.0)}]
+
+    # Device lengths of the own design, by sizing key
+    variable groups {
+        m1 {nmos {M1 M2}}
+        m3 {pmos {M3 M4}}
+        m5 {nmos {M5 M7 M9 M16 M17}}
+        m6 {pmos {M6 M8 M10 M11}}
+        m12 {pmos {M12 M13 M14 M15}}
+    }
+}
+
+proc winds::sizing::fail {message} {
+    return -code error -errorcode {WINDS SIZING} "winds::sizing: $message"
+}
+
+# Checked number of an input dictionary
+proc winds::sizing::take {inputs key {rule positive}} {
+    if {![dict exists $inputs $key]} {
+        fail "missing input '$key'"
+    }
+    set text [string trim [dict get $inputs $key]]
+    if {![string is double -strict $text] || [scan $text %g value] != 1 || !($value > -Inf && $value < Inf)} {
+        fail "input '$key' is not a number: '[dict get $inputs $key]'"
+    }
+    if {$rule eq "positive" && !($value > 0)} {
+        fail "input '$key' must be above zero, not $text"
+    }
+    return $value
+}
+
+proc winds::sizing::ceiling {value} {
+    return [expr {ceil($value - 1e-9)}]
+}
+
+# Step 1: Miller capacitor for p2 at 2.2 GBW
+proc winds::sizing::step1 {cl cc} {
+    set least [expr {0.22 * $cl}]
+    if {!($cc > $least)} {
+        fail [format "step 1: Cc = %.4g pF must be above 0.22 CL = %.4g pF" [expr {$cc * 1e12}] [expr {$least * 1e12}]]
+    }
+    return $least
+}
+
+# Step 2: tail current from the slew rate
+proc winds::sizing::step2 {sr cc} {
+    return [expr {$sr * $cc}]
+}
+
+# Step 3: input pair from GBW
+proc winds::sizing::step3 {gbw cc kn i5} {
+    variable pi
+    set gm1 [expr {2.0 * $pi * $gbw * $cc}]
+    return [dict create gm1 $gm1 wl1 [expr {$gm1 * $gm1 / ($kn * $i5)}]]
+}
+
+# Step 4: mirror load from the largest input
+proc winds::sizing::step4 {i5 kp vdd vin_max vtp_max vtn_min} {
+    set headroom [expr {$vdd - $vin_max - $vtp_max + $vtn_min}]
+    if {!($headroom > 0)} {
+        fail [format "step 4: no overdrive is left for M3 at an input of %.4g V (VDD - Vin(max) - |Vtp|(max) + Vtn(min) = %.4g V)" $vin_max $headroom]
+    }
+    return [expr {$i5 / ($kp * $headroom * $headroom)}]
+}
+
+# Step 5: tail device from the smallest input
+proc winds::sizing::step5 {i5 kn wl1 vin_min vss vtn_max} {
+    set vov1 [expr {sqrt($i5 / ($kn * $wl1))}]
+    set vds5 [expr {$vin_min - $vss - $vov1 - $vtn_max}]
+    if {!($vds5 > 0)} {
+        fail [format "step 5: no saturation voltage is left for M5 at an input of %.4g V (VDS5 = %.4g V)" $vin_min $vds5]
+    }
+    return [dict create vov1 $vov1 vds5 $vds5 wl5 [expr {2.0 * $i5 / ($kn * $vds5 * $vds5)}]]
+}
+
+# Step 6: second stage at VSG6 = VSG4
+proc winds::sizing::step6 {gm1 ratio kp wl4 i5} {
+    set gm6 [expr {$ratio * $gm1}]
+    set gm4 [expr {sqrt($kp * $wl4 * $i5)}]
+    return [dict create gm6 $gm6 gm4 $gm4 wl6 [expr {$wl4 * $gm6 / $gm4}]]
+}
+
+# Step 7: second-stage current
+proc winds::sizing::step7 {gm6 kp wl6} {
+    return [expr {$gm6 * $gm6 / (2.0 * $kp * $wl6)}]
+}
+
+# Step 8: current sink by the current ratio
+proc winds::sizing::step8 {wl5 i6 i5} {
+    return [expr {$wl5 * $i6 / $i5}]
+}
+
+# Step 9: nulling device at the overdrive of M6
+proc winds::sizing::step9 {wl6 cl cc} {
+    return [expr {$wl6 / (1.0 + $cl / $cc)}]
+}
+
+# Constant-gm bias: current and gm17 for a resistor
+proc winds::sizing::bias {kn wl17 resistance {ratio 4}} {
+    if {!($ratio > 1)} {
+        fail "bias: (W/L)16 must be wider than (W/L)17, not $ratio times"
+    }
+    set factor [expr {1.0 - 1.0 / sqrt($ratio)}]
+    set current [expr {2.0 * $factor * $factor / ($kn * $wl17 * $resistance * $resistance)}]
+    return [dict create current $current gm17 [expr {sqrt(2.0 * $kn * $wl17 * $current)}]]
+}
+
+# Constant-gm bias: resistor for a current
+proc winds::sizing::resistor {kn wl17 current {ratio 4}} {
+    if {!($ratio > 1)} {
+        fail "bias: (W/L)16 must be wider than (W/L)17, not $ratio times"
+    }
+    return [expr {(1.0 - 1.0 / sqrt($ratio)) * sqrt(2.0 / ($kn * $wl17 * $current))}]
+}
+
+# Offset step: gate areas for a 3-sigma target
+#
+# The input and load terms share the variance so that the summed gate area
+# is least. Mismatch coefficients are per device, in V um and um.
+proc winds::sizing::offset {target gm_ratio vov1 mismatch} {
+    lassign [offset_terms $gm_ratio $vov1 $mismatch] input load
+    set sigma [expr {$target / 3.0}]
+    set sum [expr {sqrt($input) + sqrt($load)}]
+    return [dict create \
+        area1 [expr {sqrt($input) * $sum / ($sigma * $sigma)}] \
+        area3 [expr {sqrt($load) * $sum / ($sigma * $sigma)}]]
+}
+
+# Offset variance terms of the pair and of the load, in V2 um2
+proc winds::sizing::offset_terms {gm_ratio vov1 mismatch} {
+    foreach type {nmos pmos} {
+        foreach key {vt beta} {
+            if {![dict exists $mismatch $type $key]} {
+                fail "missing mismatch coefficient $type $key"
+            }
+        }
+    }
+    set half [expr {$vov1 / 2.0}]
+    set input [expr {2.0 * (pow([dict get $mismatch nmos vt], 2) + pow($half * [dict get $mismatch nmos beta], 2))}]
+    set load [expr {2.0 * (pow($gm_ratio * [dict get $mismatch pmos vt], 2) + pow($half * [dict get $mismatch pmos beta], 2))}]
+    return [list $input $load]
+}
+
+# Offset 3 sigma of drawn gate areas
+proc winds::sizing::offset_sigma3 {gm_ratio vov1 mismatch area1 area3} {
+    lassign [offset_terms $gm_ratio $vov1 $mismatch] input load
+    return [expr {3.0 * sqrt($input / $area1 + $load / $area3)}]
+}
+
+# The worked example of section III
+proc winds::sizing::example {inputs} {
+    foreach key {kn kp cl cc sr gbw vdd vtp_max vtn_min vtn_max} {
+        set $key [take $inputs $key]
+    }
+    foreach key {vss vin_max vin_min} {
+        set $key [take $inputs $key any]
+    }
+    set ratio [expr {[dict exists $inputs gm6_ratio] ? [take $inputs gm6_ratio] : 10}]
+    set result [dict create]
+    dict set result cc_min [step1 $cl $cc]
+    set i5 [step2 $sr $cc]
+    dict set result i5 $i5
+    set result [dict merge $result [step3 $gbw $cc $kn $i5]]
+    set wl1 [dict get $result wl1]
+
+    # The paper rounds the load up to a whole ratio
+    dict set result wl3_exact [step4 $i5 $kp $vdd $vin_max $vtp_max $vtn_min]
+    set wl3 [ceiling [dict get $result wl3_exact]]
+    dict set result wl3 $wl3
+
+    set result [dict merge $result [step5 $i5 $kn $wl1 $vin_min $vss $vtn_max]]
+    set result [dict merge $result [step6 [dict get $result gm1] $ratio $kp $wl3 $i5]]
+    set i6 [step7 [dict get $result gm6] $kp [dict get $result wl6]]
+    dict set result i6 $i6
+    dict set result wl7 [step8 [dict get $result wl5] $i6 $i5]
+    dict set result wl8 [step9 [dict get $result wl6] $cl $cc]
+    return $result
+}
+
+# Own design inputs
+proc winds::sizing::inputs {} {
+    variable here
+    variable opamp
+    source [file join $here opamp_inputs.tcl]
+    return $opamp
+}
+
+# Process parameters that tools/process_params.tcl wrote
+proc winds::sizing::process {} {
+    variable here
+    variable process
+    set path [file join $here process.tcl]
+    if {![file isfile $path]} {
+        fail "no $path; run tclsh tools/process_params.tcl"
+    }
+    source $path
+    return $process
+}
+
+# Lengths of the own design by device type
+proc winds::sizing::lengths {inputs} {
+    variable groups
+    if {![dict exists $inputs length]} {
+        fail "missing input 'length'"
+    }
+    set result [dict create nmos {} pmos {}]
+    dict for {key group} $groups {
+        set length [take [dict get $inputs length] $key]
+        dict lappend result [lindex $group 0] [format %g $length]
+    }
+    dict for {type values} $result {
+        dict set result $type [lsort -real -unique $values]
+    }
+    return $result
+}
+
+# Parameters of one device group at one corner
+proc winds::sizing::device {process corner inputs key} {
+    variable groups
+    set type [lindex [dict get $groups $key] 0]
+    set length [format %g [take [dict get $inputs length] $key]]
+    if {![dict exists $process $corner $type $length]} {
+        fail "no $type parameters at L = $length um for corner $corner; run tclsh tools/process_params.tcl"
+    }
+    set parameters [dict get $process $corner $type $length]
+    foreach name {k vt cgg lambda} {
+        if {![dict exists $parameters $name]} {
+            fail "the $type parameters at L = $length um for corner $corner have no $name"
+        }
+        take $parameters $name [expr {$name eq "vt" ? "any" : "positive"}]
+    }
+    return $parameters
+}
+
+# Phase margin of the three-pole model with the nulling zero, in degrees
+proc winds::sizing::phase_margin {frequency poles zeros} {
+    set phase 90.0
+    foreach pole $poles {
+        set phase [expr {$phase - atan($frequency / $pole) * 180.0 / acos(-1.0)}]
+    }
+    foreach zero $zeros {
+        set phase [expr {$phase + atan($frequency / $zero) * 180.0 / acos(-1.0)}]
+    }
+    return $phase
+}
+
+# The own design, sized from its corners
+proc winds::sizing::design {inputs process} {
+    variable pi
+    foreach key {cl cc gbw sr idd pm gain vos_target vin_min vin_max gm6_ratio sr_margin idd_margin replica bias_ratio vov_bias} {
+        set $key [take $inputs $key]
+    }
+    set corners [lsearch -all -inline -not -exact [dict keys $process] mismatch]
+    if {"tt" ni $corners} {
+        fail "the process parameters hold no tt corner"
+    }
+    if {![dict exists $process mismatch]} {
+        fail "the process parameters hold no mismatch coefficients"
+    }
+    set mismatch [dict get $process mismatch]
+    set parameter [dict create]
+    foreach corner $corners {
+        foreach key {vdd cap} {
+            take [dict get $process $corner] $key
+        }
+        foreach key {m1 m3 m5 m6 m12} {
+            dict set parameter $corner $key [device $process $corner $inputs $key]
+        }
+    }
+    set result [dict create inputs $inputs]
+
+    # Step 1
+    dict set result cc_min [step1 $cl $cc]
+
+    # Trim holds GBW, so currents scale with Cc squared over Kn
+    set gm1 [expr {2.0 * $pi * $gbw * $cc}]
+    foreach corner $corners {
+        set cap [dict get $process $corner cap]
+        dict set scale $corner [expr {$cap * $cap * [dict get $parameter tt m1 k] / [dict get $parameter $corner m1 k]}]
+    }
+
+    # Step 2 at every corner, both slew edges
+    set i5 0.0
+    set i6 0.0
+    foreach corner $corners {
+        set capacitance [expr {$cc * [dict get $process $corner cap]}]
+        set i5 [expr {max($i5, $sr * $sr_margin * $capacitance / [dict get $scale $corner])}]
+        set i6 [expr {max($i6, $sr * $sr_margin * ($cl + $capacitance) / [dict get $scale $corner])}]
+    }
+    dict set result i5_paper [step2 $sr $cc]
+    dict set result i5 $i5
+
+    # Step 3
+    set result [dict merge $result [step3 $gbw $cc [dict get $parameter tt m1 k] $i5]]
+    set wl1 [dict get $result wl1]
+    dict set result vov1 [expr {$i5 / $gm1}]
+
+    # Steps 6 and 7 solved for the slew-rate current
+    set gm6 [expr {$gm6_ratio * $gm1}]
+    set vov6 [expr {2.0 * $i6 / $gm6}]
+    set wl6 [expr {$gm6 * $gm6 / (2.0 * [dict get $parameter tt m6 k] * $i6)}]
+    dict set result gm6 $gm6
+    dict set result i6 $i6
+    dict set result vov6 $vov6
+    dict set result wl6 $wl6
+
+    # Step 4 at every corner, then VSG4 = VSG6
+    set wl3_min 0.0
+    foreach corner $corners {
+        set wl3_min [expr {max($wl3_min, [step4 [expr {$i5 * [dict get $scale $corner]}] \
+            [dict get $parameter $corner m3 k] [dict get $process $corner vdd] $vin_max \
+            [expr {abs([dict get $parameter $corner m3 vt])}] [dict get $parameter $corner m1 vt]])}]
+    }
+    dict set result wl3_min $wl3_min
+    set wl3 [expr {max([ceiling $wl3_min], $i5 / ([dict get $parameter tt m3 k] * $vov6 * $vov6))}]
+    dict set result wl3 $wl3
+    dict set result gm4 [expr {sqrt([dict get $parameter tt m3 k] * $wl3 * $i5)}]
+    dict set result vov4 [expr {$i5 / [dict get $result gm4]}]
+
+    # Step 5 at every corner
+    set wl5 0.0
+    foreach corner $corners {
+        set step [step5 [expr {$i5 * [dict get $scale $corner]}] [dict get $parameter $corner m1 k] $wl1 \
+            $vin_min 0.0 [dict get $parameter $corner m1 vt]]
+        set vds5 [dict get $step vds5]
+        set wl5 [expr {max($wl5, 2.0 * $i5 * [dict get $scale $corner] / ([dict get $parameter $corner m5 k] * $vds5 * $vds5))}]
+        dict set result vds5 $corner $vds5
+    }
+    set wl5 [ceiling $wl5]
+    dict set result wl5 $wl5
+
+    # Steps 8 and 9
+    set wl7 [step8 $wl5 $i6 $i5]
+    set wl8 [step9 $wl6 $cl $cc]
+    dict set result wl7 $wl7
+    dict set result wl8 $wl8
+
+    # Replica branch for the gate of M8
+    set irep [expr {$i6 / $replica}]
+    dict set result replica [dict create current $irep wl9 [expr {$wl7 / $replica}] \
+        wl10 [expr {$wl6 / $replica}] wl11 [expr {$wl6 / $replica}]]
+
+    # Constant-gm bias, M5 mirroring M17
+    set ib [expr {$i5 / $bias_ratio}]
+    set wl17 [expr {$wl5 / $bias_ratio}]
+    set r [resistor [dict get $parameter tt m5 k] $wl17 $ib]
+    dict set result bias [dict create current $ib wl17 $wl17 wl16 [expr {4.0 * $wl17}] \
+        r $r rlsb [expr {$r / 16.0}] gm17 [expr {1.0 / $r}] \
+        wl12 [expr {2.0 * $ib / ([dict get $parameter tt m12 k] * $vov_bias * $vov_bias)}]]
+
+    # Offset step
+    set gm_ratio [expr {[dict get $result gm4] / $gm1}]
+    set areas [offset $vos_target $gm_ratio [dict get $result vov1] $mismatch]
+    dict set result offset $areas
+    dict set result offset gm_ratio $gm_ratio
+    foreach {key ratio area} [list m1 $wl1 area1 m3 $wl3 area3] {
+        set length [take [dict get $inputs length] $key]
+        set need [dict get $areas $area]
+        if {$ratio * $length * $length < $need * (1 - 1e-9)} {
+            fail [format "offset step: %s needs %.3g um2 of gate, so L at least %.3g um at W/L = %.4g, not %.3g um" \
+                [lindex [dict get $winds::sizing::groups $key] 1 0] $need [expr {sqrt($need / $ratio)}] $ratio $length]
+        }
+        dict set result size $key [dict create w [expr {$ratio * $length}] l $length]
+    }
+    foreach {key ratio} [list m5 $wl5 m6 $wl6] {
+        set length [take [dict get $inputs length] $key]
+        dict set result size $key [dict create w [expr {$ratio * $length}] l $length]
+    }
+    dict set result offset sigma3 [offset_sigma3 $gm_ratio [dict get $result vov1] $mismatch \
+        [expr {$wl1 * pow([dict get $result size m1 l], 2)}] [expr {$wl3 * pow([dict get $result size m3 l], 2)}]]
+
+    # Every corner, trimmed to the GBW
+    set area3 [expr {$wl3 * pow([dict get $result size m3 l], 2) * 1e-12}]
+    set area6 [expr {$wl6 * pow([dict get $result size m6 l], 2) * 1e-12}]
+    foreach corner $corners {
+        set s [dict get $scale $corner]
+        set capacitance [expr {$cc * [dict get $process $corner cap]}]
+        set i5c [expr {$i5 * $s}]
+        set i6c [expr {$i6 * $s}]
+        set gm1c [expr {2.0 * $pi * $gbw * $capacitance}]
+        set gm3c [expr {sqrt([dict get $parameter $corner m3 k] * $wl3 * $i5c)}]
+        set gm6c [expr {sqrt(2.0 * [dict get $parameter $corner m6 k] * $wl6 * $i6c)}]
+        set vov6c [expr {2.0 * $i6c / $gm6c}]
+        set rz [expr {1.0 / ([dict get $parameter $corner m6 k] * $wl8 * $vov6c)}]
+        set c1 [expr {[dict get $parameter $corner m6 cgg] * $area6}]
+        set p2 [expr {$gm6c * $capacitance / ($c1 * ($cl + $capacitance) + $cl * $capacitance) / (2.0 * $pi)}]
+        set p3 [expr {$gm3c / (2.0 * [dict get $parameter $corner m3 cgg] * $area3) / (2.0 * $pi)}]
+        set p4 [expr {1.0 / ($rz * $c1) / (2.0 * $pi)}]
+        set zeros [list [expr {2.0 * $p3}]]
+        if {$rz * $gm6c > 1.0} {
+            lappend zeros [expr {1.0 / ($capacitance * ($rz - 1.0 / $gm6c)) / (2.0 * $pi)}]
+        }
+        set loop_gain [expr {20.0 * log10(
+            $gm1c / ($i5c / 2.0 * ([dict get $parameter $corner m1 lambda] + [dict get $parameter $corner m3 lambda]))
+            * $gm6c / ($i6c * ([dict get $parameter $corner m6 lambda] + [dict get $parameter $corner m5 lambda])))}]
+        dict set result corner $corner [dict create scale $s \
+            i5 $i5c i6 $i6c ib [expr {$ib * $s}] irep [expr {$irep * $s}] \
+            idd [expr {$i5c + $i6c + 2.0 * $ib * $s + $irep * $s}] \
+            sr_rise [expr {$i5c / $capacitance}] sr_fall [expr {$i6c / ($cl + $capacitance)}] \
+            gm1 $gm1c gm6 $gm6c rz $rz rz_ideal [expr {(1.0 + $cl / $capacitance) / $gm6c}] \
+            p2 $p2 p3 $p3 p4 $p4 \
+            pm [phase_margin $gbw [list $p2 $p3 $p4] $zeros] gain $loop_gain]
+    }
+
+    # Every limit at every corner
+    foreach corner $corners {
+        set values [dict get $result corner $corner]
+        set sr_least [expr {min([dict get $values sr_rise], [dict get $values sr_fall])}]
+        if {$sr_least < $sr * (1 - 1e-9)} {
+            fail [format "slew rate %.4g V/us at %s is below %.4g V/us" [expr {$sr_least * 1e-6}] $corner [expr {$sr * 1e-6}]]
+        }
+        if {[dict get $values idd] > $idd * $idd_margin} {
+            fail [format "supply current %.4g uA at %s is above %.4g uA" [expr {[dict get $values idd] * 1e6}] $corner [expr {$idd * $idd_margin * 1e6}]]
+        }
+        if {[dict get $values pm] < $pm} {
+            fail [format "phase margin %.4g deg at %s is below %.4g deg" [dict get $values pm] $corner $pm]
+        }
+        if {[dict get $values gain] < $gain} {
+            fail [format "DC gain %.4g dB at %s is below %.4g dB" [dict get $values gain] $corner $gain]
+        }
+    }
+    return $result
+}
