@@ -8,7 +8,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LIBRARY := $(wildcard winds/*.tcl winds/*/*.tcl)
 
-.PHONY: all layouts test unit signoff kit clean
+.PHONY: all layouts test unit signoff kit process sizing clean
 
 all: layouts
 
@@ -44,6 +44,13 @@ test: layouts
 
 unit:
 	tclsh tests/all.tcl
+
+# Process parameters at the design's lengths, then the sizing report
+process: | kit
+	tclsh tools/process_params.tcl
+
+sizing:
+	tclsh tools/sizing_report.tcl
 
 signoff: layouts
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -139,6 +139,17 @@ The two drains of a pair must carry the same wiring capacitance, and so must the
 
 Two rows balance to within rounding, because exchanging the rows and the two devices maps the layout onto itself. One row cannot be balanced that way. Device A holds both row ends, next to the dummies, and one gate track lies nearer the devices than the other, so the gates of a row differ by a few percent. The bulk tracks around the gate tracks keep this difference below the limit, and they add wiring capacitance to the gates (N2 rises from 1.8 fF to 4.1 fF a gate). Where gate capacitance matters more than the last percent of matching, use two rows.
 
+## Hand sizing
+
+`winds::sizing` (`winds/sizing.tcl`) sizes the two-stage Miller op-amp by the nine square-law steps of section III of "Design of Miller Compensated Two-Stage Operational Amplifier for Data Converter Applications" and the constant-gm bias of its section IV, with an offset step, the replica bias of the nulling device and a current table at every corner added. It runs in plain tclsh. The own design's targets and choices (Cc, lengths, margins) are in `winds/opamp_inputs.tcl`, and its process parameters in `winds/process.tcl`, which `tools/process_params.tcl` extracts from the kit's models with ngspice.
+
+```
+make process  # extracts K, VT, Cgg and lambda at the corners and lengths of the design
+make sizing   # writes docs/sizing.md from the sizing
+```
+
+`docs/sizing.md` holds the steps side by side for the paper's worked example and the own design, the bias, the currents at every corner and the offset estimate. Every value there is a first cut that simulation of the schematic will tune.
+
 ## Tests
 
 `tclsh tests/all.tcl` runs every `tests/*.test` file and ends with `N passed, N failed`. A failing case that is kept in and listed in `signoff/pending` as `winds:miss:NAME` with its reason is reported as a miss and does not fail the run. A listed case that passes fails the run until its row is removed.
@@ -153,6 +164,8 @@ Two rows balance to within rounding, because exchanging the rows and the two dev
 | `tests/matched_wiring.test` | the matched-wiring measurement: the limit, either net the larger, garbled and missing input, and two hand calculations of Metal2 coupling |
 | `tests/wiring_cells.test` | every matched pair of every built cell, on the netlists that sign-off extracted |
 | `tests/build.test` | the build stops with a message on a wrong kit |
+| `tests/sizing.test` | the hand sizing: the paper's worked example, each step fed the printed inputs, the constant-gm bias against a hand calculation, bad input, a case just past each limit, the own design at every corner, and `docs/sizing.md` up to date |
+| `tests/process.test` | the process-parameter extraction: a wrong kit, the committed parameters against a fresh run, a hand calculation from two operating points, the fit and the file readers |
 
 ## Open items
 
