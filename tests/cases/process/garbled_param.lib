@@ -1,0 +1,3 @@
+.LIB cap_typ
+.param cap_carea = 0.9*abc
+.ENDL cap_typ

@@ -1,0 +1,262 @@
+# Process parameter tests
+package require tcltest
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root tools process_params.tcl]
+set cases [file join $root tests cases process]
+set scratch [exec mktemp -d /tmp/winds-process.XXXXXX]
+source $script
+
+# Committed lengths and parameters
+source [file join $root winds opamp_inputs.tcl]
+source [file join $root winds process.tcl]
+
+# Run the script under a changed environment
+proc script {settings name} {
+    global script scratch
+    set out [file join $scratch $name.tcl]
+    puts "  env $settings tclsh tools/process_params.tcl"
+    set status [catch {exec env {*}$settings [info nameofexecutable] $script \
+        -run [file join $scratch $name] -out $out 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output [file exists $out]]
+}
+
+# Read a file as bytes
+proc bytes {path} {
+    set channel [open $path rb]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Work K and VT by hand from two operating points at the tt corner
+proc hand {type key} {
+    global scratch
+    set model sg13_hv_$type
+    set sign [expr {$type eq "nmos" ? 1 : -1}]
+    set width 10.0
+    set length [format %g [dict get $::winds::sizing::opamp length $key]]
+    set extracted [dict get $::winds::sizing::process tt $type $length]
+    set low [expr {[dict get $extracted vt] + 0.15}]
+    set high [expr {[dict get $extracted vt] + 0.45}]
+
+    # Write the deck beside the kit's .spiceinit
+    set folder [file join $scratch hand-$type]
+    file mkdir $folder
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join [list \
+        "$model L=$length um, two operating points" \
+        ".lib cornerMOShv.lib mos_tt" \
+        ".temp 27" \
+        "Vd d 0 [expr {$sign * 1.65}]" \
+        "Vg g 0 0" \
+        "Xdut d g 0 0 $model w=${width}u l=${length}u ng=1" \
+        ".control" "set num_threads=1" "set wr_singlescale" \
+        "dc Vg [expr {$sign * $low}] [expr {$sign * $high}] [expr {$sign * ($high - $low)}]" \
+        "let id = abs(i(Vd))" "wrdata points.txt id" ".endc" ".end"] \n]
+    close $channel
+
+    # Run ngspice in the folder
+    puts "  ngspice: $model L=$length um at VGS = [format %.4f $low] and [format %.4f $high] V"
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b deck.sp >& ngspice.log < /dev/null} message]
+    cd $here
+    if {$status} {
+        error "ngspice failed in $folder: $message"
+    }
+
+    # Read the two drain currents
+    set currents {}
+    foreach line [split [bytes [file join $folder points.txt]] \n] {
+        if {[llength $line] == 2} {
+            lappend currents [lindex $line 1]
+        }
+    }
+    if {[llength $currents] != 2} {
+        error "ngspice wrote [llength $currents] points, not 2, in $folder"
+    }
+    lassign $currents first second
+
+    # Square law through the two points
+    set rise [expr {sqrt($second) - sqrt($first)}]
+    set slope [expr {$rise / ($high - $low)}]
+    set k [expr {2.0 * $rise * $rise / (($high - $low) ** 2 * $width / $length)}]
+    set vt [expr {$low - sqrt($first) / $slope}]
+    puts [format "  %s L=%s um: hand K = %.4g A/V2, VT = %.4f V; extracted K = %.4g A/V2, VT = %.4f V" \
+        $model $length $k $vt [dict get $extracted k] [dict get $extracted vt]]
+    return [list [expr {abs($k / [dict get $extracted k] - 1.0) < 0.05}] \
+        [expr {abs($vt - [dict get $extracted vt]) < 0.02}]]
+}
+
+# Square law above VT with an exponential tail below
+proc synthetic {} {
+    set sweep {}
+    for {set step 0} {$step <= 500} {incr step} {
+        set gate [expr {$step * 0.005}]
+        if {$gate < 0.6} {
+            set current [expr {2e-6 * exp(($gate - 0.6) / 0.04)}]
+        } else {
+            set current [expr {0.5 * 100e-6 * 10.0 * ($gate - 0.6) ** 2}]
+        }
+        lappend sweep $gate $current
+    }
+    return $sweep
+}
+
+# Wrong kit
+puts "process: wrong kit"
+tcltest::test process-nokit {a wrong kit name stops the script with a message} -body {
+    lassign [script {PDK=nokit} nokit] status output written
+    puts "  $output"
+    list $status [string match "*'nokit'*export PDK=ihp-sg13g2*" $output] $written
+} -result {1 1 0}
+
+tcltest::test process-noroot {an empty PDK_ROOT stops the script with a message} -body {
+    lassign [script {PDK_ROOT= PDK=ihp-sg13g2} noroot] status output written
+    puts "  $output"
+    list $status [string match "*PDK_ROOT is not set*" $output] $written
+} -result {1 1 0}
+
+tcltest::test process-unset-root {an unset PDK_ROOT stops the script with a message} -body {
+    lassign [script {-u PDK_ROOT PDK=ihp-sg13g2} unsetroot] status output written
+    puts "  $output"
+    list $status [string match "*PDK_ROOT is not set*" $output] $written
+} -result {1 1 0}
+
+# Committed file
+puts "process: fresh extraction"
+tcltest::test process-committed {the committed process file equals a fresh run} -body {
+    set start [clock milliseconds]
+    lassign [script {PDK=ihp-sg13g2} fresh] status output written
+    puts "  fresh run took [expr {([clock milliseconds] - $start) / 1000.0}] s"
+    if {$status} {
+        puts $output
+    }
+    list $status [expr {$written && [bytes [file join $scratch fresh.tcl]] eq [bytes [file join $root winds process.tcl]]}]
+} -result {0 1}
+
+# Hand calculation
+puts "process: hand calculation at tt"
+tcltest::test process-hand-nmos {K and VT of the input pair device by hand} -body {
+    hand nmos m1
+} -result {1 1}
+
+tcltest::test process-hand-pmos {K and VT of the second stage device by hand} -body {
+    hand pmos m6
+} -result {1 1}
+
+# Fit
+puts "process: fit"
+tcltest::test process-fit-square {an exact square law gives back K and VT} -body {
+    set result [winds::process::fit [synthetic] 10.0]
+    puts [format "  K = %.6g A/V2, VT = %.6f V" [dict get $result k] [dict get $result vt]]
+    list [expr {abs([dict get $result k] / 100e-6 - 1.0) < 0.005}] \
+        [expr {abs([dict get $result vt] - 0.6) < 0.002}]
+} -result {1 1}
+
+tcltest::test process-fit-cutoff {a sweep below the cutoff current} -body {
+    set sweep {}
+    for {set step 0} {$step <= 500} {incr step} {
+        lappend sweep [expr {$step * 0.005}] 1e-9
+    }
+    winds::process::fit $sweep 10.0
+} -returnCodes error -result {process_params: the drain current never reaches 1e-6 A}
+
+tcltest::test process-fit-falling {a sweep where sqrt(ID) falls} -body {
+    set sweep {}
+    for {set step 0} {$step <= 500} {incr step} {
+        set gate [expr {$step * 0.005}]
+        lappend sweep $gate [expr {1e-3 * (2.5 - $gate) ** 2}]
+    }
+    winds::process::fit $sweep 10.0
+} -returnCodes error -result {process_params: sqrt(ID) does not rise with VGS}
+
+# Line
+tcltest::test process-line {a line through three points} -body {
+    winds::process::line {{0 1} {1 3} {2 5}}
+} -result {2.0 1.0}
+
+tcltest::test process-line-few {two points are too few} -body {
+    winds::process::line {{0 1} {1 3}}
+} -returnCodes error -result {process_params: 2 points are too few for a fit}
+
+# Columns
+puts "process: columns"
+tcltest::test process-columns-missing {a data file that is not there} -body {
+    winds::process::columns [file join $cases absent.txt] 2
+} -returnCodes error -match glob -result {process_params: ngspice wrote no */absent.txt}
+
+tcltest::test process-columns-garbled {a value that is not a number} -body {
+    winds::process::columns [file join $cases garbled_value.txt] 2
+} -returnCodes error -match glob -result {*garbled_value.txt line 2 holds 'abc', not a number}
+
+tcltest::test process-columns-count {a line with three columns} -body {
+    winds::process::columns [file join $cases column_count.txt] 2
+} -returnCodes error -match glob -result {*column_count.txt line 2 has 3 columns, not 2}
+
+tcltest::test process-columns-empty {an empty data file} -body {
+    winds::process::columns [file join $cases empty.txt] 2
+} -returnCodes error -match glob -result {*empty.txt holds no values}
+
+tcltest::test process-columns-header {a header line of names is skipped} -body {
+    winds::process::columns [file join $cases header.txt] 2
+} -result {0.00000000e+00 1.00000000e-06 5.00000000e-03 2.00000000e-06}
+
+# Corners
+puts "process: corners"
+tcltest::test process-corners-missing {a limits file that is not there} -body {
+    winds::process::corners [file join $cases absent.toml]
+} -returnCodes error -match glob -result {process_params: cannot read the corners in */absent.toml}
+
+tcltest::test process-corners-no-temp {a corner without a temperature} -body {
+    winds::process::corners [file join $cases no_temp.toml]
+} -returnCodes error -match glob -result {process_params: a corner in *no_temp.toml has no temp}
+
+tcltest::test process-corners-garbled {a garbled supply voltage} -body {
+    winds::process::corners [file join $cases garbled_vdd.toml]
+} -returnCodes error -match glob -result {process_params: corner tt in *garbled_vdd.toml has a garbled vdd '3,3'}
+
+tcltest::test process-corners-none {a limits file without corners} -body {
+    winds::process::corners [file join $cases no_corner.toml]
+} -returnCodes error -match glob -result {process_params: *no_corner.toml holds no \[\[corner\]\]}
+
+tcltest::test process-corners-project {the op-amp limits give three corners} -body {
+    set result {}
+    dict for {name corner} [winds::process::corners [file join $root signoff opamp.limits.toml]] {
+        lappend result [list $name [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
+    }
+    set result
+} -result {{tt tt 3.3 27} {ss_hot ss 3.0 125} {ff_cold ff 3.6 -40}}
+
+# Library
+puts "process: kit libraries"
+set capacitors [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerCAP.lib]
+
+tcltest::test process-library-product {a product of numbers in the kit} -body {
+    set value [winds::process::library $capacitors cap_bcs cap_carea]
+    puts "  cap_bcs cap_carea = $value"
+    expr {abs($value - 1.35e-15) < 1e-20}
+} -result 1
+
+tcltest::test process-library-missing {a parameter that is not in the section} -body {
+    winds::process::library $capacitors cap_bcs cap_absent
+} -returnCodes error -match glob -result {process_params: no cap_absent in section cap_bcs of *cornerCAP.lib}
+
+tcltest::test process-library-no-file {a library that is not there} -body {
+    winds::process::library [file join $cases absent.lib] cap_typ cap_carea
+} -returnCodes error -match glob -result {process_params: cannot read */absent.lib}
+
+tcltest::test process-library-garbled {a factor that is not a number} -body {
+    winds::process::library [file join $cases garbled_param.lib] cap_typ cap_carea
+} -returnCodes error -match glob -result {process_params: cap_carea = 0.9*abc in *garbled_param.lib is not a number}
+
+tcltest::test process-library-leading-zero {a leading zero is decimal, as in SPICE} -body {
+    winds::process::library [file join $cases leading_zero.lib] res_typ rsh_rppd
+} -result 260.0
+
+file delete -force $scratch
+tcltest::cleanupTests
