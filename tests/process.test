@@ -204,7 +204,15 @@ tcltest::test process-columns-empty {an empty data file} -body {
 
 tcltest::test process-columns-header {a header line of names is skipped} -body {
     winds::process::columns [file join $cases header.txt] 2
-} -result {0.00000000e+00 1.00000000e-06 5.00000000e-03 2.00000000e-06}
+} -result {0.0 1e-6 0.005 2e-6}
+
+tcltest::test process-columns-leading-zero {a leading zero is read as decimal, not octal} -body {
+    set path [file join $scratch zero.txt]
+    set channel [open $path w]
+    puts $channel "010 1e-6"
+    close $channel
+    winds::process::columns $path 2
+} -result {10.0 1e-6}
 
 # Corners
 puts "process: corners"
@@ -230,7 +238,7 @@ tcltest::test process-corners-project {the op-amp limits give three corners} -bo
         lappend result [list $name [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
     }
     set result
-} -result {{tt tt 3.3 27} {ss_hot ss 3.0 125} {ff_cold ff 3.6 -40}}
+} -result {{tt tt 3.3 27.0} {ss_hot ss 3.0 125.0} {ff_cold ff 3.6 -40.0}}
 
 # Library
 puts "process: kit libraries"

@@ -80,9 +80,10 @@ proc winds::process::corners {path} {
             }
         }
         foreach key {vdd temp} {
-            if {![string is double -strict [dict get $corner $key]]} {
+            if {![string is double -strict [dict get $corner $key]] || [scan [dict get $corner $key] %g value] != 1} {
                 fail "corner [dict get $corner name] in $path has a garbled $key '[dict get $corner $key]'"
             }
+            dict set corner $key $value
         }
         dict set result [dict get $corner name] [dict remove $corner name]
     }
@@ -111,13 +112,13 @@ proc winds::process::library {path section name} {
         fail "no $name in section $section of $path"
     }
 
-    # A value is a number or a product of numbers
+    # A value is a number or a product of numbers, read as decimal
     set product 1.0
     foreach factor [split $found *] {
-        if {![string is double -strict $factor]} {
+        if {![string is double -strict $factor] || [scan $factor %g number] != 1} {
             fail "$name = $found in $path is not a number"
         }
-        set product [expr {$product * $factor}]
+        set product [expr {$product * $number}]
     }
     return $product
 }
@@ -203,12 +204,12 @@ proc winds::process::columns {path count} {
             fail "$path line $number has [llength $fields] columns, not $count"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![string is double -strict $field] || [scan $field %g value] != 1} {
                 close $channel
                 fail "$path line $number holds '$field', not a number"
             }
+            lappend values $value
         }
-        lappend values {*}$fields
     }
     close $channel
     if {![llength $values]} {

@@ -9,15 +9,15 @@ The design review of the plan found sixteen faults (DR1 to DR16) in three rounds
 | DR1 | The trim sense contradicted the calibration law. | The `trim` bench at tt, with R(code) against a hand calculation of the segment table. | not built yet (`winds:bench:trim`) |
 | DR2 | The `trim_reversed` fault could pass the GBW row. | `[[fault]] trim_reversed` in `signoff/opamp.toml`, and the hand calculation in `docs/trim.md`. | not built yet (`winds:fault:trim_reversed`) |
 | DR3 | The corner spread of R Cc was understated. | The calibration table at the three corners and at the crossings. | not built yet (`winds:trim:calibration`, `winds:study:crossings`) |
-| DR4 | PDK names another kit on this machine. | The Makefile and `.ci/run` export `PDK=ihp-sg13g2`. `tests/build.test` runs the build with `PDK=nokit` and with an empty `PDK_ROOT` and expects the message (cases `build-nokit`, `build-noroot`). The same test of the parameter-extraction script comes with the hand sizing. | layout build covered; ngspice scripts not built yet (`winds:sizing:own_design`) |
-| DR5 | The nulling resistor M8 did not track M6. | Phase margin at all three corners after extraction, and `[[fault]] m6_shrink`. | not built yet (`opamp:spec:phase_margin*`, `winds:fault:m6_shrink`) |
-| DR6 | Supply current and the speed rows pulled against each other across corners. | The current table of `docs/sizing.md` against the simulated branch currents, and the supply-current row at ss_hot. | not built yet (`winds:sizing:own_design`, `opamp:spec:supply_current*`) |
+| DR4 | PDK names another kit on this machine. | The Makefile and `.ci/run` export `PDK=ihp-sg13g2`. `tests/build.test` runs the build with `PDK=nokit` and with an empty `PDK_ROOT` and expects the message (cases `build-nokit`, `build-noroot`). `tests/process.test` does the same for the ngspice script `tools/process_params.tcl` (`process-nokit`, `process-noroot`, `process-unset-root`), which copies the kit's `.spiceinit` beside every deck. | covered for the layout build and the process extraction; the benches come with the op-amp |
+| DR5 | The nulling resistor M8 did not track M6. | The hand sizing sizes M8 by step 9 and its replica branch M9 to M11 at 1/20 of the second stage, so that M8 has the overdrive of M6 (`docs/sizing.md`, "Nulling resistor and its replica"). `sizing-own-bias` in `tests/sizing.test` holds R(M8) gm6 = 1 + CL/Cc at tt, and the corner table gives R(M8) beside (1 + CL/Cc)/gm6 at each corner. Phase margin at all three corners after extraction, and `[[fault]] m6_shrink`, come with the op-amp. | hand sizing covered; phase-margin row and fault not built yet (`opamp:spec:phase_margin*`, `winds:fault:m6_shrink`) |
+| DR6 | Supply current and the speed rows pulled against each other across corners. | The hand sizing takes steps 2, 4 and 5 at every corner and picks the typical currents from ss_hot (supply current) and ff_cold (both slew edges). `docs/sizing.md` holds the current of every branch at every corner, and `sizing-own-corners`, `sizing-idd-past` and `sizing-slew-past` in `tests/sizing.test` hold the limits. The simulated branch currents and the supply-current row at ss_hot come with the op-amp schematic. | hand sizing covered; simulation not built yet (`opamp:spec:supply_current*`) |
 | DR7 | Nothing held the bias start-up. | `spec:startup` at three corners, and `[[fault]] startup_cut`. | not built yet (`opamp:spec:startup*`, `winds:fault:startup_cut`) |
 | DR8 | A listed miss would have turned CI red. | `tests/driver.test`: an unlisted failure, a listed failure, a stale listed row, a garbled row (no reason, and a wildcard), a row naming no case, a missing list, a file that dies and a skipped case. `make test` runs sign-off and then the unit tests, each whatever the other gave. | covered |
 | DR9 | A met row could be listed again. | `tests/pending_history.test`: a re-added row still present and one mended by a later commit, a dropped row, a row back only in the working tree, a `tool:` row, a removed wildcard covering a later key, a narrowing and a later re-widening, misses, garbled and doubled lines in old and current versions, a missing file, a shallow clone, and the project's own history, which gates CI. | covered |
 | DR10 | CI could not end within 60 minutes on two cores. | `.ci/run` prints the time of every stage, and `make test` the time of the unit tests and of each sign-off configuration. Full characterisation stays out of CI. | covered for the primitives; the op-amp and integrator budgets come with those blocks |
-| DR11 | The nine steps give too little gate area for the offset row. | `winds_pair_test` holds the input pair at 60 um2 of gate per device (N1) through DRC, LVS and extraction. The offset row with 40 samples and the sizing's estimate come with the op-amp. | layout covered; offset row not built yet (`opamp:spec:offset*`) |
-| DR12 | The worked example cannot be reached from the paper's Table I. | The worked-example unit test of the hand sizing. | not built yet (`winds:sizing:worked_example`) |
+| DR11 | The nine steps give too little gate area for the offset row. | The offset step of the hand sizing gives 60.5 um2 per input device and 34.6 um2 per load device for a true 3 sigma of 4.8 mV, and refuses lengths that draw less (`sizing-offset-short`, `sizing-offset-long`). `winds_pair_test` holds the input pair at 60 um2 of gate per device (N1) through DRC, LVS and extraction. The offset row with 40 samples, beside the sizing's estimate of 4.48 mV, comes with the op-amp. | hand sizing and layout covered; offset row not built yet (`opamp:spec:offset*`) |
+| DR12 | The worked example cannot be reached from the paper's Table I. | `tests/sizing.test` feeds the example its own inputs: `sizing-example-i5` (115 uA exactly), `sizing-example-i6` and `sizing-example-wl8` (within 3%), `sizing-example-printed` and the `sizing-step*-printed` cases. `sizing-table-one` shows that Table I's 100 MHz gives I6 near 2.47 mA and (W/L)8 near 112, and `docs/sizing.md` says where the paper's arithmetic departs from its formulas. | covered |
 
 ## Cases of the second review
 
