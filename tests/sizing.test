@@ -281,9 +281,29 @@ tcltest::test sizing-phase-zero {a zero at the pole's frequency cancels it} -bod
     within [winds::sizing::phase_margin 1.0 {2.2 5.0} {5.0}] 65.556 0.01
 } -result ok
 
+tcltest::test sizing-second-pole-hand {the second pole matches a hand calculation} -body {
+    # gm6 Cc / (C1 (CL + Cc) + CL Cc) = 1e-15 / 6.2e-24 rad/s = 25.67 MHz
+    lassign [winds::sizing::singularities 1e-3 1e-12 5e-12 0.2e-12 2e3 1e-4 0.1e-12] poles zeros
+    within [lindex $poles 0] 25.67e6 0.1
+} -result ok
+
+tcltest::test sizing-zero-sides {the nulling zero moves from the right to the left half-plane with R(M8)} -body {
+    # gm6 / (2 pi Cc) = 159.15 MHz for R = 0 and for R = 2/gm6
+    set result {}
+    foreach resistance {0 1e3 2e3} {
+        lassign [winds::sizing::singularities 1e-3 1e-12 5e-12 0.2e-12 $resistance 1e-4 0.1e-12] poles zeros
+        lappend result [llength $poles] [llength $zeros]
+        if {$resistance == 0} {
+            lappend result [within [lindex $poles 3] 159.15e6 0.01]
+        } elseif {$resistance == 2e3} {
+            lappend result [within [lindex $zeros 1] 159.15e6 0.01]
+        }
+    }
+    set result
+} -result {4 1 ok 3 1 3 2 ok}
+
 foreach {name factor expected} {past 0.999 refused inside 1.001 ok} {
     tcltest::test sizing-idd-$name "a supply limit just $name the ss_hot current is $expected" -body {
-        set limit [expr {[dict get $own corner ss_hot idd] / $factor}]
         set result [refused {winds::sizing::design [dict replace $inputs idd [expr {[dict get $own corner ss_hot idd] * $factor}]] $process}]
         expr {$result eq "ok" ? "ok" : [string match "*supply current*at ss_hot is above*" $result] ? "refused" : $result}
     } -result $expected

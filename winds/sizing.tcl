@@ -248,6 +248,27 @@ proc winds::sizing::phase_margin {frequency poles zeros} {
     return $phase
 }
 
+# Poles and zeros above the dominant pole, in Hz
+#
+# The poles come first: the second pole, the mirror pole and the pole of
+# R(M8) with the gate of M6. A zero of Cc and R(M8) in the right half-plane
+# lags like a pole, so it joins the poles after them.
+proc winds::sizing::singularities {gm6 cc cl c1 rz gm3 c3} {
+    variable pi
+    set poles [list \
+        [expr {$gm6 * $cc / ($c1 * ($cl + $cc) + $cl * $cc) / (2.0 * $pi)}] \
+        [expr {$gm3 / $c3 / (2.0 * $pi)}] \
+        [expr {$rz > 0 ? 1.0 / ($rz * $c1) / (2.0 * $pi) : Inf}]]
+    set zeros [list [expr {2.0 * [lindex $poles 1]}]]
+    set offset [expr {$rz - 1.0 / $gm6}]
+    if {$offset > 0} {
+        lappend zeros [expr {1.0 / ($cc * $offset) / (2.0 * $pi)}]
+    } elseif {$offset < 0} {
+        lappend poles [expr {1.0 / ($cc * -$offset) / (2.0 * $pi)}]
+    }
+    return [list $poles $zeros]
+}
+
 # The own design, sized from its corners
 proc winds::sizing::design {inputs process} {
     variable pi
@@ -387,13 +408,9 @@ proc winds::sizing::design {inputs process} {
         set vov6c [expr {2.0 * $i6c / $gm6c}]
         set rz [expr {1.0 / ([dict get $parameter $corner m6 k] * $wl8 * $vov6c)}]
         set c1 [expr {[dict get $parameter $corner m6 cgg] * $area6}]
-        set p2 [expr {$gm6c * $capacitance / ($c1 * ($cl + $capacitance) + $cl * $capacitance) / (2.0 * $pi)}]
-        set p3 [expr {$gm3c / (2.0 * [dict get $parameter $corner m3 cgg] * $area3) / (2.0 * $pi)}]
-        set p4 [expr {1.0 / ($rz * $c1) / (2.0 * $pi)}]
-        set zeros [list [expr {2.0 * $p3}]]
-        if {$rz * $gm6c > 1.0} {
-            lappend zeros [expr {1.0 / ($capacitance * ($rz - 1.0 / $gm6c)) / (2.0 * $pi)}]
-        }
+        set c3 [expr {2.0 * [dict get $parameter $corner m3 cgg] * $area3}]
+        lassign [singularities $gm6c $capacitance $cl $c1 $rz $gm3c $c3] poles zeros
+        lassign $poles p2 p3 p4
         set loop_gain [expr {20.0 * log10(
             $gm1c / ($i5c / 2.0 * ([dict get $parameter $corner m1 lambda] + [dict get $parameter $corner m3 lambda]))
             * $gm6c / ($i6c * ([dict get $parameter $corner m6 lambda] + [dict get $parameter $corner m5 lambda])))}]
@@ -403,7 +420,7 @@ proc winds::sizing::design {inputs process} {
             sr_rise [expr {$i5c / $capacitance}] sr_fall [expr {$i6c / ($cl + $capacitance)}] \
             gm1 $gm1c gm6 $gm6c rz $rz rz_ideal [expr {(1.0 + $cl / $capacitance) / $gm6c}] \
             p2 $p2 p3 $p3 p4 $p4 \
-            pm [phase_margin $gbw [list $p2 $p3 $p4] $zeros] gain $loop_gain]
+            pm [phase_margin $gbw $poles $zeros] gain $loop_gain]
     }
 
     # Every limit at every corner
