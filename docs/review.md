@@ -10,7 +10,7 @@ The design review of the plan found sixteen faults (DR1 to DR16) in three rounds
 | DR2 | The `trim_reversed` fault could pass the GBW row. | `[[fault]] trim_reversed` in `signoff/opamp.toml`, and the hand calculation in `docs/trim.md`. | not built yet (`winds:fault:trim_reversed`) |
 | DR3 | The corner spread of R Cc was understated. | The calibration table at the three corners and at the crossings. | not built yet (`winds:trim:calibration`, `winds:study:crossings`) |
 | DR4 | PDK names another kit on this machine. | The Makefile and `.ci/run` export `PDK=ihp-sg13g2`. `tests/build.test` runs the build with `PDK=nokit` and with an empty `PDK_ROOT` and expects the message (cases `build-nokit`, `build-noroot`). `tests/process.test` does the same for the ngspice script `tools/process_params.tcl` (`process-nokit`, `process-noroot`, `process-unset-root`), which copies the kit's `.spiceinit` beside every deck. | covered for the layout build and the process extraction; the benches come with the op-amp |
-| DR5 | The nulling resistor M8 did not track M6. | The hand sizing sizes M8 by step 9 and its replica branch M9 to M11 at 1/20 of the second stage, so that M8 has the overdrive of M6 (`docs/sizing.md`, "Nulling resistor and its replica"). `sizing-own-bias` in `tests/sizing.test` holds R(M8) gm6 = 1 + CL/Cc at tt, and the corner table gives R(M8) beside (1 + CL/Cc)/gm6 at each corner. Phase margin at all three corners after extraction, and `[[fault]] m6_shrink`, come with the op-amp. | hand sizing covered; phase-margin row and fault not built yet (`opamp:spec:phase_margin*`, `winds:fault:m6_shrink`) |
+| DR5 | The nulling resistor M8 did not track M6. | The hand sizing sizes M8 by step 9 and its replica branch M9 to M11 at 1/20 of the second stage, so that M8 has the overdrive of M6 (`docs/sizing.md`, "Nulling resistor and its replica"). `sizing-own-bias` in `tests/sizing.test` holds R(M8) gm6 = 1 + CL/Cc at tt, and the corner table gives R(M8) beside (1 + CL/Cc)/gm6 at each corner. `tests/replica.test` simulates M6, the replica and M8 at the hand sizes with the kit's models and holds R(M8) gm6 within 25% of 1 + CL/Cc at each of the three corners. Phase margin at all three corners after extraction, and `[[fault]] m6_shrink`, come with the op-amp. | hand sizing covered; phase-margin row and fault not built yet (`opamp:spec:phase_margin*`, `winds:fault:m6_shrink`) |
 | DR6 | Supply current and the speed rows pulled against each other across corners. | The hand sizing takes steps 2, 4 and 5 at every corner and picks the typical currents from ss_hot (supply current) and ff_cold (both slew edges). `docs/sizing.md` holds the current of every branch at every corner, and `sizing-own-corners`, `sizing-idd-past` and `sizing-slew-past` in `tests/sizing.test` hold the limits. The simulated branch currents and the supply-current row at ss_hot come with the op-amp schematic. | hand sizing covered; simulation not built yet (`opamp:spec:supply_current*`) |
 | DR7 | Nothing held the bias start-up. | `spec:startup` at three corners, and `[[fault]] startup_cut`. | not built yet (`opamp:spec:startup*`, `winds:fault:startup_cut`) |
 | DR8 | A listed miss would have turned CI red. | `tests/driver.test`: an unlisted failure, a listed failure, a stale listed row, a garbled row (no reason, and a wildcard), a row naming no case, a missing list, a file that dies and a skipped case. `make test` runs sign-off and then the unit tests, each whatever the other gave. | covered |

@@ -122,6 +122,8 @@ Cc is 1.2 pF, above the 1.1 pF of step 1. The lengths are design choices, writte
 
 Step 9 gives M8 the overdrive of M6. M8 carries no DC current, and its source sits at the gate of M6. Its gate comes from a replica branch: M9 sinks I6/20 (it is M7 scaled by 1/20), M10 is a diode-connected copy of M6 at the same scale, so its gate sits at the gate voltage of M6, and M11, a diode below M10 at the density of M6, sets the gate of M8 one VSG6 lower. M8 and M11 then share VSG and source-to-bulk voltage, so the overdrive of M8 is that of M6 at every corner and R(M8) gm6 stays at 1 + CL/Cc. The branch adds 11 uA at tt.
 
+The square law ignores the body effect that M8 and M11 share, and it takes the K of saturation for M8 in triode. `tests/replica.test` therefore simulates M6, M10, M11 and M8 at these sizes with the kit's models at every corner, with ideal sinks in place of M7 and M9, and holds the simulated R(M8) gm6 within 25% of 1 + CL/Cc at each corner and within 25% over the corners. It also holds the simulated R(M8) within 35% of the hand value in the corner table below.
+
 ### Bias
 
 M5 mirrors M17, so the bias current is I5/8 = 4.87 uA, with (W/L)17 = (W/L)5/8 and (W/L)16 = 4 (W/L)17. From gm17 = 1/R, R = 15.12 kohm at tt, and gm17 = 66.15 uS. The trim resistor holds R at code 8, which is 16 RLSB, so RLSB = 0.9448 kohm and R0 = 8 RLSB = 7.559 kohm. M12 to M15 are sized for an overdrive of 0.3 V.
