@@ -149,6 +149,70 @@ tcltest::test process-hand-pmos {K and VT of the second stage device by hand} -b
     hand pmos m6
 } -result {1 1}
 
+# Gate capacitance from the model card's oxide and overlap
+#
+# Cox = 3.9 e0 / toxo, and Cgg in saturation is about Cox (2/3 + 2 lov / L)
+# per area. toxo and lov are the tt values of sg13g2_moshv_parm.lib.
+proc gate_hand {type key} {
+    set card [dict create nmos {7.4256e-9 63.866e-9} pmos {6.945e-9 34.71e-9}]
+    lassign [dict get $card $type] oxide overlap
+    set length [format %g [dict get $::winds::sizing::opamp length $key]]
+    set cox [expr {3.9 * 8.8542e-12 / $oxide}]
+    set hand [expr {$cox * (2.0 / 3.0 + 2.0 * $overlap / ($length * 1e-6))}]
+    set extracted [dict get $::winds::sizing::process tt $type $length cgg]
+    puts [format "  %s L=%s um: hand Cgg = %.3f fF/um2, extracted %.3f fF/um2" $type $length [expr {$hand * 1e3}] [expr {$extracted * 1e3}]]
+    return [expr {abs($extracted / $hand - 1.0) < 0.25}]
+}
+
+# Channel-length factor from two other drain voltages
+proc lambda_hand {type key} {
+    global scratch
+    set sign [expr {$type eq "nmos" ? 1 : -1}]
+    set length [format %g [dict get $::winds::sizing::opamp length $key]]
+    set extracted [dict get $::winds::sizing::process tt $type $length]
+    set gate [expr {$sign * ([dict get $extracted vt] + 0.2)}]
+    set folder [file join $scratch lambda-$type]
+    file mkdir $folder
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join [list \
+        "sg13_hv_$type L=$length um, drain at 1.2 and 1.8 V" \
+        ".lib cornerMOShv.lib mos_tt" ".temp 27" \
+        "Vd d 0 0" "Vg g 0 $gate" \
+        "Xdut d g 0 0 sg13_hv_$type w=10u l=${length}u ng=1" \
+        ".control" "set num_threads=1" "set wr_singlescale" \
+        "dc Vd [expr {$sign * 1.2}] [expr {$sign * 1.8}] [expr {$sign * 0.6}]" \
+        "let id = abs(i(Vd))" "wrdata points.txt id" ".endc" ".end"] \n]
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b deck.sp >& ngspice.log < /dev/null} message]
+    cd $here
+    if {$status} {
+        error "ngspice failed in $folder: $message"
+    }
+    lassign [winds::process::columns [file join $folder points.txt] 2] - first - second
+    set hand [expr {($second - $first) / ($first * 0.6)}]
+    puts [format "  %s L=%s um: lambda from 1.2 V to 1.8 V = %.4g 1/V, extracted %.4g 1/V" $type $length $hand [dict get $extracted lambda]]
+    return [expr {abs([dict get $extracted lambda] / $hand - 1.0) < 0.3}]
+}
+
+tcltest::test process-gate-nmos {Cgg of the input pair device against the oxide thickness} -body {
+    gate_hand nmos m1
+} -result 1
+
+tcltest::test process-gate-pmos {Cgg of the second stage device against the oxide thickness} -body {
+    gate_hand pmos m6
+} -result 1
+
+tcltest::test process-lambda-nmos {lambda of the input pair device from two other drain voltages} -body {
+    lambda_hand nmos m1
+} -result 1
+
+tcltest::test process-lambda-pmos {lambda of the second stage device from two other drain voltages} -body {
+    lambda_hand pmos m6
+} -result 1
+
 # Fit
 puts "process: fit"
 tcltest::test process-fit-square {an exact square law gives back K and VT} -body {

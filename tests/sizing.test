@@ -344,6 +344,33 @@ foreach {name factor expected} {short 0.999 refused long 1.001 ok} {
     } -result $expected
 }
 
+tcltest::test sizing-offset-plan {60 um2 and 13 um2 at gm4/gm1 = 0.545 give a 3 sigma of 4.8 mV} -body {
+    # 3 sqrt(2 x 7^2 / 60 + 2 x 0.545^2 x 4.5^2 / 13) = 3 x 1.5996 mV
+    set mismatch {nmos {vt 0.007 beta 0} pmos {vt 0.0045 beta 0}}
+    within [winds::sizing::offset_sigma3 0.545 0.2 $mismatch 60 13] 4.799e-3 0.1
+} -result ok
+
+tcltest::test sizing-offset-input-only {with no load term the pair takes the whole variance} -body {
+    # 2 x 7^2 / 1.6^2 = 38.28 um2
+    set mismatch {nmos {vt 0.007 beta 0} pmos {vt 0.0045 beta 0}}
+    set areas [winds::sizing::offset 4.8e-3 0 0.2 $mismatch]
+    list [within [dict get $areas area1] 38.28 0.1] [dict get $areas area3]
+} -result {ok 0.0}
+
+tcltest::test sizing-offset-missing {a missing mismatch coefficient is named} -body {
+    refused {winds::sizing::offset 4.8e-3 0.5 0.2 {nmos {vt 0.007 beta 0.005} pmos {vt 0.0045}}}
+} -result {winds::sizing: missing mismatch coefficient pmos beta}
+
+tcltest::test sizing-gain-hand {the tt gain matches a hand calculation from the process table} -body {
+    set length [dict get $inputs length]
+    foreach {name type key} {lambda1 nmos m1 lambda3 pmos m3 lambda6 pmos m6 lambda7 nmos m5} {
+        set $name [dict get $process tt $type [format %g [dict get $length $key]] lambda]
+    }
+    set first [expr {[dict get $own gm1] / ([dict get $own i5] / 2 * ($lambda1 + $lambda3))}]
+    set second [expr {[dict get $own gm6] / ([dict get $own i6] * ($lambda6 + $lambda7))}]
+    within [dict get $own corner tt gain] [expr {20 * log10($first * $second)}] 1e-6
+} -result ok
+
 tcltest::test sizing-own-cc {a Cc below 0.22 CL is refused in the own design too} -body {
     refused {winds::sizing::design [dict replace $inputs cc 1.0999e-12] $process}
 } -match glob -result {*step 1*}

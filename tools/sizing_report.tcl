@@ -74,7 +74,7 @@ proc winds::report::build {} {
 
     line "## Process parameters"
     line ""
-    line "Each device is 10 um wide with one finger, its source and bulk at ground and |VDS| at 1.65 V. K and VT are the slope and intercept of a straight line through sqrt(ID) against VGS over overdrives of 0.15 to 0.45 V, refitted until VT settles, so they describe the region where the design works rather than the square law of large overdrives. Cgg is the gate capacitance per area at 0.2 V of overdrive, from a 1 MHz AC run, and lambda the relative rise of ID from |VDS| = 1 V to 2 V at that point. Body effect is not included. `tests/process.test` checks the extraction against a hand calculation from two operating points."
+    line "Each device is 10 um wide with one finger, its source and bulk at ground and |VDS| at 1.65 V. K and VT are the slope and intercept of a straight line through sqrt(ID) against VGS over overdrives of 0.15 to 0.45 V, refitted until VT settles, so they describe the region where the design works rather than the square law of large overdrives. Cgg is the gate capacitance per area at 0.2 V of overdrive, from a 1 MHz AC run, and lambda the relative rise of ID from |VDS| = 1 V to 2 V at that point. Body effect is not included. `tests/process.test` checks K and VT against a hand calculation from two operating points, Cgg against the oxide thickness and overlap of the model card, and lambda against two other drain voltages."
     line ""
     line "| Corner | Type | L, um | K, uA/V2 | VT, V | Cgg, fF/um2 | lambda, 1/V |"
     line "|---|---|---|---|---|---|---|"
