@@ -97,7 +97,7 @@ The own design follows the same steps with three changes.
 
 - The trim holds GBW, so gm1 follows Cc at each corner, and every bias current scales with the square of the corner's MIM factor over the NMOS K of M1 (square law). Steps 2, 4 and 5 are taken at every corner with the corner's currents, K and VT, and the largest result is kept. Step 2 covers both slew edges, I5/Cc for the rising and I7/(CL + Cc) for the falling edge.
 - Steps 6 and 7 are solved the other way round. The falling edge at ff_cold fixes I6, gm6 = 10 gm1 fixes (W/L)6 by step 7, and VSG4 = VSG6 then fixes (W/L)3,4. Step 4 gives only the least ratio of the load.
-- (W/L)5 is rounded up to a whole ratio, like (W/L)3,4, because both are least ratios.
+- The least ratios of steps 4 and 5 are both rounded up to whole numbers, as the paper does in step 4 alone.
 
 ### Sizes
 
