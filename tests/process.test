@@ -5,8 +5,11 @@ tcltest::configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root tools process_params.tcl]
 set cases [file join $root tests cases process]
-set scratch [exec mktemp -d /tmp/winds-process.XXXXXX]
+set scratch [exec mktemp -d -t winds-process.XXXXXX]
 source $script
+
+# The shared runner needs the kit that the Makefile exports
+set ::env(PDK) ihp-sg13g2
 
 # Committed lengths and parameters
 source [file join $root winds opamp_inputs.tcl]
@@ -42,12 +45,10 @@ proc hand {type key} {
     set low [expr {[dict get $extracted vt] + 0.15}]
     set high [expr {[dict get $extracted vt] + 0.45}]
 
-    # Write the deck beside the kit's .spiceinit
+    # Run the two points in a folder of their own
     set folder [file join $scratch hand-$type]
-    file mkdir $folder
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join [list \
+    puts "  ngspice: $model L=$length um at VGS = [format %.4f $low] and [format %.4f $high] V"
+    winds::process::simulate $folder [join [list \
         "$model L=$length um, two operating points" \
         ".lib cornerMOShv.lib mos_tt" \
         ".temp 27" \
@@ -57,17 +58,6 @@ proc hand {type key} {
         ".control" "set num_threads=1" "set wr_singlescale" \
         "dc Vg [expr {$sign * $low}] [expr {$sign * $high}] [expr {$sign * ($high - $low)}]" \
         "let id = abs(i(Vd))" "wrdata points.txt id" ".endc" ".end"] \n]
-    close $channel
-
-    # Run ngspice in the folder
-    puts "  ngspice: $model L=$length um at VGS = [format %.4f $low] and [format %.4f $high] V"
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b deck.sp >& ngspice.log < /dev/null} message]
-    cd $here
-    if {$status} {
-        error "ngspice failed in $folder: $message"
-    }
 
     # Read the two drain currents
     set currents {}
@@ -172,10 +162,7 @@ proc lambda_hand {type key} {
     set extracted [dict get $::winds::sizing::process tt $type $length]
     set gate [expr {$sign * ([dict get $extracted vt] + 0.2)}]
     set folder [file join $scratch lambda-$type]
-    file mkdir $folder
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel [join [list \
+    winds::process::simulate $folder [join [list \
         "sg13_hv_$type L=$length um, drain at 1.2 and 1.8 V" \
         ".lib cornerMOShv.lib mos_tt" ".temp 27" \
         "Vd d 0 0" "Vg g 0 $gate" \
@@ -183,14 +170,6 @@ proc lambda_hand {type key} {
         ".control" "set num_threads=1" "set wr_singlescale" \
         "dc Vd [expr {$sign * 1.2}] [expr {$sign * 1.8}] [expr {$sign * 0.6}]" \
         "let id = abs(i(Vd))" "wrdata points.txt id" ".endc" ".end"] \n]
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b deck.sp >& ngspice.log < /dev/null} message]
-    cd $here
-    if {$status} {
-        error "ngspice failed in $folder: $message"
-    }
     lassign [winds::process::columns [file join $folder points.txt] 2] - first - second
     set hand [expr {($second - $first) / ($first * 0.6)}]
     puts [format "  %s L=%s um: lambda from 1.2 V to 1.8 V = %.4g 1/V, extracted %.4g 1/V" $type $length $hand [dict get $extracted lambda]]

@@ -4,10 +4,12 @@ tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root winds sizing.tcl]
+source [file join $root tools process_params.tcl]
+set ::env(PDK) ihp-sg13g2
 set inputs [winds::sizing::inputs]
 set process [winds::sizing::process]
 set own [winds::sizing::design $inputs $process]
-set scratch [exec mktemp -d /tmp/winds-replica.XXXXXX]
+set scratch [exec mktemp -d -t winds-replica.XXXXXX]
 
 # Deck of M6, the replica M10 and M11, and M8 at one corner
 #
@@ -34,40 +36,17 @@ proc deck {corner probe} {
     }
     lappend lines ".control" "set num_threads=1" "op" \
         "let node = v(n1)" "let current = abs([expr {$probe eq "" ? "0" : "i(Vp)"}])" \
-        "echo \$&node \$&current > values.txt" \
+        "set first = \"\$&node \$&current\"" \
         "alter I6 dc = [expr {[dict get $own corner $corner i6] * 1.01}]" "op" \
-        "let moved = v(n1)" "echo \$&moved >> values.txt" ".endc" ".end"
+        "let moved = v(n1)" "echo \$first \$&moved > values.txt" ".endc" ".end"
     return [join $lines \n]
 }
 
-# Run a deck beside the kit's .spiceinit and read its numbers
+# Run a deck and read its three numbers
 proc simulate {name text} {
-    global scratch
-    set folder [file join $scratch $name]
-    file mkdir $folder
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $text
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b deck.sp >& ngspice.log < /dev/null} message]
-    cd $here
-    if {$status} {
-        error "ngspice failed in $folder: $message"
-    }
-    set channel [open [file join $folder values.txt]]
-    set values [regexp -all -inline {\S+} [read $channel]]
-    close $channel
-    if {[llength $values] != 3} {
-        error "ngspice wrote '$values' in $folder, not three numbers"
-    }
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "ngspice wrote '$value' in $folder, not a number"
-        }
-    }
-    return $values
+    set folder [file join $::scratch $name]
+    winds::process::simulate $folder $text
+    return [winds::process::columns [file join $folder values.txt] 3]
 }
 
 # R(M8) and gm6 at one corner

@@ -220,11 +220,13 @@ proc winds::process::columns {path count} {
 
 # Run one deck in its folder
 proc winds::process::simulate {folder deck} {
+    file mkdir $folder
     set channel [open [file join $folder deck.sp] w]
     puts $channel $deck
     close $channel
 
     # ngspice reads the kit's .spiceinit from its working folder
+    file copy -force [file join [kit] libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b deck.sp >& ngspice.log << ""} message]
@@ -257,7 +259,6 @@ proc winds::process::device {folder corner type length} {
     variable probe
     set sign [expr {$type eq "nmos" ? 1 : -1}]
     set ratio [expr {$width / $length}]
-    file mkdir $folder
     set header [header $corner $type $length]
 
     # Sweep VGS in saturation
@@ -316,8 +317,6 @@ proc winds::process::extract {run} {
         foreach type {nmos pmos} {
             foreach length [dict get $lengths $type] {
                 set folder [file join $run $name-$type-$length]
-                file mkdir $folder
-                file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
                 puts "extract $name $type L=$length um"
                 dict set entry $type $length [device $folder $corner $type $length]
             }
