@@ -257,6 +257,11 @@ tcltest::test process-columns-leading-zero {a leading zero is read as decimal, n
     winds::process::columns $path 2
 } -result {10.0 1e-6}
 
+# Runner
+tcltest::test process-simulate-error {a deck that ngspice cannot run fails with its message} -body {
+    winds::process::simulate [file join $scratch broken] [join {"broken deck" "Xdut d g 0 0 nodevice w=1u l=1u" ".control" "op" ".endc" ".end"} \n]
+} -returnCodes error -match glob -result {process_params: ngspice failed in *broken*}
+
 # Corners
 puts "process: corners"
 tcltest::test process-corners-missing {a limits file that is not there} -body {
