@@ -262,20 +262,20 @@ proc winds::process::device {folder corner type length} {
     set header [header $corner $type $length]
 
     # Sweep VGS in saturation
-    simulate $folder [join [list $header \
+    simulate [file join $folder sweep] [join [list $header \
         ".control" "set num_threads=1" "set wr_singlescale" \
         "alter Vd dc=[expr {$sign * $drain}]" \
         "dc Vg 0 [expr {$sign * 2.5}] [expr {$sign * 0.005}]" \
         "let id = abs(i(Vd))" "wrdata sweep.txt id" ".endc" ".end"] \n]
     set sweep {}
-    foreach {gate current} [columns [file join $folder sweep.txt] 2] {
+    foreach {gate current} [columns [file join $folder sweep sweep.txt] 2] {
         lappend sweep [expr {abs($gate)}] $current
     }
     set result [fit $sweep $ratio]
 
     # Gate capacitance and drain conductance at VT plus the probe overdrive
     set gate [expr {$sign * ([dict get $result vt] + $probe)}]
-    simulate $folder [join [list $header \
+    simulate [file join $folder probe] [join [list $header \
         ".control" "set num_threads=1" "set wr_singlescale" \
         "alter Vg dc=$gate" "alter Vg ac=1" \
         "alter Vd dc=[expr {$sign * $drain}]" \
@@ -286,7 +286,7 @@ proc winds::process::device {folder corner type length} {
         "let id = abs(i(Vd))" \
         "let lambda = (id\[1\] - id\[0\]) / id\[0\]" \
         "echo \$gatecap \$&lambda > probe.txt" ".endc" ".end"] \n]
-    lassign [columns [file join $folder probe.txt] 2] cgg lambda
+    lassign [columns [file join $folder probe probe.txt] 2] cgg lambda
     dict set result cgg [expr {$cgg / ($width * $length * 1e-12)}]
     dict set result lambda $lambda
     return $result
@@ -307,12 +307,13 @@ proc winds::process::extract {run} {
     set corners [corners [file join $root signoff opamp.limits.toml]]
     set lengths [lengths]
     file mkdir $run
+    set typical [library [file join $models cornerCAP.lib] cap_typ cap_carea]
     set result [dict create]
     dict for {name corner} $corners {
         dict set corner name $name
         set entry [dict create process [dict get $corner process] temp [dict get $corner temp] \
             vdd [dict get $corner vdd] \
-            cap [expr {[library [file join $models cornerCAP.lib] cap_[dict get $corner cap] cap_carea] / 1.5e-15}] \
+            cap [expr {[library [file join $models cornerCAP.lib] cap_[dict get $corner cap] cap_carea] / $typical}] \
             rsh [library [file join $models cornerRES.lib] res_[dict get $corner res] rsh_rppd]]
         foreach type {nmos pmos} {
             foreach length [dict get $lengths $type] {
