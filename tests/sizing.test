@@ -226,7 +226,7 @@ foreach {name delta expected} {past -0.001 refused inside 0.001 ok} {
 puts "sizing: own design"
 set start [clock microseconds]
 set own [winds::sizing::design $inputs $process]
-puts [format "sizing: own design and example in %.1f ms" [expr {([clock microseconds] - $start) / 1000.0}]]
+puts [format "sizing: own design sized in %.1f ms" [expr {([clock microseconds] - $start) / 1000.0}]]
 
 tcltest::test sizing-own-corners {every corner holds slew, supply current, phase margin and gain} -body {
     set result {}
