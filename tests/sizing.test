@@ -187,6 +187,18 @@ tcltest::test sizing-own-garbled-process {a garbled K is refused} -body {
     refused {winds::sizing::design $inputs [changed $process ss_hot nmos 1 k 5.5e-5x]}
 } -match glob -result {*input 'k' is not a number*}
 
+tcltest::test sizing-own-leading-zero {a process value with a leading zero is read as decimal} -body {
+    set decimal $process
+    set zero $process
+    foreach corner {tt ss_hot ff_cold} {
+        dict set decimal $corner vdd 10
+        dict set zero $corner vdd 010
+    }
+    set decimal [winds::sizing::design [dict replace $inputs idd 1] $decimal]
+    set zero [winds::sizing::design [dict replace $inputs idd 1] $zero]
+    expr {[dict get $zero wl3_min] == [dict get $decimal wl3_min]}
+} -result 1
+
 tcltest::test sizing-own-missing-parameter {a missing lambda is named} -body {
     refused {winds::sizing::design $inputs [changed $process ff_cold pmos 0.5 [dict remove [dict get $process ff_cold pmos 0.5] lambda]]}
 } -match glob -result {*ff_cold have no lambda*}

@@ -99,22 +99,24 @@ proc winds::sizing::step9 {wl6 cl cc} {
     return [expr {$wl6 / (1.0 + $cl / $cc)}]
 }
 
-# Constant-gm bias: current and gm17 for a resistor
-proc winds::sizing::bias {kn wl17 resistance {ratio 4}} {
+# Constant-gm factor 1 - sqrt((W/L)17 / (W/L)16)
+proc winds::sizing::gm_factor {ratio} {
     if {!($ratio > 1)} {
         fail "bias: (W/L)16 must be wider than (W/L)17, not $ratio times"
     }
-    set factor [expr {1.0 - 1.0 / sqrt($ratio)}]
+    return [expr {1.0 - 1.0 / sqrt($ratio)}]
+}
+
+# Constant-gm bias: current and gm17 for a resistor
+proc winds::sizing::bias {kn wl17 resistance {ratio 4}} {
+    set factor [gm_factor $ratio]
     set current [expr {2.0 * $factor * $factor / ($kn * $wl17 * $resistance * $resistance)}]
     return [dict create current $current gm17 [expr {sqrt(2.0 * $kn * $wl17 * $current)}]]
 }
 
 # Constant-gm bias: resistor for a current
 proc winds::sizing::resistor {kn wl17 current {ratio 4}} {
-    if {!($ratio > 1)} {
-        fail "bias: (W/L)16 must be wider than (W/L)17, not $ratio times"
-    }
-    return [expr {(1.0 - 1.0 / sqrt($ratio)) * sqrt(2.0 / ($kn * $wl17 * $current))}]
+    return [expr {[gm_factor $ratio] * sqrt(2.0 / ($kn * $wl17 * $current))}]
 }
 
 # Offset step: gate areas for a 3-sigma target
@@ -231,7 +233,7 @@ proc winds::sizing::device {process corner inputs key} {
         if {![dict exists $parameters $name]} {
             fail "the $type parameters at L = $length um for corner $corner have no $name"
         }
-        take $parameters $name [expr {$name eq "vt" ? "any" : "positive"}]
+        dict set parameters $name [take $parameters $name [expr {$name eq "vt" ? "any" : "positive"}]]
     }
     return $parameters
 }
@@ -286,7 +288,7 @@ proc winds::sizing::design {inputs process} {
     set parameter [dict create]
     foreach corner $corners {
         foreach key {vdd cap} {
-            take [dict get $process $corner] $key
+            dict set parameter $corner $key [take [dict get $process $corner] $key]
         }
         foreach key {m1 m3 m5 m6 m12} {
             dict set parameter $corner $key [device $process $corner $inputs $key]
@@ -300,7 +302,7 @@ proc winds::sizing::design {inputs process} {
     # Trim holds GBW, so currents scale with Cc squared over Kn
     set gm1 [expr {2.0 * $pi * $gbw * $cc}]
     foreach corner $corners {
-        set cap [dict get $process $corner cap]
+        set cap [dict get $parameter $corner cap]
         dict set scale $corner [expr {$cap * $cap * [dict get $parameter tt m1 k] / [dict get $parameter $corner m1 k]}]
     }
 
@@ -308,7 +310,7 @@ proc winds::sizing::design {inputs process} {
     set i5 0.0
     set i6 0.0
     foreach corner $corners {
-        set capacitance [expr {$cc * [dict get $process $corner cap]}]
+        set capacitance [expr {$cc * [dict get $parameter $corner cap]}]
         set i5 [expr {max($i5, $sr * $sr_margin * $capacitance / [dict get $scale $corner])}]
         set i6 [expr {max($i6, $sr * $sr_margin * ($cl + $capacitance) / [dict get $scale $corner])}]
     }
@@ -333,7 +335,7 @@ proc winds::sizing::design {inputs process} {
     set wl3_min 0.0
     foreach corner $corners {
         set wl3_min [expr {max($wl3_min, [step4 [expr {$i5 * [dict get $scale $corner]}] \
-            [dict get $parameter $corner m3 k] [dict get $process $corner vdd] $vin_max \
+            [dict get $parameter $corner m3 k] [dict get $parameter $corner vdd] $vin_max \
             [expr {abs([dict get $parameter $corner m3 vt])}] [dict get $parameter $corner m1 vt]])}]
     }
     dict set result wl3_min $wl3_min
@@ -399,7 +401,7 @@ proc winds::sizing::design {inputs process} {
     set area6 [expr {$wl6 * pow([dict get $result size m6 l], 2) * 1e-12}]
     foreach corner $corners {
         set s [dict get $scale $corner]
-        set capacitance [expr {$cc * [dict get $process $corner cap]}]
+        set capacitance [expr {$cc * [dict get $parameter $corner cap]}]
         set i5c [expr {$i5 * $s}]
         set i6c [expr {$i6 * $s}]
         set gm1c [expr {2.0 * $pi * $gbw * $capacitance}]
