@@ -136,29 +136,52 @@ proc winds::layout::ringed {args} {
     if {[llength $args] == 1} {
         set args [lindex $args 0]
     }
-    set who winds::layout::ringed
-    if {[dict exists $args x]} {
-        fail $who "x = '[dict get $args x]' is not taken; ringed places the pair from left, the outer left edge of its ring"
-    }
-    known $who $args {type w l fingers rows dummies nets bulk y left margin width}
-    set margin [param $who $args margin -default 0.6 -min 0.6 -max 10.0 -unit " um" -grid 1 \
-        -why "room between the pair's tracks and the ring"]
-    set left [param $who $args left -default 0 -grid 1]
-    set params [dict remove $args margin width left]
+    inring winds::layout::ringed pair {type w l fingers rows dummies nets bulk y} {} $args
+}
 
-    # Check the pair and the ring before drawing either
-    set plan [pair_plan $params]
-    set ringparams [dict create type [dict get $params type] box {0 0 1 1}]
-    if {[dict exists $args width]} {
-        dict set ringparams width [dict get $args width]
+# Draw a primitive inside a guard ring on its bulk net, tying its dummy gates
+# and the Metal2 tracks of the nets in tie to the ring
+proc winds::layout::inring {who kind keys tie params} {
+    if {[dict exists $params x]} {
+        fail $who "x = '[dict get $params x]' is not taken; [namespace tail $who] places the $kind from left, the outer left edge of its ring"
+    }
+    known $who $params [concat $keys {left margin width}]
+    set margin [param $who $params margin -default 0.6 -min 0.6 -max 10.0 -unit " um" -grid 1 \
+        -why "room between the $kind's tracks and the ring"]
+    set left [param $who $params left -default 0 -grid 1]
+    set inner [dict remove $params margin width left]
+
+    # Check the primitive and the ring before drawing either
+    set plan [${kind}_plan $inner]
+    set ringparams [dict create type [dict get $inner type] box {0 0 1 1}]
+    if {[dict exists $params width]} {
+        dict set ringparams width [dict get $params width]
     }
     set width [um [dict get [guardring_plan $ringparams] width]]
 
-    set well [expr {[dict get $params type] eq "sg13_hv_pmos" ? 0.62 : 0.0}]
-    dict set params x [um [nm [expr {$left + $well + $width + $margin + [dict get $plan reach]}]]]
-    set pair [pair $params]
-    set ring [guardring type [dict get $params type] width $width net [dict get $plan bulk] \
-        box [grow [dict get $pair bbox] $margin] \
-        taps [findall [dict get $pair terminals] [dict get $plan bulk] m1]]
-    return [dict create pair $pair ring $ring]
+    set well [expr {[dict get $inner type] eq "sg13_hv_pmos" ? 0.62 : 0.0}]
+    set bulk [dict get $plan bulk]
+    dict set inner x [um [nm [expr {$left + $well + $width + $margin + [dict get $plan reach]}]]]
+    set drawn [$kind $inner]
+    set ring [guardring type [dict get $inner type] width $width net $bulk \
+        box [grow [dict get $drawn bbox] $margin] \
+        taps [findall [dict get $drawn terminals] $bulk m1]]
+
+    # Run tied tracks out to a via in the middle of each ring side
+    lassign [lmap v [dict get $ring ring] {nm $v}] ox1 - ox2 -
+    lassign [lmap v [dict get $ring inner] {nm $v}] ix1 - ix2 -
+    set half [nm [expr {$width / 2.0}]]
+    foreach net $tie {
+        foreach rect [findall [dict get $drawn terminals] $net m2] {
+            lassign [lmap v $rect {nm $v}] x1 y1 x2 y2
+            set yc [expr {($y1 + $y2) / 2}]
+            set xl [expr {$ox1 + $half}]
+            set xr [expr {$ox2 - $half}]
+            paintabs m2 [expr {$xl - 150}] $y1 $x1 $y2
+            paintabs m2 $x2 $y1 [expr {$xr + 150}] $y2
+            via via1 m1 m2 $xl $yc
+            via via1 m1 m2 $xr $yc
+        }
+    }
+    return [dict create $kind $drawn ring $ring]
 }

@@ -1,0 +1,32 @@
+* mirror: current ratio error of the winds_mirror_test mirrors
+
+* Each reference carries the op-amp's current at tt: the tail M5 for the NMOS
+* mirror and the load M3 for the PMOS one. A unity-gain source holds each
+* output drain at its reference's drain voltage.
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Xdut nref nout pref pout vdd vss winds_mirror_test
+
+* NMOS 1:4 at 39 uA
+Inref vdd nref 39u
+Enout nhold 0 nref 0 1
+Vnout nhold nout 0
+
+* PMOS 1:2 at 19.5 uA
+Ipref pref 0 19.5u
+Epout phold 0 pref 0 1
+Vpout pout phold 0
+
+.control
+op
+let nerr = abs(i(vnout) / (4 * 39u) - 1) * 100
+let perr = abs(i(vpout) / (2 * 19.5u) - 1) * 100
+echo "nmos_vds = $&v(nref)"
+let vsd = v(vdd) - v(pref)
+echo "pmos_vsd = $&vsd"
+echo "nmos_error_pct = $&nerr"
+echo "pmos_error_pct = $&perr"
+echo "ratio_error_pct = $&nerr"
+echo "ratio_error_pct = $&perr"
+.endc
+.end
