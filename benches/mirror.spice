@@ -18,6 +18,7 @@ Epout phold 0 pref 0 1
 Vpout pout phold 0
 
 .control
+set num_threads=1
 op
 let nerr = abs(i(vnout) / (4 * 39u) - 1) * 100
 let perr = abs(i(vpout) / (2 * 19.5u) - 1) * 100
