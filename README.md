@@ -92,6 +92,25 @@ The dummy gate pads are returned as Metal1 terminals on the bulk net, for you to
 
 Draws a pair inside its own guard ring, on the pair's bulk net, and ties the dummy gates to the ring. It takes the pair's parameters, except `x`, which it refuses, and three of its own: `left` (the outer left edge of the ring, or of the n-well around a PMOS ring), `margin` (room between the pair and the ring, 0.6 to 10 um, default 0.6) and `width` (the ring width). It returns the dictionaries of both as `pair` and `ring`.
 
+### `winds::layout::mirror`
+
+Draws a 1:N current mirror. The reference is diode-connected, its gate strapped to its drain by a Metal3 column, and both devices share one gate net and one source net. Fingers come in pairs around a drain, so every pair has a source on both ends and pairs of the two devices can stand side by side. The pairs are spread common-centroid. One row is a palindrome, and a device with an odd number of pairs takes its middle. Two rows hold equal halves of both devices, and the upper row is the lower one reversed and flipped, so that both rows' tracks meet between them and Metal3 columns join them (reference and source on the left, output and source on the right). Dummies stand at both ends of every row, on the source, with their gates on the bulk.
+
+| Parameter | Meaning | Range |
+|---|---|---|
+| `type`, `w`, `l` | as for a row | |
+| `fingers` | fingers of the reference | 2 to 16, even; two rows take a multiple of 4 |
+| `ratio` | N, so the output holds N times the reference's fingers | 1 to 8 |
+| `rows` | 1 or 2 | default 1 |
+| `dummies` | dummy fingers at each end of a row | 1 to 4, default 1 |
+| `nets` | `ref` (drain and gate of the reference), `out` (drain of the output), `s` (sources), three different nets | default `REF OUT` and the bulk |
+| `bulk` | net of the dummy gates, neither `ref` nor `out` | default `VSS` (NMOS) or `VDD` (PMOS) |
+| `x`, `y` | lower left corner of the first row's diffusion | default 0 |
+
+One row refuses a reference and an output that would both hold an odd number of finger pairs (such as 6 fingers at 1:3), because no palindrome places them. Take a multiple of 4 fingers, or two rows.
+
+`winds::layout::ringed_mirror` draws a mirror inside its own guard ring, like `ringed` does for a pair, and takes the same `left`, `margin` and `width`. When the sources lie on the bulk net, each source track runs out over the ring on both sides and drops a via onto it.
+
 ### `winds::layout::guardring`
 
 Draws a closed ring around a box, with Metal1 over the whole ring. Around NMOS it is a ring of p+ substrate contacts. Around PMOS it is a ring of n+ well contacts, and an n-well that reaches 0.62 um beyond the ring (NW.e1) covers the ring and everything inside it. Contacts stop short of the corners, and the diffusion and Metal1 run through them.
@@ -113,8 +132,9 @@ The minimum width comes from the thick-oxide marker. The marker reaches 0.27 um 
 | `winds_pair_test` | N1, the op-amp input pair at 60 um2 of gate per device (four 5 um by 3 um fingers, two rows), in a p+ ring; N2, a small NMOS pair (four 0.5 um by 0.45 um fingers, one row), in a p+ ring; P1, a PMOS pair (four 2.5 um by 1.3 um fingers, two rows) in its n-well with an n+ ring | 1293.1 |
 | `winds_guardring_test` | one NMOS in a p+ ring and one PMOS in an n+ ring, both rings at the minimum width | 78.2 |
 | `winds_limits_test` | the generators at their limits: an NMOS pair at the minimum finger width and length and the fewest fingers of one row (four); a PMOS pair at its minimum size and the fewest fingers of two rows (two), with four dummies at each end; a row with odd end runs (DAAABBBD) in a ring of the maximum width; an empty n-well ring at the smallest box; a PMOS pair at the minimum size with the most fingers in one row (64), on a bulk net of its own | 2879.5 |
+| `winds_mirror_test` | NM, a 1:4 NMOS mirror at the size of the op-amp tail M5 (reference four 9.5 um by 1 um fingers, two rows), in a p+ ring; PM, a 1:2 PMOS mirror at the size of the load M3 (reference four 8.5 um by 1.2 um fingers, one row), in its n-well with an n+ ring | 1471.6 |
 
-Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`.
+Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT`, and the mirrors' sources lie on their rings.
 
 ## Matched wiring
 
@@ -139,6 +159,18 @@ The two drains of a pair must carry the same wiring capacitance, and so must the
 
 Two rows balance to within rounding, because exchanging the rows and the two devices maps the layout onto itself. One row cannot be balanced that way. Device A holds both row ends, next to the dummies, and one gate track lies nearer the devices than the other, so the gates of a row differ by a few percent. The bulk tracks around the gate tracks keep this difference below the limit, and they add wiring capacitance to the gates (N2 rises from 1.8 fF to 4.1 fF a gate). Where gate capacitance matters more than the last percent of matching, use two rows.
 
+## Mirror ratio
+
+The `mirror` bench (`benches/mirror.spice`) feeds each mirror of `winds_mirror_test` a reference current that the op-amp uses at tt, 39 uA for the NMOS tail mirror and 19.5 uA for the PMOS load mirror. A unity-gain source holds each output drain at the voltage of its reference drain. The bench prints `ratio_error_pct` once for each mirror, the magnitude of Iout / (N Iref) - 1 in percent, and sign-off judges both against the row `mirror_ratio` (at most 1.0%). The cell is extracted with wire resistance (`parasitics = "rc"` in `signoff/primitives.toml`), because the IR drop in the sources is the systematic error that the layout adds. The figures below are from `signoff sim signoff/primitives.toml mirror --corner CORNER` on the extracted netlist.
+
+| Corner | NMOS 1:4 error, % | NMOS VDS, V | PMOS 1:2 error, % | PMOS VSD, V |
+|---|---|---|---|---|
+| tt | 0.075 | 0.746 | 0.028 | 0.847 |
+| ss_hot | 0.062 | 0.727 | 0.023 | 0.812 |
+| ff_cold | 0.084 | 0.732 | 0.032 | 0.837 |
+
+On the schematic both errors are below 1e-9 %, so the whole error comes from the extracted wiring. The row is judged without mismatch samples. `tests/mirror_bench.test` runs the same deck on the schematic with one output resized: an NMOS output 5% narrower reads 4.86% (hand 5.0%, since the drain current follows W at equal gate and drain voltages) and a PMOS output 2% wider reads 1.98% (hand 2.0%).
+
 ## Hand sizing
 
 `winds::sizing` (`winds/sizing.tcl`) sizes the two-stage Miller op-amp by the nine square-law steps of section III of "Design of Miller Compensated Two-Stage Operational Amplifier for Data Converter Applications" and the constant-gm bias of its section IV, with an offset step, the replica bias of the nulling device and a current table at every corner added. It runs in plain tclsh. The own design's targets and choices (Cc, lengths, margins) are in `winds/opamp_inputs.tcl`, and its process parameters in `winds/process.tcl`, which `tools/process_params.tcl` extracts from the kit's models with ngspice.
@@ -157,6 +189,8 @@ make sizing   # writes docs/sizing.md from the sizing
 | File | Covers |
 |---|---|
 | `tests/layout_params.test` | every parameter limit of the generators, just past and just inside, and missing or garbled values |
+| `tests/mirror_params.test` | the mirror's parameter limits, and the common centroid and finger counts of all 80 legal sets of fingers, ratio and rows |
+| `tests/mirror_bench.test` | the `mirror` bench on the schematic, with each output resized against a hand calculation |
 | `tests/netlist.test` | the schematic reader that gives the layout its device sizes |
 | `tests/layout_draw.test` | a row and ring drawn in Magic: terminals, and the devices that extraction finds |
 | `tests/driver.test` | the test driver itself |
