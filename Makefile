@@ -5,10 +5,11 @@ export PDK := ihp-sg13g2
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
+RINGED := winds_pair_test winds_mirror_test
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LIBRARY := $(wildcard winds/*.tcl winds/*/*.tcl)
 
-.PHONY: all layouts test unit signoff kit process sizing clean
+.PHONY: all layouts test unit signoff kit process sizing ring clean
 
 all: layouts
 
@@ -44,6 +45,10 @@ test: layouts
 
 unit:
 	tclsh tests/all.tcl
+
+# Guard-ring continuity of the cells whose devices all stand in rings
+ring: $(RINGED:%=build/gds/%.gds)
+	tclsh tools/guard_ring.tcl $(RINGED:%=build/mag/%.mag)
 
 # Process parameters at the design's lengths, then the sizing report
 process: | kit

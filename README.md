@@ -171,6 +171,16 @@ The `mirror` bench (`benches/mirror.spice`) feeds each mirror of `winds_mirror_t
 
 On the schematic both errors are below 1e-9 %, so the whole error comes from the extracted wiring. The row is judged without mismatch samples. `tests/mirror_bench.test` runs the same deck on the schematic with one output resized: an NMOS output 5% narrower reads 4.86% (hand 5.0%, since the drain current follows W at equal gate and drain voltages) and a PMOS output 2% wider reads 1.98% (hand 2.0%).
 
+## Guard-ring check
+
+Every device of a matched structure must stand inside a closed guard ring of the matching kind, NMOS inside p+ substrate contacts and PMOS inside n+ well contacts. `tools/guard_ring.tcl` checks this on a flat `.mag` cell in plain tclsh. A ring counts as closed only where its tie diffusion is continuous and Metal1 covers it, so a gap bridged in Metal1 alone is open, and so is a corner where two pieces only touch. `docs/guard_ring.md` gives the rule with its reason, the messages and what the check leaves out.
+
+```
+make ring     # checks winds_pair_test and winds_mirror_test
+```
+
+`tests/guard_ring_cells.test` runs the same check on both cells in `make test`, and each cell takes under 0.1 s. The planted fault `ring_cut` in `signoff/primitives.toml` opens every ring that `winds::layout::guardring` draws (`tests/faults/ring_cut.patch`), remakes the two cells, and expects `make ring` to fail with `ring open`. In the last sign-off run it reported one open ring around each of the five structures of the two cells.
+
 ## Hand sizing
 
 `winds::sizing` (`winds/sizing.tcl`) sizes the two-stage Miller op-amp by the nine square-law steps of section III of "Design of Miller Compensated Two-Stage Operational Amplifier for Data Converter Applications" and the constant-gm bias of its section IV, with an offset step, the replica bias of the nulling device and a current table at every corner added. It runs in plain tclsh. The own design's targets and choices (Cc, lengths, margins) are in `winds/opamp_inputs.tcl`, and its process parameters in `winds/process.tcl`, which `tools/process_params.tcl` extracts from the kit's models with ngspice.
@@ -190,6 +200,8 @@ make sizing   # writes docs/sizing.md from the sizing
 |---|---|
 | `tests/layout_params.test` | every parameter limit of the generators, just past and just inside, and missing or garbled values |
 | `tests/mirror_params.test` | the mirror's parameter limits, and the common centroid and finger counts of all 80 legal sets of fingers, ratio and rows |
+| `tests/guard_ring.test` | the guard-ring check on small hand-written cells (closed rings, a one-step gap, a Metal1 bridge, a corner touch, the wrong kind, a device outside, two rings in both orders, refused files) and on a ring drawn in Magic before and after a 5 nm slot |
+| `tests/guard_ring_cells.test` | the guard-ring check on `winds_pair_test` and `winds_mirror_test` |
 | `tests/mirror_bench.test` | the `mirror` bench on the schematic, with each output resized against a hand calculation |
 | `tests/netlist.test` | the schematic reader that gives the layout its device sizes |
 | `tests/layout_draw.test` | a row and ring drawn in Magic: terminals, and the devices that extraction finds |

@@ -50,3 +50,11 @@ The first cells were repaired in three parts after a probe of twenty pairs with 
 | Ring net of `ringed` | `ringed` drew its ring on the type's default net whatever bulk it was given, so the dummy gates of a pair with a bulk of its own were tied to VDD or VSS. | The ring takes the pair's bulk. L5 of `winds_limits_test` sits on `L5_B`, which LVS holds. | covered |
 | Pending history | A re-added row, or a garbled line, in any commit failed every later run, even after a later commit mended it. | `tools/pending_history.tcl` judges the current list. `tests/pending_history.test` holds a mended re-add (passes, printed), a standing re-add (fails), an old garbled line (printed), a current garbled line (fails), a wildcard removal covering a later key (fails), a narrowing in one commit (passes) and a later re-widening (fails). | covered |
 
+
+## Mirror and guard ring
+
+| Part | What could go wrong | Test or run | State |
+|---|---|---|---|
+| Mirror ratio | Wire resistance in the sources moves the ratio of a mirror that the schematic draws exactly. | Row `mirror_ratio` on `winds_mirror_test`, extracted with wire resistance, at the three corners: at most 0.084% (NMOS 1:4, ff_cold) against 1.0%. `tests/mirror_bench.test` checks the bench on resized outputs against a hand calculation. | covered |
+| Mirror centroid | A finger order whose reference or output is off centre adds a gradient error that no corner shows. | `mirror-centroid-all` in `tests/mirror_params.test` checks the centroid and finger counts of all 80 legal sets; the parameter limits are tested just past each. | covered |
+| Guard-ring continuity | An open ring passes DRC and LVS. | `tools/guard_ring.tcl` on `winds_pair_test` and `winds_mirror_test` (`tests/guard_ring_cells.test`), with its own cases in `tests/guard_ring.test`. `[[fault]] ring_cut` opens every ring and must make `make ring` fail. | covered for the test cells; `winds_opamp` comes with its layout |
