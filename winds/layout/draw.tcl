@@ -119,3 +119,19 @@ proc winds::layout::grow {rect margin} {
     set m [nm $margin]
     urect [list [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]]
 }
+
+# Join every Metal2 track of a net with a Metal3 column centred at xc nm
+proc winds::layout::column {terminals net xc} {
+    set ys {}
+    foreach rect [findall $terminals $net m2] {
+        lassign $rect - a - b
+        lappend ys [expr {([nm $a] + [nm $b]) / 2}]
+    }
+    set ys [lsort -integer $ys]
+    set column [list [expr {$xc - 150}] [lindex $ys 0] [expr {$xc + 150}] [lindex $ys end]]
+    paintabs m3 {*}$column
+    foreach yc $ys {
+        via via2 m2 m3 $xc $yc
+    }
+    return [list $net m3 [urect $column]]
+}

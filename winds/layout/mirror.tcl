@@ -126,18 +126,7 @@ proc winds::layout::mirror {args} {
         lappend columns $s [expr {$dx1 - 1350}] $out [expr {$dx2 + 750}] $s [expr {$dx2 + 1350}]
     }
     foreach {net xc} $columns {
-        set ys {}
-        foreach rect [findall $terminals $net m2] {
-            lassign $rect - a - b
-            lappend ys [expr {([nm $a] + [nm $b]) / 2}]
-        }
-        set ys [lsort -integer $ys]
-        set column [list [expr {$xc - 150}] [lindex $ys 0] [expr {$xc + 150}] [lindex $ys end]]
-        paintabs m3 {*}$column
-        foreach yc $ys {
-            via via2 m2 m3 $xc $yc
-        }
-        lappend terminals [list $net m3 [urect $column]]
+        lappend terminals [column $terminals $net $xc]
     }
 
     set bbox [bounds [lmap part $drawn {dict get $part bbox}]]

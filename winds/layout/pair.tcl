@@ -110,21 +110,7 @@ proc winds::layout::pair {args} {
         [dict get $nets d1] [expr {$dx1 - 1350}] [dict get $nets d2] [expr {$dx2 + 1350}] \
         [dict get $nets g1] [expr {$dx1 - 1950}] [dict get $nets g2] [expr {$dx2 + 1950}]]
     foreach {net xc} $columns {
-        set ys {}
-        foreach term $terminals {
-            lassign $term name layer rect
-            if {$name eq $net && $layer eq "m2"} {
-                lassign $rect - a - b
-                lappend ys [expr {([nm $a] + [nm $b]) / 2}]
-            }
-        }
-        set ys [lsort -integer $ys]
-        set column [list [expr {$xc - 150}] [lindex $ys 0] [expr {$xc + 150}] [lindex $ys end]]
-        paintabs m3 {*}$column
-        foreach yc $ys {
-            via via2 m2 m3 $xc $yc
-        }
-        lappend terminals [list $net m3 [urect $column]]
+        lappend terminals [column $terminals $net $xc]
     }
 
     set bbox [bounds [list [dict get $lower bbox] [dict get $upper bbox]]]
