@@ -139,3 +139,23 @@ proc winds::layout::rect {who params key} {
     }
     return $box
 }
+
+# Fetch a dictionary of distinct net names over the given defaults
+proc winds::layout::netdict {who params defaults} {
+    set keys [dict keys $defaults]
+    set names "[join [lrange $keys 0 end-1] {, }] and [lindex $keys end]"
+    set nets [param $who $params nets -default $defaults -text 1]
+    if {[catch {dict size $nets}]} {
+        fail $who "nets = '$nets' is not a dictionary of $names"
+    }
+    known "$who nets" $nets $keys
+    set nets [dict merge $defaults $nets]
+    foreach key $keys {
+        netname $who $nets $key
+    }
+    if {[llength [lsort -unique [dict values $nets]]] != [llength $keys]} {
+        set count [lindex {zero one two three four five six} [llength $keys]]
+        fail $who "nets = '$nets' must name $count different nets"
+    }
+    return $nets
+}

@@ -56,19 +56,7 @@ proc winds::layout::mirror_plan {params} {
     if {[dict exists $params bulk]} {
         set bulk [netname $who $params bulk]
     }
-    set defaults [dict create ref REF out OUT s $bulk]
-    set nets [param $who $params nets -default $defaults -text 1]
-    if {[catch {dict size $nets}]} {
-        fail $who "nets = '$nets' is not a dictionary of ref, out and s"
-    }
-    known "$who nets" $nets [dict keys $defaults]
-    set nets [dict merge $defaults $nets]
-    foreach key [dict keys $nets] {
-        netname $who $nets $key
-    }
-    if {[llength [lsort -unique [dict values $nets]]] != 3} {
-        fail $who "nets = '$nets' must name three different nets"
-    }
+    set nets [netdict $who $params [dict create ref REF out OUT s $bulk]]
     foreach key {ref out} {
         if {[dict get $nets $key] eq $bulk} {
             fail $who "bulk = '$bulk' is the $key net of the mirror; the dummy gates must not lie on a signal net"

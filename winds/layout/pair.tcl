@@ -31,20 +31,7 @@ proc winds::layout::pair_plan {params} {
         fail $who "fingers = $fingers cannot be placed common-centroid in $rows row(s) with both drains alike; it must be a multiple of $step"
     }
     set dummies [param $who $params dummies -default 1 -integer 1 -min 1 -max 4]
-    set defaults {d1 D1 d2 D2 g1 G1 g2 G2 s S}
-    set nets [param $who $params nets -default $defaults -text 1]
-    if {[catch {dict size $nets}]} {
-        fail $who "nets = '$nets' is not a dictionary of d1, d2, g1, g2 and s"
-    }
-    known "$who nets" $nets [dict keys $defaults]
-    set nets [dict merge $defaults $nets]
-    foreach key [dict keys $nets] {
-        netname $who $nets $key
-    }
-    set distinct [lsort -unique [dict values $nets]]
-    if {[llength $distinct] != 5} {
-        fail $who "nets = '$nets' must name five different nets"
-    }
+    set nets [netdict $who $params {d1 D1 d2 D2 g1 G1 g2 G2 s S}]
     set bulk [expr {[dict get $params type] eq "sg13_hv_pmos" ? "VDD" : "VSS"}]
     if {[dict exists $params bulk]} {
         set bulk [netname $who $params bulk]
@@ -155,14 +142,13 @@ proc winds::layout::inring {who kind keys tie params} {
 
     # Run tied tracks out to a via in the middle of each ring side
     lassign [lmap v [dict get $ring ring] {nm $v}] ox1 - ox2 -
-    lassign [lmap v [dict get $ring inner] {nm $v}] ix1 - ix2 -
     set half [nm [expr {$width / 2.0}]]
+    set xl [expr {$ox1 + $half}]
+    set xr [expr {$ox2 - $half}]
     foreach net $tie {
         foreach rect [findall [dict get $drawn terminals] $net m2] {
             lassign [lmap v $rect {nm $v}] x1 y1 x2 y2
             set yc [expr {($y1 + $y2) / 2}]
-            set xl [expr {$ox1 + $half}]
-            set xr [expr {$ox2 - $half}]
             paintabs m2 [expr {$xl - 150}] $y1 $x1 $y2
             paintabs m2 $x2 $y1 [expr {$xr + 150}] $y2
             via via1 m1 m2 $xl $yc
