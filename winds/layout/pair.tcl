@@ -142,9 +142,7 @@ proc winds::layout::inring {who kind keys tie params} {
 
     # Run tied tracks out to a via in the middle of each ring side
     lassign [lmap v [dict get $ring ring] {nm $v}] ox1 - ox2 -
-    set half [nm [expr {$width / 2.0}]]
-    set xl [expr {$ox1 + $half}]
-    set xr [expr {$ox2 - $half}]
+    lassign [ring_vias $ox1 $ox2 [nm $width]] xl xr
     foreach net $tie {
         foreach rect [findall [dict get $drawn terminals] $net m2] {
             lassign [lmap v $rect {nm $v}] x1 y1 x2 y2
@@ -156,4 +154,12 @@ proc winds::layout::inring {who kind keys tie params} {
         }
     }
     return [dict create $kind $drawn ring $ring]
+}
+
+# Centre a via on the left and right ring sides, nm
+# The middle of a ring that is an odd multiple of 5 nm wide lies between grid
+# points, so both centres are rounded towards the inside and stay mirror images.
+proc winds::layout::ring_vias {ox1 ox2 width} {
+    set half [expr {5 * (($width + 5) / 10)}]
+    return [list [expr {$ox1 + $half}] [expr {$ox2 - $half}]]
 }
