@@ -258,9 +258,10 @@ tcltest::test number-binary-dummies {a dummy count in binary} -body {
 tcltest::test number-hex-box {a ring box holding a hexadecimal corner} -body {
     refused {winds::layout::guardring [dict replace $ring box {0 0 0x2 1}]} {holds '0x2', which is not a decimal number}
 } -result refused
-tcltest::test number-decimal-forms {a fraction without a leading zero and an exponent} -body {
-    dict get [winds::layout::row_plan [dict replace $nmos w 1.5e0 l .45]] w
-} -result 1500
+tcltest::test number-decimal-forms {a fraction without a leading zero and a trailing point} -body {
+    set plan [winds::layout::row_plan [dict replace $nmos w 1. l .45]]
+    list [dict get $plan w] [dict get $plan l]
+} -result {1000 450}
 
 # Reasons of the maxima
 tcltest::test reason-l-max {a channel just too long gives the reason of the maximum} -body {

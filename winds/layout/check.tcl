@@ -20,24 +20,29 @@ proc winds::layout::fail {who message} {
     return -code error -errorcode {WINDS PARAM} "$who: $message"
 }
 
-# Reject keys that no generator reads
+# Reject keys that no generator reads, and keys given twice
 proc winds::layout::known {who params keys} {
     if {[llength $params] % 2} {
         fail $who "parameters must come as name and value pairs, got '$params'"
     }
-    foreach key [dict keys $params] {
+    set seen [dict create]
+    foreach {key value} $params {
         if {$key ni $keys} {
             fail $who "unknown parameter $key (known: [join $keys {, }])"
         }
+        if {[dict exists $seen $key]} {
+            fail $who "parameter $key is given twice ('[dict get $seen $key]' and '$value')"
+        }
+        dict set seen $key $value
     }
 }
 
-# Tell a plain decimal number; Tcl would also read 0x10, 0b1, 0o7 and 010 as numbers
+# Tell a plain decimal number; Tcl would also read 0x10, 0b1, 0o7, 010 and 5e1 as numbers
 proc winds::layout::decimal {value {integer 0}} {
     if {$integer} {
         return [regexp {^[+-]?(0|[1-9][0-9]*)$} $value]
     }
-    return [regexp {^[+-]?(0|[1-9][0-9]*)(\.[0-9]*)?([eE][+-]?[0-9]+)?$|^[+-]?\.[0-9]+([eE][+-]?[0-9]+)?$} $value]
+    return [regexp {^[+-]?(0|[1-9][0-9]*)(\.[0-9]*)?$|^[+-]?\.[0-9]+$} $value]
 }
 
 # Fetch one parameter and hold it to its limits

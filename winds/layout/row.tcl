@@ -29,6 +29,7 @@ proc winds::layout::row_plan {params} {
     if {[catch {dict size $nets}]} {
         fail $who "nets = '$nets' is not a dictionary of device letters"
     }
+    known "$who nets" $nets [dict keys $nets]
     foreach letter [lsort -unique [split $core ""]] {
         if {![dict exists $nets $letter]} {
             fail $who "nets has no entry for device $letter of pattern $pattern"
@@ -37,6 +38,7 @@ proc winds::layout::row_plan {params} {
         if {[catch {dict size $terms}]} {
             fail $who "nets of device $letter = '$terms' is not a dictionary of d, g and s"
         }
+        known "$who nets of device $letter" $terms {d g s}
         foreach key {d g s} {
             netname $who $terms $key
         }
