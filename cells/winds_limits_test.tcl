@@ -43,15 +43,32 @@ set x [expr {$left + 0.62 + 0.32}]
 set ring [winds::layout::guardring type sg13_hv_pmos width 0.32 net L4_W \
     box [list $x 0 [expr {$x + 1.0}] 1.0]]
 winds::layout::pin L4_W m1 [winds::layout::find [dict get $ring terminals] L4_W m1]
+set left [expr {[lindex [dict get $ring bbox] 2] + $gap}]
+
+# Mirror with its sources on a ring of an odd number of grid steps
+set unit [winds::netlist::fingers $schematic XL6R]
+set scaled [winds::netlist::fingers $schematic XL6A]
+set ratio [expr {[dict get $scaled fingers] / [dict get $unit fingers]}]
+set both [winds::layout::ringed_mirror type [dict get $unit model] w [dict get $unit w] \
+    l [dict get $unit l] fingers [dict get $unit fingers] ratio $ratio rows 1 dummies 1 \
+    nets {ref L6_REF out L6_OUT s VSS} left $left margin 9.435 width 0.875]
+set mirror [dict get $both mirror]
+puts "winds_limits_test: L6 1:$ratio [dict get $mirror patterns]"
+dict set rings L6 [dict get $both ring]
+foreach net {L6_REF L6_OUT} {
+    winds::layout::pin $net m2 [winds::layout::find [dict get $mirror terminals] $net m2]
+}
 
 # Join the substrate rings under the PMOS pairs' wells
 lassign [dict get $rings L1 ring] ax1 ay1 - -
 lassign [dict get $rings L3 ring] bx1 by1 - -
-set bottoms [lmap name {L1 L2 L3 L5} {lindex [dict get $rings $name bbox] 1}]
+lassign [dict get $rings L6 ring] cx1 cy1 - -
+set bottoms [lmap name {L1 L2 L3 L5 L6} {lindex [dict get $rings $name bbox] 1}]
 set y [expr {[tcl::mathfunc::min {*}$bottoms] - 2.0}]
-foreach rect [list [list $ax1 $y $bx1 [expr {$y + 0.5}]] \
+foreach rect [list [list $ax1 $y $cx1 [expr {$y + 0.5}]] \
         [list $ax1 $y [expr {$ax1 + 0.5}] $ay1] \
-        [list $bx1 $y [expr {$bx1 + 0.5}] $by1]] {
+        [list $bx1 $y [expr {$bx1 + 0.5}] $by1] \
+        [list $cx1 $y [expr {$cx1 + 0.5}] $cy1]] {
     lassign $rect x1 y1 x2 y2
     magic::box values ${x1}um ${y1}um ${x2}um ${y2}um
     magic::paint m1
