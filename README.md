@@ -44,7 +44,7 @@ winds::layout::guardring type sg13_hv_nmos box [winds::layout::grow [dict get $p
     taps [winds::layout::findall [dict get $pair terminals] VSS m1]
 ```
 
-Every generator checks all its parameters before it draws. A bad value stops the build with a message that names the parameter, the value and the limit, for example `winds::layout::pair: l = 0.4 is below the minimum of 0.45 um (the kit's minimum for sg13_hv_nmos, rule Gat.a3)`. Numbers are plain decimals. Tcl would read `0x10`, `0b1` and `010` as numbers too, and `010` as octal eight, so such values are refused.
+Every generator checks all its parameters before it draws. A bad value stops the build with a message that names the parameter, the value and the limit, for example `winds::layout::pair: l = 0.4 is below the minimum of 0.45 um (the kit's minimum for sg13_hv_nmos, rule Gat.a3)`. Numbers are plain decimals. Tcl would read `0x10`, `0b1`, `010` and `5e1` as numbers too, `010` as octal eight and a mistyped `5e1` as 50, so such values are refused. A parameter given twice is refused as well, because a dictionary would silently keep the last value. This holds for the names inside `nets` too.
 
 Each generator returns a dictionary. Its `terminals` entry is a list of `{net layer {x1 y1 x2 y2}}`, and its `bbox` entry is the extent of what was drawn.
 
@@ -109,7 +109,7 @@ Draws a 1:N current mirror. The reference is diode-connected, its gate strapped 
 
 One row refuses a reference and an output that would both hold an odd number of finger pairs (such as 6 fingers at 1:3), because no palindrome places them. Take a multiple of 4 fingers, or two rows.
 
-`winds::layout::ringed_mirror` draws a mirror inside its own guard ring, like `ringed` does for a pair, and takes the same `left`, `margin` and `width`. When the sources lie on the bulk net, each source track runs out over the ring on both sides and drops a via onto it.
+`winds::layout::ringed_mirror` draws a mirror inside its own guard ring, like `ringed` does for a pair, and takes the same `left`, `margin` and `width`. When the sources lie on the bulk net, each source track runs out over the ring on both sides and drops a via onto it. The via sits in the middle of the ring side. For a ring width that is an odd number of 5 nm grid steps the middle lies between grid points, and both vias are moved 2.5 nm towards the inside of the ring, so that the two sides stay mirror images.
 
 ### `winds::layout::guardring`
 
@@ -131,10 +131,10 @@ The minimum width comes from the thick-oxide marker. The marker reaches 0.27 um 
 |---|---|---|
 | `winds_pair_test` | N1, the op-amp input pair at 60 um2 of gate per device (four 5 um by 3 um fingers, two rows), in a p+ ring; N2, a small NMOS pair (four 0.5 um by 0.45 um fingers, one row), in a p+ ring; P1, a PMOS pair (four 2.5 um by 1.3 um fingers, two rows) in its n-well with an n+ ring | 1293.1 |
 | `winds_guardring_test` | one NMOS in a p+ ring and one PMOS in an n+ ring, both rings at the minimum width | 78.2 |
-| `winds_limits_test` | the generators at their limits: an NMOS pair at the minimum finger width and length and the fewest fingers of one row (four); a PMOS pair at its minimum size and the fewest fingers of two rows (two), with four dummies at each end; a row with odd end runs (DAAABBBD) in a ring of the maximum width; an empty n-well ring at the smallest box; a PMOS pair at the minimum size with the most fingers in one row (64), on a bulk net of its own | 2879.5 |
+| `winds_limits_test` | the generators at their limits: an NMOS pair at the minimum finger width and length and the fewest fingers of one row (four); a PMOS pair at its minimum size and the fewest fingers of two rows (two), with four dummies at each end; a row with odd end runs (DAAABBBD) in a ring of the maximum width; an empty n-well ring at the smallest box; a PMOS pair at the minimum size with the most fingers in one row (64), on a bulk net of its own; a 1:6 NMOS mirror in one row (ten 3.245 um by 3.065 um reference fingers) with its sources on a ring 0.875 um wide, which is an odd number of grid steps, at a margin of 9.435 um | 12758.8 |
 | `winds_mirror_test` | NM, a 1:4 NMOS mirror at the size of the op-amp tail M5 (reference four 9.5 um by 1 um fingers, two rows), in a p+ ring; PM, a 1:2 PMOS mirror at the size of the load M3 (reference four 8.5 um by 1.2 um fingers, one row), in its n-well with an n+ ring | 1471.6 |
 
-Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT`, and the mirrors' sources lie on their rings.
+Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and the mirrors' sources lie on their rings.
 
 ## Matched wiring
 
@@ -200,6 +200,8 @@ make sizing   # writes docs/sizing.md from the sizing
 |---|---|
 | `tests/layout_params.test` | every parameter limit of the generators, just past and just inside, and missing or garbled values |
 | `tests/mirror_params.test` | the mirror's parameter limits, and the common centroid and finger counts of all 80 legal sets of fingers, ratio and rows |
+| `tests/params_repeat.test` | every generator refuses a parameter given twice (in both orders of two values, and with one value twice), a net or device terminal given twice, and lengths in exponent form (`5e0`, `5e1`) |
+| `tests/ring_widths.test` | the ring vias of `ringed_mirror` against a hand calculation and at every ring width from 0.32 to 5 um, and `ringed` and `ringed_mirror` drawn in Magic at every ring width from 0.320 to 1.000 um in 5 nm steps, NMOS and PMOS, one and two rows (1096 cells), each clean in Magic's own DRC |
 | `tests/guard_ring.test` | the guard-ring check on small hand-written cells (closed rings, a one-step gap, a Metal1 bridge, a corner touch, the wrong kind, a device outside, two rings in both orders, refused files) and on a ring drawn in Magic before and after a 5 nm slot |
 | `tests/guard_ring_cells.test` | the guard-ring check on `winds_pair_test` and `winds_mirror_test` |
 | `tests/mirror_bench.test` | the `mirror` bench on the schematic, with each output resized against a hand calculation |
