@@ -54,6 +54,13 @@ proc summary {result} {
     }
 }
 
+# Give each failure's gate and the sides it lacks contacts on
+proc missing {result} {
+    lmap failure [dict get $result failures] {
+        list [dict get $failure problem] [dict get $failure gate] [dict get $failure sides]
+    }
+}
+
 # Test that the single open ring's gap lies inside a box in um
 proc gapInside {result x1 y1 x2 y2} {
     set failures [dict get $result failures]
@@ -112,13 +119,66 @@ tcltest::test ring-corner-touch {two ring pieces that touch only at a corner lea
 tcltest::test ring-gate-outside {a gate beside the ring has no p+ ring, the one inside passes} -body {
     lassign [runTool [file join $cases gate_outside_ring.mag]] status output
     list $status [regexp -all -line {^guard ring: gate_outside_ring: no p\+ ring encloses the hvnmos gate at \(3\.725, 1\.500\) um$} $output] \
-        [regexp -all {ring encloses|ring open} $output]
+        [regexp -all {ring encloses|ring open|no tie contact} $output]
 } -result {1 1 1}
 
 tcltest::test ring-wrong-kind {an NMOS gate inside an n+ ring has no p+ ring} -body {
     lassign [runTool [file join $cases nmos_in_n_ring.mag]] status output
     list $status [regexp -line {^guard ring: nmos_in_n_ring: no p\+ ring encloses the hvnmos gate at \(0\.725, 1\.500\) um$} $output]
 } -result {1 1}
+
+# Tie contacts on every side
+tcltest::test ring-no-contacts {a closed ring without a single tie contact fails on all four sides, on one line for both gates} -body {
+    set result [checkCase no_contacts.mag]
+    list [missing $result] [winds::ring::describe $result]
+} -result {{{contacts {(0.350, 1.500)} {left right bottom top}} {contacts {(0.950, 1.500)} {left right bottom top}}} {{no_contacts: the p+ ring around the hvnmos gate at (0.350, 1.500) um and 1 more gate has no tie contact on its left, right, bottom and top sides}}}
+
+tcltest::test ring-no-contacts-command {the command line fails a ring without contacts with its sides and exit 1} -body {
+    lassign [runTool [file join $cases no_contacts.mag]] status output
+    list $status \
+        [regexp -line {^guard ring: no_contacts: the p\+ ring around the hvnmos gate at \(0\.350, 1\.500\) um and 1 more gate has no tie contact on its left, right, bottom and top sides$} $output] \
+        [regexp -line {^guard ring: no_contacts: FAIL, 2 of 2 gates } $output]
+} -result {1 1 1}
+
+foreach side {left right bottom top} {
+    foreach order {{} _reversed} {
+        set name missing_${side}_contact$order
+        tcltest::test ring-missing-$side[string map {_ -} $order] "a ring with contacts on three sides names exactly the $side side ($name)" -body {
+            set result [checkCase $name.mag]
+            list [missing $result] [regexp "^$name: the p\\+ ring around the hvnmos gate at \\(0\\.725, 1\\.500\\) um has no tie contact on its $side side\$" \
+                [lindex [winds::ring::describe $result] 0]]
+        } -result [list [list [list contacts {(0.725, 1.500)} $side]] 1]
+    }
+}
+
+tcltest::test ring-n-missing-bottom {an n+ ring without a contact on its bottom side fails there} -body {
+    set result [checkCase n_ring_missing_bottom_contact.mag]
+    list [dict get $result counts] [missing $result] [winds::ring::describe $result]
+} -result {{p+ 0 n+ 1} {{contacts {(0.725, 1.500)} bottom}} {{n_ring_missing_bottom_contact: the n+ ring around the hvpmos gate at (0.725, 1.500) um has no tie contact on its bottom side}}}
+
+# Contacts one grid step either side of the inner edge's lines
+tcltest::test ring-corners-one-unit-along {a corner contact that reaches one step along a side counts for that side} -body {
+    dict get [checkCase corner_contacts_one_unit_along_sides.mag] failures
+} -result {}
+
+tcltest::test ring-corners-only {a contact wholly inside a corner counts for no side} -body {
+    missing [checkCase corner_contacts_only.mag]
+} -result {{contacts {(0.725, 1.500)} {left right bottom top}}}
+
+tcltest::test ring-contacts-flush {contacts flush with the inner edge count for their sides} -body {
+    dict get [checkCase contacts_flush_with_inner_edge.mag] failures
+} -result {}
+
+tcltest::test ring-contacts-inside {contacts that reach one step past the inner edge count for no side} -body {
+    missing [checkCase contacts_one_unit_inside.mag]
+} -result {{contacts {(0.725, 1.500)} {left right bottom top}}}
+
+# A bar shared by two holes has contacts of its own or fails on both of its sides
+foreach name {two_holes_bar_without_contact two_holes_bar_without_contact_reversed} {
+    tcltest::test ring-[string map {_ -} [string range $name 10 end]] "a contact across a second hole counts for neither side of the bar ($name)" -body {
+        lsort [missing [checkCase $name.mag]]
+    } -result {{contacts {(0.725, 1.500)} right} {contacts {(3.475, 1.500)} left}}
+}
 
 # Two rings, one of them open, in each place and file order
 foreach {name gate x1} {
@@ -150,11 +210,11 @@ tcltest::test ring-not-magic {a file that does not begin with magic is refused} 
 
 tcltest::test ring-garbled-rect {a rect line of three numbers is refused} -body {
     refusal bad_rect.mag
-} -match glob -result {*bad_rect.mag line 11: rect line 'rect -200 730 450' is not four integers}
+} -match glob -result {*bad_rect.mag line 11: rect line 'rect -200 786 450' is not four integers}
 
 tcltest::test ring-inverted-rect {an inverted rect is refused} -body {
     refusal inverted_rect.mag
-} -match glob -result {*inverted_rect.mag line 11: rect line 'rect 450 730 -200 800' is empty or inverted}
+} -match glob -result {*inverted_rect.mag line 11: rect line 'rect 450 786 -200 800' is empty or inverted}
 
 tcltest::test ring-tech-nokit {a cell of another kit is refused} -body {
     refusal tech_nokit.mag
@@ -166,7 +226,7 @@ tcltest::test ring-bad-magscale {a garbled magscale line is refused} -body {
 
 tcltest::test ring-use-line {a subcell use is refused, the check reads flat cells only} -body {
     refusal use_line.mag
-} -match glob -result {*use_line.mag line 31: subcell 'use winds_row winds_row_0'; the check reads flat cells only*}
+} -match glob -result {*use_line.mag line 52: subcell 'use winds_row winds_row_0'; the check reads flat cells only*}
 
 tcltest::test ring-no-end {a file cut short before << end >> is refused} -body {
     refusal no_end.mag
@@ -174,11 +234,11 @@ tcltest::test ring-no-end {a file cut short before << end >> is refused} -body {
 
 tcltest::test ring-unknown-line {an unknown line is refused} -body {
     refusal unknown_line.mag
-} -match glob -result {*unknown_line.mag line 22: unknown line 'rects 100 64 190 100'}
+} -match glob -result {*unknown_line.mag line 34: unknown line 'rects 100 64 190 100'}
 
 tcltest::test ring-unknown-layer {a section of a type the kit lacks is refused} -body {
     refusal unknown_layer.mag
-} -match glob -result {*unknown_layer.mag line 18: unknown layer section '<< hvpsubdiffcontact >>'*}
+} -match glob -result {*unknown_layer.mag line 27: unknown layer section '<< hvpsubdiffcontact >>'*}
 
 tcltest::test ring-no-gate {a cell with no transistor gate is refused, nothing to check is no pass} -body {
     refusal no_gate.mag
@@ -198,7 +258,7 @@ tcltest::test ring-report-short {a report stops after five lines and counts the 
     list [llength $lines] [lindex $lines end]
 } -result {6 {many: and 3 more}}
 
-# Draw a row in its ring in Magic, then cut the ring
+# Draw a row in its ring in Magic, then cut the ring or drop the contacts of its left side
 set work [exec mktemp -d -t guard_ring.XXXXXX]
 set env(PDK) ihp-sg13g2
 set env(WINDS_ROOT) $root
@@ -228,6 +288,15 @@ tcltest::test ring-drawn-cut {a 5 nm slot across the generator's ring is found a
     list $status [regexp {ring open at} $output] [llength [dict get $result failures]] [gapInside [dict create failures \
         [lrange [dict get $result failures] 0 0]] {*}$slot]
 } -result {1 1 10 1}
+
+tcltest::test ring-drawn-no-left-contact {the generator's ring with its left contacts replaced by diffusion under Metal1 fails on its left side} -body {
+    if {![file exists [file join $work ring_no_left_contact.mag]]} {
+        error "Magic wrote no ring_no_left_contact.mag:\n$log"
+    }
+    set result [checkCase [file join $work ring_no_left_contact.mag]]
+    list [llength [dict get $result failures]] [lsort -unique [lmap failure [dict get $result failures] {dict get $failure sides}]] \
+        [llength [winds::ring::describe $result]]
+} -result {10 left 1}
 
 file delete -force $work
 tcltest::cleanupTests

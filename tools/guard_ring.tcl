@@ -323,6 +323,112 @@ proc winds::ring::pieces {grid} {
     return $boxes
 }
 
+# Label the enclosed free cells around a start cell, 8-connected like the flood, and return their bounding box
+proc winds::ring::hole {grid parent labelsName start label} {
+    upvar 1 $labelsName labels
+    dict with grid {}
+    lset labels $start $label
+    set queue [list $start]
+    set head 0
+    set box [list $nx $ny -1 -1]
+    while {$head < [llength $queue]} {
+        set cell [lindex $queue $head]
+        incr head
+        set i [expr {$cell / $ny}]
+        set j [expr {$cell % $ny}]
+        lassign $box i1 j1 i2 j2
+        set box [list [expr {min($i1, $i)}] [expr {min($j1, $j)}] [expr {max($i2, $i)}] [expr {max($j2, $j)}]]
+        foreach {di dj} {-1 0 1 0 0 -1 0 1 -1 -1 -1 1 1 -1 1 1} {
+            set a [expr {$i + $di}]
+            set b [expr {$j + $dj}]
+            if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} {
+                continue
+            }
+            set next [expr {$a * $ny + $b}]
+            if {[lindex $cells $next] || [lindex $parent $next] >= 0 || [lindex $labels $next] >= 0} {
+                continue
+            }
+            lset labels $next $label
+            lappend queue $next
+        }
+    }
+    return $box
+}
+
+# List the sides of a hole that no tie contact of its ring stands on, in the order left, right, bottom, top
+proc winds::ring::sides {grid labels label box contacts} {
+    dict with grid {}
+    lassign $box hi1 hj1 hi2 hj2
+    set found [dict create]
+    foreach rect $contacts {
+        lassign $rect x1 y1 x2 y2
+        set i1 [dict get $xindex $x1]
+        set j1 [dict get $yindex $y1]
+        set i2 [dict get $xindex $x2]
+        set j2 [dict get $yindex $y2]
+
+        # Find the side of the hole's bounding box that the contact lies beside
+        set across {}
+        if {$i2 <= $hi1 && $j1 <= $hj2 && $j2 > $hj1} {
+            lassign [list left $i2 1 0] side start di dj
+            set across [range [expr {max($j1, $hj1)}] [expr {min($j2 - 1, $hj2)}]]
+        } elseif {$i1 > $hi2 && $j1 <= $hj2 && $j2 > $hj1} {
+            lassign [list right [expr {$i1 - 1}] -1 0] side start di dj
+            set across [range [expr {max($j1, $hj1)}] [expr {min($j2 - 1, $hj2)}]]
+        } elseif {$j2 <= $hj1 && $i1 <= $hi2 && $i2 > $hi1} {
+            lassign [list bottom $j2 0 1] side start di dj
+            set across [range [expr {max($i1, $hi1)}] [expr {min($i2 - 1, $hi2)}]]
+        } elseif {$j1 > $hj2 && $i1 <= $hi2 && $i2 > $hi1} {
+            lassign [list top [expr {$j1 - 1}] 0 -1] side start di dj
+            set across [range [expr {max($i1, $hi1)}] [expr {min($i2 - 1, $hi2)}]]
+        }
+        if {![llength $across] || [dict exists $found $side]} {
+            continue
+        }
+
+        # Walk from the contact across ring material and count it only when the first free cell lies in this hole.
+        # A walk from another ring's contact, or from one beyond a second hole of the same ring, ends elsewhere.
+        foreach line $across {
+            if {$di} {
+                lassign [list $start $line] i j
+            } else {
+                lassign [list $line $start] i j
+            }
+            while {$i >= 0 && $j >= 0 && $i < $nx && $j < $ny && [lindex $cells [expr {$i * $ny + $j}]]} {
+                incr i $di
+                incr j $dj
+            }
+            if {$i >= 0 && $j >= 0 && $i < $nx && $j < $ny && [lindex $labels [expr {$i * $ny + $j}]] == $label} {
+                dict set found $side 1
+                break
+            }
+        }
+    }
+    return [lmap side {left right bottom top} {
+        if {[dict exists $found $side]} {
+            continue
+        }
+        set side
+    }]
+}
+
+# List the integers from first to last
+proc winds::ring::range {first last} {
+    set values {}
+    for {set value $first} {$value <= $last} {incr value} {
+        lappend values $value
+    }
+    return $values
+}
+
+# Join side names into a phrase
+proc winds::ring::sidelist {sides} {
+    if {[llength $sides] == 1} {
+        return "[lindex $sides 0] side"
+    }
+    return "[join [lrange $sides 0 end-1] {, }] and [lindex $sides end] sides"
+}
+
 # Count a noun
 proc winds::ring::plural {count noun} {
     return "$count $noun[expr {$count == 1 ? {} : {s}}]"
@@ -360,13 +466,17 @@ proc winds::ring::check {layout} {
         dict set counts $kind [llength $devices]
 
         # Take tie contacts and tie diffusion under Metal1 as ring material
-        set material [gather $rects [dict get $contacts $kind]]
+        set ties [gather $rects [dict get $contacts $kind]]
+        set material $ties
         lappend material {*}[overlaps [gather $rects [dict get $diffusion $kind]] [gather $rects $metal1]]
         set grid [grid $material [lmap device $devices {lindex $device 1}]]
         set parent [flood $grid]
         set ny [dict get $grid ny]
         set xs [dict get $grid xs]
         set ys [dict get $grid ys]
+        set cells [dict get $grid cells]
+        set labels ""
+        set holes [dict create]
 
         # Find the gates the flood reached
         set boxes ""
@@ -374,20 +484,48 @@ proc winds::ring::check {layout} {
             lassign $device type rect
             lassign $rect x1 y1 x2 y2
             set reached -1
+            set free -1
             set i2 [dict get $grid xindex $x2]
             set j2 [dict get $grid yindex $y2]
             for {set i [dict get $grid xindex $x1]} {$i < $i2 && $reached < 0} {incr i} {
                 for {set j [dict get $grid yindex $y1]} {$j < $j2} {incr j} {
-                    if {[lindex $parent [expr {$i * $ny + $j}]] >= 0} {
-                        set reached [expr {$i * $ny + $j}]
+                    set cell [expr {$i * $ny + $j}]
+                    if {[lindex $parent $cell] >= 0} {
+                        set reached $cell
                         break
+                    }
+                    if {$free < 0 && ![lindex $cells $cell]} {
+                        set free $cell
                     }
                 }
             }
+            set gate [point [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $unit]
+
+            # Check the tie contacts around the hole that holds an enclosed gate, once for each hole
             if {$reached < 0} {
+                if {$free < 0} {
+                    lappend failures [dict create kind $kind type $type gate $gate problem none]
+                    continue
+                }
+                if {$labels eq ""} {
+                    set labels [lrepeat [llength $cells] -1]
+                }
+                set label [lindex $labels $free]
+                if {$label < 0} {
+                    set label [dict size $holes]
+                    set box [hole $grid $parent labels $free $label]
+                    lassign $box i1 j1 i2 j2
+                    set inner [list [lindex $xs $i1] [lindex $ys $j1] [lindex $xs [expr {$i2 + 1}]] [lindex $ys [expr {$j2 + 1}]]]
+                    dict set holes $label [dict create inner [lmap value $inner {expr {$value * $unit}}] \
+                        sides [sides $grid $labels $label $box $ties]]
+                }
+                set missing [dict get $holes $label sides]
+                if {[llength $missing]} {
+                    lappend failures [dict create kind $kind type $type gate $gate problem contacts \
+                        hole $label inner [dict get $holes $label inner] sides $missing]
+                }
                 continue
             }
-            set gate [point [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $unit]
 
             # Take the pieces whose bounding boxes hold the gate as its ring
             if {$boxes eq ""} {
@@ -431,7 +569,6 @@ proc winds::ring::check {layout} {
             # Report the corner point where a diagonal step passes between two ring cells
             set bi [expr {$before / $ny}]
             set bj [expr {$before % $ny}]
-            set cells [dict get $grid cells]
             if {$bi != $i && $bj != $j && [lindex $cells [expr {$bi * $ny + $j}]]
                     && [lindex $cells [expr {$i * $ny + $bj}]]} {
                 set gap [list [lindex $xs [expr {max($i, $bi)}]] [lindex $ys [expr {max($j, $bj)}]]]
@@ -447,24 +584,47 @@ proc winds::ring::check {layout} {
 proc winds::ring::describe {result} {
     variable maxLines
     set cell [dict get $result cell]
+
+    # Group the failures by gap, by gate type or by hole
     set groups [dict create]
     foreach failure [dict get $result failures] {
-        dict with failure {
-            if {$problem eq "open"} {
-                set key [list open $kind $at]
-                set text "ring open at $at um, around the $type gate at $gate um"
-            } else {
-                set key [list none $kind $type]
-                set text "no $kind ring encloses the $type gate at $gate um"
+        set kind [dict get $failure kind]
+        switch [dict get $failure problem] {
+            open {
+                set key [list open $kind [dict get $failure at]]
+            }
+            none {
+                set key [list none $kind [dict get $failure type]]
+            }
+            contacts {
+                set key [list contacts $kind [dict get $failure hole]]
             }
         }
-        dict lappend groups $key $text
+        dict lappend groups $key $failure
     }
+
+    # Write one line for each group
     set lines {}
-    dict for {key texts} $groups {
-        set text [lindex $texts 0]
-        if {[llength $texts] > 1} {
-            append text " and [plural [expr {[llength $texts] - 1}] {more gate}]"
+    dict for {key group} $groups {
+        set more ""
+        if {[llength $group] > 1} {
+            set more " and [plural [expr {[llength $group] - 1}] {more gate}]"
+        }
+        set first [lindex $group 0]
+        set kind [dict get $first kind]
+        set type [dict get $first type]
+        set gate [dict get $first gate]
+        switch [dict get $first problem] {
+            open {
+                set text "ring open at [dict get $first at] um, around the $type gate at $gate um$more"
+            }
+            none {
+                set text "no $kind ring encloses the $type gate at $gate um$more"
+            }
+            contacts {
+                set text "the $kind ring around the $type gate at $gate um$more has no tie contact\
+                    on its [sidelist [dict get $first sides]]"
+            }
         }
         lappend lines "$cell: $text"
     }
@@ -497,7 +657,7 @@ proc winds::ring::run {path} {
     foreach line [describe $result] {
         say $line
     }
-    say "$cell: FAIL, [llength $failures] of [plural $total gate] not enclosed by a closed ring, $seconds s"
+    say "$cell: FAIL, [llength $failures] of [plural $total gate] not enclosed by a closed ring with tie contacts on every side, $seconds s"
     return 0
 }
 

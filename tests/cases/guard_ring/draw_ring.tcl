@@ -1,4 +1,4 @@
-# Draw a row in its guard ring, then cut the ring
+# Draw a row in its guard ring, then cut the ring or drop a side's contacts
 
 lappend auto_path $env(WINDS_ROOT)
 package require winds
@@ -24,4 +24,13 @@ puts "slot $slot"
 box values [lindex $slot 0]um [lindex $slot 1]um [lindex $slot 2]um [lindex $slot 3]um
 erase
 save ring_cut
+
+# Reload the closed ring and replace the contacts of its left side with diffusion under Metal1
+load ring_closed -silent
+lassign [dict get $ring inner] left bottom - top
+box values ${x1}um ${bottom}um ${left}um ${top}um
+erase hvpsubdiffcont
+paint hvpsubdiff
+paint metal1
+save ring_no_left_contact
 quit -noprompt
