@@ -173,13 +173,13 @@ On the schematic both errors are below 1e-9 %, so the whole error comes from the
 
 ## Guard-ring check
 
-Every device of a matched structure must stand inside a closed guard ring of the matching kind, NMOS inside p+ substrate contacts and PMOS inside n+ well contacts. `tools/guard_ring.tcl` checks this on a flat `.mag` cell in plain tclsh. A ring counts as closed only where its tie diffusion is continuous and Metal1 covers it, so a gap bridged in Metal1 alone is open, and so is a corner where two pieces only touch. `docs/guard_ring.md` gives the rule with its reason, the messages and what the check leaves out.
+Every device of a matched structure must stand inside a closed guard ring of the matching kind, NMOS inside p+ substrate contacts and PMOS inside n+ well contacts. `tools/guard_ring.tcl` checks this on a flat `.mag` cell in plain tclsh. A ring counts as closed only where its tie diffusion is continuous and Metal1 covers it, so a gap bridged in Metal1 alone is open, and so is a corner where two pieces only touch. A closed ring must also hold a tie contact on each of its four sides, which are found relative to the ring's inner edge, and a ring without one fails with the sides it lacks. `docs/guard_ring.md` gives the rule with its reason, the messages and what the check leaves out.
 
 ```
 make ring     # checks winds_pair_test and winds_mirror_test
 ```
 
-`tests/guard_ring_cells.test` runs the same check on both cells in `make test`, and each cell takes under 0.1 s. The planted fault `ring_cut` in `signoff/primitives.toml` opens every ring that `winds::layout::guardring` draws (`tests/faults/ring_cut.patch`), remakes the two cells, and expects `make ring` to fail with `ring open`. In the last sign-off run it reported one open ring around each of the five structures of the two cells.
+`tests/guard_ring_cells.test` runs the same check on both cells in `make test`, and each cell takes about 0.1 s. The planted fault `ring_cut` in `signoff/primitives.toml` opens every ring that `winds::layout::guardring` draws (`tests/faults/ring_cut.patch`), remakes the two cells, and expects `make ring` to fail with `ring open`. In the last sign-off run it reported one open ring around each of the five structures of the two cells.
 
 ## Hand sizing
 
@@ -200,7 +200,7 @@ make sizing   # writes docs/sizing.md from the sizing
 |---|---|
 | `tests/layout_params.test` | every parameter limit of the generators, just past and just inside, and missing or garbled values |
 | `tests/mirror_params.test` | the mirror's parameter limits, and the common centroid and finger counts of all 80 legal sets of fingers, ratio and rows |
-| `tests/guard_ring.test` | the guard-ring check on small hand-written cells (closed rings, a one-step gap, a Metal1 bridge, a corner touch, the wrong kind, a device outside, two rings in both orders, refused files) and on a ring drawn in Magic before and after a 5 nm slot |
+| `tests/guard_ring.test` | the guard-ring check on small hand-written cells (closed rings, a one-step gap, a Metal1 bridge, a corner touch, the wrong kind, a device outside, two rings in both orders, a ring without contacts, a missing contact on each side in both orders, corner and edge contacts, a figure-eight ring, refused files) and on a ring drawn in Magic as drawn, with a 5 nm slot and without its left contacts |
 | `tests/guard_ring_cells.test` | the guard-ring check on `winds_pair_test` and `winds_mirror_test` |
 | `tests/mirror_bench.test` | the `mirror` bench on the schematic, with each output resized against a hand calculation |
 | `tests/netlist.test` | the schematic reader that gives the layout its device sizes |
