@@ -176,10 +176,10 @@ On the schematic both errors are below 1e-9 %, so the whole error comes from the
 Every device of a matched structure must stand inside a closed guard ring of the matching kind, NMOS inside p+ substrate contacts and PMOS inside n+ well contacts. `tools/guard_ring.tcl` checks this on a flat `.mag` cell in plain tclsh. A ring counts as closed only where its tie diffusion is continuous and Metal1 covers it, so a gap bridged in Metal1 alone is open, and so is a corner where two pieces only touch. A closed ring must also hold a tie contact on each of its four sides, which are found relative to the ring's inner edge, and a ring without one fails with the sides it lacks. `docs/guard_ring.md` gives the rule with its reason, the messages and what the check leaves out.
 
 ```
-make ring     # checks winds_pair_test and winds_mirror_test
+make ring     # checks winds_pair_test, winds_guardring_test, winds_limits_test and winds_mirror_test
 ```
 
-`tests/guard_ring_cells.test` runs the same check on both cells in `make test`, and each cell takes about 0.1 s. The planted fault `ring_cut` in `signoff/primitives.toml` opens every ring that `winds::layout::guardring` draws (`tests/faults/ring_cut.patch`), remakes the two cells, and expects `make ring` to fail with `ring open`. In the last sign-off run it reported one open ring around each of the five structures of the two cells.
+`tests/guard_ring_cells.test` runs the same check on the four cells in `make test`. Each cell takes under 0.6 s, the limits cell being the slowest. The planted fault `ring_cut` in `signoff/primitives.toml` opens every ring that `winds::layout::guardring` draws (`tests/faults/ring_cut.patch`), remakes the layouts, and expects `make ring` to fail with `ring open`. In the last run of `signoff run signoff/primitives.toml --only faults` it reported one open ring around each of the twelve structures of the four cells.
 
 ## Hand sizing
 
@@ -203,7 +203,7 @@ make sizing   # writes docs/sizing.md from the sizing
 | `tests/params_repeat.test` | every generator refuses a parameter given twice (in both orders of two values, and with one value twice), a net or device terminal given twice, and lengths in exponent form (`5e0`, `5e1`) |
 | `tests/ring_widths.test` | the ring vias of `ringed_mirror` against a hand calculation and at every ring width from 0.32 to 5 um, and `ringed` and `ringed_mirror` drawn in Magic at every ring width from 0.320 to 1.000 um in 5 nm steps, NMOS and PMOS, one and two rows (1096 cells), each clean in Magic's own DRC |
 | `tests/guard_ring.test` | the guard-ring check on small hand-written cells (closed rings, a one-step gap, a Metal1 bridge, a corner touch, the wrong kind, a device outside, two rings in both orders, a ring without contacts, a missing contact on each side in both orders, corner and edge contacts, a figure-eight ring, refused files) and on a ring drawn in Magic as drawn, with a 5 nm slot and without its left contacts |
-| `tests/guard_ring_cells.test` | the guard-ring check on `winds_pair_test` and `winds_mirror_test` |
+| `tests/guard_ring_cells.test` | the guard-ring check on `winds_pair_test`, `winds_guardring_test`, `winds_limits_test` and `winds_mirror_test` |
 | `tests/mirror_bench.test` | the `mirror` bench on the schematic, with each output resized against a hand calculation |
 | `tests/netlist.test` | the schematic reader that gives the layout its device sizes |
 | `tests/layout_draw.test` | a row and ring drawn in Magic: terminals, and the devices that extraction finds |

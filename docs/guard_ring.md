@@ -91,4 +91,4 @@ It does not check:
 
 ## Tests
 
-`tests/guard_ring.test` checks small cells in `tests/cases/guard_ring/`, written directly in the `.mag` text format and each named for what it shows. Every ring there holds a tie contact on each side unless the case is about missing contacts. It also checks a row drawn by `winds::layout::row` inside `winds::layout::guardring` in Magic, as drawn, with a 5 nm slot erased across its ring, and with the contacts of its left side replaced by diffusion under Metal1. `tests/guard_ring_cells.test` checks the built cells `winds_pair_test` and `winds_mirror_test`. It fails when either layout is missing or older than its cell script, and when a check takes 10 s or more.
+`tests/guard_ring.test` checks small cells in `tests/cases/guard_ring/`, written directly in the `.mag` text format and each named for what it shows. Every ring there holds a tie contact on each side unless the case is about missing contacts. It also checks a row drawn by `winds::layout::row` inside `winds::layout::guardring` in Magic, as drawn, with a 5 nm slot erased across its ring, and with the contacts of its left side replaced by diffusion under Metal1. `tests/guard_ring_cells.test` checks the built cells `winds_pair_test`, `winds_guardring_test`, `winds_limits_test` and `winds_mirror_test`. It fails when a layout is missing or older than its cell script, and when a check takes 10 s or more.
