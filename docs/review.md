@@ -65,7 +65,7 @@ A probe of 16 random legal `ringed_mirror` sets, a sweep of ring widths and a pr
 
 | Part | Finding | Test or run | State |
 |---|---|---|---|
-| Ring width of a tied mirror | `ringed_mirror` with its sources on the bulk put its ring vias at half the ring width, which is off the 5 nm grid for every width that is an odd number of grid steps. 68 of 137 widths from 0.320 to 1.000 um could not be drawn. | The vias are rounded towards the inside of the ring (`ring_vias`). `ring-vias-even`, `ring-vias-odd` and `ring-vias-all` in `tests/ring_widths.test` check the centres against a hand calculation and at every width up to 5 um. `ring-widths-draw` and `ring-widths-drc` draw `ringed` and `ringed_mirror` at all 137 widths, NMOS and PMOS, one and two rows, and count Magic's own DRC errors (1096 cells, all drawn and clean; the code before the repair drew 824). The probe's set is L6 of `winds_limits_test`, which `signoff run signoff/primitives.toml` holds clean in DRC, LVS (17 devices, 26 ports) and extraction. | covered |
+| Ring width of a tied mirror | `ringed_mirror` with its sources on the bulk put its ring vias at half the ring width, which is off the 5 nm grid for every width that is an odd number of grid steps. 68 of 137 widths from 0.320 to 1.000 um could not be drawn. | The vias are rounded towards the inside of the ring (`ring_vias`). `ring-vias-even`, `ring-vias-odd` and `ring-vias-all` in `tests/ring_widths.test` check the centres against a hand calculation and at every width up to 5 um. `ring-widths-draw` and `ring-widths-drc` draw `ringed` and `ringed_mirror` at all 137 widths, NMOS and PMOS, one and two rows, and count Magic's own DRC errors (1096 cells, all drawn and clean). The same sweep, drawn without the DRC count against `winds/layout/pair.tcl` as it stood before the repair, drew 824 and failed 272, all of them tied mirrors at the 68 odd widths. The probe's set is L6 of `winds_limits_test`, which `signoff run signoff/primitives.toml` holds clean in DRC, LVS (17 devices, 26 ports) and extraction. | covered |
 | Doubled parameter | A parameter given twice was taken silently, the last one winning. | `known` refuses it in every generator and inside `nets`. `tests/params_repeat.test` gives each of `row`, `pair`, `ringed`, `mirror`, `ringed_mirror` and `guardring` a length twice in both orders of two values and once with one value twice, and doubles a pair net, a mirror net, a row device letter and a row device terminal. | covered |
 | Exponent form | `w 5e0` passed as 5, so a typo such as `5e1` drew 50 um. | `tests/params_repeat.test` refuses `5e0`, `5e1`, `0.5E+1` and `5.0e-1` in every generator, and a ring box with `1e0`. `number-decimal-forms` in `tests/layout_params.test` still takes `.45` and `1.`. | covered |
 | Ring without contacts | The guard-ring check passed a closed ring of tie diffusion under Metal1 that held no contact, which ties nothing. | The check finds the hole around each enclosed gate and needs a tie contact on each of its four sides, one that faces the hole across ring material alone. `tests/guard_ring.test` fails a ring without contacts (`ring-no-contacts`, and `ring-no-contacts-command` through the command line), a ring missing the contacts of one side, each side in turn and in both file orders (`ring-missing-left` to `ring-missing-top-reversed`), an n+ ring missing its bottom contacts, corner contacts only, contacts one step inside the inner edge, a figure-eight ring whose middle bar has no contact (both orders), and the generator's ring drawn in Magic with its left contacts replaced by diffusion (`ring-drawn-no-left-contact`). The generator's ring as drawn, and all four built cells, pass. `make ring` now checks all four cells, and `[[fault]] ring_cut` stops the right side 0.5 um short (1 um emptied the smallest ring of `winds_limits_test`) and reported one open ring around each of the twelve structures. | covered |
