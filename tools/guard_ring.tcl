@@ -55,6 +55,10 @@ namespace eval winds::ring {
     }
 
     variable maxLines 5
+
+    # Neighbour steps across edges, and across edges and corners
+    variable edges {-1 0 1 0 0 -1 0 1}
+    variable around {-1 0 1 0 0 -1 0 1 -1 -1 -1 1 1 -1 1 1}
 }
 
 # Print one progress line
@@ -256,6 +260,7 @@ proc winds::ring::grid {material gates} {
 
 # Flood the free cells from the border, 8-connected, keeping each cell's parent
 proc winds::ring::flood {grid} {
+    variable around
     dict with grid {}
     set parent [lrepeat [expr {$nx * $ny}] -1]
     lset parent 0 0
@@ -266,7 +271,7 @@ proc winds::ring::flood {grid} {
         incr head
         set i [expr {$cell / $ny}]
         set j [expr {$cell % $ny}]
-        foreach {di dj} {-1 0 1 0 0 -1 0 1 -1 -1 -1 1 1 -1 1 1} {
+        foreach {di dj} $around {
             set a [expr {$i + $di}]
             set b [expr {$j + $dj}]
             if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} {
@@ -283,50 +288,12 @@ proc winds::ring::flood {grid} {
     return $parent
 }
 
-# Find the bounding box of each edge-connected piece of ring cells
-proc winds::ring::pieces {grid} {
-    dict with grid {}
-    set seen [lrepeat [expr {$nx * $ny}] 0]
-    set boxes {}
-    for {set start 0} {$start < $nx * $ny} {incr start} {
-        if {![lindex $cells $start] || [lindex $seen $start]} {
-            continue
-        }
-        lset seen $start 1
-        set queue [list $start]
-        set head 0
-        set box [list $nx $ny -1 -1]
-        while {$head < [llength $queue]} {
-            set cell [lindex $queue $head]
-            incr head
-            set i [expr {$cell / $ny}]
-            set j [expr {$cell % $ny}]
-            lassign $box i1 j1 i2 j2
-            set box [list [expr {min($i1, $i)}] [expr {min($j1, $j)}] [expr {max($i2, $i)}] [expr {max($j2, $j)}]]
-            foreach {di dj} {-1 0 1 0 0 -1 0 1} {
-                set a [expr {$i + $di}]
-                set b [expr {$j + $dj}]
-                if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} {
-                    continue
-                }
-                set next [expr {$a * $ny + $b}]
-                if {[lindex $cells $next] && ![lindex $seen $next]} {
-                    lset seen $next 1
-                    lappend queue $next
-                }
-            }
-        }
-        lassign $box i1 j1 i2 j2
-        lappend boxes [list [lindex $xs $i1] [lindex $ys $j1] \
-            [lindex $xs [expr {$i2 + 1}]] [lindex $ys [expr {$j2 + 1}]]]
-    }
-    return $boxes
-}
-
-# Label the enclosed free cells around a start cell, 8-connected like the flood, and return their bounding box
-proc winds::ring::hole {grid parent labelsName start label} {
+# Label the cells connected to a start cell that are alike in being ring or free,
+# and return their bounding box in cell indices
+proc winds::ring::region {grid labelsName start label steps} {
     upvar 1 $labelsName labels
     dict with grid {}
+    set like [lindex $cells $start]
     lset labels $start $label
     set queue [list $start]
     set head 0
@@ -338,21 +305,37 @@ proc winds::ring::hole {grid parent labelsName start label} {
         set j [expr {$cell % $ny}]
         lassign $box i1 j1 i2 j2
         set box [list [expr {min($i1, $i)}] [expr {min($j1, $j)}] [expr {max($i2, $i)}] [expr {max($j2, $j)}]]
-        foreach {di dj} {-1 0 1 0 0 -1 0 1 -1 -1 -1 1 1 -1 1 1} {
+        foreach {di dj} $steps {
             set a [expr {$i + $di}]
             set b [expr {$j + $dj}]
             if {$a < 0 || $b < 0 || $a >= $nx || $b >= $ny} {
                 continue
             }
             set next [expr {$a * $ny + $b}]
-            if {[lindex $cells $next] || [lindex $parent $next] >= 0 || [lindex $labels $next] >= 0} {
-                continue
+            if {[lindex $cells $next] == $like && [lindex $labels $next] < 0} {
+                lset labels $next $label
+                lappend queue $next
             }
-            lset labels $next $label
-            lappend queue $next
         }
     }
     return $box
+}
+
+# Find the bounding box of each edge-connected piece of ring cells
+proc winds::ring::pieces {grid} {
+    variable edges
+    dict with grid {}
+    set labels [lrepeat [expr {$nx * $ny}] -1]
+    set boxes {}
+    for {set start 0} {$start < $nx * $ny} {incr start} {
+        if {![lindex $cells $start] || [lindex $labels $start] >= 0} {
+            continue
+        }
+        lassign [region $grid labels $start [llength $boxes] $edges] i1 j1 i2 j2
+        lappend boxes [list [lindex $xs $i1] [lindex $ys $j1] \
+            [lindex $xs [expr {$i2 + 1}]] [lindex $ys [expr {$j2 + 1}]]]
+    }
+    return $boxes
 }
 
 # List the sides of a hole that no tie contact of its ring stands on, in the order left, right, bottom, top
@@ -445,6 +428,7 @@ proc winds::ring::check {layout} {
     variable diffusion
     variable contacts
     variable metal1
+    variable around
     set rects [dict get $layout rects]
     set unit [dict get $layout unit]
     set counts [dict create p+ 0 n+ 0]
@@ -511,9 +495,10 @@ proc winds::ring::check {layout} {
                     set labels [lrepeat [llength $cells] -1]
                 }
                 set label [lindex $labels $free]
+                # The flood never reaches a free cell that touches an unreached one, so the hole holds no reached cell
                 if {$label < 0} {
                     set label [dict size $holes]
-                    set box [hole $grid $parent labels $free $label]
+                    set box [region $grid labels $free $label $around]
                     lassign $box i1 j1 i2 j2
                     set inner [list [lindex $xs $i1] [lindex $ys $j1] [lindex $xs [expr {$i2 + 1}]] [lindex $ys [expr {$j2 + 1}]]]
                     dict set holes $label [dict create inner [lmap value $inner {expr {$value * $unit}}] \
