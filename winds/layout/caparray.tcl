@@ -1,0 +1,362 @@
+# Common-centroid array of cap_cmim units
+
+namespace eval winds::layout {
+    # MIM unit rules of the kit, in um and um2
+    variable mim [dict create wmin 1.14 wmax 75.0 amin 1.3 amax 5625.0 maxunits 256 maxgroups 4]
+}
+
+# Fetch the groups as an ordered list of names and unit counts
+proc winds::layout::capgroups {who params} {
+    variable mim
+    set groups [param $who $params groups -text 1]
+    if {[llength $groups] == 0 || [llength $groups] % 2} {
+        fail $who "groups = '$groups' is not a list of group names and unit counts"
+    }
+    set seen [dict create]
+    set total 0
+    foreach {name count} $groups {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            fail $who "group name '$name' is not a name (a letter, then letters, digits or _)"
+        }
+        if {[dict exists $seen $name]} {
+            fail $who "group $name is given twice"
+        }
+        dict set seen $name 1
+        if {![decimal $count 1]} {
+            fail $who "group $name count = '$count' is not a whole decimal number"
+        }
+        if {$count < 1} {
+            fail $who "group $name count = $count is below the minimum of 1"
+        }
+        incr total $count
+    }
+    set maxgroups [dict get $mim maxgroups]
+    if {[dict size $seen] > $maxgroups} {
+        fail $who "groups holds [dict size $seen] groups, above the maximum of $maxgroups (top-plate buses above the array)"
+    }
+    set maxunits [dict get $mim maxunits]
+    if {$total > $maxunits} {
+        fail $who "groups hold $total units, above the maximum of $maxunits"
+    }
+    return $groups
+}
+
+# Columns of each group for a row count, or an error text
+proc winds::layout::capcolumns {groups rows} {
+    set columns {}
+    set odd {}
+    foreach {name count} $groups {
+        if {$count % $rows} {
+            return [list {} "group $name holds $count units, which is no multiple of rows = $rows"]
+        }
+        set n [expr {$count / $rows}]
+        if {$n % 2} {
+            lappend odd $name
+        }
+        lappend columns $name $n
+    }
+    if {[llength $odd] > 1} {
+        return [list {} "groups [join $odd { and }] each hold an odd number of columns at rows = $rows, and only one group can take the centre column"]
+    }
+    return [list $columns {}]
+}
+
+# Spread the columns about the centre, one mirror pair at a time
+#
+# A group with an odd number of columns takes the centre. Each pair of slots
+# from the centre outwards goes to the group with the most pairs left for its
+# share, so that every group spreads over the whole row.
+proc winds::layout::capspread {columns} {
+    set total 0
+    set pairs [dict create]
+    set centre ""
+    foreach {name n} $columns {
+        incr total $n
+        dict set pairs $name [expr {$n / 2}]
+        if {$n % 2} {
+            set centre $name
+        }
+    }
+    set slots [lrepeat $total ""]
+    set half [expr {$total / 2}]
+    if {$total % 2} {
+        lset slots $half $centre
+    }
+    set left [dict create]
+    dict for {name n} $pairs {
+        dict set left $name $n
+    }
+    for {set k 0} {$k < $half} {incr k} {
+        set best ""
+        set score -1.0
+        dict for {name n} $pairs {
+            set remaining [dict get $left $name]
+            if {$remaining == 0} {
+                continue
+            }
+            set share [expr {double($remaining) / $n}]
+            if {$share > $score + 1e-12} {
+                set best $name
+                set score $share
+            }
+        }
+        dict incr left $best -1
+        if {$total % 2} {
+            set low [expr {$half - 1 - $k}]
+            set high [expr {$half + 1 + $k}]
+        } else {
+            set low [expr {$half - 1 - $k}]
+            set high [expr {$half + $k}]
+        }
+        lset slots $low $best
+        lset slots $high $best
+    }
+    return $slots
+}
+
+# Check the parameters and place the units
+proc winds::layout::caparray_plan {params} {
+    variable mim
+    set who winds::layout::caparray
+    known $who $params {w l groups rows nets shield x y}
+    set wmin [dict get $mim wmin]
+    set wmax [dict get $mim wmax]
+    set w [param $who $params w -min $wmin -max $wmax -unit " um" -grid 1 \
+        -why "the kit's minimum MIM width, rule MIM.a" -whymax "no side of a MIM may be longer than its largest area allows, rule MIM.g"]
+    set l [param $who $params l -min $wmin -max $wmax -unit " um" -grid 1 \
+        -why "the kit's minimum MIM width, rule MIM.a" -whymax "no side of a MIM may be longer than its largest area allows, rule MIM.g"]
+    set area [expr {$w * $l}]
+    if {$area < [dict get $mim amin] - 1e-9} {
+        fail $who "unit area w x l = [format %.4f $area] um2 is below the minimum of [dict get $mim amin] um2 (rule MIM.f)"
+    }
+    if {$area > [dict get $mim amax] + 1e-9} {
+        fail $who "unit area w x l = [format %.1f $area] um2 is above the maximum of [dict get $mim amax] um2 (rule MIM.g)"
+    }
+    set groups [capgroups $who $params]
+
+    # Rows: the caller's, or the one nearest a square array
+    if {[dict exists $params rows]} {
+        set rows [param $who $params rows -integer 1 -min 1 -max 16]
+        lassign [capcolumns $groups $rows] columns problem
+        if {$problem ne ""} {
+            fail $who "the units cannot be placed common-centroid: $problem"
+        }
+    } else {
+        set best {}
+        foreach {name count} $groups {
+            lappend counts $count
+        }
+        set most [tcl::mathfunc::min {*}$counts]
+        for {set rows 1} {$rows <= min($most, 16)} {incr rows} {
+            lassign [capcolumns $groups $rows] columns problem
+            if {$problem ne ""} {
+                continue
+            }
+            set width 0
+            foreach {name n} $columns {
+                incr width $n
+            }
+            set skew [expr {abs(log(($width + 2) * ($w + 2.0) / (($rows + 2) * ($l + 3.7))))}]
+            if {$best eq "" || $skew < [lindex $best 0] - 1e-9} {
+                set best [list $skew $rows $columns]
+            }
+        }
+        if {$best eq ""} {
+            lassign [capcolumns $groups 1] columns problem
+            fail $who "the units cannot be placed common-centroid: $problem"
+        }
+        lassign $best - rows columns
+    }
+    set order [capspread $columns]
+
+    # Nets of each group, then the shield
+    set nets [param $who $params nets -default {} -text 1]
+    if {[catch {dict size $nets}]} {
+        fail $who "nets = '$nets' is not a dictionary of groups"
+    }
+    known "$who nets" $nets [dict keys $groups]
+    set used {}
+    set plates [dict create]
+    foreach name [dict keys $groups] {
+        set pair [dict create top ${name}_TOP bot ${name}_BOT]
+        if {[dict exists $nets $name]} {
+            set given [dict get $nets $name]
+            if {[catch {dict size $given}]} {
+                fail $who "nets of group $name = '$given' is not a dictionary of top and bot"
+            }
+            known "$who nets $name" $given {top bot}
+            set pair [dict merge $pair $given]
+        }
+        foreach key {top bot} {
+            set net [netname $who $pair $key]
+            if {$net in $used} {
+                fail $who "net $net is given to more than one plate"
+            }
+            lappend used $net
+        }
+        dict set plates $name $pair
+    }
+    set shield [expr {[dict exists $params shield] ? [netname $who $params shield] : "VSS"}]
+    if {$shield in $used} {
+        fail $who "shield = $shield is also a plate net"
+    }
+    set x [param $who $params x -default 0 -grid 1]
+    set y [param $who $params y -default 0 -grid 1]
+    return [dict create w [nm $w] l [nm $l] rows $rows order $order plates $plates \
+        shield $shield x [nm $x] y [nm $y] groups $groups]
+}
+
+# Paint a rectangle given in nm, for several layers in turn
+proc winds::layout::capaint {layers x1 y1 x2 y2} {
+    foreach layer $layers {
+        paintabs $layer $x1 $y1 $x2 $y2
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Draw the array and return its terminals
+#
+# Every group fills whole columns. Bottom plates leave downwards on Metal4
+# under the dummy row and meet on Metal3 buses, and top plates leave upwards
+# on TopMetal2 over the dummy row and meet on TopMetal1 buses, so that no top
+# plate wire runs near a bottom plate of another group.
+proc winds::layout::caparray {args} {
+    if {[llength $args] == 1} {
+        set args [lindex $args 0]
+    }
+    set plan [caparray_plan $args]
+    dict with plan {}
+    set columns [llength $order]
+
+    # Pitch: TopMetal1 space 1.64 between units and a TopMetal2 riser pitch of
+    # 4.0 across, and above a unit a via pad of 2.0 and 1.64 of space
+    set gx [expr {max(2000, 4000 - $w)}]
+    set gy 3700
+    set px [expr {$w + $gx}]
+    set py [expr {$l + $gy}]
+    set rim 600
+    set top [expr {$rows + 1}]
+    set right [expr {$columns + 1}]
+    set xs {}
+    for {set j 0} {$j <= $right} {incr j} {
+        lappend xs [expr {$x + $j * $px}]
+    }
+    set ys {}
+    for {set i 0} {$i <= $top} {incr i} {
+        lappend ys [expr {$y + $i * $py}]
+    }
+
+    # Dummy ring: Metal5 and TopMetal1 sides joined, one via per side gap
+    set rings {}
+    foreach {i1 j1 i2 j2} [list 0 0 0 $right  $top 0 $top $right  0 0 $top 0  0 $right $top $right] {
+        set x1 [lindex $xs $j1]
+        set y1 [lindex $ys $i1]
+        set x2 [expr {[lindex $xs $j2] + $w}]
+        set y2 [expr {[lindex $ys $i2] + $l}]
+        capaint m5 [expr {$x1 - $rim}] [expr {$y1 - $rim}] [expr {$x2 + $rim}] [expr {$y2 + $rim}]
+        lappend rings [capaint m6 $x1 $y1 $x2 $y2]
+    }
+    foreach j [list 0 $right] side {-1 1} {
+        set x1 [lindex $xs $j]
+        set x2 [expr {$x1 + $w}]
+        for {set i 0} {$i <= $rows} {incr i} {
+            set y1 [expr {[lindex $ys $i] + $l}]
+            set y2 [lindex $ys [expr {$i + 1}]]
+
+            # Widen the TopMetal1 outwards only, 0.6 clear of the MIMs (MIM.e),
+            # so that the via holds its 0.42 enclosure on the narrowest unit
+            if {$side < 0} {
+                capaint m6 [expr {$x1 - 200}] [expr {$y1 + 600}] $x2 [expr {$y2 - 600}]
+            } else {
+                capaint m6 $x1 [expr {$y1 + 600}] [expr {$x2 + 200}] [expr {$y2 - 600}]
+            }
+            set xc [expr {$x1 + ($w / 10) * 5 + 100 * $side}]
+            set yc [expr {$y1 + ($gy / 10) * 5}]
+            capaint via5 [expr {$xc - 310}] [expr {$yc - 310}] [expr {$xc + 310}] [expr {$yc + 310}]
+        }
+    }
+
+    # Active columns: Metal5 strip, bridges, pad and exit via
+    set terms {}
+    set tops [dict create]
+    set bottoms [dict create]
+    for {set j 1} {$j <= $columns} {incr j} {
+        set name [lindex $order [expr {$j - 1}]]
+        set x1 [lindex $xs $j]
+        set x2 [expr {$x1 + $w}]
+        set xc [expr {$x1 + ($w / 10) * 5}]
+        capaint m5 [expr {$x1 - $rim}] [expr {[lindex $ys 1] - 1060}] [expr {$x2 + $rim}] [expr {[lindex $ys $rows] + $l + $rim}]
+        for {set i 1} {$i < $rows} {incr i} {
+            capaint m6 $x1 [expr {[lindex $ys $i] + $l}] $x2 [lindex $ys [expr {$i + 1}]]
+        }
+        set padleft [expr {min($x1, $xc - 1000)}]
+        set padright [expr {max($x2, $padleft + 2000)}]
+        set padtop [expr {[lindex $ys $rows] + $l + 2000}]
+        capaint m6 $padleft [expr {[lindex $ys $rows] + $l}] $padright $padtop
+        dict lappend tops $name [list [expr {$xc - 1000}] [expr {$padtop - 2000}] [expr {$xc + 1000}] $padtop]
+        set half [expr {min($w + 1000, 3000) / 10 * 5}]
+        dict lappend bottoms $name [list [expr {$xc - $half}] [expr {[lindex $ys 1] - 1010}] [expr {$xc + $half}] [expr {[lindex $ys 1] - 810}]]
+    }
+
+    # Units: every MIM with its Vmim array, dummies included
+    for {set i 0} {$i <= $top} {incr i} {
+        for {set j 0} {$j <= $right} {incr j} {
+            set x1 [lindex $xs $j]
+            set y1 [lindex $ys $i]
+            if {$i == 0 || $i == $top || $j == 0 || $j == $right} {
+                capaint m5 [expr {$x1 - $rim}] [expr {$y1 - $rim}] [expr {$x1 + $w + $rim}] [expr {$y1 + $l + $rim}]
+            }
+            capaint {mimcap mimcc} $x1 $y1 [expr {$x1 + $w}] [expr {$y1 + $l}]
+        }
+    }
+
+    # Top-plate buses on TopMetal1 above the ring, TopMetal2 risers
+    set ringtop [expr {[lindex $ys $top] + $l}]
+    set k 0
+    foreach name [dict keys $plates] {
+        set busy1 [expr {$ringtop + 2000 + $k * 4000}]
+        set busy2 [expr {$busy1 + 2000}]
+        set spans [dict get $tops $name]
+        set busx1 [expr {[lindex $xs 0] - $rim}]
+        set busx2 [expr {[lindex $xs $right] + $w + $rim}]
+        set bus [capaint m6 $busx1 $busy1 $busx2 $busy2]
+        foreach span $spans {
+            lassign $span a b c d
+            capaint m7 $a $b $c $busy2
+            capaint via6 $a $b $c $d
+            capaint via6 $a $busy1 $c $busy2
+        }
+        lappend terms [list [dict get $plates $name top] m6 [urect $bus]]
+        incr k
+    }
+
+    # Bottom-plate buses on Metal3 below the ring, Metal4 risers
+    set ringbottom [expr {[lindex $ys 0] - $rim}]
+    set k 0
+    foreach name [dict keys $plates] {
+        set busy2 [expr {$ringbottom - 1000 - $k * 2000}]
+        set busy1 [expr {$busy2 - 1000}]
+        set spans [dict get $bottoms $name]
+        set busx1 [expr {[lindex $xs 0] - $rim}]
+        set busx2 [expr {[lindex $xs $right] + $w + $rim}]
+        set bus [capaint m3 $busx1 $busy1 $busx2 $busy2]
+        foreach span $spans {
+            lassign $span a b c d
+            capaint m4 [expr {$a - 100}] $busy1 [expr {$c + 100}] [expr {$d + 50}]
+            capaint via4 $a $b $c $d
+            capaint via3 $a [expr {$busy1 + 100}] $c [expr {$busy2 - 100}]
+        }
+        lappend terms [list [dict get $plates $name bot] m3 [urect $bus]]
+        incr k
+    }
+    lappend terms [list $shield m6 [urect [lindex $rings 2]]]
+
+    set x1 [expr {[lindex $xs 0] - $rim}]
+    set y1 [expr {$ringbottom - 2000 * [dict size $plates]}]
+    set x2 [expr {[lindex $xs $right] + $w + $rim}]
+    set y2 [expr {$ringtop + 4000 * [dict size $plates]}]
+    set pattern [join [lmap name $order {expr {[string length $name] == 1 ? $name : "($name)"}}] ""]
+    return [dict create terminals $terms bbox [urect [list $x1 $y1 $x2 $y2]] \
+        order $order rows $rows pattern $pattern units [expr {($rows + 2) * ($columns + 2)}] \
+        dummies [expr {($rows + 2) * ($columns + 2) - $rows * $columns}]]
+}
