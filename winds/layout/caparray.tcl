@@ -206,6 +206,20 @@ proc winds::layout::caparray_plan {params} {
         shield $shield x [nm $x] y [nm $y] groups $groups]
 }
 
+# Order the top-plate buses, nearest the array first
+#
+# A bus runs from its group's first riser to its last, and the risers of the
+# groups whose buses lie farther out cross it. The narrowest group goes first,
+# which gives no crossing at all when one group lies inside the other.
+proc winds::layout::capstack {tops} {
+    set spans {}
+    foreach name [dict keys $tops] {
+        set risers [dict get $tops $name]
+        lappend spans [list $name [expr {[lindex $risers end 2] - [lindex $risers 0 0]}]]
+    }
+    return [lmap item [lsort -integer -index 1 $spans] {lindex $item 0}]
+}
+
 # Paint a rectangle given in nm, for several layers in turn
 proc winds::layout::capaint {layers x1 y1 x2 y2} {
     foreach layer $layers {
@@ -228,9 +242,10 @@ proc winds::layout::caparray {args} {
     dict with plan {}
     set columns [llength $order]
 
-    # Pitch: TopMetal1 space 1.64 between units and a TopMetal2 riser pitch of
-    # 4.0 across, and above a unit a via pad of 2.0 and 1.64 of space
-    set gx [expr {max(2000, 4000 - $w)}]
+    # Pitch: a grounded TopMetal1 line of 1.64 between columns, 1.64 clear of
+    # the units and of the via pads above them, and above a unit a via pad of
+    # 2.0 and 1.64 of space
+    set gx [expr {3 * 1640 + max(0, 2000 - $w)}]
     set gy 3700
     set px [expr {$w + $gx}]
     set py [expr {$l + $gy}]
@@ -298,6 +313,13 @@ proc winds::layout::caparray {args} {
         dict lappend bottoms $name [list [expr {$xc - $half}] [expr {[lindex $ys 1] - 1010}] [expr {$xc + $half}] [expr {[lindex $ys 1] - 810}]]
     }
 
+    # Shield lines between active columns, joined to the ring rows
+    for {set j 1} {$j < $columns} {incr j} {
+        set xc [expr {[lindex $xs $j] + $w + ($gx / 10) * 5}]
+        capaint m6 [expr {$xc - 820}] [expr {[lindex $ys 0] + $l}] [expr {$xc + 820}] [lindex $ys $top]
+        capaint m5 [expr {$xc - 600}] [expr {[lindex $ys 0] + $l + $rim}] [expr {$xc + 600}] [expr {[lindex $ys $top] - $rim}]
+    }
+
     # Units: every MIM with its Vmim array, dummies included
     for {set i 0} {$i <= $top} {incr i} {
         for {set j 0} {$j <= $right} {incr j} {
@@ -311,24 +333,33 @@ proc winds::layout::caparray {args} {
     }
 
     # Top-plate buses on TopMetal1 above the ring, TopMetal2 risers
+    #
+    # A grounded TopMetal1 line follows every bus, and a spine over the right
+    # dummy column joins the lines to the ring, so that no two top-plate buses
+    # lie side by side.
     set ringtop [expr {[lindex $ys $top] + $l}]
-    set k 0
-    foreach name [dict keys $plates] {
-        set busy1 [expr {$ringtop + 2000 + $k * 4000}]
+    set ringend [expr {[lindex $xs $right] + $w}]
+    set busx1 [expr {[lindex $xs 0] - $rim}]
+    set busx2 [expr {$ringend - 1640 - 1700}]
+    set busy2 [expr {$ringtop + 300}]
+    foreach name [capstack $tops] {
+        set busy1 [expr {$busy2 + 1700}]
         set busy2 [expr {$busy1 + 2000}]
-        set spans [dict get $tops $name]
-        set busx1 [expr {[lindex $xs 0] - $rim}]
-        set busx2 [expr {[lindex $xs $right] + $w + $rim}]
-        set bus [capaint m6 $busx1 $busy1 $busx2 $busy2]
-        foreach span $spans {
+        set first [expr {max($busx1, [lindex [dict get $tops $name] 0 0] - 2500)}]
+        set last [lindex [dict get $tops $name] end 2]
+        set bus [capaint m6 $first $busy1 $last $busy2]
+        capaint m6 $busx1 [expr {$busy2 + 1700}] $ringend [expr {$busy2 + 3340}]
+        foreach span [dict get $tops $name] {
             lassign $span a b c d
             capaint m7 $a $b $c $busy2
             capaint via6 $a $b $c $d
             capaint via6 $a $busy1 $c $busy2
         }
         lappend terms [list [dict get $plates $name top] m6 [urect $bus]]
-        incr k
+        set busy2 [expr {$busy2 + 3340}]
     }
+    capaint m6 [expr {$ringend - 1640}] $ringtop $ringend $busy2
+    set stacktop $busy2
 
     # Bottom-plate buses on Metal3 below the ring, Metal4 risers
     set ringbottom [expr {[lindex $ys 0] - $rim}]
@@ -354,7 +385,7 @@ proc winds::layout::caparray {args} {
     set x1 [expr {[lindex $xs 0] - $rim}]
     set y1 [expr {$ringbottom - 2000 * [dict size $plates]}]
     set x2 [expr {[lindex $xs $right] + $w + $rim}]
-    set y2 [expr {$ringtop + 4000 * [dict size $plates]}]
+    set y2 $stacktop
     set pattern [join [lmap name $order {expr {[string length $name] == 1 ? $name : "($name)"}}] ""]
     return [dict create terminals $terms bbox [urect [list $x1 $y1 $x2 $y2]] \
         order $order rows $rows pattern $pattern units [expr {($rows + 2) * ($columns + 2)}] \
