@@ -13,10 +13,11 @@ set generators [dict create \
     ringed {type sg13_hv_nmos w 1 l 0.45 fingers 4 rows 1 width 0.5} \
     mirror {type sg13_hv_nmos w 2 l 1 fingers 4 ratio 4 rows 1} \
     ringed_mirror {type sg13_hv_nmos w 2 l 1 fingers 4 ratio 4 rows 1 width 0.5} \
-    guardring {type sg13_hv_nmos box {0 0 1 1} width 0.5}]
+    guardring {type sg13_hv_nmos box {0 0 1 1} width 0.5} \
+    caparray {w 10 l 10 groups {A 1 B 4}}]
 
 # The parameter given twice
-set lengths {row w pair w ringed width mirror w ringed_mirror width guardring width}
+set lengths {row w pair w ringed width mirror w ringed_mirror width guardring width caparray l}
 
 # Expect a parameter error holding this text
 proc refused {command text} {

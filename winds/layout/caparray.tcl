@@ -2,7 +2,7 @@
 
 namespace eval winds::layout {
     # MIM unit rules of the kit, in um and um2
-    variable mim [dict create wmin 1.14 wmax 75.0 amin 1.3 amax 5625.0 maxunits 256 maxgroups 4]
+    variable mim [dict create wmin 1.14 wmax 75.0 amin 1.3 maxunits 256 maxgroups 4]
 }
 
 # Fetch the groups as an ordered list of names and unit counts
@@ -122,17 +122,20 @@ proc winds::layout::caparray_plan {params} {
     set wmin [dict get $mim wmin]
     set wmax [dict get $mim wmax]
     set w [param $who $params w -min $wmin -max $wmax -unit " um" -grid 1 \
-        -why "the kit's minimum MIM width, rule MIM.a" -whymax "no side of a MIM may be longer than its largest area allows, rule MIM.g"]
+        -why "the kit's minimum MIM width, rule MIM.a" -whymax "the side of the largest square MIM, 5625 um2 by rule MIM.g"]
     set l [param $who $params l -min $wmin -max $wmax -unit " um" -grid 1 \
-        -why "the kit's minimum MIM width, rule MIM.a" -whymax "no side of a MIM may be longer than its largest area allows, rule MIM.g"]
+        -why "the kit's minimum MIM width, rule MIM.a" -whymax "the side of the largest square MIM, 5625 um2 by rule MIM.g"]
     set area [expr {$w * $l}]
     if {$area < [dict get $mim amin] - 1e-9} {
         fail $who "unit area w x l = [format %.4f $area] um2 is below the minimum of [dict get $mim amin] um2 (rule MIM.f)"
     }
-    if {$area > [dict get $mim amax] + 1e-9} {
-        fail $who "unit area w x l = [format %.1f $area] um2 is above the maximum of [dict get $mim amax] um2 (rule MIM.g)"
-    }
     set groups [capgroups $who $params]
+
+    # Gaps: a grounded TopMetal1 line of 1.64 between columns, 1.64 clear of
+    # the units and of the via pads above them, and above a unit a via pad of
+    # 2.0 and 1.64 of space
+    set gx [expr {(3 * 1640 + max(0, 2000 - [nm $w])) / 1000.0}]
+    set gy 3.7
 
     # Rows: the caller's, or the one nearest a square array
     if {[dict exists $params rows]} {
@@ -156,7 +159,7 @@ proc winds::layout::caparray_plan {params} {
             foreach {name n} $columns {
                 incr width $n
             }
-            set skew [expr {abs(log(($width + 2) * ($w + 2.0) / (($rows + 2) * ($l + 3.7))))}]
+            set skew [expr {abs(log(($width + 2) * ($w + $gx) / (($rows + 2) * ($l + $gy))))}]
             if {$best eq "" || $skew < [lindex $best 0] - 1e-9} {
                 set best [list $skew $rows $columns]
             }
@@ -173,6 +176,11 @@ proc winds::layout::caparray_plan {params} {
     set nets [param $who $params nets -default {} -text 1]
     if {[catch {dict size $nets}]} {
         fail $who "nets = '$nets' is not a dictionary of groups"
+    }
+    foreach {name pair} $nets {
+        if {![dict exists $groups $name]} {
+            fail $who "nets names group $name, which groups does not hold (groups: [join [dict keys $groups] {, }])"
+        }
     }
     known "$who nets" $nets [dict keys $groups]
     set used {}
@@ -202,8 +210,9 @@ proc winds::layout::caparray_plan {params} {
     }
     set x [param $who $params x -default 0 -grid 1]
     set y [param $who $params y -default 0 -grid 1]
-    return [dict create w [nm $w] l [nm $l] rows $rows order $order plates $plates \
-        shield $shield x [nm $x] y [nm $y] groups $groups]
+    set pattern [join [lmap name $order {expr {[string length $name] == 1 ? $name : "($name)"}}] ""]
+    return [dict create w [nm $w] l [nm $l] gx [nm $gx] gy [nm $gy] rows $rows order $order \
+        pattern $pattern plates $plates shield $shield x [nm $x] y [nm $y] groups $groups]
 }
 
 # Order the top-plate buses, nearest the array first
@@ -242,11 +251,6 @@ proc winds::layout::caparray {args} {
     dict with plan {}
     set columns [llength $order]
 
-    # Pitch: a grounded TopMetal1 line of 1.64 between columns, 1.64 clear of
-    # the units and of the via pads above them, and above a unit a via pad of
-    # 2.0 and 1.64 of space
-    set gx [expr {3 * 1640 + max(0, 2000 - $w)}]
-    set gy 3700
     set px [expr {$w + $gx}]
     set py [expr {$l + $gy}]
     set rim 600
@@ -386,7 +390,6 @@ proc winds::layout::caparray {args} {
     set y1 [expr {$ringbottom - 2000 * [dict size $plates]}]
     set x2 [expr {[lindex $xs $right] + $w + $rim}]
     set y2 $stacktop
-    set pattern [join [lmap name $order {expr {[string length $name] == 1 ? $name : "($name)"}}] ""]
     return [dict create terminals $terms bbox [urect [list $x1 $y1 $x2 $y2]] \
         order $order rows $rows pattern $pattern units [expr {($rows + 2) * ($columns + 2)}] \
         dummies [expr {($rows + 2) * ($columns + 2) - $rows * $columns}]]
