@@ -15,20 +15,20 @@ XCB3 B_TOP B_BOT cap_cmim w=10u l=10u
 XCB4 B_TOP B_BOT cap_cmim w=10u l=10u
 
 * Dummy ring, sixteen units
-XCD1 VSS VSS cap_cmim w=10u l=10u
-XCD2 VSS VSS cap_cmim w=10u l=10u
-XCD3 VSS VSS cap_cmim w=10u l=10u
-XCD4 VSS VSS cap_cmim w=10u l=10u
-XCD5 VSS VSS cap_cmim w=10u l=10u
-XCD6 VSS VSS cap_cmim w=10u l=10u
-XCD7 VSS VSS cap_cmim w=10u l=10u
-XCD8 VSS VSS cap_cmim w=10u l=10u
-XCD9 VSS VSS cap_cmim w=10u l=10u
-XCD10 VSS VSS cap_cmim w=10u l=10u
-XCD11 VSS VSS cap_cmim w=10u l=10u
-XCD12 VSS VSS cap_cmim w=10u l=10u
-XCD13 VSS VSS cap_cmim w=10u l=10u
-XCD14 VSS VSS cap_cmim w=10u l=10u
-XCD15 VSS VSS cap_cmim w=10u l=10u
-XCD16 VSS VSS cap_cmim w=10u l=10u
+XCDUM1 VSS VSS cap_cmim w=10u l=10u
+XCDUM2 VSS VSS cap_cmim w=10u l=10u
+XCDUM3 VSS VSS cap_cmim w=10u l=10u
+XCDUM4 VSS VSS cap_cmim w=10u l=10u
+XCDUM5 VSS VSS cap_cmim w=10u l=10u
+XCDUM6 VSS VSS cap_cmim w=10u l=10u
+XCDUM7 VSS VSS cap_cmim w=10u l=10u
+XCDUM8 VSS VSS cap_cmim w=10u l=10u
+XCDUM9 VSS VSS cap_cmim w=10u l=10u
+XCDUM10 VSS VSS cap_cmim w=10u l=10u
+XCDUM11 VSS VSS cap_cmim w=10u l=10u
+XCDUM12 VSS VSS cap_cmim w=10u l=10u
+XCDUM13 VSS VSS cap_cmim w=10u l=10u
+XCDUM14 VSS VSS cap_cmim w=10u l=10u
+XCDUM15 VSS VSS cap_cmim w=10u l=10u
+XCDUM16 VSS VSS cap_cmim w=10u l=10u
 .ends

@@ -77,3 +77,25 @@ foreach rect [list [list $ax1 $y $cx1 [expr {$y + 0.5}]] \
 winds::layout::pin VSS m1 [lindex [dict get $rings L1 terminals] 0 2]
 winds::layout::pin VDD m1 [lindex [dict get $rings L2 terminals] 0 2]
 winds::layout::pin L5_B m1 [lindex [dict get $rings L5 terminals] 0 2]
+
+# Capacitor arrays at their limits, side by side below the rings
+set x 0.0
+foreach name {L7 L8 L9} {
+    set units [winds::netlist::capunits $schematic $name]
+    set params [list w [dict get $units w] l [dict get $units l] groups [dict get $units groups] \
+        nets [dict get $units nets] shield [dict get $units shield]]
+    lassign [dict get [winds::layout::caparray_plan $params] extent] left bottom - top
+    set origin [expr {$y - 3.0 - $top / 1000.0}]
+    set array [winds::layout::caparray {*}$params x [format %.3f [expr {$x - $left / 1000.0}]] \
+        y [format %.3f $origin]]
+    puts "winds_limits_test: $name [dict get $array rows] row(s) [dict get $array pattern]"
+    if {[dict get $array dummies] != [dict get $units dummies]} {
+        error "winds_limits_test: $name has [dict get $array dummies] dummies, the schematic [dict get $units dummies]"
+    }
+    foreach term [dict get $array terminals] {
+        lassign $term net layer rect
+        lassign $rect x1 y1 x2 y2
+        winds::layout::pin $net $layer [list $x1 $y1 [format %.3f [expr {$x1 + 2.0}]] $y2]
+    }
+    set x [expr {[lindex [dict get $array bbox] 2] + 5.0}]
+}

@@ -117,3 +117,61 @@ proc winds::netlist::fingers {devices name} {
     return [dict create model [dict get $devices $name model] \
         w [format %.6g $w] l [format %.6g $l] fingers $ng]
 }
+
+# Capacitor array units of one prefix: XprefixG1, XprefixG2 for group G and
+# XprefixDUM1 for dummies, all cap_cmim of one size
+proc winds::netlist::capunits {devices prefix} {
+    set groups [dict create]
+    set nets [dict create]
+    set size {}
+    set shield {}
+    set dummies 0
+    foreach name [lsort -dictionary [dict keys $devices]] {
+        if {![regexp "^X${prefix}(DUM|\[A-Z\])(\[0-9\]+)\$" $name -> group]} {
+            continue
+        }
+        set device [dict get $devices $name]
+        if {[dict get $device model] ne "cap_cmim"} {
+            fail "instance $name is a [dict get $device model], not a cap_cmim unit"
+        }
+        set params [dict get $device params]
+        foreach key {w l} {
+            if {![dict exists $params $key]} {
+                fail "instance $name has no $key"
+            }
+        }
+        if {[dict exists $params m] && [dict get $params m] ne "1"} {
+            fail "instance $name has m = [dict get $params m]; repeat the unit instead"
+        }
+        set unit [lmap key {w l} {format %.3f [expr {[value [dict get $params $key]] * 1e6}]}]
+        if {$size eq ""} {
+            set size $unit
+        } elseif {$unit ne $size} {
+            fail "instance $name is [join $unit { by }] um, not [join $size { by }] um like the other units"
+        }
+        set pins [dict get $device pins]
+        if {[llength $pins] != 2} {
+            fail "instance $name has [llength $pins] pins, not a top and a bottom plate"
+        }
+        lassign $pins top bot
+        if {$group eq "DUM"} {
+            if {$top ne $bot || ($shield ne "" && $top ne $shield)} {
+                fail "dummy $name lies on $top and $bot, not on one shield net with the other dummies"
+            }
+            set shield $top
+            incr dummies
+            continue
+        }
+        set plates [dict create top $top bot $bot]
+        if {[dict exists $nets $group] && [dict get $nets $group] ne $plates} {
+            fail "instance $name lies on $top and $bot, unlike the other units of group $group"
+        }
+        dict set nets $group $plates
+        dict incr groups $group
+    }
+    if {![dict size $groups]} {
+        fail "no cap_cmim units named X${prefix}..."
+    }
+    lassign $size w l
+    return [dict create w $w l $l groups $groups nets $nets shield $shield dummies $dummies]
+}

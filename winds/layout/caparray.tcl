@@ -131,11 +131,14 @@ proc winds::layout::caparray_plan {params} {
     }
     set groups [capgroups $who $params]
 
-    # Gaps: a grounded TopMetal1 line of 1.64 between columns, 1.64 clear of
-    # the units and of the via pads above them, and above a unit a via pad of
-    # 2.0 and 1.64 of space
-    set gx [expr {(3 * 1640 + max(0, 2000 - [nm $w])) / 1000.0}]
-    set gy 3.7
+    # TopMetal1 over a unit is at least 2.0 wide, for the via pad above it,
+    # and 1.64 long (TM1.a). Between columns lies a grounded TopMetal1 line of
+    # 1.64, 1.64 clear on each side, and above a unit a pad of 2.0 and 1.7 of
+    # space.
+    set ex [expr {max(0, 5 * int(ceil((2000 - [nm $w]) / 10.0)))}]
+    set ey [expr {max(0, 5 * int(ceil((1640 - [nm $l]) / 10.0)))}]
+    set gx [expr {(3 * 1640 + 2 * $ex) / 1000.0}]
+    set gy [expr {(3700 + $ey) / 1000.0}]
 
     # Rows: the caller's, or the one nearest a square array
     if {[dict exists $params rows]} {
@@ -211,8 +214,19 @@ proc winds::layout::caparray_plan {params} {
     set x [param $who $params x -default 0 -grid 1]
     set y [param $who $params y -default 0 -grid 1]
     set pattern [join [lmap name $order {expr {[string length $name] == 1 ? $name : "($name)"}}] ""]
-    return [dict create w [nm $w] l [nm $l] gx [nm $gx] gy [nm $gy] rows $rows order $order \
-        pattern $pattern plates $plates shield $shield x [nm $x] y [nm $y] groups $groups]
+
+    # Extent about the lower left MIM: the ring, the buses below and the
+    # bus stack above, each bus with its shield line
+    set px [expr {[nm $w] + [nm $gx]}]
+    set py [expr {[nm $l] + [nm $gy]}]
+    set side [expr {max(600, $ex + 200)}]
+    set count [dict size $groups]
+    set extent [list [expr {-$side}] [expr {-600 - 2000 * $count}] \
+        [expr {([llength $order] + 1) * $px + [nm $w] + $side}] \
+        [expr {($rows + 1) * $py + [nm $l] + $ey + 300 + 7040 * $count}]]
+    return [dict create w [nm $w] l [nm $l] gx [nm $gx] gy [nm $gy] ex $ex ey $ey rows $rows order $order \
+        pattern $pattern plates $plates shield $shield x [nm $x] y [nm $y] groups $groups \
+        extent $extent]
 }
 
 # Order the top-plate buses, nearest the array first
@@ -273,7 +287,7 @@ proc winds::layout::caparray {args} {
         set x2 [expr {[lindex $xs $j2] + $w}]
         set y2 [expr {[lindex $ys $i2] + $l}]
         capaint m5 [expr {$x1 - $rim}] [expr {$y1 - $rim}] [expr {$x2 + $rim}] [expr {$y2 + $rim}]
-        lappend rings [capaint m6 $x1 $y1 $x2 $y2]
+        lappend rings [capaint m6 [expr {$x1 - $ex}] [expr {$y1 - $ey}] [expr {$x2 + $ex}] [expr {$y2 + $ey}]]
     }
     foreach j [list 0 $right] side {-1 1} {
         set x1 [lindex $xs $j]
@@ -285,9 +299,9 @@ proc winds::layout::caparray {args} {
             # Widen the TopMetal1 outwards only, 0.6 clear of the MIMs (MIM.e),
             # so that the via holds its 0.42 enclosure on the narrowest unit
             if {$side < 0} {
-                capaint m6 [expr {$x1 - 200}] [expr {$y1 + 600}] $x2 [expr {$y2 - 600}]
+                capaint m6 [expr {$x1 - $ex - 200}] [expr {$y1 + 600}] $x2 [expr {$y2 - 600}]
             } else {
-                capaint m6 $x1 [expr {$y1 + 600}] [expr {$x2 + 200}] [expr {$y2 - 600}]
+                capaint m6 $x1 [expr {$y1 + 600}] [expr {$x2 + $ex + 200}] [expr {$y2 - 600}]
             }
             set xc [expr {$x1 + ($w / 10) * 5 + 100 * $side}]
             set yc [expr {$y1 + ($gy / 10) * 5}]
@@ -305,13 +319,14 @@ proc winds::layout::caparray {args} {
         set x2 [expr {$x1 + $w}]
         set xc [expr {$x1 + ($w / 10) * 5}]
         capaint m5 [expr {$x1 - $rim}] [expr {[lindex $ys 1] - 1060}] [expr {$x2 + $rim}] [expr {[lindex $ys $rows] + $l + $rim}]
-        for {set i 1} {$i < $rows} {incr i} {
-            capaint m6 $x1 [expr {[lindex $ys $i] + $l}] $x2 [lindex $ys [expr {$i + 1}]]
+        for {set i 1} {$i <= $rows} {incr i} {
+            capaint m6 [expr {$x1 - $ex}] [expr {[lindex $ys $i] - $ey}] [expr {$x2 + $ex}] [expr {[lindex $ys $i] + $l + $ey}]
         }
-        set padleft [expr {min($x1, $xc - 1000)}]
-        set padright [expr {max($x2, $padleft + 2000)}]
+        for {set i 1} {$i < $rows} {incr i} {
+            capaint m6 [expr {$x1 - $ex}] [expr {[lindex $ys $i] + $l}] [expr {$x2 + $ex}] [lindex $ys [expr {$i + 1}]]
+        }
         set padtop [expr {[lindex $ys $rows] + $l + 2000}]
-        capaint m6 $padleft [expr {[lindex $ys $rows] + $l}] $padright $padtop
+        capaint m6 [expr {$x1 - $ex}] [expr {[lindex $ys $rows] + $l}] [expr {$x2 + $ex}] $padtop
         dict lappend tops $name [list [expr {$xc - 1000}] [expr {$padtop - 2000}] [expr {$xc + 1000}] $padtop]
         set half [expr {min($w + 1000, 3000) / 10 * 5}]
         dict lappend bottoms $name [list [expr {$xc - $half}] [expr {[lindex $ys 1] - 1010}] [expr {$xc + $half}] [expr {[lindex $ys 1] - 810}]]
@@ -320,7 +335,7 @@ proc winds::layout::caparray {args} {
     # Shield lines between active columns, joined to the ring rows
     for {set j 1} {$j < $columns} {incr j} {
         set xc [expr {[lindex $xs $j] + $w + ($gx / 10) * 5}]
-        capaint m6 [expr {$xc - 820}] [expr {[lindex $ys 0] + $l}] [expr {$xc + 820}] [lindex $ys $top]
+        capaint m6 [expr {$xc - 820}] [expr {[lindex $ys 0] + $l + $ey}] [expr {$xc + 820}] [expr {[lindex $ys $top] - $ey}]
         capaint m5 [expr {$xc - 600}] [expr {[lindex $ys 0] + $l + $rim}] [expr {$xc + 600}] [expr {[lindex $ys $top] - $rim}]
     }
 
@@ -341,8 +356,8 @@ proc winds::layout::caparray {args} {
     # A grounded TopMetal1 line follows every bus, and a spine over the right
     # dummy column joins the lines to the ring, so that no two top-plate buses
     # lie side by side.
-    set ringtop [expr {[lindex $ys $top] + $l}]
-    set ringend [expr {[lindex $xs $right] + $w}]
+    set ringtop [expr {[lindex $ys $top] + $l + $ey}]
+    set ringend [expr {[lindex $xs $right] + $w + $ex}]
     set busx1 [expr {[lindex $xs 0] - $rim}]
     set busx2 [expr {$ringend - 1640 - 1700}]
     set busy2 [expr {$ringtop + 300}]
@@ -386,11 +401,12 @@ proc winds::layout::caparray {args} {
     }
     lappend terms [list $shield m6 [urect [lindex $rings 2]]]
 
-    set x1 [expr {[lindex $xs 0] - $rim}]
-    set y1 [expr {$ringbottom - 2000 * [dict size $plates]}]
-    set x2 [expr {[lindex $xs $right] + $w + $rim}]
-    set y2 $stacktop
-    return [dict create terminals $terms bbox [urect [list $x1 $y1 $x2 $y2]] \
+    lassign $extent x1 y1 x2 y2
+    if {$stacktop != $y + $y2 || $busy1 != $y + $y1} {
+        error "winds::layout::caparray: the buses span $busy1 to $stacktop nm, not the planned [expr {$y + $y1}] to [expr {$y + $y2}] nm"
+    }
+    set bbox [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+    return [dict create terminals $terms bbox [urect $bbox] \
         order $order rows $rows pattern $pattern units [expr {($rows + 2) * ($columns + 2)}] \
         dummies [expr {($rows + 2) * ($columns + 2) - $rows * $columns}]]
 }
