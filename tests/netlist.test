@@ -45,4 +45,34 @@ tcltest::test netlist-no-file {a schematic that is not there} -body {
     winds::netlist::read [file join $root tests cases absent.spice]
 } -returnCodes error -match glob -result {winds::netlist: cannot read schematic *absent.spice}
 
+# Capacitor array units
+set units [winds::netlist::read [file join $root tests cases capunits_sample.spice]]
+tcltest::test netlist-capunits {groups, plates and dummies of an array} -body {
+    winds::netlist::capunits $units G
+} -result {w 10.000 l 10.000 groups {A 1 B 2} nets {A {top A_TOP bot A_BOT} B {top B_TOP bot B_BOT}} shield VSS dummies 2}
+tcltest::test netlist-capunits-size {a unit of another size} -body {
+    winds::netlist::capunits $units S
+} -returnCodes error -result {winds::netlist: instance XSA2 is 10.000 by 10.005 um, not 10.000 by 10.000 um like the other units}
+tcltest::test netlist-capunits-plates {a unit on other plates than its group} -body {
+    winds::netlist::capunits $units P
+} -returnCodes error -result {winds::netlist: instance XPA2 lies on A_TOP and B_BOT, unlike the other units of group A}
+tcltest::test netlist-capunits-shields {dummies on two nets} -body {
+    winds::netlist::capunits $units D
+} -returnCodes error -result {winds::netlist: dummy XDDUM2 lies on X and X, not on one shield net with the other dummies}
+tcltest::test netlist-capunits-open-dummy {a dummy with its plates on two nets} -body {
+    winds::netlist::capunits $units E
+} -returnCodes error -result {winds::netlist: dummy XEDUM1 lies on VSS and Y, not on one shield net with the other dummies}
+tcltest::test netlist-capunits-multiplier {a multiplier is refused} -body {
+    winds::netlist::capunits $units M
+} -returnCodes error -result {winds::netlist: instance XMA1 has m = 2; repeat the unit instead}
+tcltest::test netlist-capunits-model {a unit of another model} -body {
+    winds::netlist::capunits $units R
+} -returnCodes error -result {winds::netlist: instance XRA1 is a rppd, not a cap_cmim unit}
+tcltest::test netlist-capunits-no-length {a unit without a length} -body {
+    winds::netlist::capunits $units L
+} -returnCodes error -result {winds::netlist: instance XLA1 has no l}
+tcltest::test netlist-capunits-none {a prefix without units} -body {
+    winds::netlist::capunits $units Q
+} -returnCodes error -result {winds::netlist: no cap_cmim units named XQ...}
+
 tcltest::cleanupTests
