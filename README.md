@@ -1,6 +1,6 @@
 # WINDS
 
-WINDS is a Tcl library of Magic layout generators for the IHP SG13G2 process. It draws the matched structures of analog blocks from the kit's thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos): rows of gate fingers with shared source and drain contacts, common-centroid differential pairs with dummies, and guard rings of substrate or well contacts. Capacitor arrays (cap_cmim), segmented rppd resistors and ratioed mirrors follow, and the library is proved by building a two-stage Miller op-amp and the first integrator of a switched-capacitor delta-sigma modulator from it.
+WINDS is a Tcl library of Magic layout generators for the IHP SG13G2 process. It draws the matched structures of analog blocks from the kit's thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos): rows of gate fingers with shared source and drain contacts, common-centroid differential pairs with dummies, ratioed mirrors, guard rings of substrate or well contacts, and common-centroid arrays of cap_cmim units. Segmented rppd resistors follow, and the library is proved by building a two-stage Miller op-amp and the first integrator of a switched-capacitor delta-sigma modulator from it.
 
 Every device size is written once, in the cell's schematic. A cell script reads W, L and the finger count of each device from the schematic by instance name and calls the generators, so the layout follows the schematic and LVS catches any drift.
 
@@ -125,16 +125,36 @@ Draws a closed ring around a box, with Metal1 over the whole ring. Around NMOS i
 
 The minimum width comes from the thick-oxide marker. The marker reaches 0.27 um past every thick-oxide diffusion (TGO.a), so over a ring that stands apart from the devices it is a band of the ring width plus 0.54 um, which must be at least 0.86 um wide (TGO.f).
 
+### `winds::layout::caparray`
+
+Draws a common-centroid array of cap_cmim units for one to four groups, such as the sampling and integrating capacitors of an integrator at 1:4. Every unit is a MIM with its Vmim array on a Metal5 bottom plate, covered by TopMetal1, and a ring of dummy units surrounds the array with both plates on the shield net.
+
+Each group fills whole columns, and the columns form a palindrome about the centre, so every group has its centroid at the centre of the array. A group with an odd number of columns takes the centre column, which is why at most one group may hold an odd number of units. The mirror pairs of columns, from the centre outwards, go to the group with the largest share of its columns still to place, which spreads every group across the array. The rows are your choice or, by default, the count that gives the squarest array. The test cell's 1:4 draws as one row, BBABB.
+
+The bottom plate of a column is one Metal5 strip. It leaves downwards through Via4 (0.81 um clear of the MIMs, rule MIM.i of the kit's Magic rules) on a Metal4 riser under the dummy row, and the risers of a group meet on a Metal3 bus below the ring. The top plates of a column are joined in TopMetal1. A TopMetal2 riser takes them up over the dummy row to a TopMetal1 bus above the ring. A grounded TopMetal1 line (with a Metal5 line under it) runs between every two active columns, a grounded TopMetal1 line follows every top-plate bus, the bottom-plate risers pass under the grounded Metal5 of the dummy row, and the bottom-plate buses lie below the ring, away from every top-plate wire. A top plate therefore couples to another group's plates only through ground. The buses are stacked with the narrowest group nearest the array, so that no riser crosses another group's bus where one group lies inside the other.
+
+| Parameter | Meaning | Range |
+|---|---|---|
+| `w`, `l` | MIM unit width and length, um | 1.14 (MIM.a) to 75, with w x l at least 1.3 um2 (MIM.f); 75 um is the side of the largest square MIM (MIM.g) |
+| `groups` | group names and unit counts, in order, such as `{A 1 B 4}` | 1 to 4 groups, each at least 1 unit, 256 units in all; at most one group with an odd count |
+| `rows` | active rows | 1 to 16, dividing every count, with at most one group of an odd number of columns; default the squarest |
+| `nets` | per group, a dictionary of `top` and `bot` | default `GROUP_TOP` and `GROUP_BOT`; every net different |
+| `shield` | net of the dummies, the ring and the shield lines | default `VSS`; no plate net |
+| `x`, `y` | lower left corner of the lower left dummy MIM | default 0 |
+
+The gaps between units follow from the TopMetal1 rules: 4.92 um across (the shield line of 1.64 um with 1.64 um of space on each side, TM1.a and TM1.b) and 3.7 um between rows (a via pad of 2.0 um above the top unit and 1.7 um of space). Units narrower than 2.0 um or shorter than 1.64 um get a TopMetal1 cover of that size, and the gaps grow with it. `caparray_plan` checks the parameters and returns the placement and the array's extent without drawing, so that you can place the array before you draw it. The generator returns the `bot` buses on Metal3, the `top` buses and the shield ring on TopMetal1, the column `order`, the `pattern` of one row and the number of `dummies`.
+
 ## Test cells
 
 | Cell | Contents | Area, um2 |
 |---|---|---|
 | `winds_pair_test` | N1, the op-amp input pair at 60 um2 of gate per device (four 5 um by 3 um fingers, two rows), in a p+ ring; N2, a small NMOS pair (four 0.5 um by 0.45 um fingers, one row), in a p+ ring; P1, a PMOS pair (four 2.5 um by 1.3 um fingers, two rows) in its n-well with an n+ ring | 1293.1 |
 | `winds_guardring_test` | one NMOS in a p+ ring and one PMOS in an n+ ring, both rings at the minimum width | 78.2 |
-| `winds_limits_test` | the generators at their limits: an NMOS pair at the minimum finger width and length and the fewest fingers of one row (four); a PMOS pair at its minimum size and the fewest fingers of two rows (two), with four dummies at each end; a row with odd end runs (DAAABBBD) in a ring of the maximum width; an empty n-well ring at the smallest box; a PMOS pair at the minimum size with the most fingers in one row (64), on a bulk net of its own; a 1:6 NMOS mirror in one row (ten 3.245 um by 3.065 um reference fingers) with its sources on a ring 0.875 um wide, which is an odd number of grid steps, at a margin of 9.435 um | 12758.8 |
+| `winds_limits_test` | the generators at their limits: an NMOS pair at the minimum finger width and length and the fewest fingers of one row (four); a PMOS pair at its minimum size and the fewest fingers of two rows (two), with four dummies at each end; a row with odd end runs (DAAABBBD) in a ring of the maximum width; an empty n-well ring at the smallest box; a PMOS pair at the minimum size with the most fingers in one row (64), on a bulk net of its own; a 1:6 NMOS mirror in one row (ten 3.245 um by 3.065 um reference fingers) with its sources on a ring 0.875 um wide, which is an odd number of grid steps, at a margin of 9.435 um; L7, a capacitor array of four groups (1, 2, 2 and 4 units) at the smallest unit, 1.14 um by 1.145 um; L8, an array of two rows (2 and 4 units of 4 um by 6 um); L9, an array of two units at the longest side, 75 um by 1.14 um | 37755 |
+| `winds_caparray_test` | two groups of 10 um by 10 um cap_cmim units at 1:4 (one unit of A, four of B) in one row, BBABB, in a ring of sixteen dummy units | 5678.6 |
 | `winds_mirror_test` | NM, a 1:4 NMOS mirror at the size of the op-amp tail M5 (reference four 9.5 um by 1 um fingers, two rows), in a p+ ring; PM, a 1:2 PMOS mirror at the size of the load M3 (reference four 8.5 um by 1.2 um fingers, one row), in its n-well with an n+ ring | 1471.6 |
 
-Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and the mirrors' sources lie on their rings.
+Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and the mirrors' sources lie on their rings. The array ports are `A_TOP`, `A_BOT`, `B_TOP`, `B_BOT` and the shield `VSS` in `winds_caparray_test`, and `L7_A_TOP` to `L9_A_BOT` with the shields `L7_S`, `L8_S` and `L9_S` in `winds_limits_test`. An array's units are named by group in the schematic (`XCA1`, `XCB1` to `XCB4`, and `XCDUM1` to `XCDUM16` for the dummies), and `winds::netlist::capunits` reads the unit size, the counts and the nets from those names.
 
 ## Matched wiring
 
@@ -171,6 +191,20 @@ The `mirror` bench (`benches/mirror.spice`) feeds each mirror of `winds_mirror_t
 
 On the schematic both errors are below 1e-9 %, so the whole error comes from the extracted wiring. The row is judged without mismatch samples. `tests/mirror_bench.test` runs the same deck on the schematic with one output resized: an NMOS output 5% narrower reads 4.86% (hand 5.0%, since the drain current follows W at equal gate and drain voltages) and a PMOS output 2% wider reads 1.98% (hand 2.0%).
 
+## Capacitor ratio
+
+The `caparray` bench (`benches/caparray.spice`) holds both top plates of `winds_caparray_test` at half the supply through sources that read their current, as on an integrator's virtual ground, and drives one group's bottom plate at a time with 1 V at 1 MHz. Each top plate's current gives its group's capacitance, and the current in the other top plate gives the coupling from the driven group. The bench prints `ratio_error_pct`, the magnitude of C(B) / (4 C(A)) - 1 in percent, and sign-off judges it against the row `cap_ratio` (at most 0.5%). The figures below are from `signoff sim signoff/primitives.toml caparray --corner CORNER` on the extracted netlist.
+
+| Corner | C(A), fF | C(B), fF | Ratio error, % | Coupling between the groups, fF |
+|---|---|---|---|---|
+| tt | 152.84 | 611.38 | 0.00029 | below 1e-9 |
+| ss_hot | 167.91 | 671.63 | 0.00025 | below 1e-9 |
+| ff_cold | 137.81 | 551.25 | 0.00020 | below 1e-9 |
+
+On the schematic a unit holds 151.6 fF (1.5 fF/um2 of area and 0.04 fF/um of edge), and the ratio error is below 1e-12 %. Extraction adds 1.244 fF between the plates of every column, from the via pad and riser over the column's own Metal5, which scales with the number of columns and leaves the ratio alone. `tests/caparray_bench.test` runs the same deck on the schematic: a unit of A drawn 1% wider reads 0.9849% (hand 0.9849%), B short of one unit reads 25% (hand 25%), and a 1 fF capacitor from B's bottom plate to A's top plate reads 1 fF in the coupling figure and leaves the ratio unchanged.
+
+The planted fault `cap_spacing` in `signoff/primitives.toml` (`tests/faults/cap_spacing.patch`) draws the first active unit 0.5 um from the dummy beside it, below the kit's MIM space of 0.6 um, and remakes only `winds_caparray_test`. Sign-off's DRC must fail, and in the last run of `signoff run signoff/primitives.toml` it failed on MIM.b.
+
 ## Guard-ring check
 
 Every device of a matched structure must stand inside a closed guard ring of the matching kind, NMOS inside p+ substrate contacts and PMOS inside n+ well contacts. `tools/guard_ring.tcl` checks this on a flat `.mag` cell in plain tclsh. A ring counts as closed only where its tie diffusion is continuous and Metal1 covers it, so a gap bridged in Metal1 alone is open, and so is a corner where two pieces only touch. A closed ring must also hold a tie contact on each of its four sides, which are found relative to the ring's inner edge, and a ring without one fails with the sides it lacks. `docs/guard_ring.md` gives the rule with its reason, the messages and what the check leaves out.
@@ -205,7 +239,10 @@ make sizing   # writes docs/sizing.md from the sizing
 | `tests/guard_ring.test` | the guard-ring check on small hand-written cells (closed rings, a one-step gap, a Metal1 bridge, a corner touch, the wrong kind, a device outside, two rings in both orders, a ring without contacts, a missing contact on each side in both orders, corner and edge contacts, a figure-eight ring, refused files) and on a ring drawn in Magic as drawn, with a 5 nm slot and without its left contacts |
 | `tests/guard_ring_cells.test` | the guard-ring check on `winds_pair_test`, `winds_guardring_test`, `winds_limits_test` and `winds_mirror_test` |
 | `tests/mirror_bench.test` | the `mirror` bench on the schematic, with each output resized against a hand calculation |
-| `tests/netlist.test` | the schematic reader that gives the layout its device sizes |
+| `tests/caparray_params.test` | the array's unit size against MIM.a, MIM.f and the largest side, its groups, rows and nets just past each limit and garbled, the common centroid of every legal pair of counts up to 16, and the bus order in both orders of the groups |
+| `tests/caparray_draw.test` | 45 arrays drawn in Magic, nine unit sizes from 1.14 um to 75 um by five group sets, each clean in Magic's own DRC, and a control of two units below the MIM space that Magic's DRC must flag |
+| `tests/caparray_bench.test` | the `caparray` bench on the schematic against a hand calculation of the units, with a unit resized, a unit missing and a coupling between the groups |
+| `tests/netlist.test` | the schematic reader that gives the layout its device sizes, and the reader of capacitor array units (sizes, plates, dummies, multipliers and models refused) |
 | `tests/layout_draw.test` | a row and ring drawn in Magic: terminals, and the devices that extraction finds |
 | `tests/driver.test` | the test driver itself |
 | `tests/pending_history.test` | the history of `signoff/pending`: a row once removed never comes back |

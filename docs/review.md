@@ -70,3 +70,13 @@ A probe of 16 random legal `ringed_mirror` sets, a sweep of ring widths and a pr
 | Exponent form | `w 5e0` passed as 5, so a typo such as `5e1` drew 50 um. | `tests/params_repeat.test` refuses `5e0`, `5e1`, `0.5E+1` and `5.0e-1` in every generator, and a ring box with `1e0`. `number-decimal-forms` in `tests/layout_params.test` still takes `.45` and `1.`. | covered |
 | Ring without contacts | The guard-ring check passed a closed ring of tie diffusion under Metal1 that held no contact, which ties nothing. | The check finds the hole around each enclosed gate and needs a tie contact on each of its four sides, one that faces the hole across ring material alone. `tests/guard_ring.test` fails a ring without contacts (`ring-no-contacts`, and `ring-no-contacts-command` through the command line), a ring missing the contacts of one side, each side in turn and in both file orders (`ring-missing-left` to `ring-missing-top-reversed`), an n+ ring missing its bottom contacts, corner contacts only, contacts one step inside the inner edge, a figure-eight ring whose middle bar has no contact (both orders), and the generator's ring drawn in Magic with its left contacts replaced by diffusion (`ring-drawn-no-left-contact`). The generator's ring as drawn, and all four built cells, pass. `make ring` now checks all four cells, and `[[fault]] ring_cut` stops the right side 0.5 um short (1 um emptied the smallest ring of `winds_limits_test`) and reported one open ring around each of the twelve structures. | covered |
 | Latch-up of a mirror | One probe set reached 19.6 um from a part of its N+ active to the nearest p+ tie, close to the 20 um of rule LU.b: `type sg13_hv_nmos w 11.655 l 6.24 fingers 4 ratio 3 rows 2 dummies 3 nets {ref M_REF out M_OUT s M_S} margin 6.915 width 0.695`. | The own LU measurement is not written yet. The set is kept in the reason of `winds:check:lu_b` so that it becomes one of that measurement's cases. | not built yet (`winds:check:lu_b`) |
+
+## Capacitor array
+
+| Part | What could go wrong | Test or run | State |
+|---|---|---|---|
+| Capacitance ratio | Wiring between a group's plates that does not scale with its units moves the ratio that the schematic draws exactly. | Row `cap_ratio` on `winds_caparray_test`, extracted, at the three corners: at most 0.00029% (tt) against 0.5%. Every column carries the same via pad and riser, so the extracted 1.244 fF a column scales with the count. `tests/caparray_bench.test` checks the bench against a hand calculation of the units, a resized unit, a missing unit and a planted coupling. | covered |
+| Top-plate shielding | A top plate that runs beside another group's bottom plate takes its charge, which a virtual-ground measurement reads as a ratio error, and two top-plate buses side by side couple the groups. | Grounded TopMetal1 and Metal5 lines between active columns, a grounded line after every top-plate bus, and bus order by span. The `caparray` bench prints the coupling from each group's bottom plate into the other group's top plate: below 1e-9 fF at every corner. | covered for two groups; with three or four groups a riser can cross the bus of a narrower group, which the test cell does not hold |
+| Common centroid | A unit count that no palindrome of whole columns places would be drawn off centre. | `caparray_plan` refuses two groups of odd counts and a row count that leaves them, with a message. `caparray-centroid-sweep` in `tests/caparray_params.test` places every legal pair of counts from 1 to 16 and checks the palindrome and the counts. | covered |
+| Unit size | A unit at the kit's minimum width draws TopMetal1 narrower than 1.64 um (TM1.a), and a via pad wider than its unit meets the MIM corner (MIM.e). | Found by L7 of `winds_limits_test` on the kit's deck. Narrow units get a TopMetal1 cover of 2.0 um by 1.64 um. L7 to L9 (smallest unit, two rows, longest side) sign off clean, and `tests/caparray_draw.test` draws 45 arrays over nine sizes in Magic with no DRC error. | covered |
+| Spacing fault | A cut spacing inside the array must not pass sign-off. | `[[fault]] cap_spacing` draws one unit 0.5 um from its neighbour and remakes only the array cell. Sign-off's DRC failed it on MIM.b. | covered |
