@@ -150,7 +150,33 @@ tcltest::test caparray-rows-unequal {unequal groups fold alike in both orders} -
     list [dict get [plan groups {A 4 B 12}] rows] [dict get [plan groups {B 12 A 4}] rows]
 } -result {2 2}
 
+# Risers of a group that fall inside the span of a group whose bus lies nearer
+proc crossings {order} {
+    set tops {}
+    set names [lsort -unique $order]
+    foreach name $names {
+        set columns [lsearch -all $order $name]
+        dict set tops $name [lmap j $columns {list [expr {$j * 10}] 0 [expr {$j * 10 + 2}] 1}]
+    }
+    set stack [winds::layout::capstack $tops]
+    set found {}
+    for {set k 0} {$k < [llength $stack]} {incr k} {
+        set columns [lsearch -all $order [lindex $stack $k]]
+        set low [lindex $columns 0]
+        set high [lindex $columns end]
+        foreach outer [lrange $stack [expr {$k + 1}] end] {
+            foreach j [lsearch -all $order $outer] {
+                if {$j > $low && $j < $high} {
+                    lappend found "$outer at $j"
+                }
+            }
+        }
+    }
+    return $found
+}
+
 # Every legal pair of counts up to sixteen is a palindrome of whole columns
+# whose buses no riser crosses
 tcltest::test caparray-centroid-sweep {common centroid of every legal pair of counts} -body {
     set bad {}
     set count 0
@@ -171,9 +197,26 @@ tcltest::test caparray-centroid-sweep {common centroid of every legal pair of co
                     lappend bad "$a:$b count of $name"
                 }
             }
+            if {[crossings $order] ne ""} {
+                lappend bad "$a:$b $order crosses [crossings $order]"
+            }
         }
     }
     puts "caparray params: $count pairs of counts placed"
+    set bad
+} -result {}
+
+tcltest::test caparray-crossings-found {the crossing count finds an interleaved order} -body {
+    crossings {B A B A A B A B}
+} -result {{B at 2} {B at 5}}
+tcltest::test caparray-nested-three {three and four groups nest without a crossing} -body {
+    set bad {}
+    foreach groups {{A 1 B 2 C 2} {A 3 B 6 C 12} {A 2 B 2 C 2 D 2} {A 5 B 4 C 2 D 8} {D 8 C 2 B 4 A 5}} {
+        set order [dict get [plan groups $groups rows 1] order]
+        if {$order ne [lreverse $order] || [crossings $order] ne ""} {
+            lappend bad "$groups: $order"
+        }
+    }
     set bad
 } -result {}
 

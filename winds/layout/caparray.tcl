@@ -61,55 +61,30 @@ proc winds::layout::capcolumns {groups rows} {
     return [list $columns {}]
 }
 
-# Spread the columns about the centre, one mirror pair at a time
+# Nest the columns about the centre
 #
-# A group with an odd number of columns takes the centre. Each pair of slots
-# from the centre outwards goes to the group with the most pairs left for its
-# share, so that every group spreads over the whole row.
+# A group with an odd number of columns takes the centre, and the other
+# groups follow outwards in blocks, the fewest columns first. Every group is
+# then a palindrome about the centre, and nested groups let each top-plate
+# bus lie inside the risers of the groups outside it.
 proc winds::layout::capspread {columns} {
-    set total 0
-    set pairs [dict create]
-    set centre ""
+    set inner {}
+    set outer {}
     foreach {name n} $columns {
-        incr total $n
-        dict set pairs $name [expr {$n / 2}]
         if {$n % 2} {
-            set centre $name
-        }
-    }
-    set slots [lrepeat $total ""]
-    set half [expr {$total / 2}]
-    if {$total % 2} {
-        lset slots $half $centre
-    }
-    set left [dict create]
-    dict for {name n} $pairs {
-        dict set left $name $n
-    }
-    for {set k 0} {$k < $half} {incr k} {
-        set best ""
-        set score -1.0
-        dict for {name n} $pairs {
-            set remaining [dict get $left $name]
-            if {$remaining == 0} {
-                continue
-            }
-            set share [expr {double($remaining) / $n}]
-            if {$share > $score + 1e-12} {
-                set best $name
-                set score $share
-            }
-        }
-        dict incr left $best -1
-        if {$total % 2} {
-            set low [expr {$half - 1 - $k}]
-            set high [expr {$half + 1 + $k}]
+            lappend inner [list $name $n]
         } else {
-            set low [expr {$half - 1 - $k}]
-            set high [expr {$half + $k}]
+            lappend outer [list $name $n]
         }
-        lset slots $low $best
-        lset slots $high $best
+    }
+    set slots {}
+    foreach item [concat $inner [lsort -integer -index 1 $outer]] {
+        lassign $item name n
+        set half [lrepeat [expr {$n / 2}] $name]
+        if {$n % 2} {
+            set slots [list $name]
+        }
+        set slots [concat $half $slots $half]
     }
     return $slots
 }
@@ -134,10 +109,13 @@ proc winds::layout::caparray_plan {params} {
     # TopMetal1 over a unit is at least 2.0 wide, for the via pad above it,
     # and 1.64 long (TM1.a). Between columns lies a grounded TopMetal1 line of
     # 1.64, 1.64 clear on each side, and above a unit a pad of 2.0 and 1.7 of
-    # space.
+    # space. The TopMetal2 risers stand 8.01 apart, room for a grounded line
+    # of 2.0 between two of them with 2.0 of space (TM2.a, TM2.b) and the
+    # rounding of both centres.
     set ex [expr {max(0, 5 * int(ceil((2000 - [nm $w]) / 10.0)))}]
     set ey [expr {max(0, 5 * int(ceil((1640 - [nm $l]) / 10.0)))}]
-    set gx [expr {(3 * 1640 + 2 * $ex) / 1000.0}]
+    set gap [expr {max(3 * 1640 + 2 * $ex, 8010 - [nm $w])}]
+    set gx [expr {10 * int(ceil($gap / 10.0)) / 1000.0}]
     set gy [expr {(3700 + $ey) / 1000.0}]
 
     # Rows: the caller's, or the one nearest a square array
@@ -223,7 +201,7 @@ proc winds::layout::caparray_plan {params} {
     set count [dict size $groups]
     set extent [list [expr {-$side}] [expr {-600 - 2000 * $count}] \
         [expr {([llength $order] + 1) * $px + [nm $w] + $side}] \
-        [expr {($rows + 1) * $py + [nm $l] + $ey + 300 + 7040 * $count}]]
+        [expr {($rows + 1) * $py + [nm $l] + $ey + 300 + 7400 * $count}]]
     return [dict create w [nm $w] l [nm $l] gx [nm $gx] gy [nm $gy] ex $ex ey $ey rows $rows order $order \
         pattern $pattern plates $plates shield $shield x [nm $x] y [nm $y] groups $groups \
         extent $extent]
@@ -232,8 +210,8 @@ proc winds::layout::caparray_plan {params} {
 # Order the top-plate buses, nearest the array first
 #
 # A bus runs from its group's first riser to its last, and the risers of the
-# groups whose buses lie farther out cross it. The narrowest group goes first,
-# which gives no crossing at all when one group lies inside the other.
+# groups whose buses lie farther out pass it. The narrowest group goes first,
+# so with nested groups no riser crosses another group's bus.
 proc winds::layout::capstack {tops} {
     set spans {}
     foreach name [dict keys $tops] {
@@ -280,14 +258,13 @@ proc winds::layout::caparray {args} {
     }
 
     # Dummy ring: Metal5 and TopMetal1 sides joined, one via per side gap
-    set rings {}
     foreach {i1 j1 i2 j2} [list 0 0 0 $right  $top 0 $top $right  0 0 $top 0  0 $right $top $right] {
         set x1 [lindex $xs $j1]
         set y1 [lindex $ys $i1]
         set x2 [expr {[lindex $xs $j2] + $w}]
         set y2 [expr {[lindex $ys $i2] + $l}]
         capaint m5 [expr {$x1 - $rim}] [expr {$y1 - $rim}] [expr {$x2 + $rim}] [expr {$y2 + $rim}]
-        lappend rings [capaint m6 [expr {$x1 - $ex}] [expr {$y1 - $ey}] [expr {$x2 + $ex}] [expr {$y2 + $ey}]]
+        capaint m6 [expr {$x1 - $ex}] [expr {$y1 - $ey}] [expr {$x2 + $ex}] [expr {$y2 + $ey}]
     }
     foreach j [list 0 $right] side {-1 1} {
         set x1 [lindex $xs $j]
@@ -355,30 +332,39 @@ proc winds::layout::caparray {args} {
     #
     # A grounded TopMetal1 line follows every bus, and a spine over the right
     # dummy column joins the lines to the ring, so that no two top-plate buses
-    # lie side by side.
+    # lie side by side. Grounded TopMetal2 lines stand between the risers of
+    # two groups, dropped onto the outermost line.
     set ringtop [expr {[lindex $ys $top] + $l + $ey}]
     set ringend [expr {[lindex $xs $right] + $w + $ex}]
     set busx1 [expr {[lindex $xs 0] - $rim}]
-    set busx2 [expr {$ringend - 1640 - 1700}]
     set busy2 [expr {$ringtop + 300}]
     foreach name [capstack $tops] {
         set busy1 [expr {$busy2 + 1700}]
         set busy2 [expr {$busy1 + 2000}]
-        set first [expr {max($busx1, [lindex [dict get $tops $name] 0 0] - 2500)}]
+        set first [lindex [dict get $tops $name] 0 0]
         set last [lindex [dict get $tops $name] end 2]
-        set bus [capaint m6 $first $busy1 $last $busy2]
-        capaint m6 $busx1 [expr {$busy2 + 1700}] $ringend [expr {$busy2 + 3340}]
+        capaint m6 $first $busy1 $last $busy2
+        capaint m6 $busx1 [expr {$busy2 + 1700}] $ringend [expr {$busy2 + 3700}]
         foreach span [dict get $tops $name] {
             lassign $span a b c d
             capaint m7 $a $b $c $busy2
             capaint via6 $a $b $c $d
             capaint via6 $a $busy1 $c $busy2
         }
-        lappend terms [list [dict get $plates $name top] m6 [urect $bus]]
-        set busy2 [expr {$busy2 + 3340}]
+        lassign [lindex [dict get $tops $name] 0] a b c d
+        lappend terms [list [dict get $plates $name top] m7 [urect [list $a $d $c $busy1]]]
+        set busy2 [expr {$busy2 + 3700}]
     }
-    capaint m6 [expr {$ringend - 1640}] $ringtop $ringend $busy2
+    set spine [capaint m6 [expr {$ringend - 1640}] $ringtop $ringend $busy2]
     set stacktop $busy2
+    for {set j 1} {$j < $columns} {incr j} {
+        if {[lindex $order [expr {$j - 1}]] eq [lindex $order $j]} {
+            continue
+        }
+        set xc [expr {[lindex $xs $j] + $w + ($gx / 10) * 5}]
+        capaint m7 [expr {$xc - 1000}] [expr {[lindex $ys $rows] + $l}] [expr {$xc + 1000}] $stacktop
+        capaint via6 [expr {$xc - 1000}] [expr {$stacktop - 2000}] [expr {$xc + 1000}] $stacktop
+    }
 
     # Bottom-plate buses on Metal3 below the ring, Metal4 risers
     set ringbottom [expr {[lindex $ys 0] - $rim}]
@@ -399,7 +385,7 @@ proc winds::layout::caparray {args} {
         lappend terms [list [dict get $plates $name bot] m3 [urect $bus]]
         incr k
     }
-    lappend terms [list $shield m6 [urect [lindex $rings 2]]]
+    lappend terms [list $shield m6 [urect $spine]]
 
     lassign $extent x1 y1 x2 y2
     if {$stacktop != $y + $y2 || $busy1 != $y + $y1} {

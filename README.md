@@ -129,9 +129,9 @@ The minimum width comes from the thick-oxide marker. The marker reaches 0.27 um 
 
 Draws a common-centroid array of cap_cmim units for one to four groups, such as the sampling and integrating capacitors of an integrator at 1:4. Every unit is a MIM with its Vmim array on a Metal5 bottom plate, covered by TopMetal1, and a ring of dummy units surrounds the array with both plates on the shield net.
 
-Each group fills whole columns, and the columns form a palindrome about the centre, so every group has its centroid at the centre of the array. A group with an odd number of columns takes the centre column, which is why at most one group may hold an odd number of units. The mirror pairs of columns, from the centre outwards, go to the group with the largest share of its columns still to place, which spreads every group across the array. The rows are your choice or, by default, the count that gives the squarest array. The test cell's 1:4 draws as one row, BBABB.
+Each group fills whole columns, and the columns form a palindrome about the centre, so every group has its centroid at the centre of the array. A group with an odd number of columns takes the centre column, which is why at most one group may hold an odd number of units. The other groups are nested around it in blocks, the fewest columns first (4:4 draws as BBAAAABB). Nesting keeps each group's top-plate wiring clear of the others, at the price of less interleaving than an ABAB order would give. The rows are your choice or, by default, the count that gives the squarest array. The test cell's 1:4 draws as one row, BBABB.
 
-The bottom plate of a column is one Metal5 strip. It leaves downwards through Via4 (0.81 um clear of the MIMs, rule MIM.i of the kit's Magic rules) on a Metal4 riser under the dummy row, and the risers of a group meet on a Metal3 bus below the ring. The top plates of a column are joined in TopMetal1. A TopMetal2 riser takes them up over the dummy row to a TopMetal1 bus above the ring. A grounded TopMetal1 line (with a Metal5 line under it) runs between every two active columns, a grounded TopMetal1 line follows every top-plate bus, the bottom-plate risers pass under the grounded Metal5 of the dummy row, and the bottom-plate buses lie below the ring, away from every top-plate wire. A top plate therefore couples to another group's plates only through ground. The buses are stacked with the narrowest group nearest the array, so that no riser crosses another group's bus where one group lies inside the other.
+The bottom plate of a column is one Metal5 strip. It leaves downwards through Via4 (0.81 um clear of the MIMs, rule MIM.i of the kit's Magic rules) on a Metal4 riser under the dummy row, and the risers of a group meet on a Metal3 bus below the ring. The top plates of a column are joined in TopMetal1. A TopMetal2 riser takes them up over the dummy row to a TopMetal1 bus above the ring. A grounded TopMetal1 line (with a Metal5 line under it) runs between every two active columns, a grounded TopMetal1 line follows every top-plate bus, and a grounded TopMetal2 line stands between the risers of two groups. The bottom-plate risers pass under the grounded Metal5 of the dummy row, and the bottom-plate buses lie below the ring, away from every top-plate wire. The top-plate buses are stacked with the innermost group nearest the array, so that no riser crosses another group's bus. A top plate therefore couples to another group's plates only through ground.
 
 | Parameter | Meaning | Range |
 |---|---|---|
@@ -142,7 +142,7 @@ The bottom plate of a column is one Metal5 strip. It leaves downwards through Vi
 | `shield` | net of the dummies, the ring and the shield lines | default `VSS`; no plate net |
 | `x`, `y` | lower left corner of the lower left dummy MIM | default 0 |
 
-The gaps between units follow from the TopMetal1 rules: 4.92 um across (the shield line of 1.64 um with 1.64 um of space on each side, TM1.a and TM1.b) and 3.7 um between rows (a via pad of 2.0 um above the top unit and 1.7 um of space). Units narrower than 2.0 um or shorter than 1.64 um get a TopMetal1 cover of that size, and the gaps grow with it. `caparray_plan` checks the parameters and returns the placement and the array's extent without drawing, so that you can place the array before you draw it. The generator returns the `bot` buses on Metal3, the `top` buses and the shield ring on TopMetal1, the column `order`, the `pattern` of one row and the number of `dummies`.
+The gaps between units follow from the TopMetal1 and TopMetal2 rules. Across, the gap holds the TopMetal1 shield line of 1.64 um with 1.64 um of space on each side (TM1.a and TM1.b), and the column pitch is at least 8.01 um, so that a TopMetal2 line of 2.0 um fits between two risers with 2.0 um of space (TM2.a and TM2.b). Between rows the gap is 3.7 um, a via pad of 2.0 um above the top unit and 1.7 um of space. Units narrower than 2.0 um or shorter than 1.64 um get a TopMetal1 cover of that size, and the gaps grow with it. `caparray_plan` checks the parameters and returns the placement and the array's extent without drawing, so that you can place the array before you draw it. The generator returns as terminals the `bot` buses on Metal3, a stretch of each group's first TopMetal2 riser for its `top` net, and the grounded TopMetal1 spine for the shield, with the column `order`, the `pattern` of one row and the number of `dummies`.
 
 ## Test cells
 
@@ -150,8 +150,8 @@ The gaps between units follow from the TopMetal1 rules: 4.92 um across (the shie
 |---|---|---|
 | `winds_pair_test` | N1, the op-amp input pair at 60 um2 of gate per device (four 5 um by 3 um fingers, two rows), in a p+ ring; N2, a small NMOS pair (four 0.5 um by 0.45 um fingers, one row), in a p+ ring; P1, a PMOS pair (four 2.5 um by 1.3 um fingers, two rows) in its n-well with an n+ ring | 1293.1 |
 | `winds_guardring_test` | one NMOS in a p+ ring and one PMOS in an n+ ring, both rings at the minimum width | 78.2 |
-| `winds_limits_test` | the generators at their limits: an NMOS pair at the minimum finger width and length and the fewest fingers of one row (four); a PMOS pair at its minimum size and the fewest fingers of two rows (two), with four dummies at each end; a row with odd end runs (DAAABBBD) in a ring of the maximum width; an empty n-well ring at the smallest box; a PMOS pair at the minimum size with the most fingers in one row (64), on a bulk net of its own; a 1:6 NMOS mirror in one row (ten 3.245 um by 3.065 um reference fingers) with its sources on a ring 0.875 um wide, which is an odd number of grid steps, at a margin of 9.435 um; L7, a capacitor array of four groups (1, 2, 2 and 4 units) at the smallest unit, 1.14 um by 1.145 um; L8, an array of two rows (2 and 4 units of 4 um by 6 um); L9, an array of two units at the longest side, 75 um by 1.14 um | 37755 |
-| `winds_caparray_test` | two groups of 10 um by 10 um cap_cmim units at 1:4 (one unit of A, four of B) in one row, BBABB, in a ring of sixteen dummy units | 5678.6 |
+| `winds_limits_test` | the generators at their limits: an NMOS pair at the minimum finger width and length and the fewest fingers of one row (four); a PMOS pair at its minimum size and the fewest fingers of two rows (two), with four dummies at each end; a row with odd end runs (DAAABBBD) in a ring of the maximum width; an empty n-well ring at the smallest box; a PMOS pair at the minimum size with the most fingers in one row (64), on a bulk net of its own; a 1:6 NMOS mirror in one row (ten 3.245 um by 3.065 um reference fingers) with its sources on a ring 0.875 um wide, which is an odd number of grid steps, at a margin of 9.435 um; L7, a capacitor array of four groups (1, 2, 2 and 4 units) at the smallest unit, 1.14 um by 1.145 um; L8, an array of two rows (2 and 4 units of 4 um by 6 um); L9, an array of two units at the longest side, 75 um by 1.14 um | 38071 |
+| `winds_caparray_test` | two groups of 10 um by 10 um cap_cmim units at 1:4 (one unit of A, four of B) in one row, BBABB, in a ring of sixteen dummy units | 5751.1 |
 | `winds_mirror_test` | NM, a 1:4 NMOS mirror at the size of the op-amp tail M5 (reference four 9.5 um by 1 um fingers, two rows), in a p+ ring; PM, a 1:2 PMOS mirror at the size of the load M3 (reference four 8.5 um by 1.2 um fingers, one row), in its n-well with an n+ ring | 1471.6 |
 
 Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and the mirrors' sources lie on their rings. The array ports are `A_TOP`, `A_BOT`, `B_TOP`, `B_BOT` and the shield `VSS` in `winds_caparray_test`, and `L7_A_TOP` to `L9_A_BOT` with the shields `L7_S`, `L8_S` and `L9_S` in `winds_limits_test`. An array's units are named by group in the schematic (`XCA1`, `XCB1` to `XCB4`, and `XCDUM1` to `XCDUM16` for the dummies), and `winds::netlist::capunits` reads the unit size, the counts and the nets from those names.
@@ -201,7 +201,7 @@ The `caparray` bench (`benches/caparray.spice`) holds both top plates of `winds_
 | ss_hot | 167.91 | 671.63 | 0.00025 | below 1e-9 |
 | ff_cold | 137.81 | 551.25 | 0.00020 | below 1e-9 |
 
-On the schematic a unit holds 151.6 fF (1.5 fF/um2 of area and 0.04 fF/um of edge), and the ratio error is below 1e-12 %. Extraction adds 1.244 fF between the plates of every column, from the via pad and riser over the column's own Metal5, which scales with the number of columns and leaves the ratio alone. `tests/caparray_bench.test` runs the same deck on the schematic: a unit of A drawn 1% wider reads 0.9849% (hand 0.9849%), B short of one unit reads 25% (hand 25%), and a 1 fF capacitor from B's bottom plate to A's top plate reads 1 fF in the coupling figure and leaves the ratio unchanged.
+On the schematic a unit holds 151.6 fF (1.5 fF/um2 of area and 0.04 fF/um of edge), and the ratio error is below 1e-12 %. Extraction adds 1.244 fF between the plates of every column, from the via pad and riser over the column's own Metal5, which scales with the number of columns and leaves the ratio alone. The two top plates couple by 0.008 fF in the extracted netlist (`signoff extract signoff/primitives.toml winds_caparray_test`), and the top plates of the arrays in `winds_limits_test` by at most 0.026 fF (L7, whose units hold 2.1 fF each). `tests/caparray_bench.test` runs the same deck on the schematic: a unit of A drawn 1% wider reads 0.9849% (hand 0.9849%), B short of one unit reads 25% (hand 25%), and a 1 fF capacitor from B's bottom plate to A's top plate reads 1 fF in the coupling figure and leaves the ratio unchanged.
 
 The planted fault `cap_spacing` in `signoff/primitives.toml` (`tests/faults/cap_spacing.patch`) draws the first active unit 0.5 um from the dummy beside it, below the kit's MIM space of 0.6 um, and remakes only `winds_caparray_test`. Sign-off's DRC must fail, and in the last run of `signoff run signoff/primitives.toml` it failed on MIM.b.
 
@@ -239,7 +239,7 @@ make sizing   # writes docs/sizing.md from the sizing
 | `tests/guard_ring.test` | the guard-ring check on small hand-written cells (closed rings, a one-step gap, a Metal1 bridge, a corner touch, the wrong kind, a device outside, two rings in both orders, a ring without contacts, a missing contact on each side in both orders, corner and edge contacts, a figure-eight ring, refused files) and on a ring drawn in Magic as drawn, with a 5 nm slot and without its left contacts |
 | `tests/guard_ring_cells.test` | the guard-ring check on `winds_pair_test`, `winds_guardring_test`, `winds_limits_test` and `winds_mirror_test` |
 | `tests/mirror_bench.test` | the `mirror` bench on the schematic, with each output resized against a hand calculation |
-| `tests/caparray_params.test` | the array's unit size against MIM.a, MIM.f and the largest side, its groups, rows and nets just past each limit and garbled, the common centroid of every legal pair of counts up to 16, and the bus order in both orders of the groups |
+| `tests/caparray_params.test` | the array's unit size against MIM.a, MIM.f and the largest side, its groups, rows and nets just past each limit and garbled, the common centroid and nesting of every legal pair of counts up to 16 and of some sets of three and four groups (no riser crosses another group's bus), and the bus order in both orders of the groups |
 | `tests/caparray_draw.test` | 45 arrays drawn in Magic, nine unit sizes from 1.14 um to 75 um by five group sets, each clean in Magic's own DRC, and a control of two units below the MIM space that Magic's DRC must flag |
 | `tests/caparray_bench.test` | the `caparray` bench on the schematic against a hand calculation of the units, with a unit resized, a unit missing and a coupling between the groups |
 | `tests/netlist.test` | the schematic reader that gives the layout its device sizes, and the reader of capacitor array units (sizes, plates, dummies, multipliers and models refused) |
