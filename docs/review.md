@@ -76,7 +76,7 @@ A probe of 16 random legal `ringed_mirror` sets, a sweep of ring widths and a pr
 | Part | What could go wrong | Test or run | State |
 |---|---|---|---|
 | Capacitance ratio | Wiring between a group's plates that does not scale with its units moves the ratio that the schematic draws exactly. | Row `cap_ratio` on `winds_caparray_test`, extracted, at the three corners: at most 0.00029% (tt) against 0.5%. Every column carries the same via pad and riser, so the extracted 1.244 fF a column scales with the count. `tests/caparray_bench.test` checks the bench against a hand calculation of the units, a resized unit, a missing unit and a planted coupling. | covered |
-| Top-plate shielding | A top plate that runs beside another group's bottom plate takes its charge, which a virtual-ground measurement reads as a ratio error. Top-plate wires of two groups side by side, or one crossing the other, couple the groups. | Grounded TopMetal1 and Metal5 lines between active columns, a grounded line after every top-plate bus, grounded TopMetal2 lines between the risers of two groups, and nested groups, so that no riser crosses another group's bus. The `caparray` bench prints the coupling from each group's bottom plate into the other group's top plate: below 1e-9 fF at every corner. In the extracted netlists the top plates of two groups couple by 0.008 fF in `winds_caparray_test` and by at most 0.026 fF in the arrays of `winds_limits_test`. An interleaved order, BABAABAB for 4:4, crossed buses, and a layout without the TopMetal2 lines coupled the top plates of L7 by 1.6 fF, about one unit. | covered |
+| Top-plate shielding | A top plate that runs beside another group's bottom plate takes its charge, which a virtual-ground measurement reads as a ratio error. Top-plate wires of two groups side by side, or one crossing the other, couple the groups. | Grounded TopMetal1 and Metal5 lines between active columns, a grounded line after every top-plate bus, grounded TopMetal2 lines between the risers of two groups, and nested groups, so that no riser crosses another group's bus. The `caparray` bench prints the coupling from each group's bottom plate into the other group's top plate: below 1e-9 fF at every corner. In the extracted netlists the top plates of two groups couple by 0.008 fF in `winds_caparray_test` and by at most 0.026 fF in the arrays of `winds_limits_test`. Before the TopMetal2 lines, `signoff extract` of commit c425102 gave 1.6 fF between the top plates of L7's groups C and D, whose risers stood side by side, nearly one unit of 2.1 fF. The interleaved order of that commit (4:4 as BABAABAB) also let risers cross the other group's bus. | covered |
 | Common centroid | A unit count that no palindrome of whole columns places would be drawn off centre. | `caparray_plan` refuses two groups of odd counts and a row count that leaves them, with a message. `caparray-centroid-sweep` in `tests/caparray_params.test` places every legal pair of counts from 1 to 16 and checks the palindrome, the counts and that no riser crosses another group's bus, and `caparray-nested-three` does the same for sets of three and four groups. | covered |
 | Unit size | A unit at the kit's minimum width draws TopMetal1 narrower than 1.64 um (TM1.a), and a via pad wider than its unit meets the MIM corner (MIM.e). | Found by L7 of `winds_limits_test` on the kit's deck. Narrow units get a TopMetal1 cover of 2.0 um by 1.64 um. L7 to L9 (smallest unit, two rows, longest side) sign off clean, and `tests/caparray_draw.test` draws 45 arrays over nine sizes in Magic with no DRC error. | covered |
 | Spacing fault | A cut spacing inside the array must not pass sign-off. | `[[fault]] cap_spacing` draws one unit 0.5 um from its neighbour and remakes only the array cell. Sign-off's DRC failed it on MIM.b. | covered |
