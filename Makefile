@@ -3,6 +3,7 @@
 # This machine's environment names another kit, so the kit is set here.
 export PDK := ihp-sg13g2
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
 RINGED := winds_pair_test winds_guardring_test winds_limits_test winds_mirror_test
@@ -18,15 +19,18 @@ layouts: $(CELLS:%=build/gds/%.gds)
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; it must name the folder that holds $(PDK)"; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "no $(MAGICRC): PDK_ROOT or PDK is wrong"; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "PYTHON_EXE='$(PYTHON_EXE)' cannot import klayout.db; set PYTHON_EXE to a Python with the klayout module"; exit 1; }
 
-# One top cell per layout, from its cell script
-build/gds/%.gds: cells/%.tcl cells/%.spice tools/build_cell.tcl $(LIBRARY) | kit
+# One top cell per layout, from its cell script. Magic leaves EXTBlock out
+# of the GDS, so every file passes through tools/extblock.py.
+build/gds/%.gds: cells/%.tcl cells/%.spice tools/build_cell.tcl tools/extblock.py $(LIBRARY) | kit
 	@mkdir -p build/log
 	@echo "magic: $*"
 	@WINDS_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) tools/build_cell.tcl \
-		</dev/null >build/log/$*.log 2>&1 || { cat build/log/$*.log; exit 1; }
-	@grep -q "build $*: writing views" build/log/$*.log || { cat build/log/$*.log; exit 1; }
+		</dev/null >build/log/$*.log 2>&1 || { cat build/log/$*.log; rm -f $@; exit 1; }
+	@grep -q "build $*: writing views" build/log/$*.log || { cat build/log/$*.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	@$(PYTHON_EXE) tools/extblock.py $@ || { rm -f $@; exit 1; }
 
 # Every sign-off configuration, then the unit tests and own measurements,
 # which read the netlists that sign-off extracted, whatever sign-off gave

@@ -117,3 +117,48 @@ proc winds::netlist::fingers {devices name} {
     return [dict create model [dict get $devices $name model] \
         w [format %.6g $w] l [format %.6g $l] fingers $ng]
 }
+
+# Ports of one subcircuit, in order
+proc winds::netlist::ports {path cell} {
+    foreach statement [statements $path] {
+        set words [regexp -all -inline {\S+} [lindex $statement 1]]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cell} {
+            return [lrange $words 2 end]
+        }
+    }
+    fail "no subcircuit $cell in $path"
+}
+
+# Instances of one model in series from one net to another, in order
+#
+# Returns the instance names and the nets from the first net to the last.
+proc winds::netlist::chain {devices model from to} {
+    set left [dict filter $devices script {name device} {
+        expr {[dict get $device model] eq $model}
+    }]
+    set order {}
+    set nets [list $from]
+    set net $from
+    while {$net ne $to} {
+        set next {}
+        dict for {name device} $left {
+            if {$net in [lrange [dict get $device pins] 0 1]} {
+                lappend next $name
+            }
+        }
+        if {[llength $next] != 1} {
+            set held [expr {[llength $next] ? [join $next {, }] : "none"}]
+            fail "net $net joins [llength $next] further $model instance(s) ($held), so $from to $to is no single series chain"
+        }
+        set name [lindex $next 0]
+        lassign [dict get $left $name pins] first second
+        set net [expr {$first eq $net ? $second : $first}]
+        dict unset left $name
+        lappend order $name
+        lappend nets $net
+    }
+    if {[dict size $left]} {
+        fail "$model instance(s) [join [dict keys $left] {, }] lie outside the chain from $from to $to"
+    }
+    return [list $order $nets]
+}
