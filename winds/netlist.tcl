@@ -162,3 +162,39 @@ proc winds::netlist::chain {devices model from to} {
     }
     return [list $order $nets]
 }
+
+# Parameters of a segmented resistor from its series chain in a subcircuit
+#
+# Every segment must have one size, b=0 and one substrate net, and a port
+# between two segments is a tap.
+proc winds::netlist::series {path cell model from to} {
+    set devices [read $path]
+    set ports [ports $path $cell]
+    lassign [chain $devices $model $from $to] order nets
+    set first [lindex $order 0]
+    set size [fingers $devices $first]
+    set bulk [lindex [dict get $devices $first pins] 2]
+    foreach name $order {
+        set device [dict get $devices $name]
+        if {[fingers $devices $name] ne $size} {
+            fail "$name differs in size from $first"
+        }
+        if {![dict exists $device params b] || [dict get $device params b] ne "0"} {
+            fail "$name must be a straight segment, b=0"
+        }
+        if {[lindex [dict get $device pins] 2] ne $bulk} {
+            fail "$name has its substrate on another net than $bulk"
+        }
+    }
+    set taps {}
+    set tapnets {}
+    for {set k 1} {$k < [llength $order]} {incr k} {
+        set net [lindex $nets $k]
+        if {$net in $ports} {
+            lappend taps $k
+            lappend tapnets $net
+        }
+    }
+    return [dict create w [dict get $size w] l [dict get $size l] segments [llength $order] \
+        taps $taps tapnets $tapnets nets [dict create a $from b $to bulk $bulk]]
+}

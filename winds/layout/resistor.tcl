@@ -34,6 +34,17 @@ proc winds::layout::rppd_value {w l} {
     return [expr {$rsh * $l / $width + 2.0 * $rzspec / $w}]
 }
 
+# Designed values of a planned resistor: one segment, the whole, and each tap from end a
+proc winds::layout::resistor_values {plan} {
+    set segment [dict get $plan rsegment]
+    set taps [dict create]
+    foreach tap [dict get $plan taps] {
+        dict set taps $tap [expr {$tap * $segment}]
+    }
+    return [dict create segment $segment value [expr {[dict get $plan segments] * $segment}] \
+        taps $taps]
+}
+
 proc winds::layout::resistor_plan {params} {
     variable resistor_limits
     set who winds::layout::resistor
@@ -174,11 +185,6 @@ proc winds::layout::resistor {args} {
         box [urect $box]]
     set terminals [concat $terminals [dict get $drawn terminals]]
 
-    # Designed values from end a: the whole resistor and each tap
-    set values [dict create]
-    foreach tap $taps {
-        dict set values $tap [expr {$tap * $rsegment}]
-    }
-    return [dict create terminals $terminals bbox [dict get $drawn bbox] \
-        segment $rsegment value [expr {$segments * $rsegment}] taps $values]
+    return [dict merge [dict create terminals $terminals bbox [dict get $drawn bbox]] \
+        [resistor_values $plan]]
 }
