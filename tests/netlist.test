@@ -45,4 +45,46 @@ tcltest::test netlist-no-file {a schematic that is not there} -body {
     winds::netlist::read [file join $root tests cases absent.spice]
 } -returnCodes error -match glob -result {winds::netlist: cannot read schematic *absent.spice}
 
+# Segmented resistors from a series chain
+proc series {name} {
+    global root
+    winds::netlist::series [file join $root tests cases series $name.spice] chain rppd A B
+}
+tcltest::test netlist-ports {the ports of a subcircuit in order} -body {
+    winds::netlist::ports [file join $root tests cases series good.spice] chain
+} -result {A T1 T3 B SUB}
+tcltest::test netlist-ports-none {a subcircuit that is not there} -body {
+    winds::netlist::ports [file join $root tests cases series good.spice] other
+} -returnCodes error -match glob -result {winds::netlist: no subcircuit other in *good.spice}
+tcltest::test netlist-chain-order {a chain written out of order} -body {
+    winds::netlist::chain [winds::netlist::read [file join $root tests cases series good.spice]] rppd A B
+} -result {{XR1 XR2 XR5 XR3 XR4} {A T1 N2 T3 N3 B}}
+tcltest::test netlist-chain-reversed {the same chain walked from the other end} -body {
+    lindex [winds::netlist::chain [winds::netlist::read [file join $root tests cases series good.spice]] rppd B A] 0
+} -result {XR4 XR3 XR5 XR2 XR1}
+tcltest::test netlist-series {the generator's parameters, ports between segments as taps} -body {
+    series good
+} -result {w 1 l 2 segments 5 taps {1 3} tapnets {T1 T3} nets {a A b B bulk SUB}}
+tcltest::test netlist-series-branch {two segments leave one net} -body {
+    series branch
+} -returnCodes error -result {winds::netlist: net N1 joins 2 further rppd instance(s) (XR2, XR3), so A to B is no single series chain}
+tcltest::test netlist-series-open {the chain stops short of its end} -body {
+    series open
+} -returnCodes error -result {winds::netlist: net N1 joins 0 further rppd instance(s) (none), so A to B is no single series chain}
+tcltest::test netlist-series-stray {a segment outside the chain} -body {
+    series stray
+} -returnCodes error -result {winds::netlist: rppd instance(s) XR3 lie outside the chain from A to B}
+tcltest::test netlist-series-size {one segment longer than the others} -body {
+    series size
+} -returnCodes error -result {winds::netlist: XR2 differs in size from XR1}
+tcltest::test netlist-series-bent {a segment without b=0} -body {
+    series bent
+} -returnCodes error -result {winds::netlist: XR2 must be a straight segment, b=0}
+tcltest::test netlist-series-bulk {a segment on another substrate net} -body {
+    series bulk
+} -returnCodes error -result {winds::netlist: XR2 has its substrate on another net than SUB}
+tcltest::test netlist-series-missing {a schematic that is not there} -body {
+    series absent
+} -returnCodes error -match glob -result {winds::netlist: cannot read schematic *absent.spice}
+
 tcltest::cleanupTests

@@ -13,10 +13,11 @@ set generators [dict create \
     ringed {type sg13_hv_nmos w 1 l 0.45 fingers 4 rows 1 width 0.5} \
     mirror {type sg13_hv_nmos w 2 l 1 fingers 4 ratio 4 rows 1} \
     ringed_mirror {type sg13_hv_nmos w 2 l 1 fingers 4 ratio 4 rows 1 width 0.5} \
-    guardring {type sg13_hv_nmos box {0 0 1 1} width 0.5}]
+    guardring {type sg13_hv_nmos box {0 0 1 1} width 0.5} \
+    resistor {w 2 l 7.04 segments 3 taps {1 2}}]
 
 # The parameter given twice
-set lengths {row w pair w ringed width mirror w ringed_mirror width guardring width}
+set lengths {row w pair w ringed width mirror w ringed_mirror width guardring width resistor l}
 
 # Expect a parameter error holding this text
 proc refused {command text} {
@@ -81,6 +82,12 @@ tcltest::test repeat-row-terminal-unknown {a row device terminal that is not d, 
     refused {winds::layout::row [dict replace [dict get $generators row] \
         nets {A {d D1 g G1 s S b VSS} B {d D2 g G2 s S}}]} \
         {winds::layout::row nets of device A: unknown parameter b}
+} -result refused
+
+# Doubled names among the resistor's nets
+tcltest::test repeat-resistor-nets {a resistor net given twice} -body {
+    refused {winds::layout::resistor [dict replace [dict get $generators resistor] nets {a X b Y a Z}]} \
+        {winds::layout::resistor nets: parameter a is given twice ('X' and 'Z')}
 } -result refused
 
 # A ring box with an exponent

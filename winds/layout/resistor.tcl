@@ -71,6 +71,9 @@ proc winds::layout::resistor_plan {params} {
         if {![decimal $tap 1]} {
             fail $who "taps = '$taps' holds '$tap', which is not a whole decimal number"
         }
+        if {$count == 1} {
+            fail $who "taps = '$taps' holds $tap, but a single segment has no boundary for a tap"
+        }
         if {$tap < 1 || $tap > $count - 1} {
             fail $who "taps = '$taps' holds $tap, outside the boundaries 1 to [expr {$count - 1}] of $count segment(s)"
         }

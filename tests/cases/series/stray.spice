@@ -1,0 +1,7 @@
+* series reader case: a segment outside the chain
+
+.subckt chain A B SUB
+XR1 A N1 SUB rppd w=1u l=2u b=0
+XR2 N1 B SUB rppd w=1u l=2u b=0
+XR3 N5 N6 SUB rppd w=1u l=2u b=0
+.ends
