@@ -261,6 +261,14 @@ tcltest::test process-columns-leading-zero {a leading zero is read as decimal, n
 tcltest::test process-simulate-error {a deck that ngspice cannot run fails with its message} -body {
     winds::process::simulate [file join $scratch broken] [join {"broken deck" "Xdut d g 0 0 nodevice w=1u l=1u" ".control" "op" ".endc" ".end"} \n]
 } -returnCodes error -match glob -result {process_params: ngspice failed in *broken*}
+tcltest::test process-simulate-figure {a figure named error_pct is no error} -body {
+    winds::process::simulate [file join $scratch figure] [join {"figure deck" "R1 a 0 1k" "I1 0 a 1m" \
+        ".control" "op" "echo \"error_pct = 0.5\"" ".endc" ".end"} \n]
+} -result {}
+tcltest::test process-simulate-message {a line of ngspice starting with Error fails} -body {
+    winds::process::simulate [file join $scratch message] [join {"message deck" "R1 a 0 1k" "I1 0 a 1m" \
+        ".control" "op" "echo \"Error: planted message\"" ".endc" ".end"} \n]
+} -returnCodes error -match glob -result {process_params: ngspice reported an error in *message: Error: planted message}
 
 # Corners
 puts "process: corners"

@@ -234,7 +234,9 @@ proc winds::process::simulate {folder deck} {
     if {$status} {
         fail "ngspice failed in $folder: $message"
     }
-    if {[catch {exec grep -i -E "^error|error:" [file join $folder ngspice.log]} found] == 0} {
+    # A figure may start with error, such as error_pct = 0.1, so a line starting
+    # with a longer word is no error
+    if {[catch {exec grep -i -E {^error([^_[:alnum:]]|$)|error:} [file join $folder ngspice.log]} found] == 0} {
         fail "ngspice reported an error in $folder: [lindex [split $found \n] 0]"
     }
 }

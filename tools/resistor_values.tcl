@@ -1,6 +1,6 @@
 # Designed values of the resistor bench
 #
-# tclsh tools/resistor_values.tcl ?-check?
+# tclsh tools/resistor_values.tcl ?-check? ?-bench FILE? ?-schematic FILE?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
@@ -16,10 +16,17 @@ proc fail {message} {
     exit 1
 }
 
-set check [expr {$argv eq "-check"}]
-if {!$check && [llength $argv]} {
-    puts stderr "usage: tclsh tools/resistor_values.tcl ?-check?"
-    exit 2
+set check 0
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set option [lindex $argv $i]
+    if {$option eq "-check"} {
+        set check 1
+    } elseif {$option in {-bench -schematic} && $i + 1 < [llength $argv]} {
+        set [string range $option 1 end] [file normalize [lindex $argv [incr i]]]
+    } else {
+        puts stderr "usage: tclsh tools/resistor_values.tcl ?-check? ?-bench FILE? ?-schematic FILE?"
+        exit 2
+    }
 }
 
 # Plan the test cell's resistor as its layout script does
