@@ -30,7 +30,7 @@ build/gds/%.gds: cells/%.tcl cells/%.spice tools/build_cell.tcl tools/extblock.p
 		</dev/null >build/log/$*.log 2>&1 || { cat build/log/$*.log; rm -f $@; exit 1; }
 	@grep -q "build $*: writing views" build/log/$*.log || { cat build/log/$*.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
-	@$(PYTHON_EXE) tools/extblock.py $@ || { rm -f $@; exit 1; }
+	@$(PYTHON_EXE) tools/extblock.py $@ build/mag/$*.mag || { rm -f $@; exit 1; }
 
 # Every sign-off configuration, then the unit tests and own measurements,
 # which read the netlists that sign-off extracted, whatever sign-off gave
