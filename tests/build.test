@@ -21,6 +21,11 @@ tcltest::test build-noroot {an empty PDK_ROOT stops the build with a message} -b
     list $status [string match "*PDK_ROOT is not set*" $output]
 } -result {1 1}
 
+tcltest::test build-python {a Python without KLayout stops the build with a message} -body {
+    lassign [build PYTHON_EXE=/bin/false kit] status output
+    list $status [string match "*PYTHON_EXE='/bin/false' cannot import klayout.db*" $output]
+} -result {1 1}
+
 tcltest::test build-kit {the kit named by the Makefile is found} -body {
     lindex [build kit] 0
 } -result 0

@@ -11,6 +11,7 @@ Every device size is written once, in the cell's schematic. A cell script reads 
 | `signoff` | the project's sign-off command, installed on the machine; only a last line of SIGNOFF PASS is signed off |
 | Magic | draws the layouts and writes GDS |
 | KLayout, netgen | DRC and LVS, run by `signoff` |
+| Python with the `klayout` module | adds EXTBlock to the GDS of every built cell; the Makefile runs `$PYTHON_EXE` |
 | ngspice | simulation of the benches |
 | xschem | schematics of the larger blocks and benches |
 | tclsh 8.6, tcllib, make, git | unit tests and the build |
@@ -125,6 +126,36 @@ Draws a closed ring around a box, with Metal1 over the whole ring. Around NMOS i
 
 The minimum width comes from the thick-oxide marker. The marker reaches 0.27 um past every thick-oxide diffusion (TGO.a), so over a ring that stands apart from the devices it is a band of the ring width plus 0.54 um, which must be at least 0.86 um wide (TGO.f).
 
+### `winds::layout::resistor`
+
+Draws an rppd resistor of equal straight segments in series, inside a ring of p+ substrate contacts. The segments stand side by side, 0.48 um apart, and Metal1 straps join their heads alternately at the top and the bottom, so that the current runs up the first segment, down the second and so on. Each head holds one row of single contacts 0.2 um from the body, as the kit's generator draws them with `bar 0`, because a contact bar would need a Metal1 enclosure that the heads do not give (CntB.h1).
+
+Boundary k lies between segment k and segment k + 1. Both ends and every tapped boundary get a via onto a Metal2 pad (0.48 um square) in the gap beside the heads, which is returned as a terminal for you to route to, such as to a trim switch. The ring is drawn by `guardring` on the bulk net, which is also the substrate pin of every segment, 0.8 um away from the poly.
+
+| Parameter | Meaning | Range |
+|---|---|---|
+| `w` | segment width, um | 0.5 (Rppd.a) to 10 |
+| `l` | segment body length, um, heads not counted | 0.5 (Rppd.e) to 50 |
+| `segments` | number of segments | 1 to 64 |
+| `taps` | boundaries that get a terminal, such as `{8 9 11 15}` | each a whole number from 1 to `segments` - 1, none twice; default none |
+| `nets` | `a` (start of segment 1), `b` (end of the last segment), `bulk` (ring and substrate), three different nets | default `A B VSS` |
+| `tapnets` | one net for each tap, in the order of `taps` | default `T` and the boundary, such as `T8`; different from each other and from `nets` |
+| `x`, `y` | lower left corner of the ring's outer edge | default 0 |
+
+The dictionary holds, besides `terminals` and `bbox`, the designed values in ohm at the typical corner: `segment` (one segment), `value` (the whole resistor, end a to end b) and `taps` (for each tapped boundary, the resistance from end a). They come from `winds::layout::rppd_value`, the one place where the library computes a resistance:
+
+R = rsh l / (w + 0.012 um) + 2 rzspec / w, with rsh = 260 ohm per square and rzspec = 35 ohm um.
+
+The second term is the end resistance of the heads and contacts. The kit's rppd subcircuit hands its r3_cmc model a width of w + 0.006 um, and the model adds its own width offset of 0.006 um again, so the simulated width is w + 0.012 um, not the w + 0.006 um that the subcircuit alone suggests. The difference is 0.3% at a width of 2 um. `tests/resistor_value.test` compares the formula with one simulated segment of the kit's model at the test cell's size and at both limits, and in its last run found it within 0.00014%. The formula does not hold the wiring of the straps and pads, which the bench measures on the extracted cell.
+
+`winds::netlist::series` reads such a resistor from a schematic: it follows the chain of rppd instances from one net to another, checks that every segment has one size, `b=0` and one substrate net, and takes every port between two segments as a tap. It returns the generator's parameters.
+
+### EXTBlock
+
+Magic writes rppd without the EXTBlock layer (111/0), and the kit's DRC deck and LVS then find no resistor. After Magic has written `build/gds/CELL.gds`, the Makefile runs `tools/extblock.py` on it with `build/mag/CELL.mag`, which adds EXTBlock 0.18 um around every poly shape that holds an rppd body (Rppd.d), heads included, and closes gaps narrower than 0.31 um between the pieces (EXTB.b). A failure deletes the GDS, so that make does not take it as built.
+
+The rppd bodies are found from the Magic cell's `ppolyres` tiles. The GDS cannot tell them apart, because Magic writes an rhigh exactly like an rppd, without the nSD that the kit's deck needs to see it. Every tile must lie on poly under pSD and salicide block in the GDS, so a Magic cell and a GDS that do not belong together are refused. A cell with an rhigh (`xpolyres`) is refused, because the step adds no nSD. An rsil gets its EXTBlock from Magic and is left as it is. A cell without rppd is left byte for byte. The step reads flat cells only and refuses a Magic cell with subcells, a GDS with more than one top cell, a GDS whose top cell has another name, and files it cannot read.
+
 ## Test cells
 
 | Cell | Contents | Area, um2 |
@@ -133,8 +164,23 @@ The minimum width comes from the thick-oxide marker. The marker reaches 0.27 um 
 | `winds_guardring_test` | one NMOS in a p+ ring and one PMOS in an n+ ring, both rings at the minimum width | 78.2 |
 | `winds_limits_test` | the generators at their limits: an NMOS pair at the minimum finger width and length and the fewest fingers of one row (four); a PMOS pair at its minimum size and the fewest fingers of two rows (two), with four dummies at each end; a row with odd end runs (DAAABBBD) in a ring of the maximum width; an empty n-well ring at the smallest box; a PMOS pair at the minimum size with the most fingers in one row (64), on a bulk net of its own; a 1:6 NMOS mirror in one row (ten 3.245 um by 3.065 um reference fingers) with its sources on a ring 0.875 um wide, which is an odd number of grid steps, at a margin of 9.435 um | 12758.8 |
 | `winds_mirror_test` | NM, a 1:4 NMOS mirror at the size of the op-amp tail M5 (reference four 9.5 um by 1 um fingers, two rows), in a p+ ring; PM, a 1:2 PMOS mirror at the size of the load M3 (reference four 8.5 um by 1.2 um fingers, one row), in its n-well with an n+ ring | 1471.6 |
+| `winds_resistor_test` | the op-amp's bias trim resistor: 23 rppd segments of 2 um by 7.04 um in series, 944.74 ohm each at tt, with taps after segments 8, 9, 11 and 15, in a p+ ring | 638.0 |
 
 Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and the mirrors' sources lie on their rings.
+
+`winds_resistor_test` is sized for the bias resistor of the op-amp's trim, R(code) = R0 + code RLSB, which `docs/sizing.md` sets to 15.12 kohm at code 8, so RLSB = 0.9448 kohm and R0 = 8 RLSB. Every segment is one RLSB, and its length is solved from the formula at a width of 2 um, which is chosen for matching. Its ports are Metal2 pads on the chain:
+
+| Port | Place in the chain | Designed value from RA at tt, kohm |
+|---|---|---|
+| `RA` | start of segment 1 | 0 |
+| `T8` | after segment 8, the end of R0 | 7.558 |
+| `T9` | after segment 9 | 8.503 |
+| `T11` | after segment 11 | 10.392 |
+| `T15` | after segment 15 | 14.171 |
+| `RB` | end of segment 23 | 21.729 |
+| `VSS` | ring and substrate pin of every segment | |
+
+The sections between neighbouring ports hold 8, 1, 2, 4 and 8 segments, the R0 and the binary steps of 1, 2, 4 and 8 RLSB of the trim. The cell is extracted with wire resistance (`parasitics = "rc"`), so that the bench sees the straps, vias and pads. The extracted segments then carry `postsim=1`, with which the kit's model leaves 4.5 ohm um / w of each end's resistance to the extracted contacts.
 
 ## Matched wiring
 
@@ -171,6 +217,23 @@ The `mirror` bench (`benches/mirror.spice`) feeds each mirror of `winds_mirror_t
 
 On the schematic both errors are below 1e-9 %, so the whole error comes from the extracted wiring. The row is judged without mismatch samples. `tests/mirror_bench.test` runs the same deck on the schematic with one output resized: an NMOS output 5% narrower reads 4.86% (hand 5.0%, since the drain current follows W at equal gate and drain voltages) and a PMOS output 2% wider reads 1.98% (hand 2.0%).
 
+## Resistor value
+
+The `resistor` bench (`benches/resistor.spice`) forces 10 uA from RA to RB of `winds_resistor_test`, with RB and VSS at ground and the taps open, and reads the resistance of each section between neighbouring ports and of the whole from the voltages at one operating point. At 10 uA the whole resistor holds 0.22 V. It prints `error_pct` once for each of the six values, the magnitude of the error against the designed value in percent, heads and contacts included. Sign-off judges every one against the row `resistor_value` (at most 2.0%), at tt only, because the kit's resistor corners move the sheet resistance on purpose.
+
+The designed values in the deck are written by `tclsh tools/resistor_values.tcl` from the generator's formula and the sizes in the schematic, and `tests/resistor_value.test` fails when they are out of date. Run the tool after you change the schematic or the formula.
+
+The figures below are from `signoff sim signoff/primitives.toml resistor --corner CORNER` on the netlist extracted with wire resistance.
+
+| Corner | RA to T8 | T8 to T9 | T9 to T11 | T11 to T15 | T15 to RB | RA to RB |
+|---|---|---|---|---|---|---|
+| tt, kohm | 7.576 | 0.946 | 1.892 | 3.784 | 7.576 | 21.774 |
+| tt, error % | 0.242 | 0.123 | 0.123 | 0.123 | 0.242 | 0.206 |
+| ss_hot, error % | 11.74 | 11.62 | 11.62 | 11.62 | 11.74 | 11.71 |
+| ff_cold, error % | 10.01 | 10.13 | 10.13 | 10.13 | 10.01 | 10.05 |
+
+At tt every segment adds about 1.16 ohm (0.12%) of strap, head and contact resistance to the model's value, and the via and pad of RA and of RB about 9 ohm each, so the two end sections read twice the error of the inner ones. On the schematic the bench reads below 1e-4% in every section. At ss_hot the sheet resistance is 286 ohm per square at 125 C, and at ff_cold 234 ohm per square at -40 C. Sign-off does not judge these two corners. On the schematic, one segment made 5% longer reads 4.815% in the one-segment section T8 to T9 and 0.602% in the eight-segment section T15 to RB, both as calculated by hand, and 0.209% in the whole (`tests/resistor_value.test`).
+
 ## Guard-ring check
 
 Every device of a matched structure must stand inside a closed guard ring of the matching kind, NMOS inside p+ substrate contacts and PMOS inside n+ well contacts. `tools/guard_ring.tcl` checks this on a flat `.mag` cell in plain tclsh. A ring counts as closed only where its tie diffusion is continuous and Metal1 covers it, so a gap bridged in Metal1 alone is open, and so is a corner where two pieces only touch. A closed ring must also hold a tie contact on each of its four sides, which are found relative to the ring's inner edge, and a ring without one fails with the sides it lacks. `docs/guard_ring.md` gives the rule with its reason, the messages and what the check leaves out.
@@ -201,17 +264,20 @@ make sizing   # writes docs/sizing.md from the sizing
 | `tests/layout_params.test` | every parameter limit of the generators, just past and just inside, and missing or garbled values |
 | `tests/mirror_params.test` | the mirror's parameter limits, and the common centroid and finger counts of all 80 legal sets of fingers, ratio and rows |
 | `tests/params_repeat.test` | every generator refuses a parameter given twice (in both orders of two values, and with one value twice), a net or device terminal given twice, and lengths in exponent form (`5e0`, `5e1`) |
+| `tests/resistor_params.test` | every parameter limit of the resistor, just past and just inside, taps outside the boundaries and given twice, net names, missing and garbled values (text, hexadecimal, octal, exponent), a parameter given twice in both orders, and the designed values of the plan |
+| `tests/resistor_value.test` | the resistor formula against a hand calculation from the sheet and end resistance and against one simulated segment of the kit's model, the `resistor` bench on the schematic with a long segment in two sections against a hand calculation, a deck without the cell, and the designed values in the bench, with a stale, a missing and a garbled input |
+| `tests/extblock.test` | the EXTBlock step on cells drawn in Magic: a resistor (enclosure and a second pass), two resistors, a ring alone and an rsil (both left byte for byte), an rhigh (refused), and missing, garbled, truncated, empty and mismatched files |
 | `tests/ring_widths.test` | the ring vias of `ringed_mirror` against a hand calculation and at every ring width from 0.32 to 5 um, and `ringed` and `ringed_mirror` drawn in Magic at every ring width from 0.320 to 1.000 um in 5 nm steps, NMOS and PMOS, one and two rows (1096 cells), each clean in Magic's own DRC |
 | `tests/guard_ring.test` | the guard-ring check on small hand-written cells (closed rings, a one-step gap, a Metal1 bridge, a corner touch, the wrong kind, a device outside, two rings in both orders, a ring without contacts, a missing contact on each side in both orders, corner and edge contacts, a figure-eight ring, refused files) and on a ring drawn in Magic as drawn, with a 5 nm slot and without its left contacts |
 | `tests/guard_ring_cells.test` | the guard-ring check on `winds_pair_test`, `winds_guardring_test`, `winds_limits_test` and `winds_mirror_test` |
 | `tests/mirror_bench.test` | the `mirror` bench on the schematic, with each output resized against a hand calculation |
-| `tests/netlist.test` | the schematic reader that gives the layout its device sizes |
+| `tests/netlist.test` | the schematic reader that gives the layout its device sizes, and the series chain of a segmented resistor with a branch, a gap, a stray segment and unequal segments |
 | `tests/layout_draw.test` | a row and ring drawn in Magic: terminals, and the devices that extraction finds |
 | `tests/driver.test` | the test driver itself |
 | `tests/pending_history.test` | the history of `signoff/pending`: a row once removed never comes back |
 | `tests/matched_wiring.test` | the matched-wiring measurement: the limit, either net the larger, garbled and missing input, and two hand calculations of Metal2 coupling |
 | `tests/wiring_cells.test` | every matched pair of every built cell, on the netlists that sign-off extracted |
-| `tests/build.test` | the build stops with a message on a wrong kit |
+| `tests/build.test` | the build stops with a message on a wrong kit and on a Python without KLayout |
 | `tests/sizing.test` | the hand sizing: the paper's worked example, each step fed the printed inputs, the constant-gm bias against a hand calculation, bad input, a case just past each limit, the own design at every corner, and `docs/sizing.md` up to date |
 | `tests/replica.test` | the replica bias of the nulling device, simulated at the hand sizes at every corner: R(M8) gm6 against 1 + CL/Cc |
 | `tests/process.test` | the process-parameter extraction: a wrong kit, the committed parameters against a fresh run, a hand calculation from two operating points, the fit and the file readers |

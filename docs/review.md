@@ -70,3 +70,14 @@ A probe of 16 random legal `ringed_mirror` sets, a sweep of ring widths and a pr
 | Exponent form | `w 5e0` passed as 5, so a typo such as `5e1` drew 50 um. | `tests/params_repeat.test` refuses `5e0`, `5e1`, `0.5E+1` and `5.0e-1` in every generator, and a ring box with `1e0`. `number-decimal-forms` in `tests/layout_params.test` still takes `.45` and `1.`. | covered |
 | Ring without contacts | The guard-ring check passed a closed ring of tie diffusion under Metal1 that held no contact, which ties nothing. | The check finds the hole around each enclosed gate and needs a tie contact on each of its four sides, one that faces the hole across ring material alone. `tests/guard_ring.test` fails a ring without contacts (`ring-no-contacts`, and `ring-no-contacts-command` through the command line), a ring missing the contacts of one side, each side in turn and in both file orders (`ring-missing-left` to `ring-missing-top-reversed`), an n+ ring missing its bottom contacts, corner contacts only, contacts one step inside the inner edge, a figure-eight ring whose middle bar has no contact (both orders), and the generator's ring drawn in Magic with its left contacts replaced by diffusion (`ring-drawn-no-left-contact`). The generator's ring as drawn, and all four built cells, pass. `make ring` now checks all four cells, and `[[fault]] ring_cut` stops the right side 0.5 um short (1 um emptied the smallest ring of `winds_limits_test`) and reported one open ring around each of the twelve structures. | covered |
 | Latch-up of a mirror | One probe set reached 19.6 um from a part of its N+ active to the nearest p+ tie, close to the 20 um of rule LU.b: `type sg13_hv_nmos w 11.655 l 6.24 fingers 4 ratio 3 rows 2 dummies 3 nets {ref M_REF out M_OUT s M_S} margin 6.915 width 0.695`. | The own LU measurement is not written yet. The set is kept in the reason of `winds:check:lu_b` so that it becomes one of that measurement's cases. | not built yet (`winds:check:lu_b`) |
+
+## Segmented resistor
+
+`winds::layout::resistor` draws the op-amp's bias trim resistor as equal rppd segments in series, with single contacts in the heads, Metal2 taps at named boundaries and a p+ substrate ring on the bulk net. `winds_resistor_test` holds 23 segments of 2 um by 7.04 um with taps after segments 8, 9, 11 and 15, and signs off clean in DRC, LVS and extraction with wire resistance. Magic leaves EXTBlock out of its GDS, so the build adds it with `tools/extblock.py`, which finds the rppd bodies from the Magic cell because Magic's GDS cannot tell an rppd from an rhigh.
+
+| Part | What could go wrong | Test or run | State |
+|---|---|---|---|
+| Designed value | The formula could drift from the kit's model, whose card adds a second 0.006 um to the width. | `resistor-model` in `tests/resistor_value.test` against one simulated segment at three sizes (within 0.00014% in the last run), and `resistor-hand` against 260 ohm per square and 35 ohm um per end by hand (formula 0.57% below, within the 1% bound). | covered |
+| Layout value | Straps, vias and pads add resistance that the formula leaves out. | Row `resistor_value` at tt on the extracted cell: at most 0.242% against 2.0%. `tests/resistor_value.test` checks the bench on the schematic with a long segment in two sections against a hand calculation. | covered |
+| EXTBlock | Without it the deck and LVS see no resistor, and an rhigh would pass as an rppd. | `tests/extblock.test`: enclosure of 0.18 um, two resistors, cells without rppd left byte for byte, rhigh refused, and missing, garbled and mismatched files. | covered |
+| Parameters | A tap off the chain, a tap twice, or a number Tcl reads otherwise. | `tests/resistor_params.test` and the resistor cases of `tests/params_repeat.test`. | covered |
