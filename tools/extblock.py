@@ -17,7 +17,8 @@ EXTBLOCK = (111, 0)
 ENCLOSURE_UM = 0.18
 CLOSE_UM = 0.155
 
-# Magic's resistor tiles; rsil takes EXTBlock from Magic itself
+# Magic's resistor tiles. Magic writes an rhigh's GDS as it writes an rppd's,
+# so only the tiles tell them apart, and it writes EXTBlock for rsil itself.
 RPPD = "ppolyres"
 REFUSED = {"xpolyres": "rhigh"}
 
@@ -96,7 +97,7 @@ def extblock(gds, mag):
         print("extblock: %s: no rppd body, left unchanged" % gds)
         return 0
 
-    # Every rppd tile must lie on poly under pSD and the salicide block
+    # Check every rppd tile against poly under pSD and salicide block
     dbu = layout.dbu
     rppd = db.Region()
     for x1, y1, x2, y2 in found[RPPD]:

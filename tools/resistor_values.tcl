@@ -1,6 +1,4 @@
 # Designed values of the resistor bench
-#
-# tclsh tools/resistor_values.tcl ?-check? ?-bench FILE? ?-schematic FILE?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
@@ -16,6 +14,7 @@ proc fail {message} {
     exit 1
 }
 
+# Read the options
 set check 0
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set option [lindex $argv $i]
@@ -29,7 +28,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     }
 }
 
-# Plan the test cell's resistor as its layout script does
+# Plan the resistor as the cell's layout script does
 puts "resistor_values: reading $schematic"
 if {[catch {
     set params [winds::netlist::series $schematic winds_resistor_test rppd RA RB]
@@ -38,7 +37,7 @@ if {[catch {
     fail $message
 }
 
-# Each section between neighbouring pins, then the whole
+# Value each section between neighbouring pins, then the whole
 set pins [concat [dict get $params nets a] [dict get $params tapnets] [dict get $params nets b]]
 set points [concat 0.0 [dict values [dict get $values taps]] [dict get $values value]]
 set lines [list $first]

@@ -29,7 +29,8 @@ namespace eval winds::layout {
 # Designed resistance of one rppd segment at the typical corner, ohm
 proc winds::layout::rppd_value {w l} {
     variable rppd
-    dict with rppd {}
+    set model $rppd
+    dict with model {}
     set width [expr {$w + $dw_subckt + $xw_card}]
     return [expr {$rsh * $l / $width + 2.0 * $rzspec / $w}]
 }
@@ -61,7 +62,7 @@ proc winds::layout::resistor_plan {params} {
     set count [param $who $params segments -integer 1 -min 1 -max $most \
         -whymax "the most segments that the generator draws in one row"]
 
-    # Taps sit on boundaries between segments, boundary k after segment k
+    # Check taps, boundary k lying after segment k
     set taps [param $who $params taps -default {} -text 1]
     if {[catch {llength $taps}]} {
         fail $who "taps = '$taps' is not a list of segment boundaries"
@@ -83,7 +84,7 @@ proc winds::layout::resistor_plan {params} {
         lappend seen $tap
     }
 
-    # Nets of the ends, the substrate and every tap, all different
+    # Check that every net differs
     set nets [netdict $who $params {a A b B bulk VSS}]
     set default [lmap tap $taps {string cat T $tap}]
     set tapnets [param $who $params tapnets -default $default -text 1]
@@ -122,12 +123,12 @@ proc winds::layout::resistor {args} {
     set ring [nm $resistor_ring]
     set pitch [expr {$w + $space}]
 
-    # Lower left corner of the first body
+    # Place the first body
     set left [expr {$x + $ring + $resistor_margin}]
     set bottom [expr {$y + $ring + $resistor_margin + $head}]
     set top [expr {$bottom + $l}]
 
-    # Metal1 band of the contact row at each end, as y1 y2
+    # Find the contact row and Metal1 band of each end
     set bands [dict create \
         bottom [list [expr {$bottom - $band_far}] [expr {$bottom - $cont_near}]] \
         top [list [expr {$top + $cont_near}] [expr {$top + $band_far}]]]
@@ -135,7 +136,7 @@ proc winds::layout::resistor {args} {
         bottom [list [expr {$bottom - $cont_far}] [expr {$bottom - $cont_near}]] \
         top [list [expr {$top + $cont_near}] [expr {$top + $cont_far}]]]
 
-    # Bodies, heads and their contact rows
+    # Paint bodies, heads and contact rows
     for {set i 0} {$i < $segments} {incr i} {
         set x1 [expr {$left + $i * $pitch}]
         set x2 [expr {$x1 + $w}]
@@ -150,7 +151,7 @@ proc winds::layout::resistor {args} {
         }
     }
 
-    # End of segment i (0-based) at a boundary: odd boundaries at the top
+    # Strap every boundary, odd ones at the top, and reach out at both ends
     set terminals {}
     set pads {}
     for {set k 0} {$k <= $segments} {incr k} {
@@ -159,14 +160,13 @@ proc winds::layout::resistor {args} {
         set xc [expr {$left + $k * $pitch - $space / 2}]
         set yc [expr {($b1 + $b2) / 2}]
 
-        # Join the heads on both sides of the boundary, or reach out from an end
         set from [expr {$k == 0 ? $xc : $left + ($k - 1) * $pitch + 20}]
         set to [expr {$k == $segments ? $xc : $left + $k * $pitch + $w - 20}]
         paintabs m1 [expr {min($from, $xc - 150)}] $b1 [expr {max($to, $xc + 150)}] $b2
         dict set pads $k [list $xc $yc]
     }
 
-    # Metal2 pads at both ends and at every tap
+    # Place Metal2 pads at the ends and taps
     set half [expr {$pad / 2}]
     set named [list 0 [dict get $nets a] $segments [dict get $nets b]]
     foreach tap $taps net $tapnets {
@@ -180,7 +180,7 @@ proc winds::layout::resistor {args} {
         lappend terminals [list $net m2 [urect $rect]]
     }
 
-    # Substrate ring on the bulk net
+    # Draw the substrate ring on the bulk net
     set box [list [expr {$left - $resistor_margin}] [expr {$bottom - $head - $resistor_margin}] \
         [expr {$left + ($segments - 1) * $pitch + $w + $resistor_margin}] \
         [expr {$top + $head + $resistor_margin}]]
