@@ -280,7 +280,7 @@ make sizing   # writes docs/sizing.md from the sizing
 | `tests/build.test` | the build stops with a message on a wrong kit and on a Python without KLayout |
 | `tests/sizing.test` | the hand sizing: the paper's worked example, each step fed the printed inputs, the constant-gm bias against a hand calculation, bad input, a case just past each limit, the own design at every corner, and `docs/sizing.md` up to date |
 | `tests/replica.test` | the replica bias of the nulling device, simulated at the hand sizes at every corner: R(M8) gm6 against 1 + CL/Cc |
-| `tests/process.test` | the process-parameter extraction: a wrong kit, the committed parameters against a fresh run, a hand calculation from two operating points, the fit and the file readers |
+| `tests/process.test` | the process-parameter extraction: a wrong kit, the committed parameters against a fresh run, a hand calculation from two operating points, the fit and the file readers, and the ngspice runner, which takes a figure named `error_pct` for no error |
 
 ## Open items
 
