@@ -175,3 +175,84 @@ proc winds::netlist::capunits {devices prefix} {
     lassign $size w l
     return [dict create w $w l $l groups $groups nets $nets shield $shield dummies $dummies]
 }
+
+# Ports of one subcircuit, in order
+proc winds::netlist::ports {path cell} {
+    foreach statement [statements $path] {
+        set words [regexp -all -inline {\S+} [lindex $statement 1]]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cell} {
+            return [lrange $words 2 end]
+        }
+    }
+    fail "no subcircuit $cell in $path"
+}
+
+# Instances of one model in series from one net to another, in order
+#
+# Returns the instance names and the nets from the first net to the last.
+proc winds::netlist::chain {devices model from to} {
+    set left [dict filter $devices script {name device} {
+        expr {[dict get $device model] eq $model}
+    }]
+    set order {}
+    set nets [list $from]
+    set net $from
+    while {$net ne $to} {
+        set next {}
+        dict for {name device} $left {
+            if {$net in [lrange [dict get $device pins] 0 1]} {
+                lappend next $name
+            }
+        }
+        if {[llength $next] != 1} {
+            set held [expr {[llength $next] ? [join $next {, }] : "none"}]
+            fail "net $net joins [llength $next] further $model instance(s) ($held), so $from to $to is no single series chain"
+        }
+        set name [lindex $next 0]
+        lassign [dict get $left $name pins] first second
+        set net [expr {$first eq $net ? $second : $first}]
+        dict unset left $name
+        lappend order $name
+        lappend nets $net
+    }
+    if {[dict size $left]} {
+        fail "$model instance(s) [join [dict keys $left] {, }] lie outside the chain from $from to $to"
+    }
+    return [list $order $nets]
+}
+
+# Parameters of a segmented resistor from its series chain in a subcircuit
+#
+# Every segment must have one size, b=0 and one substrate net, and a port
+# between two segments is a tap.
+proc winds::netlist::series {path cell model from to} {
+    set devices [read $path]
+    set ports [ports $path $cell]
+    lassign [chain $devices $model $from $to] order nets
+    set first [lindex $order 0]
+    set size [fingers $devices $first]
+    set bulk [lindex [dict get $devices $first pins] 2]
+    foreach name $order {
+        set device [dict get $devices $name]
+        if {[fingers $devices $name] ne $size} {
+            fail "$name differs in size from $first"
+        }
+        if {![dict exists $device params b] || [dict get $device params b] ne "0"} {
+            fail "$name must be a straight segment, b=0"
+        }
+        if {[lindex [dict get $device pins] 2] ne $bulk} {
+            fail "$name has its substrate on another net than $bulk"
+        }
+    }
+    set taps {}
+    set tapnets {}
+    for {set k 1} {$k < [llength $order]} {incr k} {
+        set net [lindex $nets $k]
+        if {$net in $ports} {
+            lappend taps $k
+            lappend tapnets $net
+        }
+    }
+    return [dict create w [dict get $size w] l [dict get $size l] segments [llength $order] \
+        taps $taps tapnets $tapnets nets [dict create a $from b $to bulk $bulk]]
+}

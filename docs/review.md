@@ -80,3 +80,14 @@ A probe of 16 random legal `ringed_mirror` sets, a sweep of ring widths and a pr
 | Common centroid | A unit count that no palindrome of whole columns places would be drawn off centre. | `caparray_plan` refuses two groups of odd counts and a row count that leaves them, with a message. `caparray-centroid-sweep` in `tests/caparray_params.test` places every legal pair of counts from 1 to 16 and checks the palindrome, the counts and that no riser crosses another group's bus, and `caparray-nested-three` does the same for sets of three and four groups. | covered |
 | Unit size | A unit at the kit's minimum width draws TopMetal1 narrower than 1.64 um (TM1.a), and a via pad wider than its unit meets the MIM corner (MIM.e). | Found by L7 of `winds_limits_test` on the kit's deck. Narrow units get a TopMetal1 cover of 2.0 um by 1.64 um. L7 to L9 (smallest unit, two rows, longest side) sign off clean, and `tests/caparray_draw.test` draws 45 arrays over nine sizes in Magic with no DRC error. | covered |
 | Spacing fault | A cut spacing inside the array must not pass sign-off. | `[[fault]] cap_spacing` draws one unit 0.5 um from its neighbour and remakes only the array cell. Sign-off's DRC failed it on MIM.b. | covered |
+
+## Segmented resistor
+
+`winds::layout::resistor` draws the op-amp's bias trim resistor as equal rppd segments in series, with single contacts in the heads, Metal2 taps at named boundaries and a p+ substrate ring on the bulk net. `winds_resistor_test` holds 23 segments of 2 um by 7.04 um with taps after segments 8, 9, 11 and 15, and signs off clean in DRC, LVS and extraction with wire resistance. Magic leaves EXTBlock out of its GDS, so the build adds it with `tools/extblock.py`, which finds the rppd bodies from the Magic cell because Magic's GDS cannot tell an rppd from an rhigh.
+
+| Part | What could go wrong | Test or run | State |
+|---|---|---|---|
+| Designed value | The formula could drift from the kit's model, whose card adds a second 0.006 um to the width. | `resistor-model` in `tests/resistor_value.test` against one simulated segment at three sizes (within 0.00014% in the last run), and `resistor-hand` against 260 ohm per square and 35 ohm um per end by hand (formula 0.57% below, within the 1% bound). | covered |
+| Layout value | Straps, vias and pads add resistance that the formula leaves out. | Row `resistor_value` at tt on the extracted cell: at most 0.242% against 2.0%. `tests/resistor_value.test` checks the bench on the schematic with a long segment in two sections against a hand calculation. | covered |
+| EXTBlock | Without it the deck and LVS see no resistor, and an rhigh would pass as an rppd. | `tests/extblock.test`: enclosure of 0.18 um, two resistors, cells without rppd left byte for byte, rhigh refused, and missing, garbled and mismatched files. | covered |
+| Parameters | A tap off the chain, a tap twice, or a number Tcl reads otherwise. | `tests/resistor_params.test` and the resistor cases of `tests/params_repeat.test`. | covered |
