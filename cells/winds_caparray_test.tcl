@@ -10,8 +10,4 @@ puts "winds_caparray_test: [dict get $array rows] row(s) [dict get $array patter
 if {[dict get $array dummies] != [dict get $units dummies]} {
     error "winds_caparray_test: the array has [dict get $array dummies] dummies, the schematic [dict get $units dummies]"
 }
-foreach term [dict get $array terminals] {
-    lassign $term net layer rect
-    lassign $rect x1 y1 x2 y2
-    winds::layout::pin $net $layer [list $x1 $y1 [format %.3f [expr {$x1 + 2.0}]] $y2]
-}
+winds::layout::caparray_pins $array

@@ -92,10 +92,6 @@ foreach name {L7 L8 L9} {
     if {[dict get $array dummies] != [dict get $units dummies]} {
         error "winds_limits_test: $name has [dict get $array dummies] dummies, the schematic [dict get $units dummies]"
     }
-    foreach term [dict get $array terminals] {
-        lassign $term net layer rect
-        lassign $rect x1 y1 x2 y2
-        winds::layout::pin $net $layer [list $x1 $y1 [format %.3f [expr {$x1 + 2.0}]] $y2]
-    }
+    winds::layout::caparray_pins $array
     set x [expr {[lindex [dict get $array bbox] 2] + 5.0}]
 }

@@ -396,3 +396,12 @@ proc winds::layout::caparray {args} {
         order $order rows $rows pattern $pattern units [expr {($rows + 2) * ($columns + 2)}] \
         dummies [expr {($rows + 2) * ($columns + 2) - $rows * $columns}]]
 }
+
+# Label each terminal of a drawn array at its left end, at most 2 um of it
+proc winds::layout::caparray_pins {array} {
+    foreach term [dict get $array terminals] {
+        lassign $term net layer rect
+        lassign $rect x1 y1 x2 y2
+        pin $net $layer [list $x1 $y1 [format %.3f [expr {min($x2, $x1 + 2.0)}]] $y2]
+    }
+}

@@ -143,7 +143,7 @@ The bottom plate of a column is one Metal5 strip. It leaves downwards through Vi
 | `shield` | net of the dummies, the ring and the shield lines | default `VSS`; no plate net |
 | `x`, `y` | lower left corner of the lower left dummy MIM | default 0 |
 
-The gaps between units follow from the TopMetal1 and TopMetal2 rules. Across, the gap holds the TopMetal1 shield line of 1.64 um with 1.64 um of space on each side (TM1.a and TM1.b), and the column pitch is at least 8.01 um, so that a TopMetal2 line of 2.0 um fits between two risers with 2.0 um of space (TM2.a and TM2.b). Between rows the gap is 3.7 um, a via pad of 2.0 um above the top unit and 1.7 um of space. Units narrower than 2.0 um or shorter than 1.64 um get a TopMetal1 cover of that size, and the gaps grow with it. `caparray_plan` checks the parameters and returns the placement and the array's extent without drawing, so that you can place the array before you draw it. The generator returns as terminals the `bot` buses on Metal3, a stretch of each group's first TopMetal2 riser for its `top` net, and the grounded TopMetal1 spine for the shield, with the column `order`, the `pattern` of one row and the number of `dummies`.
+The gaps between units follow from the TopMetal1 and TopMetal2 rules. Across, the gap holds the TopMetal1 shield line of 1.64 um with 1.64 um of space on each side (TM1.a and TM1.b), and the column pitch is at least 8.01 um, so that a TopMetal2 line of 2.0 um fits between two risers with 2.0 um of space (TM2.a and TM2.b). Between rows the gap is 3.7 um, a via pad of 2.0 um above the top unit and 1.7 um of space. Units narrower than 2.0 um or shorter than 1.64 um get a TopMetal1 cover of that size, and the gaps grow with it. `caparray_plan` checks the parameters and returns the placement and the array's extent without drawing, so that you can place the array before you draw it. The generator returns as terminals the `bot` buses on Metal3, a stretch of each group's first TopMetal2 riser for its `top` net, and the grounded TopMetal1 spine for the shield, with the column `order`, the `pattern` of one row and the number of `dummies`. `caparray_pins ARRAY` labels each of those terminals as a port over its first 2 um from the left, or its whole width where it is narrower.
 
 ### `winds::layout::resistor`
 
