@@ -3,20 +3,14 @@ package require tcltest
 tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests magic.tcl]
 
 # Draw every array in Magic
 set work [file join $root build tmp caparray_sizes]
 file delete -force $work
 file mkdir $work
-set env(PDK) ihp-sg13g2
-set env(WINDS_ROOT) $root
-set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-puts "magic: drawing tests/cases/caparray_sizes.tcl"
-set start [clock seconds]
-cd $work
-catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root tests cases caparray_sizes.tcl] </dev/null 2>@1} log
-cd $root
-puts "magic: [regexp -all -line {^drew } $log] drawn in [expr {[clock seconds] - $start}] s"
+set log [magic_run [file join $root tests cases caparray_sizes.tcl] $work]
+puts "magic: [regexp -all -line {^drew } $log] drawn"
 
 tcltest::test caparray-draw {nine unit sizes by five group sets draw} -body {
     if {![regexp -line {^swept ([0-9]+)$} $log -> swept]} {

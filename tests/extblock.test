@@ -3,6 +3,7 @@ package require tcltest
 tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests magic.tcl]
 set work [file join $root build tmp extblock]
 file delete -force $work
 file mkdir $work
@@ -42,13 +43,7 @@ proc measure {path} {
 }
 
 # Draw every case in Magic once
-set env(PDK) ihp-sg13g2
-set env(WINDS_ROOT) $root
-set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-puts "magic: drawing tests/cases/extblock/draw.tcl"
-cd $work
-catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $cases draw.tcl] </dev/null 2>@1} log
-cd $root
+set log [magic_run [file join $cases draw.tcl] $work]
 set terminals {}
 foreach line [split $log \n] {
     if {[regexp {^terminal (.*)$} $line -> term]} {

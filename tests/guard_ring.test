@@ -3,6 +3,7 @@ package require tcltest
 tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests magic.tcl]
 set script [file join $root tools guard_ring.tcl]
 set cases [file join $root tests cases guard_ring]
 source $script
@@ -260,13 +261,8 @@ tcltest::test ring-report-short {a report stops after five lines and counts the 
 
 # Draw a row in its ring in Magic, then cut the ring or drop the contacts of its left side
 set work [exec mktemp -d -t guard_ring.XXXXXX]
-set env(PDK) ihp-sg13g2
-set env(WINDS_ROOT) $root
-set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-puts "magic: drawing tests/cases/guard_ring/draw_ring.tcl in $work"
-cd $work
-catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $cases draw_ring.tcl] </dev/null 2>@1} log
-cd $root
+puts "magic: working in $work"
+set log [magic_run [file join $cases draw_ring.tcl] $work]
 set slot {}
 regexp -line {^slot (.*)$} $log -> slot
 puts "magic: slot $slot um"

@@ -3,18 +3,13 @@ package require tcltest
 tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests magic.tcl]
 set work [file join $root build tmp layout_draw]
 file delete -force $work
 file mkdir $work
 
 # Draw and extract the case once
-set env(PDK) ihp-sg13g2
-set env(WINDS_ROOT) $root
-set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-puts "magic: drawing tests/cases/draw_row.tcl"
-cd $work
-catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root tests cases draw_row.tcl] </dev/null 2>@1} log
-cd $root
+set log [magic_run [file join $root tests cases draw_row.tcl] $work]
 set terminals {}
 foreach line [split $log \n] {
     if {[regexp {^terminal (.*)$} $line -> term]} {

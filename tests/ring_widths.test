@@ -3,6 +3,7 @@ package require tcltest
 tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests magic.tcl]
 lappend auto_path $root
 package require winds
 
@@ -38,15 +39,8 @@ tcltest::test ring-vias-all {every via lies on the grid, inside its side and opp
 set work [file join $root build tmp ring_widths]
 file delete -force $work
 file mkdir $work
-set env(PDK) ihp-sg13g2
-set env(WINDS_ROOT) $root
-set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-puts "magic: drawing tests/cases/ring_widths.tcl"
-set start [clock seconds]
-cd $work
-catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root tests cases ring_widths.tcl] </dev/null 2>@1} log
-cd $root
-puts "magic: [regexp -all -line {^drew } $log] drawn in [expr {[clock seconds] - $start}] s"
+set log [magic_run [file join $root tests cases ring_widths.tcl] $work]
+puts "magic: [regexp -all -line {^drew } $log] drawn"
 
 tcltest::test ring-widths-draw {ringed and ringed_mirror draw every width from 0.320 to 1.000 um, NMOS and PMOS, one and two rows} -body {
     if {![regexp -line {^swept ([0-9]+)$} $log -> swept]} {

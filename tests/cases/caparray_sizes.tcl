@@ -2,6 +2,7 @@
 
 lappend auto_path $env(WINDS_ROOT)
 package require winds
+source [file join $env(WINDS_ROOT) tests cases drc_count.tcl]
 drc off
 
 set sizes {
@@ -28,14 +29,7 @@ foreach size $sizes {
             continue
         }
 
-        # Count Magic's own DRC errors of the cell
-        select top cell
-        drc on
-        drc check
-        drc catchup
-        set errors [drc list count total]
-        drc off
-        puts "drew $params [dict get $result pattern]: $errors DRC errors"
+        puts "drew $params [dict get $result pattern]: [drc_count] DRC errors"
     }
 }
 puts "swept $count"
@@ -48,9 +42,5 @@ foreach x1 {0 10.5} {
     box values [expr {$x1 - 0.6}]um -0.6um [expr {$x1 + 10.6}]um 10.6um
     paint m5
 }
-select top cell
-drc on
-drc check
-drc catchup
-puts "control: [drc list count total] DRC errors"
+puts "control: [drc_count] DRC errors"
 quit -noprompt

@@ -2,6 +2,7 @@
 
 lappend auto_path $env(WINDS_ROOT)
 package require winds
+source [file join $env(WINDS_ROOT) tests cases drc_count.tcl]
 drc off
 
 set shapes {
@@ -29,14 +30,7 @@ for {set nm 320} {$nm <= 1000} {incr nm 5} {
                 continue
             }
 
-            # Count Magic's own DRC errors of the cell
-            select top cell
-            drc on
-            drc check
-            drc catchup
-            set errors [drc list count total]
-            drc off
-            puts "drew $generator $params: $errors DRC errors"
+            puts "drew $generator $params: [drc_count] DRC errors"
         }
     }
 }

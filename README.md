@@ -293,6 +293,8 @@ make sizing   # writes docs/sizing.md from the sizing
 
 `tclsh tests/all.tcl` runs every `tests/*.test` file and ends with `N passed, N failed`. A failing case that is kept in and listed in `signoff/pending` as `winds:miss:NAME` with its reason is reported as a miss and does not fail the run. A listed case that passes fails the run until its row is removed.
 
+The tests that draw in Magic run their scripts through `tests/magic.tcl`, which fails when Magic or the kit's Magic startup file is missing, and the sweeps count Magic's own DRC errors with `tests/cases/drc_count.tcl`.
+
 | File | Covers |
 |---|---|
 | `tests/layout_params.test` | every parameter limit of the generators, just past and just inside, and missing or garbled values |
