@@ -22,8 +22,8 @@ tcltest::test build-noroot {an empty PDK_ROOT stops the build with a message} -b
 } -result {1 1}
 
 tcltest::test build-python {a Python without KLayout stops the build with a message} -body {
-    lassign [build PYTHON_EXE=/bin/false kit] status output
-    list $status [string match "*PYTHON_EXE='/bin/false' cannot import klayout.db*" $output]
+    lassign [build PYTHON_EXE=false kit] status output
+    list $status [string match "*PYTHON_EXE='false' cannot import klayout.db*" $output]
 } -result {1 1}
 
 tcltest::test build-kit {the kit named by the Makefile is found} -body {
