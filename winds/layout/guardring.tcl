@@ -3,7 +3,7 @@
 proc winds::layout::guardring_plan {params} {
     variable rule
     set who winds::layout::guardring
-    known $who $params {type box width net taps}
+    known $who $params {type box width net taps active ties}
     set dev [device $who $params]
     set box [rect $who $params box]
     foreach value $box {
@@ -35,8 +35,92 @@ proc winds::layout::guardring_plan {params} {
             fail $who "tap = '$tap' lies outside box '$box'"
         }
     }
-    return [dict create dev $dev box [lmap v $box {nm $v}] width [nm $width] net $net \
+
+    # Diffusion that the ring must serve, the whole box unless given
+    set areas {}
+    foreach key {active ties} {
+        set rects [param $who $params $key -default [expr {$key eq "active" ? [list $box] : {}}] -text 1]
+        foreach item $rects {
+            set inner [rect $who [list $key $item] $key]
+            lassign $inner a b c d
+            if {$a < $x1 || $c > $x2 || $b < $y1 || $d > $y2} {
+                fail $who "$key rectangle '$item' lies outside box '$box'"
+            }
+        }
+        dict set areas $key [lmap item $rects {lmap v $item {nm $v}}]
+    }
+    set nmbox [lmap v $box {nm $v}]
+    tie_check $who [dict get $params type] $nmbox [dict get $areas active] [dict get $areas ties] \
+        "give the device diffusion in active and any tie strips inside in ties, or narrow the box to 40 um or less in one direction"
+    return [dict create dev $dev box $nmbox width [nm $width] net $net \
         taps [lmap tap $taps {lmap v $tap {nm $v}}]]
+}
+
+# Largest distance from any part of the active rectangles to a tie, nm
+# The ring's sides run the whole box, and a tie strip that spans a
+# rectangle's width lies straight above or below each of its points, so the
+# distance at (x, y) is the lesser of a function of x and one of y, and each
+# is largest in the middle between two ties. Other strips are left out, which
+# can only overstate the distance.
+proc winds::layout::tie_reach {box active ties} {
+    lassign $box bx1 by1 bx2 by2
+    set far 1e12
+    set worst {0 {}}
+    foreach area $active {
+        lassign $area x1 y1 x2 y2
+
+        # Across, to the side ties
+        set xm [expr {min(max(($bx1 + $bx2) / 2.0, $x1), $x2)}]
+        set across [expr {min($xm - $bx1, $bx2 - $xm)}]
+
+        # Along, to the lower and upper sides and the spanning strips
+        set spans [list [list -$far $by1] [list $by2 $far]]
+        foreach tie $ties {
+            lassign $tie a b c d
+            if {$a <= $x1 && $c >= $x2} {
+                lappend spans [list $b $d]
+            }
+        }
+        set along 0
+        set at $y1
+        set candidates [list $y1 $y2]
+        foreach low $spans {
+            foreach high $spans {
+                lappend candidates [expr {([lindex $low 1] + [lindex $high 0]) / 2.0}]
+            }
+        }
+        foreach y $candidates {
+            set y [expr {min(max($y, $y1), $y2)}]
+            set nearest $far
+            foreach span $spans {
+                lassign $span lo hi
+                set nearest [expr {min($nearest, max($lo - $y, $y - $hi, 0))}]
+            }
+            if {$nearest > $along} {
+                set along $nearest
+                set at $y
+            }
+        }
+        set reach [expr {min($across, $along)}]
+        if {$reach > [lindex $worst 0]} {
+            set worst [list $reach [list $xm $at]]
+        }
+    }
+    return $worst
+}
+
+# Refuse diffusion farther from a tie than rules LU.a and LU.b allow
+proc winds::layout::tie_check {who type box active ties hint} {
+    lassign [tie_reach $box $active $ties] reach point
+    if {$reach <= 20000} {
+        return $reach
+    }
+    if {$type eq "sg13_hv_pmos"} {
+        set text "rule LU.a: P+ active in the n-well at ([um [expr {round([lindex $point 0])}]], [um [expr {round([lindex $point 1])}]]) would lie [format %.3f [expr {$reach / 1000.0}]] um from the nearest n+ well tie, above the limit of 20 um"
+    } else {
+        set text "rule LU.b: N+ active at ([um [expr {round([lindex $point 0])}]], [um [expr {round([lindex $point 1])}]]) would lie [format %.3f [expr {$reach / 1000.0}]] um from the nearest p+ substrate tie, above the limit of 20 um"
+    }
+    fail $who "$text; $hint"
 }
 
 # Draw a closed ring around a box and return its terminals

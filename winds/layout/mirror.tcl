@@ -75,8 +75,28 @@ proc winds::layout::mirror_plan {params} {
     }
     set x [param $who $params x -default 0 -grid 1]
     set y [param $who $params y -default 0 -grid 1]
-    return [dict create rows $rows patterns $patterns nets $nets bulk $bulk x $x y $y \
-        reach [expr {$rows == 2 ? 1.5 : 0.9}]]
+
+    # Row parameters
+    set ref [dict get $nets ref]
+    set out [dict get $nets out]
+    set s [dict get $nets s]
+    set devnets [dict create R [dict create d $ref g $ref s $s] A [dict create d $out g $ref s $s]]
+    set reach [expr {$rows == 2 ? 1.5 : 0.9}]
+    set base [dict create type [dict get $params type] w [dict get $params w] l [dict get $params l] \
+        nets $devnets dummy $bulk sdorder [list $s $ref $out] gateorder [list $ref] reach $reach]
+    set plan [dict create rows $rows patterns $patterns nets $nets bulk $bulk x $x y $y reach $reach]
+    if {$rows == 1} {
+        set only [dict merge $base [dict create pattern [lindex $patterns 0] x $x y $y]]
+        set extent [row_extent [row_plan $only]]
+        return [dict merge $plan [dict create parts [list $only] strips {} \
+            active [list [dict get $extent diff]] bbox [dict get $extent bbox]]]
+    }
+
+    # Two rows, the upper one reversed and flipped over a tie strip
+    set both [rows_plan [dict merge $base [dict create pattern [lindex $patterns 0] x $x y $y]] \
+        [dict merge $base [dict create pattern [lindex $patterns 1] x $x]]]
+    return [dict merge $plan [dict create parts [list [dict get $both lower] [dict get $both upper]] \
+        strips [list [dict get $both strip]] active [dict get $both active] bbox [dict get $both bbox]]]
 }
 
 # Draw a mirror and return its terminals
@@ -89,20 +109,17 @@ proc winds::layout::mirror {args} {
     set ref [dict get $nets ref]
     set out [dict get $nets out]
     set s [dict get $nets s]
-    set devnets [dict create R [dict create d $ref g $ref s $s] A [dict create d $out g $ref s $s]]
-    set base [dict create type [dict get $args type] w [dict get $args w] l [dict get $args l] \
-        nets $devnets dummy $bulk sdorder [list $s $ref $out] gateorder [list $ref] reach $reach]
 
-    # Rows, the upper one flipped so that both rows' tracks meet in the middle
-    set drawn [list [row [dict merge $base [dict create pattern [lindex $patterns 0] x $x y $y]]]]
-    if {$rows == 2} {
-        set upper_y [um [expr {[nm $y] + [nm [dict get $args w]] + 4200}]]
-        lappend drawn [row [dict merge $base [dict create pattern [lindex $patterns 1] \
-            x $x y $upper_y flip 1]]]
-    }
+    set drawn [lmap part $parts {row $part}]
     set terminals {}
     foreach part $drawn {
         lappend terminals {*}[dict get $part terminals]
+    }
+
+    # Tie strip between the rows
+    set dev [device winds::layout::mirror $args]
+    foreach strip $strips {
+        lappend terminals [tie_strip $dev $bulk $strip]
     }
 
     # Tie the reference gate to its drain, and join like tracks of two rows

@@ -43,27 +43,12 @@ proc winds::layout::pair_plan {params} {
     }
     set x [param $who $params x -default 0 -grid 1]
     set y [param $who $params y -default 0 -grid 1]
-    # Two rows need room for the Metal3 columns beside them
-    set reach [expr {$rows == 2 ? 2.1 : 0.0}]
-    return [dict create rows $rows patterns [pair_patterns $fingers $rows $dummies] \
-        nets $nets bulk $bulk x $x y $y reach $reach]
-}
+    set patterns [pair_patterns $fingers $rows $dummies]
 
-# Draw a pair and return its terminals
-proc winds::layout::pair {args} {
-    variable rule
-    if {[llength $args] == 1} {
-        set args [lindex $args 0]
-    }
-    set plan [pair_plan $args]
-    dict with plan {}
-    set devnets [dict create \
-        A [dict create d [dict get $nets d1] g [dict get $nets g1] s [dict get $nets s]] \
-        B [dict create d [dict get $nets d2] g [dict get $nets g2] s [dict get $nets s]]]
+    # Row parameters
     dict with nets {}
-    variable matched
-    lappend matched [list $d1 $d2] [list $g1 $g2]
-    set base [dict create type [dict get $args type] w [dict get $args w] l [dict get $args l] \
+    set devnets [dict create A [dict create d $d1 g $g1 s $s] B [dict create d $d2 g $g2 s $s]]
+    set base [dict create type [dict get $params type] w [dict get $params w] l [dict get $params l] \
         nets $devnets dummy $bulk sdorder [list $s $d1 $d2] gateorder [list $g1 $g2]]
 
     # One row: a source track on both sides of the drain tracks and a bulk
@@ -71,25 +56,53 @@ proc winds::layout::pair {args} {
     # see the same neighbours. Source and drain straps all reach the outer
     # source track, so that neither drain strap is the longer.
     if {$rows == 1} {
-        set row [row [dict merge $base [dict create pattern [lindex $patterns 0] x $x y $y \
-            sdorder [list $s $d1 $d2 $s] gateorder [list $bulk $g1 $g2 $bulk] sdstraps outer]]]
-        return [dict create terminals [dict get $row terminals] bbox [dict get $row bbox] \
-            patterns $patterns]
+        set only [dict merge $base [dict create pattern [lindex $patterns 0] x $x y $y \
+            sdorder [list $s $d1 $d2 $s] gateorder [list $bulk $g1 $g2 $bulk] sdstraps outer]]
+        set extent [row_extent [row_plan $only]]
+        return [dict create rows 1 patterns $patterns nets $nets bulk $bulk x $x y $y reach 0.0 \
+            parts [list $only] strips {} active [list [dict get $extent diff]] bbox [dict get $extent bbox]]
     }
 
-    # Two rows, the upper one flipped so that source and drain tracks meet in the middle
-    set w [nm [dict get $args w]]
-    set lower [row [dict merge $base [dict create pattern [lindex $patterns 0] \
-        x $x y $y reach $reach]]]
-    set upper_y [um [expr {[nm $y] + $w + 4200}]]
-    # The upper row takes the tracks in the opposite order, so that each drain
-    # and each gate holds one inner and one outer track.
-    set upper [row [dict merge $base [dict create pattern [lindex $patterns 1] \
-        x $x y $upper_y flip 1 reach $reach sdorder [list $s $d2 $d1] gateorder [list $g2 $g1]]]]
-    set terminals [concat [dict get $lower terminals] [dict get $upper terminals]]
+    # Two rows need room for the Metal3 columns beside them. The upper row
+    # takes the tracks in the opposite order, so that each drain and each
+    # gate holds one inner and one outer track.
+    set reach 2.1
+    set both [rows_plan \
+        [dict merge $base [dict create pattern [lindex $patterns 0] x $x y $y reach $reach]] \
+        [dict merge $base [dict create pattern [lindex $patterns 1] x $x reach $reach \
+            sdorder [list $s $d2 $d1] gateorder [list $g2 $g1]]]]
+    return [dict create rows 2 patterns $patterns nets $nets bulk $bulk x $x y $y reach $reach \
+        parts [list [dict get $both lower] [dict get $both upper]] strips [list [dict get $both strip]] \
+        active [dict get $both active] bbox [dict get $both bbox]]
+}
+
+# Draw a pair and return its terminals
+proc winds::layout::pair {args} {
+    if {[llength $args] == 1} {
+        set args [lindex $args 0]
+    }
+    set plan [pair_plan $args]
+    dict with plan {}
+    variable matched
+    lappend matched [list [dict get $nets d1] [dict get $nets d2]] [list [dict get $nets g1] [dict get $nets g2]]
+
+    set drawn [lmap part $parts {row $part}]
+    set terminals {}
+    foreach part $drawn {
+        lappend terminals {*}[dict get $part terminals]
+    }
+    if {$rows == 1} {
+        return [dict create terminals $terminals bbox [dict get [lindex $drawn 0] bbox] patterns $patterns]
+    }
+
+    # Tie strip between the rows
+    set dev [device winds::layout::pair $args]
+    foreach strip $strips {
+        lappend terminals [tie_strip $dev $bulk $strip]
+    }
 
     # Join like tracks with Metal3 columns on both sides
-    lassign [dict get $lower diff] dx1 - dx2 -
+    lassign [dict get [lindex $drawn 0] diff] dx1 - dx2 -
     set dx1 [nm $dx1]
     set dx2 [nm $dx2]
     set columns [list \
@@ -100,7 +113,7 @@ proc winds::layout::pair {args} {
         lappend terminals [column $terminals $net $xc]
     }
 
-    set bbox [bounds [list [dict get $lower bbox] [dict get $upper bbox]]]
+    set bbox [bounds [lmap part $drawn {dict get $part bbox}]]
     return [dict create terminals $terminals bbox $bbox patterns $patterns]
 }
 
@@ -126,7 +139,7 @@ proc winds::layout::inring {who kind keys tie params} {
 
     # Check the primitive and the ring before drawing either
     set plan [${kind}_plan $inner]
-    set ringparams [dict create type [dict get $inner type] box {0 0 1 1}]
+    set ringparams [dict create type [dict get $inner type] box {0 0 1 1} active {}]
     if {[dict exists $params width]} {
         dict set ringparams width [dict get $params width]
     }
@@ -135,10 +148,25 @@ proc winds::layout::inring {who kind keys tie params} {
     set well [expr {[dict get $inner type] eq "sg13_hv_pmos" ? 0.62 : 0.0}]
     set bulk [dict get $plan bulk]
     dict set inner x [um [nm [expr {$left + $well + $width + $margin + [dict get $plan reach]}]]]
+    set plan [${kind}_plan $inner]
+    set box [grow [urect [dict get $plan bbox]] $margin]
+    set active [lmap rect [dict get $plan active] {urect $rect}]
+    set ties [lmap rect [dict get $plan strips] {urect $rect}]
+    set rows [dict get $plan rows]
+    tie_check $who [dict get $inner type] [lmap v $box {nm $v}] [dict get $plan active] [dict get $plan strips] \
+        [expr {$rows == 1 ? "take a smaller w or margin, or two rows, which hold a tie strip between them" : "take a smaller w or margin"}]
+    dict set ringparams box $box
+    dict set ringparams active $active
+    dict set ringparams ties $ties
+    dict set ringparams net $bulk
+    guardring_plan $ringparams
+
     set drawn [$kind $inner]
-    set ring [guardring type [dict get $inner type] width $width net $bulk \
-        box [grow [dict get $drawn bbox] $margin] \
-        taps [findall [dict get $drawn terminals] $bulk m1]]
+    if {[lmap v [dict get $drawn bbox] {nm $v}] ne [dict get $plan bbox]} {
+        error "$who: drew the $kind over [dict get $drawn bbox] um, planned [urect [dict get $plan bbox]]"
+    }
+    set ring [guardring type [dict get $inner type] width $width net $bulk box $box \
+        active $active ties $ties taps [findall [dict get $drawn terminals] $bulk m1]]
 
     # Run tied tracks out to a via in the middle of each ring side
     lassign [lmap v [dict get $ring ring] {nm $v}] ox1 - ox2 -

@@ -184,7 +184,7 @@ proc winds::layout::resistor {args} {
     set box [list [expr {$left - $resistor_margin}] [expr {$bottom - $head - $resistor_margin}] \
         [expr {$left + ($segments - 1) * $pitch + $w + $resistor_margin}] \
         [expr {$top + $head + $resistor_margin}]]
-    set drawn [guardring type sg13_hv_nmos net [dict get $nets bulk] width $resistor_ring \
+    set drawn [guardring type sg13_hv_nmos net [dict get $nets bulk] width $resistor_ring active {} \
         box [urect $box]]
     set terminals [concat $terminals [dict get $drawn terminals]]
 

@@ -135,6 +135,28 @@ proc winds::layout::row_plan {params} {
         sdorder $sdorder gateorder $gateorder sdstraps $sdstraps]
 }
 
+# Diffusion and extent of a planned row, absolute nm
+proc winds::layout::row_extent {plan} {
+    variable rule
+    dict with plan {}
+    set cont [dict get $rule cont]
+    set pitch [dict get $rule track_pitch]
+    set half [expr {[dict get $rule track] / 2}]
+    set count [llength $letters]
+    set width [expr {2 * [dict get $rule diff_cont] + $cont + $count * ($cont + 2 * [dict get $rule cont_gate] + $l)}]
+    set top [expr {$w + [llength $sdorder] * $pitch + $half}]
+    set bottom [expr {-[dict get $rule pcont_diff] - $cont - [dict get $rule poly_cont]}]
+    if {[llength $gateorder]} {
+        set bottom [expr {$bottom - 490 - ([llength $gateorder] - 1) * $pitch - $half}]
+    }
+    if {$flip} {
+        lassign [list [expr {$w - $top}] [expr {$w - $bottom}]] bottom top
+    }
+    return [dict create \
+        diff [list $x $y [expr {$x + $width}] [expr {$y + $w}]] \
+        bbox [list [expr {$x - $reach}] [expr {$y + $bottom}] [expr {$x + $width + $reach}] [expr {$y + $top}]]]
+}
+
 # Draw a row and return its terminals
 proc winds::layout::row {args} {
     variable rule
@@ -246,10 +268,58 @@ proc winds::layout::row {args} {
     if {[llength $gateorder]} {
         set bottom [expr {$gatebottom - $half}]
     }
-    set bbox [urect [place $left $bottom $right $top]]
-    set diff [urect [place 0 0 $width $w]]
+    set bbox [place $left $bottom $right $top]
+    set diff [place 0 0 $width $w]
     set frame {dx 0 dy 0 flip 0 height 0}
+    set extent [row_extent $plan]
+    if {$bbox ne [dict get $extent bbox] || $diff ne [dict get $extent diff]} {
+        error "winds::layout::row: drew $bbox and $diff nm, planned [dict values $extent]"
+    }
+    set bbox [urect $bbox]
+    set diff [urect $diff]
     return [dict create terminals $terminals bbox $bbox diff $diff \
         pitch [um [expr {$l + 2 * $gap + $cont}]] sdnets $sdorder gatenets $gateorder \
         positions [lmap entry $pos {lindex $entry 1}]]
+}
+
+# Two rows whose source and drain tracks face each other over a tie strip,
+# the upper row flipped. Ties between the rows keep every part of both
+# diffusions within reach of a tie (rules LU.a and LU.b). The strip stands
+# 0.19 um clear of the innermost via pads of both rows.
+proc winds::layout::rows_plan {lower upper} {
+    variable rule
+    set low [row_plan $lower]
+    set pitch [dict get $rule track_pitch]
+    set half [expr {[dict get $rule track] / 2}]
+    set tap [dict get $rule tap_width]
+    set tracks [expr {[llength [dict get $low sdorder]] * $pitch + $half}]
+    set clear 190
+    set w [dict get $low w]
+    set y [dict get $low y]
+    set upper_y [expr {$y + $w + 2 * ($tracks + $clear) + $tap}]
+    dict set upper y [um $upper_y]
+    dict set upper flip 1
+    set high [row_plan $upper]
+    if {[llength [dict get $high sdorder]] != [llength [dict get $low sdorder]]} {
+        error "winds::layout::rows_plan: both rows must hold as many source and drain tracks"
+    }
+    set lext [row_extent $low]
+    set hext [row_extent $high]
+    lassign [dict get $lext bbox] x1 - x2 -
+    set strip_y [expr {$y + $w + $tracks + $clear}]
+    return [dict create lower $lower upper $upper \
+        strip [list $x1 $strip_y $x2 [expr {$strip_y + $tap}]] \
+        active [list [dict get $lext diff] [dict get $hext diff]] \
+        bbox [bounds [list [dict get $lext bbox] [dict get $hext bbox]]]]
+}
+
+# Draw a tie strip on the bulk net and return its Metal1 terminal
+proc winds::layout::tie_strip {dev net rect} {
+    variable rule
+    lassign $rect x1 y1 x2 y2
+    set enc [dict get $rule diff_cont]
+    paintabs [dict get $dev tap] {*}$rect
+    paintabs [dict get $dev tapc] [expr {$x1 + $enc}] [expr {$y1 + $enc}] [expr {$x2 - $enc}] [expr {$y2 - $enc}]
+    paintabs m1 {*}$rect
+    return [list $net m1 [urect $rect]]
 }
