@@ -6,7 +6,7 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
 CELLS := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
-RINGED := winds_pair_test winds_guardring_test winds_limits_test winds_mirror_test
+RINGED := winds_pair_test winds_guardring_test winds_limits_test winds_mirror_test winds_latchup_test
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LIBRARY := $(wildcard winds/*.tcl winds/*/*.tcl)
 

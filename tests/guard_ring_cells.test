@@ -5,7 +5,7 @@ tcltest::configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools guard_ring.tcl]
 
-foreach cell {winds_pair_test winds_guardring_test winds_limits_test winds_mirror_test} {
+foreach cell {winds_pair_test winds_guardring_test winds_limits_test winds_mirror_test winds_latchup_test} {
     tcltest::test ring-cell-$cell "every gate of $cell sits in a closed ring of its kind, checked in under 10 s" -body {
         set path build/mag/$cell.mag
         set script cells/$cell.tcl

@@ -116,9 +116,9 @@ proc winds::layout::tie_check {who type box active ties hint} {
         return $reach
     }
     if {$type eq "sg13_hv_pmos"} {
-        set text "rule LU.a: P+ active in the n-well at ([um [expr {round([lindex $point 0])}]], [um [expr {round([lindex $point 1])}]]) would lie [format %.3f [expr {$reach / 1000.0}]] um from the nearest n+ well tie, above the limit of 20 um"
+        set text "rule LU.a: P+ active in the n-well at ([um [expr {round([lindex $point 0])}]], [um [expr {round([lindex $point 1])}]]) um would lie [format %.3f [expr {$reach / 1000.0}]] um from the nearest n+ well tie, above the limit of 20 um"
     } else {
-        set text "rule LU.b: N+ active at ([um [expr {round([lindex $point 0])}]], [um [expr {round([lindex $point 1])}]]) would lie [format %.3f [expr {$reach / 1000.0}]] um from the nearest p+ substrate tie, above the limit of 20 um"
+        set text "rule LU.b: N+ active at ([um [expr {round([lindex $point 0])}]], [um [expr {round([lindex $point 1])}]]) um would lie [format %.3f [expr {$reach / 1000.0}]] um from the nearest p+ substrate tie, above the limit of 20 um"
     }
     fail $who "$text; $hint"
 }

@@ -152,3 +152,11 @@ proc winds::layout::ringed_mirror {args} {
     }
     inring $who mirror {type w l fingers ratio rows dummies nets bulk y} $tie $args
 }
+
+# Check a ringed mirror and return its plan, with the largest tie distance
+proc winds::layout::ringed_mirror_plan {args} {
+    if {[llength $args] == 1} {
+        set args [lindex $args 0]
+    }
+    inring_plan winds::layout::ringed_mirror mirror {type w l fingers ratio rows dummies nets bulk y} $args
+}

@@ -125,9 +125,16 @@ proc winds::layout::ringed {args} {
     inring winds::layout::ringed pair {type w l fingers rows dummies nets bulk y} {} $args
 }
 
-# Draw a primitive inside a guard ring on its bulk net, tying its dummy gates
-# and the Metal2 tracks of the nets in tie to the ring
-proc winds::layout::inring {who kind keys tie params} {
+# Check a ringed pair and return its plan, with the largest tie distance
+proc winds::layout::ringed_plan {args} {
+    if {[llength $args] == 1} {
+        set args [lindex $args 0]
+    }
+    inring_plan winds::layout::ringed pair {type w l fingers rows dummies nets bulk y} $args
+}
+
+# Check a primitive and its guard ring before drawing either
+proc winds::layout::inring_plan {who kind keys params} {
     if {[dict exists $params x]} {
         fail $who "x = '[dict get $params x]' is not taken; [namespace tail $who] places the $kind from left, the outer left edge of its ring"
     }
@@ -137,7 +144,6 @@ proc winds::layout::inring {who kind keys tie params} {
     set left [param $who $params left -default 0 -grid 1]
     set inner [dict remove $params margin width left]
 
-    # Check the primitive and the ring before drawing either
     set plan [${kind}_plan $inner]
     set ringparams [dict create type [dict get $inner type] box {0 0 1 1} active {}]
     if {[dict exists $params width]} {
@@ -145,32 +151,40 @@ proc winds::layout::inring {who kind keys tie params} {
     }
     set width [um [dict get [guardring_plan $ringparams] width]]
 
+    # Place the primitive inside the ring and its well
     set well [expr {[dict get $inner type] eq "sg13_hv_pmos" ? 0.62 : 0.0}]
-    set bulk [dict get $plan bulk]
     dict set inner x [um [nm [expr {$left + $well + $width + $margin + [dict get $plan reach]}]]]
     set plan [${kind}_plan $inner]
     set box [grow [urect [dict get $plan bbox]] $margin]
-    set active [lmap rect [dict get $plan active] {urect $rect}]
-    set ties [lmap rect [dict get $plan strips] {urect $rect}]
     set rows [dict get $plan rows]
-    tie_check $who [dict get $inner type] [lmap v $box {nm $v}] [dict get $plan active] [dict get $plan strips] \
-        [expr {$rows == 1 ? "take a smaller w or margin, or two rows, which hold a tie strip between them" : "take a smaller w or margin"}]
+    set reach [tie_check $who [dict get $inner type] [lmap v $box {nm $v}] [dict get $plan active] \
+        [dict get $plan strips] [expr {$rows == 1 \
+            ? "take a smaller w or margin, or two rows, which hold a tie strip between them" \
+            : "take a smaller w or margin"}]]
     dict set ringparams box $box
-    dict set ringparams active $active
-    dict set ringparams ties $ties
-    dict set ringparams net $bulk
+    dict set ringparams active [lmap rect [dict get $plan active] {urect $rect}]
+    dict set ringparams ties [lmap rect [dict get $plan strips] {urect $rect}]
+    dict set ringparams net [dict get $plan bulk]
     guardring_plan $ringparams
+    return [dict create inner $inner plan $plan ring $ringparams reach [um [expr {round($reach)}]]]
+}
 
+# Draw a primitive inside a guard ring on its bulk net, tying its dummy gates
+# and the Metal2 tracks of the nets in tie to the ring
+proc winds::layout::inring {who kind keys tie params} {
+    set checked [inring_plan $who $kind $keys $params]
+    dict with checked {}
+    set bulk [dict get $plan bulk]
     set drawn [$kind $inner]
     if {[lmap v [dict get $drawn bbox] {nm $v}] ne [dict get $plan bbox]} {
         error "$who: drew the $kind over [dict get $drawn bbox] um, planned [urect [dict get $plan bbox]]"
     }
-    set ring [guardring type [dict get $inner type] width $width net $bulk box $box \
-        active $active ties $ties taps [findall [dict get $drawn terminals] $bulk m1]]
+    set width [dict get [guardring_plan $ring] width]
+    set ring [guardring [dict merge $ring [dict create taps [findall [dict get $drawn terminals] $bulk m1]]]]
 
     # Run tied tracks out to a via in the middle of each ring side
     lassign [lmap v [dict get $ring ring] {nm $v}] ox1 - ox2 -
-    lassign [ring_vias $ox1 $ox2 [nm $width]] xl xr
+    lassign [ring_vias $ox1 $ox2 $width] xl xr
     foreach net $tie {
         foreach rect [findall [dict get $drawn terminals] $net m2] {
             lassign [lmap v $rect {nm $v}] x1 y1 x2 y2
