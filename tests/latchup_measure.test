@@ -127,6 +127,14 @@ tcltest::test latchup-measure-tie-in-other-well {a well tie in another n-well do
 } -result {1 {FAIL: P+ active in the n-well at (-1.000, -1.000) um but no n+ well tie with a contact}}
 
 # Nothing to measure
+tcltest::test latchup-measure-contact-touching {a contact that only touches p+ active from outside makes no tie} -body {
+    lassign [latchup [gds contact_touching]] status output
+    list $status [report $output contact_touching LU.b]
+} -result {1 {FAIL: N+ active outside an n-well but no p+ substrate tie with a contact}}
+tcltest::test latchup-measure-well-contact-outside {n+ active whose contact lies outside the n-well ties no P+} -body {
+    lassign [latchup [gds well_contact_outside]] status output
+    list $status [string match "FAIL: P+ active in the n-well*" [report $output well_contact_outside LU.a]]
+} -result {1 1}
 tcltest::test latchup-measure-no-active {Metal1 alone leaves both rules without areas} -body {
     lassign [latchup [gds metal_only]] status output
     list $status [report $output metal_only LU.b] [report $output metal_only LU.a]
@@ -155,7 +163,7 @@ tcltest::test latchup-measure-nsd-block {a shape on nSD.block 7/21, which the me
 tcltest::test latchup-measure-not-manhattan {an N+ triangle with a 45-degree side} -body {
     lassign [latchup [gds triangle]] status output
     list $status [last $output]
-} -match glob -result {2 {latchup: *triangle.gds* N+ active holds a shape that is not Manhattan near (0.000, 0.000) um}}
+} -match glob -result {2 {latchup: *triangle.gds: triangle: N+ active (Activ, pSD, NWell) is not Manhattan near (0.000, 0.000) um}}
 tcltest::test latchup-measure-nokit {a kit without a layer table} -setup {
     set env(PDK) nokit
 } -body {
@@ -163,7 +171,21 @@ tcltest::test latchup-measure-nokit {a kit without a layer table} -setup {
     list $status [last $output]
 } -cleanup {
     set env(PDK) ihp-sg13g2
-} -match glob -result {2 {latchup: no layer table for kit nokit *}}
+} -match glob -result {2 {latchup: no layer table for kit nokit*}}
+tcltest::test latchup-measure-garbled-table {a layer table that is not XML stops the run with exit 2} -setup {
+    set kit [file join $work kit]
+    file mkdir [file join $kit ihp-sg13g2 libs.tech klayout tech]
+    set channel [open [file join $kit ihp-sg13g2 libs.tech klayout tech sg13g2.lyp] w]
+    puts $channel "<layer-properties><properties><source>1/0"
+    close $channel
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $kit
+} -body {
+    lassign [latchup [gds hand]] status output
+    list $status [last $output]
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -match glob -result {2 {latchup: cannot measure: ParseError: *}}
 
 # One file, two top cells
 tcltest::test latchup-measure-two-tops {cell within passes and cell past fails, both reported} -body {

@@ -40,6 +40,8 @@ def kit_layers():
     kit = os.environ.get("PDK", "")
     if not root or not kit:
         raise Refused("PDK_ROOT and PDK must name the kit")
+    if kit != "ihp-sg13g2":
+        raise Refused("no layer table for kit %s: the rules measured here are those of ihp-sg13g2" % kit)
     path = os.path.join(root, kit, "libs.tech", "klayout", "tech", "sg13g2.lyp")
     if not os.path.isfile(path):
         raise Refused("no layer table for kit %s (%s)" % (kit, path))
@@ -60,7 +62,7 @@ def rectangles(region, what):
     boxes = []
     for polygon in region.merged().each():
         if not polygon.is_rectilinear():
-            raise Refused("%s holds a shape that is not Manhattan near (%.3f, %.3f) um"
+            raise Refused("%s is not Manhattan near (%.3f, %.3f) um"
                           % (what, polygon.bbox().left / 1000.0, polygon.bbox().bottom / 1000.0))
         for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             if not part.is_box():
@@ -169,11 +171,11 @@ def measure(path, names):
         cont = region(CONT)
         pplus = activ & psd
         nplus = activ - psd
-        where = "%s %s" % (path, top.name)
+        where = "%s: %s:" % (path, top.name)
 
         # LU.b over the one substrate
-        areas = rectangles(nplus - well, where + " N+ active")
-        ties = rectangles((pplus - well).interacting(cont), where + " substrate ties")
+        areas = rectangles(nplus - well, where + " N+ active (Activ, pSD, NWell)")
+        ties = rectangles((pplus - well).overlapping(cont - well), where + " substrate ties (Activ, pSD, NWell, Cont)")
         line, ok = rule(top.name, "LU.b", areas, ties,
                         "N+ active outside an n-well", "p+ substrate tie with a contact")
         lines.append(line)
@@ -184,8 +186,8 @@ def measure(path, names):
         bare = False
         for polygon in well.merged().each():
             inside = db.Region(polygon)
-            areas = rectangles(pplus & inside, where + " P+ active")
-            ties = rectangles((nplus & inside).interacting(cont), where + " well ties")
+            areas = rectangles(pplus & inside, where + " P+ active (Activ, pSD, NWell)")
+            ties = rectangles((nplus & inside).overlapping(cont & inside), where + " well ties (Activ, pSD, NWell, Cont)")
             if not len(areas):
                 continue
             box = polygon.bbox()
@@ -233,4 +235,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    try:
+        sys.exit(main(sys.argv))
+    except Exception as error:
+        print("latchup: cannot measure: %s: %s" % (type(error).__name__, error))
+        sys.exit(2)

@@ -95,6 +95,21 @@ def tie_without_contact(cell):
     pplus(cell, 10, 0, 11, 2)
 
 
+# Let a contact only touch the tie from outside
+def contact_touching(cell):
+    nplus(cell, 0, 0, 4, 2)
+    pplus(cell, 10, 0, 11, 2)
+    rectangle(cell, CONT, 11, 0.92, 11 + CONTACT_UM, 1.08)
+
+
+# Place the well tie's only contact outside its n-well
+def well_contact_outside(cell):
+    rectangle(cell, NWELL, -1, -1, 12, 3)
+    pplus(cell, 0, 0, 4, 2)
+    nplus(cell, 10, 0, 14, 2)
+    contact(cell, 13, 0, 14, 2)
+
+
 # Put the only well tie in another n-well
 def tie_in_other_well(cell):
     rectangle(cell, NWELL, -1, -1, 5, 3)
@@ -139,6 +154,8 @@ CASES = {
     "no_tie": no_tie,
     "tie_without_contact": tie_without_contact,
     "tie_in_other_well": tie_in_other_well,
+    "contact_touching": contact_touching,
+    "well_contact_outside": well_contact_outside,
     "metal_only": metal_only,
     "foreign_layer": foreign_layer,
     "nsd_block": nsd_block,

@@ -11,7 +11,7 @@ Every device size is written once, in the cell's schematic. A cell script reads 
 | `signoff` | the project's sign-off command, installed on the machine; only a last line of SIGNOFF PASS is signed off |
 | Magic | draws the layouts and writes GDS |
 | KLayout, netgen | DRC and LVS, run by `signoff` |
-| Python with the `klayout` module | adds EXTBlock to the GDS of every built cell; the Makefile runs `$PYTHON_EXE` |
+| Python with the `klayout` and `numpy` modules | adds EXTBlock to the GDS of every built cell and measures the latch-up tie distances; the Makefile and the tests run `$PYTHON_EXE` |
 | ngspice | simulation of the benches |
 | xschem | schematics of the larger blocks and benches |
 | tclsh 8.6, tcllib, make, git | unit tests and the build |
@@ -73,7 +73,7 @@ Gate contacts lie below the diffusion and source and drain contacts on it. Each 
 
 Draws a common-centroid differential pair with dummies at both ends of every row, routed so that the two drains carry the same wiring, and so do the two gates.
 
-Two rows are cross-coupled. The lower row repeats ABBA, and the upper row is the lower one with A and B exchanged, flipped so that the source and drain tracks of both rows meet between them. The upper row also takes its tracks in the opposite order (source, D2, D1 against source, D1, D2, and G2, G1 against G1, G2), so each drain and each gate holds one inner and one outer track, and each row ends in the drain of a different device. Metal3 columns beside the rows join the like tracks of the two rows: the source on both sides, D1 and G1 on the left, D2 and G2 on the right.
+Two rows are cross-coupled. The lower row repeats ABBA, and the upper row is the lower one with A and B exchanged, flipped so that the source and drain tracks of both rows meet between them. The upper row also takes its tracks in the opposite order (source, D2, D1 against source, D1, D2, and G2, G1 against G1, G2), so each drain and each gate holds one inner and one outer track, and each row ends in the drain of a different device. Metal3 columns beside the rows join the like tracks of the two rows: the source on both sides, D1 and G1 on the left, D2 and G2 on the right. A tie strip on the bulk net runs between the two rows' tracks, 0.32 um of p+ substrate tie (NMOS) or n+ well tie (PMOS) under Metal1 with its contacts, 0.19 um clear of the innermost via pads, so that every part of both rows lies within reach of a tie (see Latch-up ties). It is returned as a Metal1 terminal on the bulk net, and `ringed` ties it to the ring.
 
 One row repeats AABBBBAA, so it ends in sources, both drains hold as many contacts, and the dummies sit on the source. A source track lies on both sides of the two drain tracks and a bulk track on both sides of the two gate tracks, so both drains and both gates have the same neighbours, and every source and drain strap reaches the outer source track.
 
@@ -91,11 +91,11 @@ The dummy gate pads are returned as Metal1 terminals on the bulk net, for you to
 
 ### `winds::layout::ringed`
 
-Draws a pair inside its own guard ring, on the pair's bulk net, and ties the dummy gates to the ring. It takes the pair's parameters, except `x`, which it refuses, and three of its own: `left` (the outer left edge of the ring, or of the n-well around a PMOS ring), `margin` (room between the pair and the ring, 0.6 to 10 um, default 0.6) and `width` (the ring width). It returns the dictionaries of both as `pair` and `ring`.
+Draws a pair inside its own guard ring, on the pair's bulk net, and ties the dummy gates to the ring. It takes the pair's parameters, except `x`, which it refuses, and three of its own: `left` (the outer left edge of the ring, or of the n-well around a PMOS ring), `margin` (room between the pair and the ring, 0.6 to 10 um, default 0.6) and `width` (the ring width). It returns the dictionaries of both as `pair` and `ring`. `ringed_plan` checks the same parameters and returns the plan without drawing, with `reach`, the largest distance in um from any part of the pair's diffusion to a tie. A set whose reach would pass the 20 um of rules LU.a and LU.b is refused before anything is drawn (see Latch-up ties).
 
 ### `winds::layout::mirror`
 
-Draws a 1:N current mirror. The reference is diode-connected, its gate strapped to its drain by a Metal3 column, and both devices share one gate net and one source net. Fingers come in pairs around a drain, so every pair has a source on both ends and pairs of the two devices can stand side by side. The pairs are spread common-centroid. One row is a palindrome, and a device with an odd number of pairs takes its middle. Two rows hold equal halves of both devices, and the upper row is the lower one reversed and flipped, so that both rows' tracks meet between them and Metal3 columns join them (reference and source on the left, output and source on the right). Dummies stand at both ends of every row, on the source, with their gates on the bulk.
+Draws a 1:N current mirror. The reference is diode-connected, its gate strapped to its drain by a Metal3 column, and both devices share one gate net and one source net. Fingers come in pairs around a drain, so every pair has a source on both ends and pairs of the two devices can stand side by side. The pairs are spread common-centroid. One row is a palindrome, and a device with an odd number of pairs takes its middle. Two rows hold equal halves of both devices, and the upper row is the lower one reversed and flipped, so that both rows' tracks meet between them and Metal3 columns join them (reference and source on the left, output and source on the right). A tie strip on the bulk net runs between the rows, as in a two-row pair. Dummies stand at both ends of every row, on the source, with their gates on the bulk.
 
 | Parameter | Meaning | Range |
 |---|---|---|
@@ -110,7 +110,7 @@ Draws a 1:N current mirror. The reference is diode-connected, its gate strapped 
 
 One row refuses a reference and an output that would both hold an odd number of finger pairs (such as 6 fingers at 1:3), because no palindrome places them. Take a multiple of 4 fingers, or two rows.
 
-`winds::layout::ringed_mirror` draws a mirror inside its own guard ring, like `ringed` does for a pair, and takes the same `left`, `margin` and `width`. When the sources lie on the bulk net, each source track runs out over the ring on both sides and drops a via onto it. The via sits in the middle of the ring side. For a ring width that is an odd number of 5 nm grid steps the middle lies between grid points, and both vias are moved 2.5 nm towards the inside of the ring, so that the two sides stay mirror images.
+`winds::layout::ringed_mirror` draws a mirror inside its own guard ring, like `ringed` does for a pair, and takes the same `left`, `margin` and `width`. When the sources lie on the bulk net, each source track runs out over the ring on both sides and drops a via onto it. The via sits in the middle of the ring side. For a ring width that is an odd number of 5 nm grid steps the middle lies between grid points, and both vias are moved 2.5 nm towards the inside of the ring, so that the two sides stay mirror images. `ringed_mirror_plan` returns the plan and its `reach` without drawing, as `ringed_plan` does.
 
 ### `winds::layout::guardring`
 
@@ -123,8 +123,12 @@ Draws a closed ring around a box, with Metal1 over the whole ring. Around NMOS i
 | `width` | ring width, um | 0.32 to 5, default 0.35 |
 | `net` | ring net | default `VSS` (NMOS) or `VDD` (PMOS) |
 | `taps` | Metal1 rectangles inside the box to tie to the ring, such as dummy gate pads | |
+| `active` | diffusion rectangles inside the box that the ring must serve, um | default the whole box |
+| `ties` | tie strips inside the box, such as the strip between the rows of a pair, um | default none |
 
 The minimum width comes from the thick-oxide marker. The marker reaches 0.27 um past every thick-oxide diffusion (TGO.a), so over a ring that stands apart from the devices it is a band of the ring width plus 0.54 um, which must be at least 0.86 um wide (TGO.f).
+
+The ring refuses a box that would leave a part of `active` farther than 20 um from the ring or a strip in `ties` (see Latch-up ties). Without `active` the whole box counts as diffusion, so a box wider than 40 um in both directions is refused until you list what it holds. `resistor` gives `active {}`, because its box holds poly and no diffusion.
 
 ### `winds::layout::caparray`
 
@@ -179,14 +183,15 @@ The rppd bodies are found from the Magic cell's `ppolyres` tiles. The GDS cannot
 
 | Cell | Contents | Area, um2 |
 |---|---|---|
-| `winds_pair_test` | N1, the op-amp input pair at 60 um2 of gate per device (four 5 um by 3 um fingers, two rows), in a p+ ring; N2, a small NMOS pair (four 0.5 um by 0.45 um fingers, one row), in a p+ ring; P1, a PMOS pair (four 2.5 um by 1.3 um fingers, two rows) in its n-well with an n+ ring | 1293.1 |
+| `winds_pair_test` | N1, the op-amp input pair at 60 um2 of gate per device (four 5 um by 3 um fingers, two rows), in a p+ ring; N2, a small NMOS pair (four 0.5 um by 0.45 um fingers, one row), in a p+ ring; P1, a PMOS pair (four 2.5 um by 1.3 um fingers, two rows) in its n-well with an n+ ring | 1317.6 |
 | `winds_guardring_test` | one NMOS in a p+ ring and one PMOS in an n+ ring, both rings at the minimum width | 78.2 |
 | `winds_limits_test` | the generators at their limits: an NMOS pair at the minimum finger width and length and the fewest fingers of one row (four); a PMOS pair at its minimum size and the fewest fingers of two rows (two), with four dummies at each end; a row with odd end runs (DAAABBBD) in a ring of the maximum width; an empty n-well ring at the smallest box; a PMOS pair at the minimum size with the most fingers in one row (64), on a bulk net of its own; a 1:6 NMOS mirror in one row (ten 3.245 um by 3.065 um reference fingers) with its sources on a ring 0.875 um wide, which is an odd number of grid steps, at a margin of 9.435 um; L7, a capacitor array of four groups (1, 2, 2 and 4 units) at the smallest unit, 1.14 um by 1.145 um; L8, an array of two rows (2 and 4 units of 4 um by 6 um); L9, an array of two units at the longest side, 75 um by 1.14 um | 38071 |
 | `winds_caparray_test` | two groups of 10 um by 10 um cap_cmim units at 1:4 (one unit of A, four of B) in one row, BBABB, in a ring of sixteen dummy units | 5751.1 |
-| `winds_mirror_test` | NM, a 1:4 NMOS mirror at the size of the op-amp tail M5 (reference four 9.5 um by 1 um fingers, two rows), in a p+ ring; PM, a 1:2 PMOS mirror at the size of the load M3 (reference four 8.5 um by 1.2 um fingers, one row), in its n-well with an n+ ring | 1471.6 |
+| `winds_mirror_test` | NM, a 1:4 NMOS mirror at the size of the op-amp tail M5 (reference four 9.5 um by 1 um fingers, two rows), in a p+ ring; PM, a 1:2 PMOS mirror at the size of the load M3 (reference four 8.5 um by 1.2 um fingers, one row), in its n-well with an n+ ring | 1492.6 |
 | `winds_resistor_test` | the op-amp's bias trim resistor: 23 rppd segments of 2 um by 7.04 um in series, 944.74 ohm each at tt, with taps after segments 8, 9, 11 and 15, in a p+ ring | 638.0 |
+| `winds_latchup_test` | B, an NMOS pair of six 16.03 um by 6.77 um fingers a device in two rows with one dummy at each row end, in a p+ ring 1.5 um wide at a margin of 4.865 um; M, a 1:3 NMOS mirror (four 11.655 um by 6.24 um reference fingers, two rows, three dummies at each row end) with its sources on a net of their own, in a p+ ring 0.695 um wide at a margin of 6.915 um. Both sets are legal sets that a random probe drew before the tie strips, with parts of their N+ active 22.5 um and 19.6 um from a tie | 10519 |
 
-Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and the mirrors' sources lie on their rings. The array ports are `A_TOP`, `A_BOT`, `B_TOP`, `B_BOT` and the shield `VSS` in `winds_caparray_test`, and `L7_A_TOP` to `L9_A_BOT` with the shields `L7_S`, `L8_S` and `L9_S` in `winds_limits_test`. An array's units are named by group in the schematic (`XCA1`, `XCB1` to `XCB4`, and `XCDUM1` to `XCDUM16` for the dummies), and `winds::netlist::capunits` reads the unit size, the counts and the nets from those names.
+Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and these mirrors' sources lie on their rings. In `winds_latchup_test` the pair ports are `B_D1` to `B_S`, the mirror ports `M_REF`, `M_OUT` and `M_S` (its sources), and both rings are `VSS`. The array ports are `A_TOP`, `A_BOT`, `B_TOP`, `B_BOT` and the shield `VSS` in `winds_caparray_test`, and `L7_A_TOP` to `L9_A_BOT` with the shields `L7_S`, `L8_S` and `L9_S` in `winds_limits_test`. An array's units are named by group in the schematic (`XCA1`, `XCB1` to `XCB4`, and `XCDUM1` to `XCDUM16` for the dummies), and `winds::netlist::capunits` reads the unit size, the counts and the nets from those names.
 
 `winds_resistor_test` is sized for the bias resistor of the op-amp's trim, R(code) = R0 + code RLSB, which `docs/sizing.md` sets to 15.12 kohm at code 8, so RLSB = 0.9448 kohm and R0 = 8 RLSB. Every segment is one RLSB, and its length is solved from the formula at a width of 2 um, which is chosen for matching. Its ports are Metal2 pads on the chain:
 
@@ -278,6 +283,62 @@ make ring     # checks winds_pair_test, winds_guardring_test, winds_limits_test 
 
 `tests/guard_ring_cells.test` runs the same check on the four cells in `make test`. Each cell takes under 0.6 s, the limits cell being the slowest. The planted fault `ring_cut` in `signoff/primitives.toml` opens every ring that `winds::layout::guardring` draws (`tests/faults/ring_cut.patch`), remakes the layouts, and expects `make ring` to fail with `ring open`. In the last run of `signoff run signoff/primitives.toml --only faults` it reported one open ring around each of the twelve structures of the four cells.
 
+## Latch-up ties
+
+Rule LU.b of the kit requires every part of N+ active outside an n-well to lie within 20 um of a p+ substrate tie, and LU.a requires the same of P+ active in an n-well and an n+ well tie. The generators place their ties so that a call either meets both rules or is refused before anything is drawn.
+
+A ring's sides run the whole length of its box, and a two-row pair or mirror holds a tie strip between its rows that spans both rows. The distance of a point of a row to a tie is then the lesser of its distance across to the ring's left or right side and its distance up or down to the nearest of the ring's lower side, the strip and the ring's upper side. `winds::layout::tie_reach` takes the largest such distance over every row, which is exact for these ties, and `ringed`, `ringed_mirror` and `guardring` refuse a call that would pass 20 um. The refusal names the rule, the point, the distance and what to change, for example:
+
+    winds::layout::ringed: rule LU.a: P+ active in the n-well at (87.450, 16.098) um would lie 21.363 um from the nearest n+ well tie, above the limit of 20 um; take a smaller w or margin
+
+For rows longer than about 40 um the ring's sides are too far away to help, and the limit becomes one on the finger width and the margin. Below a row's diffusion the ring lies 1.05 um, 0.6 um for each further gate track and the margin away. Above it the ring lies 0.6 um for each source and drain track, 0.15 um and the margin away, and the strip of two rows 2.14 um away. The middle of a finger reaches half the sum of the finger width and both distances, which gives these ranges:
+
+| Generator | One row | Two rows |
+|---|---|---|
+| `ringed` | w + 2 margin at most 34.6 um | w + margin at most 36.21 um |
+| `ringed_mirror` | w + 2 margin at most 37.0 um | w + margin at most 36.81 um |
+
+A shorter row is also served by the ring's sides, so `ringed` takes w = 50 um in one row of eight 1 um fingers (13.17 um). `tests/latchup_ties.test` holds each of these limits and a case 5 nm past it.
+
+### The own measurement
+
+`tools/latchup.py FILE.gds ...` measures both rules on the finished GDS, apart from the generators' plan. It reads Activ, pSD, NWell and Cont. N+ active is Activ without pSD, and a substrate tie is Activ with pSD outside the n-well that holds a contact. For LU.a it takes each n-well on its own, with the P+ active in it and the n+ ties in the same well whose contacts lie inside it. It then finds the point of the active farthest from every tie by branch and bound: a rectangle whose centre lies at distance d holds no point farther than d plus half its diagonal, so rectangles that cannot beat the best centre found are dropped and the rest are halved, down to 1 nm. The figure is the distance of a real point of the active, at most 1 nm short of the largest, and it passes up to 20.000 um. Distances are straight lines, which inside the rectangular wells of these cells is the distance within the well that the rule means.
+
+For each top cell the script prints one line per rule:
+
+    winds_pair_test LU.b distance_um = 4.695 at (13.341, 12.155) limit 20.0 ok
+    winds_caparray_test LU.a none (no P+ active in an n-well)
+
+It exits with 0 when every rule holds, 1 when a distance passes 20 um or active has no tie at all, and 2 when it cannot measure. It refuses a layer that is not in the kit's layer table, a layer that changes what is a well or an implant and is not modelled (nSD.block, PWell.block, DigiSub, nBuLay), a shape on a measured layer that is not Manhattan, and a file it cannot read. A tie counts whole once it holds one contact. How far tie active may run past its contacts is rule LU.d1, which the script does not measure.
+
+The kit's KLayout deck checks LU.b on whole shapes. It keeps an N+ shape when any part of it touches the enlarged ties, so a large shape that lies partly farther than 20 um passes. The own script measures every part, and `make test` runs it on every built cell through `tests/latchup_cells.test`, after sign-off.
+
+| Cell | LU.b before, um | LU.b after, um | LU.a before, um | LU.a after, um |
+|---|---|---|---|---|
+| `winds_pair_test` | 7.249 | 4.695 | 4.749 | 3.445 |
+| `winds_mirror_test` | 10.529 | 6.645 | 6.350 | 6.350 |
+| `winds_limits_test` | 12.557 | 12.557 | 3.449 | 3.449 |
+| `winds_guardring_test` | 1.165 | 1.165 | 1.165 | 1.165 |
+| `winds_latchup_test` | 22.545 (planned, without the strip) | 12.342 | none | none |
+| `winds_caparray_test` | none | none | none | none |
+| `winds_resistor_test` | none | none | none | none |
+
+The before figures are the script's on the cells built at commit 9779aee, before the strips, and the after figures are those of `tests/latchup_cells.test` in the run of this change. `winds_latchup_test` did not exist before. Its figure without the strip is the plan's, which `tests/latchup_ties.test` holds. The largest distance in `winds_limits_test` is that of L6, a one-row mirror at a margin of 9.435 um, and in `winds_mirror_test` that of PM, a one-row mirror.
+
+`tests/latchup_measure.test` compares the script with a hand calculation: an N+ square from (0, 0) to (4, 4) um and a tie from (10, 10) to (11, 11) um are sqrt(10^2 + 10^2) = 14.142 um apart at the square's far corner, and the script gives 14.141 um. `tests/latchup_plan.test` draws seven ringed sets in Magic and compares the planned distance with the measured one:
+
+| Set | Hand calculation, um | Planned, um | Measured, um |
+|---|---|---|---|
+| pair B, two rows, w 16.03, margin 4.865 | (16.03 + 1.65 + 4.865 + 2.14) / 2 = 12.3425 | 12.343 | 12.342 |
+| mirror M, two rows, w 11.655, margin 6.915 | (11.655 + 1.05 + 6.915 + 2.14) / 2 = 10.880 | 10.880 | 10.880 |
+| NMOS pair, one row of 64 fingers, w 20, margin 3 | (20 + 2.85 + 2.55 + 2 x 3) / 2 = 15.700 | 15.700 | 15.700 |
+| PMOS pair, two rows of 64 fingers, w 30, margin 2 | (30 + 1.65 + 2 + 2.14) / 2 = 17.895 | 17.895 | 17.895 |
+| NMOS pair, one row of eight fingers, w 50 | half the inner width, 12.57 + 0.6 = 13.170 | 13.170 | 13.170 |
+| NMOS mirror, one row, w 30, margin 1 | (30 + 2.05 + 2.95) / 2 = 17.500 | 17.500 | 17.500 |
+| NMOS pair, two rows, w 35.61, margin 0.6 | (35.61 + 2.25 + 2.14) / 2 = 20.000 | 20.000 | 20.000 |
+
+The figures are those of the run of this change.
+
 ## Hand sizing
 
 `winds::sizing` (`winds/sizing.tcl`) sizes the two-stage Miller op-amp by the nine square-law steps of section III of "Design of Miller Compensated Two-Stage Operational Amplifier for Data Converter Applications" and the constant-gm bias of its section IV, with an offset step, the replica bias of the nulling device and a current table at every corner added. It runs in plain tclsh. The own design's targets and choices (Cc, lengths, margins) are in `winds/opamp_inputs.tcl`, and its process parameters in `winds/process.tcl`, which `tools/process_params.tcl` extracts from the kit's models with ngspice.
@@ -305,7 +366,11 @@ The tests that draw in Magic run their scripts through `tests/magic.tcl`, which 
 | `tests/extblock.test` | the EXTBlock step on cells drawn in Magic: a resistor (enclosure and a second pass), two resistors, a ring alone and an rsil (both left byte for byte), an rhigh (refused), and missing, garbled, truncated, empty and mismatched files |
 | `tests/ring_widths.test` | the ring vias of `ringed_mirror` against a hand calculation and at every ring width from 0.32 to 5 um, and `ringed` and `ringed_mirror` drawn in Magic at every ring width from 0.320 to 1.000 um in 5 nm steps, NMOS and PMOS, one and two rows (1096 cells), each clean in Magic's own DRC |
 | `tests/guard_ring.test` | the guard-ring check on small hand-written cells (closed rings, a one-step gap, a Metal1 bridge, a corner touch, the wrong kind, a device outside, two rings in both orders, a ring without contacts, a missing contact on each side in both orders, corner and edge contacts, a figure-eight ring, refused files) and on a ring drawn in Magic as drawn, with a 5 nm slot and without its left contacts |
-| `tests/guard_ring_cells.test` | the guard-ring check on `winds_pair_test`, `winds_guardring_test`, `winds_limits_test` and `winds_mirror_test` |
+| `tests/guard_ring_cells.test` | the guard-ring check on `winds_pair_test`, `winds_guardring_test`, `winds_limits_test`, `winds_mirror_test` and `winds_latchup_test` |
+| `tests/latchup_measure.test` | the latch-up measurement on small drawn cells: a hand calculation, LU.a and LU.b 5 nm inside and past 20 um, two N+ areas at unequal distances in both orders and both places, no tie, a tie without a contact, a contact that only touches the tie, a well tie in another well or with its contact outside the well, no active, two top cells, and a missing file, a text file, an unknown, an unmodelled and a non-Manhattan layer, a wrong kit and a garbled layer table, each of which must fail |
+| `tests/latchup_ties.test` | the planned tie distance against hand calculations (two rectangles in both orders, strips that span a row or not, in both orders), the ring's `active` and `ties` just inside and past 20 um and garbled, the probe's sets A (refused), B and M with their distances before and after the strip, and every w and margin limit of the ringed pair and mirror with a case 5 nm past it |
+| `tests/latchup_plan.test` | seven ringed sets drawn in Magic, each clean in Magic's own DRC and measured by the own script within 5 nm of its plan |
+| `tests/latchup_cells.test` | the own latch-up measurement on every built cell, which must hold 20 um for LU.a and LU.b |
 | `tests/mirror_bench.test` | the `mirror` bench on the schematic, with each output resized against a hand calculation |
 | `tests/caparray_params.test` | the array's unit size against MIM.a, MIM.f and the largest side, its groups, rows and nets just past each limit and garbled, the common centroid and nesting of every legal pair of counts up to 16 and of some sets of three and four groups (no riser crosses another group's bus), and the bus order in both orders of the groups |
 | `tests/caparray_draw.test` | 45 arrays drawn in Magic, nine unit sizes from 1.14 um to 75 um by five group sets, each clean in Magic's own DRC, and a control of two units below the MIM space that Magic's DRC must flag |

@@ -69,7 +69,17 @@ A probe of 16 random legal `ringed_mirror` sets, a sweep of ring widths and a pr
 | Doubled parameter | A parameter given twice was taken silently, the last one winning. | `known` refuses it in every generator and inside `nets`. `tests/params_repeat.test` gives each of `row`, `pair`, `ringed`, `mirror`, `ringed_mirror` and `guardring` a length twice in both orders of two values and once with one value twice, and doubles a pair net, a mirror net, a row device letter and a row device terminal. | covered |
 | Exponent form | `w 5e0` passed as 5, so a typo such as `5e1` drew 50 um. | `tests/params_repeat.test` refuses `5e0`, `5e1`, `0.5E+1` and `5.0e-1` in every generator, and a ring box with `1e0`. `number-decimal-forms` in `tests/layout_params.test` still takes `.45` and `1.`. | covered |
 | Ring without contacts | The guard-ring check passed a closed ring of tie diffusion under Metal1 that held no contact, which ties nothing. | The check finds the hole around each enclosed gate and needs a tie contact on each of its four sides, one that faces the hole across ring material alone. `tests/guard_ring.test` fails a ring without contacts (`ring-no-contacts`, and `ring-no-contacts-command` through the command line), a ring missing the contacts of one side, each side in turn and in both file orders (`ring-missing-left` to `ring-missing-top-reversed`), an n+ ring missing its bottom contacts, corner contacts only, contacts one step inside the inner edge, a figure-eight ring whose middle bar has no contact (both orders), and the generator's ring drawn in Magic with its left contacts replaced by diffusion (`ring-drawn-no-left-contact`). The generator's ring as drawn, and all four built cells, pass. `make ring` now checks all four cells, and `[[fault]] ring_cut` stops the right side 0.5 um short (1 um emptied the smallest ring of `winds_limits_test`) and reported one open ring around each of the twelve structures. | covered |
-| Latch-up of a mirror | One probe set reached 19.6 um from a part of its N+ active to the nearest p+ tie, close to the 20 um of rule LU.b: `type sg13_hv_nmos w 11.655 l 6.24 fingers 4 ratio 3 rows 2 dummies 3 nets {ref M_REF out M_OUT s M_S} margin 6.915 width 0.695`. | The own LU measurement is not written yet. The set is kept in the reason of `winds:check:lu_b` so that it becomes one of that measurement's cases. | not built yet (`winds:check:lu_b`) |
+| Latch-up of a mirror | One probe set reached 19.6 um from a part of its N+ active to the nearest p+ tie, close to the 20 um of rule LU.b: `type sg13_hv_nmos w 11.655 l 6.24 fingers 4 ratio 3 rows 2 dummies 3 nets {ref M_REF out M_OUT s M_S} margin 6.915 width 0.695`. | The set is M of `winds_latchup_test`, which now holds a tie strip between its rows. `ties-set-m-before` in `tests/latchup_ties.test` gives the planned 19.620 um without the strip and `ties-set-m` 10.880 um with it, and `tests/latchup_plan.test` and `tests/latchup_cells.test` measure the drawn set with the own script (see Latch-up ties). | covered |
+
+## Latch-up ties
+
+A probe of twenty random legal `ringed` pairs found two sets that broke the latch-up rules: set A (PMOS, w 35.32, l 19.675, fingers 4, rows 2, dummies 2, ring width 0.745, margin 3.615) failed LU.a on the kit's deck at 40.6 um, and set B (NMOS, w 16.03, l 6.77, fingers 6, rows 2, dummies 1, ring width 1.5, margin 4.865) reached 22.6 um, which the kit's deck cannot see because it checks LU.b on whole shapes.
+
+| Part | What could go wrong | Test or run | State |
+|---|---|---|---|
+| Own measurement | The kit's deck passes an N+ shape that lies partly farther than 20 um from a tie. | `tools/latchup.py` measures every part of the active, LU.a and LU.b. `tests/latchup_measure.test` holds a hand calculation (14.142 um by hand, 14.141 um measured), 5 nm inside and past 20 um for both rules, two areas at unequal distances in both orders, ties without or with a mere touching contact, a tie in another well, and missing, unreadable, unknown, unmodelled and non-Manhattan input, a wrong kit and a garbled layer table. `tests/latchup_cells.test` runs it on every built cell in `make test` after sign-off. | covered |
+| Ties between rows | A two-row pair or mirror leaves the inner edge of each row a whole row and its tracks away from the far ring side. | `pair` and `mirror` place a tie strip between the rows' tracks, and `ringed` ties it to the ring. Set B is B of `winds_latchup_test`, at 12.342 um measured against 22.545 um planned without the strip (`ties-set-b`, `ties-set-b-before`), clean in sign-off's DRC and LVS. | covered |
+| Ties that cannot reach | A wide finger or a wide margin puts the middle of a finger more than 20 um from both ring sides, and no tie fits inside a finger. | `ringed`, `ringed_mirror` and `guardring` refuse such a call before drawing, naming the rule, the distance and the parameters to change. Set A is refused at 21.363 um (`ties-set-a`, `ties-set-a-draw`). The README gives the ranges of w and margin, and `tests/latchup_ties.test` holds each with a case 5 nm past it. `tests/latchup_plan.test` draws seven sets, the limit case of 20.000 um among them, and finds the measured distance within 5 nm of the plan. | covered |
 
 ## Capacitor array
 
