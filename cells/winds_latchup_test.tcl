@@ -18,9 +18,8 @@ set left [expr {[lindex [dict get $both ring bbox] 2] + $gap}]
 set first [dict get $both ring]
 
 # Mirror M
-set unit [winds::netlist::fingers $schematic XMR]
-set scaled [winds::netlist::fingers $schematic XMA]
-set ratio [expr {[dict get $scaled fingers] / [dict get $unit fingers]}]
+set unit [winds::netlist::mirror $schematic XMR XMA]
+set ratio [dict get $unit ratio]
 set both [winds::layout::ringed_mirror type [dict get $unit model] w [dict get $unit w] \
     l [dict get $unit l] fingers [dict get $unit fingers] ratio $ratio rows 2 dummies 3 \
     nets {ref M_REF out M_OUT s M_S} left $left margin 6.915 width 0.695]

@@ -46,9 +46,8 @@ winds::layout::pin L4_W m1 [winds::layout::find [dict get $ring terminals] L4_W 
 set left [expr {[lindex [dict get $ring bbox] 2] + $gap}]
 
 # Mirror with its sources on a ring of an odd number of grid steps
-set unit [winds::netlist::fingers $schematic XL6R]
-set scaled [winds::netlist::fingers $schematic XL6A]
-set ratio [expr {[dict get $scaled fingers] / [dict get $unit fingers]}]
+set unit [winds::netlist::mirror $schematic XL6R XL6A]
+set ratio [dict get $unit ratio]
 set both [winds::layout::ringed_mirror type [dict get $unit model] w [dict get $unit w] \
     l [dict get $unit l] fingers [dict get $unit fingers] ratio $ratio rows 1 dummies 1 \
     nets {ref L6_REF out L6_OUT s VSS} left $left margin 9.435 width 0.875]

@@ -15,17 +15,8 @@ set mirrors {
 set left 0.0
 foreach {name choice} $mirrors {
     dict with choice {}
-    set unit [winds::netlist::fingers $schematic $reference]
-    set scaled [winds::netlist::fingers $schematic $output]
-    foreach key {model w l} {
-        if {[dict get $unit $key] ne [dict get $scaled $key]} {
-            error "winds_mirror_test: $reference and $output differ in $key"
-        }
-    }
-    set ratio [expr {[dict get $scaled fingers] / [dict get $unit fingers]}]
-    if {$ratio * [dict get $unit fingers] != [dict get $scaled fingers]} {
-        error "winds_mirror_test: $output is not a whole multiple of $reference"
-    }
+    set unit [winds::netlist::mirror $schematic $reference $output]
+    set ratio [dict get $unit ratio]
     set prefix [string index $name 0]
     set nets [dict create ref ${prefix}REF out ${prefix}OUT s $supply]
     set both [winds::layout::ringed_mirror type [dict get $unit model] w [dict get $unit w] \

@@ -45,6 +45,36 @@ tcltest::test netlist-no-file {a schematic that is not there} -body {
     winds::netlist::read [file join $root tests cases absent.spice]
 } -returnCodes error -match glob -result {winds::netlist: cannot read schematic *absent.spice}
 
+# Mirror unit and ratio
+set mirrors [winds::netlist::read [file join $root tests cases mirror_sample.spice]]
+tcltest::test netlist-mirror {a 1:3 mirror} -body {
+    winds::netlist::mirror $mirrors XR XA
+} -result {model sg13_hv_nmos w 5 l 2 fingers 2 ratio 3}
+tcltest::test netlist-mirror-equal {a 1:1 mirror} -body {
+    dict get [winds::netlist::mirror $mirrors XR XEQ] ratio
+} -result 1
+tcltest::test netlist-mirror-width {an output finger 5 nm wider} -body {
+    winds::netlist::mirror $mirrors XR XW
+} -returnCodes error -result {winds::netlist: XR and XW differ in w (5 and 5.005)}
+tcltest::test netlist-mirror-width-swapped {the wider finger as the reference} -body {
+    winds::netlist::mirror $mirrors XW XR
+} -returnCodes error -result {winds::netlist: XW and XR differ in w (5.005 and 5)}
+tcltest::test netlist-mirror-length {an output 5 nm longer} -body {
+    winds::netlist::mirror $mirrors XR XL
+} -returnCodes error -result {winds::netlist: XR and XL differ in l (2 and 2.005)}
+tcltest::test netlist-mirror-model {an output of the other type} -body {
+    winds::netlist::mirror $mirrors XR XP
+} -returnCodes error -result {winds::netlist: XR and XP differ in model (sg13_hv_nmos and sg13_hv_pmos)}
+tcltest::test netlist-mirror-odd {five fingers over two} -body {
+    winds::netlist::mirror $mirrors XR XODD
+} -returnCodes error -result {winds::netlist: XODD has 5 fingers, not a whole multiple of the 2 of XR}
+tcltest::test netlist-mirror-fewer {an output with fewer fingers than the reference} -body {
+    winds::netlist::mirror $mirrors XR XONE
+} -returnCodes error -result {winds::netlist: XONE has 1 fingers, not a whole multiple of the 2 of XR}
+tcltest::test netlist-mirror-missing {an output that is not there} -body {
+    winds::netlist::mirror $mirrors XR XNONE
+} -returnCodes error -result {winds::netlist: no instance XNONE in the schematic}
+
 # Capacitor array units
 set units [winds::netlist::read [file join $root tests cases capunits_sample.spice]]
 tcltest::test netlist-capunits {groups, plates and dummies of an array} -body {

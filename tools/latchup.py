@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Latch-up tie distances, rules LU.a and LU.b
 
-import math
 import os
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -118,14 +117,8 @@ def farthest(areas, ties):
     return best, where
 
 
-# Report one rule, measuring it unless a result is given
-def rule(cell, name, areas, ties, what, tie_what, result=None):
-    if result is None:
-        if not len(areas):
-            return "%s %s none (no %s)" % (cell, name, what), True
-        if not len(ties):
-            return "%s %s FAIL: %s but no %s" % (cell, name, what, tie_what), False
-        result = farthest(areas, ties)
+# Report one rule's largest distance
+def report(cell, name, result):
     value, (x, y) = result
     um = value / 1000.0
     verdict = "ok" if um <= LIMIT_UM + 1e-9 else "FAIL"
@@ -176,10 +169,15 @@ def measure(path, names):
         # LU.b over the one substrate
         areas = rectangles(nplus - well, where + " N+ active (Activ, pSD, NWell)")
         ties = rectangles((pplus - well).overlapping(cont - well), where + " substrate ties (Activ, pSD, NWell, Cont)")
-        line, ok = rule(top.name, "LU.b", areas, ties,
-                        "N+ active outside an n-well", "p+ substrate tie with a contact")
-        lines.append(line)
-        good = good and ok
+        if not len(areas):
+            lines.append("%s LU.b none (no N+ active outside an n-well)" % top.name)
+        elif not len(ties):
+            lines.append("%s LU.b FAIL: N+ active outside an n-well but no p+ substrate tie with a contact" % top.name)
+            good = False
+        else:
+            line, ok = report(top.name, "LU.b", farthest(areas, ties))
+            lines.append(line)
+            good = good and ok
 
         # LU.a within each n-well
         worst = None
@@ -200,7 +198,7 @@ def measure(path, names):
             if worst is None or value > worst[0]:
                 worst = (value, point)
         if worst is not None:
-            line, ok = rule(top.name, "LU.a", None, None, None, None, worst)
+            line, ok = report(top.name, "LU.a", worst)
             lines.append(line)
             good = good and ok
         elif not bare:

@@ -118,6 +118,23 @@ proc winds::netlist::fingers {devices name} {
         w [format %.6g $w] l [format %.6g $l] fingers $ng]
 }
 
+# Unit size and ratio of a mirror from its reference and output instances
+proc winds::netlist::mirror {devices reference output} {
+    set unit [fingers $devices $reference]
+    set scaled [fingers $devices $output]
+    foreach key {model w l} {
+        if {[dict get $unit $key] ne [dict get $scaled $key]} {
+            fail "$reference and $output differ in $key ([dict get $unit $key] and [dict get $scaled $key])"
+        }
+    }
+    set count [dict get $unit fingers]
+    set ratio [expr {[dict get $scaled fingers] / $count}]
+    if {$ratio < 1 || $ratio * $count != [dict get $scaled fingers]} {
+        fail "$output has [dict get $scaled fingers] fingers, not a whole multiple of the $count of $reference"
+    }
+    return [dict merge $unit [dict create ratio $ratio]]
+}
+
 # Capacitor array units of one prefix: XprefixG1, XprefixG2 for group G and
 # XprefixDUM1 for dummies, all cap_cmim of one size
 proc winds::netlist::capunits {devices prefix} {

@@ -166,7 +166,7 @@ proc winds::layout::inring_plan {who kind keys params} {
     dict set ringparams ties [lmap rect [dict get $plan strips] {urect $rect}]
     dict set ringparams net [dict get $plan bulk]
     guardring_plan $ringparams
-    return [dict create inner $inner plan $plan ring $ringparams reach [um [expr {round($reach)}]]]
+    return [dict create inner $inner plan $plan ring $ringparams width [nm $width] reach [um [expr {round($reach)}]]]
 }
 
 # Draw a primitive inside a guard ring on its bulk net, tying its dummy gates
@@ -179,7 +179,6 @@ proc winds::layout::inring {who kind keys tie params} {
     if {[lmap v [dict get $drawn bbox] {nm $v}] ne [dict get $plan bbox]} {
         error "$who: drew the $kind over [dict get $drawn bbox] um, planned [urect [dict get $plan bbox]]"
     }
-    set width [dict get [guardring_plan $ring] width]
     set ring [guardring [dict merge $ring [dict create taps [findall [dict get $drawn terminals] $bulk m1]]]]
 
     # Run tied tracks out to a via in the middle of each ring side

@@ -191,7 +191,7 @@ The rppd bodies are found from the Magic cell's `ppolyres` tiles. The GDS cannot
 | `winds_resistor_test` | the op-amp's bias trim resistor: 23 rppd segments of 2 um by 7.04 um in series, 944.74 ohm each at tt, with taps after segments 8, 9, 11 and 15, in a p+ ring | 638.0 |
 | `winds_latchup_test` | B, an NMOS pair of six 16.03 um by 6.77 um fingers a device in two rows with one dummy at each row end, in a p+ ring 1.5 um wide at a margin of 4.865 um; M, a 1:3 NMOS mirror (four 11.655 um by 6.24 um reference fingers, two rows, three dummies at each row end) with its sources on a net of their own, in a p+ ring 0.695 um wide at a margin of 6.915 um. Both sets are legal sets that a random probe drew before the tie strips, with parts of their N+ active 22.5 um and 19.6 um from a tie | 10519 |
 
-Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and these mirrors' sources lie on their rings. In `winds_latchup_test` the pair ports are `B_D1` to `B_S`, the mirror ports `M_REF`, `M_OUT` and `M_S` (its sources), and both rings are `VSS`. The array ports are `A_TOP`, `A_BOT`, `B_TOP`, `B_BOT` and the shield `VSS` in `winds_caparray_test`, and `L7_A_TOP` to `L9_A_BOT` with the shields `L7_S`, `L8_S` and `L9_S` in `winds_limits_test`. An array's units are named by group in the schematic (`XCA1`, `XCB1` to `XCB4`, and `XCDUM1` to `XCDUM16` for the dummies), and `winds::netlist::capunits` reads the unit size, the counts and the nets from those names.
+Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and these mirrors' sources lie on their rings. In `winds_latchup_test` the pair ports are `B_D1` to `B_S`, the mirror ports `M_REF`, `M_OUT` and `M_S` (its sources), and both rings are `VSS`. The array ports are `A_TOP`, `A_BOT`, `B_TOP`, `B_BOT` and the shield `VSS` in `winds_caparray_test`, and `L7_A_TOP` to `L9_A_BOT` with the shields `L7_S`, `L8_S` and `L9_S` in `winds_limits_test`. An array's units are named by group in the schematic (`XCA1`, `XCB1` to `XCB4`, and `XCDUM1` to `XCDUM16` for the dummies), and `winds::netlist::capunits` reads the unit size, the counts and the nets from those names. A mirror's reference and output are named in the cell script (`XNMR` and `XNMA`, for example), and `winds::netlist::mirror` checks that they share the model, w and l, and that the output holds a whole multiple of the reference's fingers, and returns the unit and the ratio.
 
 `winds_resistor_test` is sized for the bias resistor of the op-amp's trim, R(code) = R0 + code RLSB, which `docs/sizing.md` sets to 15.12 kohm at code 8, so RLSB = 0.9448 kohm and R0 = 8 RLSB. Every segment is one RLSB, and its length is solved from the formula at a width of 2 um, which is chosen for matching. Its ports are Metal2 pads on the chain:
 
