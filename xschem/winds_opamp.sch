@@ -54,22 +54,22 @@ C {devices/lab_pin.sym} -80 -430 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} -120 -400 0 0 {name=l26 lab=n1}
 C {devices/lab_pin.sym} -80 -370 0 1 {name=l27 lab=n2}
 C {devices/lab_pin.sym} -80 -400 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=M6 l=0.5u w=148.2u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=M6 l=0.5u w=148.14u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l30 lab=n2}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l31 lab=OUT}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=M10 l=0.5u w=3.705u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=M10 l=0.5u w=4.115u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -430 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l34 lab=g10}
 C {devices/lab_pin.sym} 320 -370 0 1 {name=l35 lab=g10}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -250 0 0 {name=M11 l=0.5u w=3.705u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -250 0 0 {name=M11 l=0.5u w=4.115u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -280 0 1 {name=l37 lab=g10}
 C {devices/lab_pin.sym} 280 -250 0 0 {name=l38 lab=g11}
 C {devices/lab_pin.sym} 320 -220 0 1 {name=l39 lab=g11}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -250 0 0 {name=M8 l=0.5u w=18.525u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -250 0 0 {name=M8 l=0.5u w=20.575u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -280 0 1 {name=l41 lab=n2}
 C {devices/lab_pin.sym} 480 -250 0 0 {name=l42 lab=g11}
 C {devices/lab_pin.sym} 520 -220 0 1 {name=l43 lab=cz}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} -1280 -30 0 1 {name=l69 lab=p2}
 C {devices/lab_pin.sym} -1320 0 0 0 {name=l70 lab=x}
 C {devices/lab_pin.sym} -1280 30 0 1 {name=l71 lab=nb}
 C {devices/lab_pin.sym} -1280 0 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1100 0 0 0 {name=MS2 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1100 0 0 0 {name=MS2 l=0.5u w=19u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1080 -30 0 1 {name=l73 lab=x}
 C {devices/lab_pin.sym} -1120 0 0 0 {name=l74 lab=nb}
 C {devices/lab_pin.sym} -1080 30 0 1 {name=l75 lab=VSS}
@@ -124,17 +124,17 @@ C {devices/lab_pin.sym} -80 -30 0 1 {name=l81 lab=n2}
 C {devices/lab_pin.sym} -120 0 0 0 {name=l82 lab=INP}
 C {devices/lab_pin.sym} -80 30 0 1 {name=l83 lab=tail}
 C {devices/lab_pin.sym} -80 0 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 200 0 0 {name=M5 l=0.5u w=19u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 200 0 0 {name=M5 l=0.5u w=28.5u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 170 0 1 {name=l85 lab=tail}
 C {devices/lab_pin.sym} -220 200 0 0 {name=l86 lab=nb}
 C {devices/lab_pin.sym} -180 230 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} -180 200 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M7 l=0.5u w=52u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M7 l=0.5u w=85.5u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l89 lab=OUT}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l90 lab=nb}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M9 l=0.5u w=1.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M9 l=0.5u w=2.375u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l93 lab=g11}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l94 lab=nb}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l95 lab=VSS}
