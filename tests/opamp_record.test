@@ -35,10 +35,10 @@ proc record_of {folder} {
     return $path
 }
 
-tcltest::test record-read {a run gives its rows and one code and GBW at code 8 per corner} -body {
+tcltest::test record-read {a run gives its rows, one code and GBW at code 8 per corner, and the figures under the reversed trim} -body {
     set rows [winds::record::collect [run_copy read]]
-    list [llength $rows] [lsearch -all -inline -index 0 $rows trim_code]
-} -result {10 {{trim_code {ss_hot cload=5p} 5 {} schematic} {trim_code {tt cload=5p} 8 {} schematic}}}
+    list [llength $rows] [lsearch -all -inline -index 0 $rows trim_code] [lsearch -all -inline -index 0 $rows reversed_gbw_mhz]
+} -result {16 {{trim_code {ss_hot cload=5p} 5 {} schematic} {trim_code {tt cload=5p} 8 {} schematic}} {{reversed_gbw_mhz {ss_hot cload=5p} 26.6977 MHz schematic} {reversed_gbw_mhz {tt cload=5p} 19.4948 MHz schematic}}}
 
 tcltest::test record-round-trip {a written record reads back as the run, quoted fields included} -body {
     set folder [run_copy round]
@@ -123,6 +123,10 @@ tcltest::test record-two-codes {a loop log with two trim codes fails} -body {
 tcltest::test record-no-loop {a run without loop logs fails} -body {
     winds::record::collect [run_copy no_loop {file delete -force [file join $folder spec loop]}]
 } -returnCodes error -match glob -result {*no loop bench log*}
+
+tcltest::test record-no-fault-run {a run without the reversed-trim fault's loop logs fails} -body {
+    winds::record::collect [run_copy no_fault {file delete -force [file join $folder faults]}]
+} -returnCodes error -match glob -result {*no loop bench log*trim_reversed*}
 
 # Committed record against the run of make test
 tcltest::test record-current {docs/opamp_values.csv holds the figures of the last signoff run signoff/opamp.toml} -body {

@@ -12,6 +12,9 @@ namespace eval winds::record {
     # Loop bench lines that the record keeps, with their units
     variable calibration {trim_code {} gbw8_mhz MHz}
 
+    # Lines of the loop bench under the reversed-trim fault
+    variable reversed {trim_code {} gbw8_mhz MHz gbw_mhz MHz}
+
     # Allowed difference between the record and a run
     variable relative 0.002
     variable absolute 1e-3
@@ -78,8 +81,11 @@ proc winds::record::read_values {path} {
 }
 
 # Calibration lines of each loop run
-proc winds::record::read_loops {folder} {
+proc winds::record::read_loops {folder {names {}} {prefix {}}} {
     variable calibration
+    if {![llength $names]} {
+        set names $calibration
+    }
     set logs [lsort [glob -nocomplain -directory [file join $folder spec loop] */run.log]]
     if {![llength $logs]} {
         fail "no loop bench log under $folder/spec/loop; run signoff run signoff/opamp.toml first"
@@ -93,7 +99,7 @@ proc winds::record::read_loops {folder} {
         set channel [open $log]
         set text [read $channel]
         close $channel
-        foreach {name unit} $calibration {
+        foreach {name unit} $names {
             set found [regexp -all -inline -line "^$name = (\\S+)\\s*\$" $text]
             if {[llength $found] != 2} {
                 fail "$log prints $name [expr {[llength $found] / 2}] times, not once"
@@ -102,14 +108,17 @@ proc winds::record::read_loops {folder} {
             if {![string is double -strict $value]} {
                 fail "$log: $name = $value is no number"
             }
-            lappend rows [list $name "$corner cload=$load" $value $unit schematic]
+            lappend rows [list $prefix$name "$corner cload=$load" $value $unit schematic]
         }
     }
     return $rows
 }
 
 proc winds::record::collect {folder} {
-    return [concat [read_values [file join $folder spec values.csv]] [read_loops $folder]]
+    variable reversed
+    set fault [file join $folder faults trim_reversed run]
+    return [concat [read_values [file join $folder spec values.csv]] [read_loops $folder] \
+        [read_loops $fault $reversed reversed_]]
 }
 
 proc winds::record::write {rows path} {
