@@ -42,9 +42,13 @@ C {devices/code_shown.sym} 500 -200 0 0 {name=measure only_toplevel=false value=
 * section cannot read a parameter. TRIM3 follows VDD, so the code is 8.
 .control
 set num_threads=1
+
+* Keep the operating point's current in the constants plot, which every later
+* plot sees, so that it keeps all its digits
+setplot const
+let idd_op_ua = 0
 op
 let idd_op_ua = -i(vdd)*1e6
-set idd_op = $&idd_op_ua
 let settle_time = v(ramp) + 20u
 let stop_time = v(ramp) + 21u
 set settle_time = $&settle_time
@@ -52,8 +56,8 @@ set stop_time = $&stop_time
 tran 10n $stop_time
 meas tran idd_settled find i(vdd) at=$settle_time
 let idd_settled_ua = -idd_settled*1e6
-let settle_error_pct = abs(idd_settled_ua/$idd_op - 1)*100
-echo \\"idd_op_ua = $idd_op\\"
+let settle_error_pct = abs(idd_settled_ua/idd_op_ua - 1)*100
+echo \\"idd_op_ua = $&idd_op_ua\\"
 echo \\"idd_settled_ua = $&idd_settled_ua\\"
 echo \\"settle_error_pct = $&settle_error_pct\\"
 .endc
