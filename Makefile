@@ -16,7 +16,7 @@ SPICEINIT = $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit
 XSCHEM = xschem -n -s -q -x -r --rcfile xschem/xschemrc
 XSCHEM_ERRORS = error|not found|can not|cannot|malformed|skip record
 
-.PHONY: all layouts netlists test unit signoff kit process sizing ring clean
+.PHONY: all layouts netlists test unit signoff kit process sizing trim opamp-record ring clean
 
 all: layouts
 
@@ -102,6 +102,15 @@ process: | kit
 
 sizing:
 	tclsh tools/sizing_report.tcl
+
+trim:
+	tclsh tools/trim_report.tcl
+
+# Keep the op-amp's figures of the last sign-off run, and the pages written from them
+opamp-record:
+	tclsh tools/opamp_record.tcl
+	tclsh tools/sizing_report.tcl
+	tclsh tools/trim_report.tcl
 
 signoff: layouts
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

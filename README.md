@@ -24,9 +24,11 @@ The environment of some machines names another kit in `PDK`. The Makefile and `.
 On a fresh machine two commands do all the work:
 
 ```
-make          # builds every layout into build/mag/CELL.mag and build/gds/CELL.gds
+make          # builds every layout, netlists the xschem cells and writes the bench decks
 make test     # runs signoff run on every configuration, then the unit tests
 ```
+
+`make` netlists every `xschem/CELL.sch` into `build/netlist/CELL.spice` and turns every bench template `xschem/bench/NAME.sch` into the plain ngspice deck `build/benches/NAME.spice` that sign-off runs, with the kit's `.spiceinit` copied beside them. xschem reads the project's own `xschem/xschemrc`, which finds xschem's device library and the kit's symbols under `$PDK_ROOT/ihp-sg13g2/libs.tech/xschem`.
 
 `make test` runs the unit tests whatever sign-off gave, and fails when either fails. The unit tests come second because `tests/wiring_cells.test` measures the netlists that sign-off extracted. `.ci/run` installs what the project uses, runs both commands, prints the time of each stage and ends with the list of open items in `signoff/pending`.
 
@@ -350,7 +352,67 @@ make process  # extracts K, VT, Cgg and lambda at the corners and lengths of the
 make sizing   # writes docs/sizing.md from the sizing
 ```
 
-`docs/sizing.md` holds the steps side by side for the paper's worked example and the own design, the bias, the currents at every corner and the offset estimate. Every value there is a first cut that simulation of the schematic will tune.
+`docs/sizing.md` holds the steps side by side for the paper's worked example and the own design, the bias, the currents at every corner and the offset estimate, and then the tuned sizes of the schematic beside the hand ones, with the schematic's figures at every corner.
+
+## The op-amp
+
+`winds_opamp` is the two-stage Miller op-amp of the reference paper's Fig. 1 and Fig. 2 on one 3.3 V supply into 5 pF, drawn in `xschem/winds_opamp.sch` with its symbol `xschem/winds_opamp.sym`. The schematic is the one place where its sizes are written. The layout is not drawn yet, so sign-off judges every row on the schematic.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 3.3 V, ground and substrate |
+| INP, INN | input | common mode 1.65 V in the benches |
+| OUT | output | drives 5 pF |
+| TRIM0 to TRIM3 | input | bias trim code, TRIM0 the LSB, high is VDD |
+
+| Part | Devices |
+|---|---|
+| first stage | M1, M2 NMOS input pair, M3, M4 PMOS mirror load, M5 tail |
+| second stage | M6 PMOS driver, M7 NMOS sink, Cc of eight 10 um by 10 um cap_cmim units |
+| nulling resistor | M8, a PMOS in triode in series with Cc, its gate set by the replica M9 to M11 at 1/36 of the second stage |
+| bias | constant-gm loop of M16 and M17, (W/L)16 = 4 (W/L)17, with M12 and M13 as its PMOS mirror and M14 and M15 as cascodes |
+| trim | R(code) = R0 + code RLSB of 23 rppd segments, R0 = 8 RLSB, switches MT0 to MT3 driven through inverters |
+| start-up | MS1 to MS3, which force current into the loop while it is off and turn themselves off |
+
+`docs/sizing.md` gives the sizes and the reasons for them, and `docs/trim.md` the trim, the calibration at every corner and the hand check of the bit order.
+
+### Benches
+
+Each bench is an xschem schematic in CACE template form in `xschem/bench/`. Its conditions are written `CACE{vdd}`, `CACE{cload}` and `CACE{tramp}`, and `tools/bench_deck.tcl` turns them into the sign-off parameters `{vdd}`, `{cload}` and `{tramp}`, drops the lines that load models and the cell, and refuses any other placeholder. Every deck runs one thread and prints its figures as `name = number`.
+
+| Bench | What it does | Figures |
+|---|---|---|
+| `loop` | loop gain in unity gain through a probe `Vprobe` between OUT and INN, a gate, so the operating point stays put, trim applied | `gain_db` (at 1 Hz), `gbw_mhz`, `pm_deg`, `idd_ua`, `trim_code`, `gbw8_mhz` |
+| `slew` | a 1 V step around mid-supply in unity gain, edges timed between 0.3 V below and above mid-supply, trim applied | `sr_rise_vus`, `sr_fall_vus`, `sr_vus` (the smaller) |
+| `offset` | operating point in unity gain at code 8 | `vos_mv` |
+| `startup` | VDD ramps from 0 in `{tramp}`, and the supply current 20 us later is compared with the operating point at full VDD | `settle_error_pct`, `idd_op_ua`, `idd_settled_ua` |
+
+The start-up bench reads the supply current as the bias current, because every branch mirrors the bias. The `loop` and `slew` benches include the calibration `xschem/bench/calibration.spice`, which measures GBW at code 8, computes the code that brings it to 25 MHz from the drawn ratio R(code)/R(8), rounds it (a half step up), clamps it to 0 to 15, applies it with `alterparam` and `reset`, and stops the run with an error when the loop gain does not cross 0 dB.
+
+### Sign-off
+
+`signoff/opamp.toml` names the cell with `layout = ""` and its netlisted schematic, the four benches, the faults and one goal. Each binding row is judged as `ROW/schematic` at the three corners, the offset on 40 fixed-seed mismatch samples at tt. The figures below are those of `signoff run signoff/opamp.toml`, kept in `docs/opamp_values.csv` by `make opamp-record`, which also rewrites `docs/sizing.md` and `docs/trim.md` from them.
+
+| Row | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| DC gain, dB | 75.40 | 74.69 | 74.98 | at least 66 |
+| GBW, MHz | 25.14 | 23.50 | 26.99 | 20 to 30 |
+| Phase margin, deg | 75.4 | 79.1 | 70.0 | at least 60 |
+| Slew rate, V/us | 23.75 | 29.87 | 22.15 | at least 20 |
+| Supply current, uA | 259.1 | 338.9 | 232.5 | at most 600 |
+| Start-up error, %, larger of the two ramps | 1.9e-5 | 3.5e-5 | 1.5e-5 | at most 5 |
+| Trim code | 8 | 5 | 12 | |
+| Figure of merit GBW CL / Idd, MHz pF/mA | 485 | 347 | 580 | |
+
+The offset of 40 samples at tt gives -3.51 and 4.71 mV for the mean minus and plus 3 sigma, against plus and minus 6 mV. The worst-case figure of merit, the lowest GBW over the highest supply current, is 347 MHz pF/mA. A goal sees only the figure of each row nearest its limit, so the configuration records `fom_floor_mhz_pf_per_ma`, 20 MHz times 5 pF over the highest supply current (295.1), the figure of merit that the GBW row guarantees. The run took 24 s with its faults.
+
+| Fault | Patch | Must fail | Result |
+|---|---|---|---|
+| `m6_shrink` | M6 cut to 9 of its 36 fingers | `spec:phase_margin/schematic` | caught, -19.5 deg at ff_cold |
+| `trim_reversed` | TRIM0 and TRIM3, and TRIM1 and TRIM2, exchanged at the inverters | `spec:gbw/schematic` | caught at tt, 19.49 MHz |
+| `startup_cut` | MS1 to MS3 deleted | `spec:startup/schematic` | not caught, listed in `signoff/pending` |
+
+Without its start-up the loop still starts during both VDD ramps in simulation, because its currents grow from subthreshold conduction while VDD rises, so the start-up bench cannot tell the fault.
 
 ## Tests
 

@@ -6,22 +6,22 @@ The design review of the plan found sixteen faults (DR1 to DR16) in three rounds
 
 | DR | Finding | Test or run | State |
 |---|---|---|---|
-| DR1 | The trim sense contradicted the calibration law. | The `trim` bench at tt, with R(code) against a hand calculation of the segment table. | not built yet (`winds:bench:trim`) |
-| DR2 | The `trim_reversed` fault could pass the GBW row. | `[[fault]] trim_reversed` in `signoff/opamp.toml`, and the hand calculation in `docs/trim.md`. | not built yet (`winds:fault:trim_reversed`) |
-| DR3 | The corner spread of R Cc was understated. | The calibration table at the three corners and at the crossings. | not built yet (`winds:trim:calibration`, `winds:study:crossings`) |
-| DR4 | PDK names another kit on this machine. | The Makefile and `.ci/run` export `PDK=ihp-sg13g2`. `tests/build.test` runs the build with `PDK=nokit` and with an empty `PDK_ROOT` and expects the message (cases `build-nokit`, `build-noroot`). `tests/process.test` does the same for the ngspice script `tools/process_params.tcl` (`process-nokit`, `process-noroot`, `process-unset-root`), which copies the kit's `.spiceinit` beside every deck. | covered for the layout build and the process extraction; the benches come with the op-amp |
-| DR5 | The nulling resistor M8 did not track M6. | The hand sizing sizes M8 by step 9 and its replica branch M9 to M11 at 1/20 of the second stage, so that M8 has the overdrive of M6 (`docs/sizing.md`, "Nulling resistor and its replica"). `sizing-own-bias` in `tests/sizing.test` holds R(M8) gm6 = 1 + CL/Cc at tt, and the corner table gives R(M8) beside (1 + CL/Cc)/gm6 at each corner. `tests/replica.test` simulates M6, the replica and M8 at the hand sizes with the kit's models and holds R(M8) gm6 within 25% of 1 + CL/Cc at each of the three corners. Phase margin at all three corners after extraction, and `[[fault]] m6_shrink`, come with the op-amp. | hand sizing covered; phase-margin row and fault not built yet (`opamp:spec:phase_margin*`, `winds:fault:m6_shrink`) |
-| DR6 | Supply current and the speed rows pulled against each other across corners. | The hand sizing takes steps 2, 4 and 5 at every corner and picks the typical currents from ss_hot (supply current) and ff_cold (both slew edges). `docs/sizing.md` holds the current of every branch at every corner, and `sizing-own-corners`, `sizing-idd-past` and `sizing-slew-past` in `tests/sizing.test` hold the limits. The simulated branch currents and the supply-current row at ss_hot come with the op-amp schematic. | hand sizing covered; simulation not built yet (`opamp:spec:supply_current*`) |
-| DR7 | Nothing held the bias start-up. | `spec:startup` at three corners, and `[[fault]] startup_cut`. | not built yet (`opamp:spec:startup*`, `winds:fault:startup_cut`) |
+| DR1 | The trim sense contradicted the calibration law. | A high TRIMk turns its switch off through an inverter and so inserts its segment (`xschem/winds_opamp.sch`). `tests/opamp_trim.test` holds R(15) at 23 RLSB and R(0) at 8 RLSB plus the switches at the three corners, within 1%. The sixteen-code `trim` sweep is not built yet. | schematic covered; sweep not built yet (`winds:bench:trim`) |
+| DR2 | The `trim_reversed` fault could pass the GBW row. | Superseded by DR15. | see DR15 |
+| DR3 | The corner spread of R Cc was understated. | The calibration table at the three corners in `docs/trim.md`: codes 8, 5 and 12, GBW at code 8 from 20.0 to 31.4 MHz, from the sign-off run kept in `docs/opamp_values.csv`. The crossings are not run yet. | corners covered; crossings not run yet (`winds:study:crossings`) |
+| DR4 | PDK names another kit on this machine. | The Makefile and `.ci/run` export `PDK=ihp-sg13g2`. `tests/build.test` runs the build with `PDK=nokit` and with an empty `PDK_ROOT` and expects the message (cases `build-nokit`, `build-noroot`). `tests/process.test` does the same for the ngspice script `tools/process_params.tcl` (`process-nokit`, `process-noroot`, `process-unset-root`), which copies the kit's `.spiceinit` beside every deck. The op-amp benches run under `signoff`, which loads the kit itself, and the own tests that simulate the op-amp (`tests/opamp_trim.test`, `tests/opamp_hand.test`, `tests/calibration.test`) set the kit and copy its `.spiceinit` the same way. `xschem/xschemrc` stops with a message when PDK or PDK_ROOT does not name the kit. | covered for the layout build, the process extraction and the op-amp benches |
+| DR5 | The nulling resistor M8 did not track M6. | The hand sizing sizes M8 by step 9 with a replica branch (`docs/sizing.md`), and `tests/replica.test` holds R(M8) gm6 near 1 + CL/Cc at the hand sizes at each corner. In the schematic M10 and M11 are one finger of M6 and M9 one finger of M7, so the replica runs at 1/36 of the second stage at its density. The phase margin on the schematic is 75.4, 79.1 and 70.0 deg at tt, ss_hot and ff_cold, and `[[fault]] m6_shrink` (M6 cut to 9 of its 36 fingers) fails `spec:phase_margin/schematic` at -19.5 deg, both from the sign-off run kept in `docs/opamp_values.csv`. The phase margin after extraction comes with the layout. | schematic covered; extraction not built yet (`winds:cell:winds_opamp`) |
+| DR6 | Supply current and the speed rows pulled against each other across corners. | The hand sizing takes steps 2, 4 and 5 at every corner (`sizing-own-corners`, `sizing-idd-past` and `sizing-slew-past` in `tests/sizing.test`). On the schematic the supply current is 259.1, 338.9 and 232.5 uA and the slew rate 23.75, 29.87 and 22.15 V/us at tt, ss_hot and ff_cold, from the sign-off run kept in `docs/opamp_values.csv`, set beside the hand table in `docs/sizing.md`. ss_hot draws 1.46 times the current of ff_cold, against 3.63 in the square-law model. | schematic covered |
+| DR7 | Nothing held the bias start-up. | The `startup` bench ramps VDD from 0 in 1 us and 100 us, and the row holds the supply current 20 us later within 0.00004% of the operating point at the three corners (the sign-off run kept in `docs/opamp_values.csv`). `[[fault]] startup_cut`, which deletes MS1 to MS3, is not caught: in simulation the loop starts during both ramps without the start-up, because its currents already grow from subthreshold conduction while VDD rises. | open (`opamp:faults:startup_cut`, `winds:fault:startup_cut`) |
 | DR8 | A listed miss would have turned CI red. | `tests/driver.test`: an unlisted failure, a listed failure, a stale listed row, a garbled row (no reason, and a wildcard), a row naming no case, a missing list, a file that dies and a skipped case. `make test` runs sign-off and then the unit tests, each whatever the other gave. | covered |
 | DR9 | A met row could be listed again. | `tests/pending_history.test`: a re-added row still present and one mended by a later commit, a dropped row, a row back only in the working tree, a `tool:` row, a removed wildcard covering a later key, a narrowing and a later re-widening, misses, garbled and doubled lines in old and current versions, a missing file, a shallow clone, and the project's own history, which gates CI. | covered |
-| DR10 | CI could not end within 60 minutes on two cores. | `.ci/run` prints the time of every stage, and `make test` the time of the unit tests and of each sign-off configuration. Full characterisation stays out of CI. | covered for the primitives; the op-amp and integrator budgets come with those blocks |
-| DR11 | The nine steps give too little gate area for the offset row. | The offset step of the hand sizing gives 60.5 um2 per input device and 34.6 um2 per load device for a true 3 sigma of 4.8 mV, and refuses lengths that draw less (`sizing-offset-short`, `sizing-offset-long`). `winds_pair_test` holds the input pair at 60 um2 of gate per device (N1) through DRC, LVS and extraction. The offset row with 40 samples, beside the sizing's estimate of 4.48 mV, comes with the op-amp. | hand sizing and layout covered; offset row not built yet (`opamp:spec:offset*`) |
+| DR10 | CI could not end within 60 minutes on two cores. | `.ci/run` prints the time of every stage, and `make test` the time of the unit tests and of each sign-off configuration. Full characterisation stays out of CI. The op-amp's sign-off at schematic level, 40 offset samples and three faults included, took 24 s against its budget of 10 minutes. | covered for the primitives and the op-amp schematic; the integrator's budget comes with that block |
+| DR11 | The nine steps give too little gate area for the offset row. | The offset step of the hand sizing gives 60.5 um2 per input device and 34.6 um2 per load device (`sizing-offset-short`, `sizing-offset-long`), and the schematic draws M1 and M2 at 27.5 um by 2.2 um. The offset row on 40 fixed-seed samples at tt gives -3.51 to 4.71 mV for the mean minus and plus 3 sigma, against the estimate of 4.48 mV, from the sign-off run kept in `docs/opamp_values.csv`. `winds_pair_test` holds the input pair at 60 um2 of gate per device through DRC, LVS and extraction. | schematic covered; extraction not built yet (`winds:cell:winds_opamp`) |
 | DR12 | The worked example cannot be reached from the paper's Table I. | `tests/sizing.test` feeds the example its own inputs: `sizing-example-i5` (115 uA exactly), `sizing-example-i6` and `sizing-example-wl8` (within 3%), `sizing-example-printed` and the `sizing-step*-printed` cases. `sizing-table-one` shows that Table I's 100 MHz gives I6 near 2.47 mA and (W/L)8 near 112, and `docs/sizing.md` says where the paper's arithmetic departs from its formulas. | covered |
 
 ## Cases of the second review
 
-Three cases were raised by reading the plan. None of the blocks they concern is built yet, so none could be simulated. Each holds for the plan as written, and its rule is stated here so that the block is built to it. The pending rows of those blocks (`winds:cell:winds_integrator`, `winds:bench:integ` and `winds:trim:calibration`) carry the rule in their reasons until the block and its test exist.
+Three cases were raised by reading the plan, before any of the blocks they concern was built. Each holds for the plan as written, and its rule is stated here so that the block is built to it. The integrator's pending rows (`winds:cell:winds_integrator` and `winds:bench:integ`) carry the rule in their reasons until the block and its test exist. The trim calibration is built to its rule (DR15).
 
 **Integrator feedback input.** The first integrator of a delta-sigma modulator must subtract the quantiser's reference charge in every period, and the plan gives it no port, switch or capacitor for that. Its summing node is internal, so the user cannot add the path outside, and with a constant input 0.2 V above mid-supply the output would ramp to a rail whatever the quantiser decides. The rows that exist (coefficient and settling) use only the input path, so they would not see it. The integrator must have a feedback reference input (a port for each reference level, or one reference and a polarity input from the quantiser) switched onto the sampling capacitor, or onto a capacitor of its own, in the integrating phase. The `integ` bench must measure the gain of both the input and the feedback path.
 
@@ -35,8 +35,8 @@ Three cases were raised by reading the plan. None of the blocks they concern is 
 |---|---|---|---|
 | DR13 | The integrator had no feedback input. | `integ` bench figures for the input and the feedback path at three corners, and a short closed-loop run with a one-bit quantiser model. | not built yet (`winds:cell:winds_integrator`, `winds:bench:integ`) |
 | DR14 | Bottom-plate sampling had no early phases. | An `integ` case with the early phase delayed onto the late one, against the correct order. | not built yet (`winds:cell:winds_integrator`, `winds:bench:integ`) |
-| DR15 | Refusing to clamp the trim code failed good parts. | `[[fault]] trim_reversed` fails `spec:gbw` with the clamp in place, the `trim` sweep at tt, and the hand calculation in `docs/trim.md`. | not built yet (`winds:trim:calibration`, `winds:fault:trim_reversed`, `winds:bench:trim`) |
-| DR16 | With the clamp, R0 = 16 RLSB let a reversed trim pass. | `[[fault]] trim_reversed` with R0 = 8 RLSB, and `docs/trim.md` with the design's own GBW at code 8 per corner. | not built yet (`winds:fault:trim_reversed`) |
+| DR15 | Refusing to clamp the trim code failed good parts. | The calibration clamps the code to 0 to 15 and measures again (`xschem/bench/calibration.spice`). `tests/calibration.test` tests the code choice on a linear stand-in: a code just past 15 and below 0, a half step, and a failed measurement, which stops the run. `[[fault]] trim_reversed` fails `spec:gbw/schematic` at tt with the clamp in place, landing at 19.49 MHz (the sign-off run kept in `docs/opamp_values.csv`), and `docs/trim.md` repeats the calculation by hand. The sixteen-code `trim` sweep is not built yet. | clamp and fault covered; sweep not built yet (`winds:bench:trim`) |
+| DR16 | With the clamp, R0 = 16 RLSB let a reversed trim pass. | R0 is 8 RLSB in the schematic (`trim-segments` in `tests/trim_report.test`). `docs/trim.md` repeats the calculation with the design's own GBW at code 8 per corner (25.14, 20.0 and 31.4 MHz): under the 1/R law a reversed part lands at 17.5, 13.9 and 21.9 MHz. The simulated part follows R to a power of about -0.76, so the fault lands at 19.49, 26.7 and 24.65 MHz and is caught at tt only. | covered at tt |
 
 ## Repair of the first cells
 

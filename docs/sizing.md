@@ -224,6 +224,6 @@ These are the figures of `signoff run signoff/opamp.toml` on the schematic, kept
 | Supply current, uA | 259.1 | 338.9 | 232.5 | at most 600 |
 | Figure of merit, MHz pF/mA | 485 | 347 | 580 | |
 
-The worst-case figure of merit, the lowest GBW over the highest supply current, is 23.5 MHz times 5 pF over 338.9 uA, 347 MHz pF/mA. The offset row gives a mean plus and minus 3 sigma of -3.51 and 4.71 mV over 40 mismatch samples at tt, against the estimate of 4.48 mV of the hand sizing. The largest start-up error is 0.00019%.
+The worst-case figure of merit, the lowest GBW over the highest supply current, is 23.5 MHz times 5 pF over 338.9 uA, 347 MHz pF/mA. The offset row gives a mean plus and minus 3 sigma of -3.51 and 4.71 mV over 40 mismatch samples at tt, against the estimate of 4.48 mV of the hand sizing. The largest start-up error is 3.5e-05%.
 
 The supply current at ss_hot is 1.46 times that at ff_cold, against 3.63 in the square-law model. Every binding row holds with at least 10% of margin at every corner, and GBW at ff_cold stands closest to its limit. The worst-case figure of merit falls short of 350 MHz pF/mA because the slew rate at ff_cold fixes I5 and I7 there, and ss_hot, where the calibration lands GBW lowest, then draws 1.46 times the current.
