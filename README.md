@@ -449,6 +449,13 @@ The tests that draw in Magic run their scripts through `tests/magic.tcl`, which 
 | `tests/sizing.test` | the hand sizing: the paper's worked example, each step fed the printed inputs, the constant-gm bias against a hand calculation, bad input, a case just past each limit, the own design at every corner, and `docs/sizing.md` up to date |
 | `tests/replica.test` | the replica bias of the nulling device, simulated at the hand sizes at every corner: R(M8) gm6 against 1 + CL/Cc |
 | `tests/process.test` | the process-parameter extraction: a wrong kit, the committed parameters against a fresh run, a hand calculation from two operating points, the fit and the file readers, and the ngspice runner, which takes a figure named `error_pct` for no error |
+| `tests/bench_deck.test` | the conversion of CACE bench templates into sign-off decks (each placeholder, dropped lines, unknown and unbalanced placeholders, missing and empty input) and the xschem netlist rules on small schematics, with an empty HOME |
+| `tests/calibration.test` | the trim calibration on a linear stand-in: the nominal code, codes just past 15 and below 0, half steps, a reversed bit order, a loop gain that never crosses 0 dB, and a missing calibration file |
+| `tests/opamp_benches.test` | the op-amp benches' own measurements on stand-ins against hand calculations: loop gain, GBW, phase margin and supply current of a two-pole model, both slew edges in both orders, an offset of each sign, start-up errors just inside and past 5% and a bias that never starts, and runs that must fail |
+| `tests/opamp_hand.test` | the op-amp schematic against second simulations and hand calculations at every corner: the probe's loop gain against an open-loop run, GBW against gm1/Cc, both slew edges against I5/Cc and I7/(CL + Cc), and the supply current against the sum of its branches |
+| `tests/opamp_trim.test` | the drawn trim chain of the op-amp at every corner: R(15) and R(0) against the segment table, RLSB against the segment formula, and the switches below half an RLSB at ss_hot and 3.0 V |
+| `tests/opamp_record.test` | the record of the op-amp's sign-off figures: reading a run, a figure just inside and past 0.2%, missing and garbled input, and the committed record against the run of `make test` |
+| `tests/trim_report.test` | the calibration law and bit reversal of the trim page by hand, the segments of the schematic (unequal, missing), a record whose code is not the law's, and `docs/trim.md` up to date |
 
 ## Open items
 
