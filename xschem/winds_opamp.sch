@@ -9,7 +9,7 @@ T {Constant-gm bias, M12 to M15 a cascoded PMOS mirror, (W/L)16 = 4 (W/L)17} -14
 T {Start-up: MS3 pulls x up, MS1 injects from p2 into nb, MS2 turns it off} -1400 -670 0 0 0.3 0.3 {}
 T {Trim: R(code) = R0 + code RLSB, R0 = R1 to R8, bit k inserts 2^k segments, TRIMk high turns its switch off} -1400 1000 0 0 0.3 0.3 {}
 T {Cc: eight 10 um by 10 um cap_cmim units, top plate on cz, bottom plate on OUT} 600 700 0 0 0.3 0.3 {}
-T {Replica: M9 sinks I7/40, M10 copies M6 at 1/40, M11 sets the gate of M8} 200 -520 0 0 0.3 0.3 {}
+T {Replica: M9 sinks I7/36, M10 copies M6 at 1/36, M11 sets the gate of M8} 200 -520 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -1400 -600 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -1400 -570 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -1250 -600 0 0 {name=p3 lab=INP}

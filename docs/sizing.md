@@ -202,7 +202,7 @@ MT1 to MT3 equal MT0, and the other three inverters equal MIN0 and MIP0. Cc is e
 
 The changes from the hand sizing have these reasons:
 
-- Input pair. The one-shot calibration sets gm1 to 2 pi 25 MHz Cc at every corner, so the rising slew rate I5/Cc depends only on gm1/I1. M1 and M2 keep the gate area of the offset step (60.5 um2) at a length that leaves gm1/I1 low enough for the slew rate at ff_cold, where the pair is coldest and nearest weak inversion.
+- Input pair. The one-shot calibration holds GBW near 25 MHz at every corner, and GBW follows gm1/Cc (at 0.85 to 0.94 of gm1/(2 pi Cc) in `tests/opamp_hand.test`), so the rising slew rate I5/Cc is set by I1/gm1. M1 and M2 keep the gate area of the offset step (60.5 um2) at a length that leaves gm1/I1 low enough for the slew rate at ff_cold, where the pair is coldest and nearest weak inversion.
 - NMOS bias family. M17, M5, M16, M7 and M9 share one length (0.5 um) and one finger width (2.375 um), so every NMOS ratio is a ratio of whole fingers: M5 is 6 times M17, M16 is 4 times M17 and M7 is 36 fingers against one of M9. In the tuning sweeps the short length lowered the spread of the supply current between ss_hot and ff_cold, which sets the worst-case figure of merit.
 - Second stage and replica. M6 is 36 fingers of 4.115 um, and M10 and M11 are one such finger each, so the replica runs at 1/36 of the second stage at the density of M6, as M9 is 1/36 of M7. The falling slew rate is set by I7 less the current that the first stage drives through Cc into the output, so I7 carries several times I5.
 - Nulling device. M8 is five fingers of M11 (20.575 um), narrower than the hand value of step 9. Its larger resistance puts the zero below the second pole, which gains phase margin at ff_cold.
