@@ -288,6 +288,66 @@ proc winds::report::schematic_sizes {path} {
     return $sizes
 }
 
+# Finger width of a device, and the width of one device over another
+proc winds::report::finger {sizes name} {
+    return [show [expr {[dict get $sizes $name w] / [dict get $sizes $name ng]}]]
+}
+
+proc winds::report::ratio {sizes name reference} {
+    return [show [expr {[dict get $sizes $name w] / [dict get $sizes $reference w]}]]
+}
+
+# Limits of the specification's rows, name to {min max}
+proc winds::report::limits {path} {
+    if {[catch {open $path} channel]} {
+        return -code error "sizing_report: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set limits [dict create]
+    foreach block [lrange [split [regsub -all {\[\[spec\]\]} $text \x01] \x01] 1 end] {
+        set next [string first "\n\[" $block]
+        if {$next >= 0} {
+            set block [string range $block 0 $next]
+        }
+        if {![regexp -line {^name\s*=\s*"(\w+)"} $block -> name]} {
+            return -code error "sizing_report: a row of $path has no name"
+        }
+        set bounds {}
+        foreach key {min max} {
+            set value ""
+            regexp -line "^$key\\s*=\\s*(\\S+)" $block -> value
+            if {$value ne "" && ![string is double -strict $value]} {
+                return -code error "sizing_report: $key = $value of row $name in $path is no number"
+            }
+            lappend bounds $value
+        }
+        dict set limits $name $bounds
+    }
+    return $limits
+}
+
+# Words for a limit and the relative margin of a value to it
+proc winds::report::limit_words {bounds} {
+    lassign $bounds low high
+    if {$low ne "" && $high ne ""} {
+        return "$low to $high"
+    }
+    return [expr {$low ne "" ? "at least $low" : "at most $high"}]
+}
+
+proc winds::report::margin {bounds value} {
+    lassign $bounds low high
+    set margins {}
+    if {$low ne ""} {
+        lappend margins [expr {($value - $low) / abs(double($low))}]
+    }
+    if {$high ne ""} {
+        lappend margins [expr {($high - $value) / abs(double($high))}]
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
 # Figures of the record, {row corner} to values
 proc winds::report::record_figures {path} {
     set figures [dict create]
@@ -351,9 +411,9 @@ proc winds::report::tuned {own in corners} {
     line "The changes from the hand sizing have these reasons:"
     line ""
     line "- Input pair. The one-shot calibration holds GBW near 25 MHz at every corner, and GBW follows gm1/Cc (at 0.85 to 0.94 of gm1/(2 pi Cc) in `tests/opamp_hand.test`), so the rising slew rate I5/Cc is set by I1/gm1. M1 and M2 keep the gate area of the offset step (60.5 um2) at a length that leaves gm1/I1 low enough for the slew rate at ff_cold, where the pair is coldest and nearest weak inversion."
-    line "- NMOS bias family. M17, M5, M16, M7 and M9 share one length (0.5 um) and one finger width (2.375 um), so every NMOS ratio is a ratio of whole fingers: M5 is 6 times M17, M16 is 4 times M17 and M7 is 36 fingers against one of M9. In the tuning sweeps the short length lowered the spread of the supply current between ss_hot and ff_cold, which sets the worst-case figure of merit."
-    line "- Second stage and replica. M6 is 36 fingers of 4.115 um, and M10 and M11 are one such finger each, so the replica runs at 1/36 of the second stage at the density of M6, as M9 is 1/36 of M7. The falling slew rate is set by I7 less the current that the first stage drives through Cc into the output, so I7 carries several times I5."
-    line "- Nulling device. M8 is five fingers of M11 (20.575 um), narrower than the hand value of step 9. Its larger resistance puts the zero below the second pole, which gains phase margin at ff_cold."
+    line "- NMOS bias family. M17, M5, M16, M7 and M9 share one length ([dict get $sizes M17 l] um) and one finger width ([finger $sizes M17] um), so every NMOS ratio is a ratio of whole fingers: M5 is [ratio $sizes M5 M17] times M17, M16 is [ratio $sizes M16 M17] times M17 and M7 is [dict get $sizes M7 ng] fingers against [dict get $sizes M9 ng] of M9. In the tuning sweeps the short length lowered the spread of the supply current between ss_hot and ff_cold, which sets the worst-case figure of merit."
+    line "- Second stage and replica. M6 is [dict get $sizes M6 ng] fingers of [finger $sizes M6] um, and M10 and M11 are [dict get $sizes M10 ng] such finger each, so the replica runs at 1/[ratio $sizes M6 M10] of the second stage at the density of M6, as M9 is 1/[ratio $sizes M7 M9] of M7. The falling slew rate is set by I7 less the current that the first stage drives through Cc into the output, so I7 carries several times I5."
+    line "- Nulling device. M8 is [ratio $sizes M8 M11] fingers of M11 ([dict get $sizes M8 w] um), narrower than the hand value of step 9. Its larger resistance puts the zero below the second pole, which gains phase margin at ff_cold."
     line "- PMOS bias. M12 and M13 form the mirror of the constant-gm loop, and M14 and M15 are its cascodes, with M14 diode-connected, so that both branches see the same drain voltage at every supply. The devices are wider than the hand value so that the stack of two gate voltages still fits at ss_hot, 3.0 V, where the bias current is highest."
     line "- Start-up. MS3, a long PMOS with its gate on VSS, pulls node x high while the loop is off, and MS1 then drives current from the PMOS cascode gate into the NMOS bias line. Once the loop runs, MS2 (a mirror of M17) holds x near VSS, so MS1 is off and only the current of MS3 remains."
     line ""
@@ -363,20 +423,30 @@ proc winds::report::tuned {own in corners} {
     line ""
     line "| Figure | [join $corners { | }] | Limit |"
     line "|---|[string repeat ---| [llength $corners]]---|"
+    set limits [limits [file join $root signoff opamp.limits.toml]]
     set rows {
-        "Trim code" trim_code 1 ""
-        "GBW at code 8, MHz" gbw8_mhz 1 ""
-        "GBW, MHz" gbw 1 "20 to 30"
-        "DC gain, dB" dc_gain 1 "at least 66"
-        "Phase margin, deg" phase_margin 1 "at least 60"
-        "Slew rate, smaller edge, V/us" slew_rate 1 "at least 20"
-        "Supply current, uA" supply_current 1 "at most 600"
+        "Trim code" trim_code
+        "GBW at code 8, MHz" gbw8_mhz
+        "GBW, MHz" gbw
+        "DC gain, dB" dc_gain
+        "Phase margin, deg" phase_margin
+        "Slew rate, smaller edge, V/us" slew_rate
+        "Supply current, uA" supply_current
     }
-    foreach {label key scale limit} $rows {
+    set least {}
+    foreach {label key} $rows {
         set cells {}
         foreach corner $corners {
-            lappend cells [show [lindex [figure $figures $key $corner] 0] $scale]
+            set value [lindex [figure $figures $key $corner] 0]
+            lappend cells [show $value]
+            if {[dict exists $limits $key]} {
+                set room [margin [dict get $limits $key] $value]
+                if {![llength $least] || $room < [lindex $least 0]} {
+                    set least [list $room $key $corner]
+                }
+            }
         }
+        set limit [expr {[dict exists $limits $key] ? [limit_words [dict get $limits $key]] : ""}]
         line "| $label | [join $cells { | }] | $limit |"
     }
     set merits {}
@@ -395,7 +465,25 @@ proc winds::report::tuned {own in corners} {
     set offset [figure $figures offset tt]
     line "The worst-case figure of merit, the lowest GBW over the highest supply current, is [show $low] MHz times 5 pF over [show $high] uA, [show $worst 1 3] MHz pF/mA. The offset row gives a mean plus and minus 3 sigma of [show [tcl::mathfunc::min {*}$offset] 1 3] and [show [tcl::mathfunc::max {*}$offset] 1 3] mV over 40 mismatch samples at tt, against the estimate of [show [dict get $own offset sigma3] 1e-3 3] mV of the hand sizing. The largest start-up error is [show [tcl::mathfunc::max {*}[concat {*}[lmap corner $corners {figure $figures startup $corner}]]] 1 2]%."
     line ""
-    line "The supply current at ss_hot is [show [expr {[lindex [figure $figures supply_current ss_hot] 0] / [lindex [figure $figures supply_current ff_cold] 0]}] 1 3] times that at ff_cold, against [show [expr {[dict get $own corner ss_hot idd] / [dict get $own corner ff_cold idd]}] 1 3] in the square-law model. Every binding row holds with at least 10% of margin at every corner, and GBW at ff_cold stands closest to its limit. The worst-case figure of merit falls short of 350 MHz pF/mA because the slew rate at ff_cold fixes I5 and I7 there, and ss_hot, where the calibration lands GBW lowest, then draws [show [expr {[lindex [figure $figures supply_current ss_hot] 0] / [lindex [figure $figures supply_current ff_cold] 0]}] 1 3] times the current."
+    set ratio [expr {[lindex [figure $figures supply_current ss_hot] 0] / [lindex [figure $figures supply_current ff_cold] 0]}]
+    lassign $least room key corner
+    set words "The supply current at ss_hot is [show $ratio 1 3] times that at ff_cold, against [show [expr {[dict get $own corner ss_hot idd] / [dict get $own corner ff_cold idd]}] 1 3] in the square-law model. "
+    if {$room >= 0.1} {
+        append words "Every binding row holds with at least 10% of margin at every corner. "
+    } else {
+        append words "Not every binding row holds 10% of margin. "
+    }
+    append words "The least margin is [format %.1f [expr {100 * $room}]]%, $key at $corner."
+    if {$worst < 350} {
+        set slews [lmap corner $corners {lindex [figure $figures slew_rate $corner] 0}]
+        set slow [lindex $corners [lsearch -exact $slews [tcl::mathfunc::min {*}$slews]]]
+        set hungry [lindex $corners [lsearch -exact $idds $high]]
+        set narrow [lindex $corners [lsearch -exact $gbws $low]]
+        append words " The worst-case figure of merit falls short of 350 MHz pF/mA. The slew rate at $slow fixes I5 and I7 there, $hungry draws [show [expr {$high / [lindex [figure $figures supply_current $slow] 0]}] 1 3] times that current, and the calibration lands GBW lowest at $narrow."
+    } else {
+        append words " The worst-case figure of merit meets the goal of 350 MHz pF/mA."
+    }
+    line $words
     line ""
 }
 
@@ -410,7 +498,9 @@ proc winds::report::main {arguments} {
     puts "sizing_report: wrote $path"
 }
 
-if {[catch {winds::report::main $argv} message]} {
-    puts stderr $message
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {winds::report::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

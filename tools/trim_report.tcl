@@ -130,7 +130,8 @@ proc winds::trim::build {} {
         line "| $corner | [show $gbw8] | [format %.2f $computed] | $chosen | [show [value $figures gbw $corner]] | [show [landing $gbw8 $chosen]] |"
     }
     line ""
-    line "The last column is where the law would land the part if GBW followed 1/R exactly. The simulated GBW follows R to a power of about -0.76 (see below), so a part that moves down in code gains less GBW than the law expects and one that moves up loses less. The parts therefore land between [show [tcl::mathfunc::min {*}[lmap corner $corners {value $figures gbw $corner}]]] and [show [tcl::mathfunc::max {*}[lmap corner $corners {value $figures gbw $corner}]]] MHz rather than at 25 MHz."
+    set exponent_tt [expr {log([value $figures reversed_gbw8_mhz tt] / [value $figures gbw8_mhz tt]) / log(16.0 / 9.0)}]
+    line "The last column is where the law would land the part if GBW followed 1/R exactly. The simulated GBW follows R to a power of about -[format %.2f $exponent_tt] at tt (see below), so a part that moves down in code gains less GBW than the law expects and one that moves up loses less. The parts therefore land between [show [tcl::mathfunc::min {*}[lmap corner $corners {value $figures gbw $corner}]]] and [show [tcl::mathfunc::max {*}[lmap corner $corners {value $figures gbw $corner}]]] MHz rather than at 25 MHz."
     line ""
     line "## Hand check of the bit order"
     line ""
@@ -160,8 +161,23 @@ proc winds::trim::build {} {
         line "| $corner | [show $wrong8] | [value $figures reversed_trim_code $corner] | [show [value $figures reversed_gbw_mhz $corner]] | [show [dict get $hand $corner]] | [format %.2f $exponent] |"
     }
     line ""
-    set caught [lmap corner $corners {expr {[value $figures reversed_gbw_mhz $corner] < 20 || [value $figures reversed_gbw_mhz $corner] > 30 ? $corner : [continue]}}]
-    line "The exponent is log(GBW(8) reversed / GBW(8)) / log(16/9), the power of R that GBW follows between R(8) and 9 RLSB. Because it is below 1, a reversed part lands higher than the law predicts. The fault is caught at [join $caught {, }], where it lands outside 20 to 30 MHz, and `spec:gbw/schematic` fails there. At the other corners the reversed part lands inside the window, as the table shows. The bit order is also checked code by code by the `trim` sweep, which is not built yet."
+    set caught {}
+    foreach corner $corners {
+        set landed [value $figures reversed_gbw_mhz $corner]
+        if {$landed < 20 || $landed > 30} {
+            lappend caught $corner
+        }
+    }
+    set words "The exponent is log(GBW(8) reversed / GBW(8)) / log(16/9), the power of R that GBW follows between R(8) and 9 RLSB. Because it is below 1, a reversed part lands higher than the law predicts. "
+    if {![llength $caught]} {
+        append words "The reversed part lands inside 20 to 30 MHz at every corner, so `spec:gbw/schematic` does not catch the fault."
+    } elseif {[llength $caught] == [llength $corners]} {
+        append words "It lands outside 20 to 30 MHz at every corner, so `spec:gbw/schematic` catches the fault."
+    } else {
+        append words "The fault is caught at [join $caught {, }], where it lands outside 20 to 30 MHz and `spec:gbw/schematic` fails. At the other corners the reversed part lands inside the window."
+    }
+    append words " The bit order is also checked code by code by the `trim` sweep, which is not built yet."
+    line $words
     line ""
 }
 

@@ -1,0 +1,4 @@
+# A row without a name
+[[spec]]
+figure = "loop.gbw_mhz"
+min = 20

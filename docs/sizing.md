@@ -203,9 +203,9 @@ MT1 to MT3 equal MT0, and the other three inverters equal MIN0 and MIP0. Cc is e
 The changes from the hand sizing have these reasons:
 
 - Input pair. The one-shot calibration holds GBW near 25 MHz at every corner, and GBW follows gm1/Cc (at 0.85 to 0.94 of gm1/(2 pi Cc) in `tests/opamp_hand.test`), so the rising slew rate I5/Cc is set by I1/gm1. M1 and M2 keep the gate area of the offset step (60.5 um2) at a length that leaves gm1/I1 low enough for the slew rate at ff_cold, where the pair is coldest and nearest weak inversion.
-- NMOS bias family. M17, M5, M16, M7 and M9 share one length (0.5 um) and one finger width (2.375 um), so every NMOS ratio is a ratio of whole fingers: M5 is 6 times M17, M16 is 4 times M17 and M7 is 36 fingers against one of M9. In the tuning sweeps the short length lowered the spread of the supply current between ss_hot and ff_cold, which sets the worst-case figure of merit.
-- Second stage and replica. M6 is 36 fingers of 4.115 um, and M10 and M11 are one such finger each, so the replica runs at 1/36 of the second stage at the density of M6, as M9 is 1/36 of M7. The falling slew rate is set by I7 less the current that the first stage drives through Cc into the output, so I7 carries several times I5.
-- Nulling device. M8 is five fingers of M11 (20.575 um), narrower than the hand value of step 9. Its larger resistance puts the zero below the second pole, which gains phase margin at ff_cold.
+- NMOS bias family. M17, M5, M16, M7 and M9 share one length (0.5 um) and one finger width (2.375 um), so every NMOS ratio is a ratio of whole fingers: M5 is 6 times M17, M16 is 4 times M17 and M7 is 36 fingers against 1 of M9. In the tuning sweeps the short length lowered the spread of the supply current between ss_hot and ff_cold, which sets the worst-case figure of merit.
+- Second stage and replica. M6 is 36 fingers of 4.115 um, and M10 and M11 are 1 such finger each, so the replica runs at 1/36 of the second stage at the density of M6, as M9 is 1/36 of M7. The falling slew rate is set by I7 less the current that the first stage drives through Cc into the output, so I7 carries several times I5.
+- Nulling device. M8 is 5 fingers of M11 (20.575 um), narrower than the hand value of step 9. Its larger resistance puts the zero below the second pole, which gains phase margin at ff_cold.
 - PMOS bias. M12 and M13 form the mirror of the constant-gm loop, and M14 and M15 are its cascodes, with M14 diode-connected, so that both branches see the same drain voltage at every supply. The devices are wider than the hand value so that the stack of two gate voltages still fits at ss_hot, 3.0 V, where the bias current is highest.
 - Start-up. MS3, a long PMOS with its gate on VSS, pulls node x high while the loop is off, and MS1 then drives current from the PMOS cascode gate into the NMOS bias line. Once the loop runs, MS2 (a mirror of M17) holds x near VSS, so MS1 is off and only the current of MS3 remains.
 
@@ -226,4 +226,4 @@ These are the figures of `signoff run signoff/opamp.toml` on the schematic, kept
 
 The worst-case figure of merit, the lowest GBW over the highest supply current, is 23.5 MHz times 5 pF over 338.9 uA, 347 MHz pF/mA. The offset row gives a mean plus and minus 3 sigma of -3.51 and 4.71 mV over 40 mismatch samples at tt, against the estimate of 4.48 mV of the hand sizing. The largest start-up error is 3.5e-05%.
 
-The supply current at ss_hot is 1.46 times that at ff_cold, against 3.63 in the square-law model. Every binding row holds with at least 10% of margin at every corner, and GBW at ff_cold stands closest to its limit. The worst-case figure of merit falls short of 350 MHz pF/mA because the slew rate at ff_cold fixes I5 and I7 there, and ss_hot, where the calibration lands GBW lowest, then draws 1.46 times the current.
+The supply current at ss_hot is 1.46 times that at ff_cold, against 3.63 in the square-law model. Every binding row holds with at least 10% of margin at every corner. The least margin is 10.0%, gbw at ff_cold. The worst-case figure of merit falls short of 350 MHz pF/mA. The slew rate at ff_cold fixes I5 and I7 there, ss_hot draws 1.46 times that current, and the calibration lands GBW lowest at ss_hot.

@@ -28,7 +28,7 @@ The calibration (`xschem/bench/calibration.spice`) measures GBW once at code 8, 
 | ss_hot | 20 | 4.80 | 5 | 23.5 | 24.62 |
 | ff_cold | 31.41 | 12.11 | 12 | 26.99 | 25.13 |
 
-The last column is where the law would land the part if GBW followed 1/R exactly. The simulated GBW follows R to a power of about -0.76 (see below), so a part that moves down in code gains less GBW than the law expects and one that moves up loses less. The parts therefore land between 23.5 and 26.99 MHz rather than at 25 MHz.
+The last column is where the law would land the part if GBW followed 1/R exactly. The simulated GBW follows R to a power of about -0.76 at tt (see below), so a part that moves down in code gains less GBW than the law expects and one that moves up loses less. The parts therefore land between 23.5 and 26.99 MHz rather than at 25 MHz.
 
 ## Hand check of the bit order
 
@@ -50,4 +50,4 @@ The simulated part departs from the law. The `trim_reversed` fault, planted by s
 | ss_hot | 30.94 | 12 | 26.7 | 13.91 | 0.76 |
 | ff_cold | 47.72 | 15 | 24.65 | 21.85 | 0.73 |
 
-The exponent is log(GBW(8) reversed / GBW(8)) / log(16/9), the power of R that GBW follows between R(8) and 9 RLSB. Because it is below 1, a reversed part lands higher than the law predicts. The fault is caught at tt, where it lands outside 20 to 30 MHz, and `spec:gbw/schematic` fails there. At the other corners the reversed part lands inside the window, as the table shows. The bit order is also checked code by code by the `trim` sweep, which is not built yet.
+The exponent is log(GBW(8) reversed / GBW(8)) / log(16/9), the power of R that GBW follows between R(8) and 9 RLSB. Because it is below 1, a reversed part lands higher than the law predicts. The fault is caught at tt, where it lands outside 20 to 30 MHz and `spec:gbw/schematic` fails. At the other corners the reversed part lands inside the window. The bit order is also checked code by code by the `trim` sweep, which is not built yet.
