@@ -456,6 +456,7 @@ The tests that draw in Magic run their scripts through `tests/magic.tcl`, which 
 | `tests/opamp_trim.test` | the drawn trim chain of the op-amp at every corner: R(15) and R(0) against the segment table, RLSB against the segment formula, and the switches below half an RLSB at ss_hot and 3.0 V |
 | `tests/opamp_record.test` | the record of the op-amp's sign-off figures: reading a run, a figure just inside and past 0.2%, missing and garbled input, and the committed record against the run of `make test` |
 | `tests/trim_report.test` | the calibration law and bit reversal of the trim page by hand, the segments of the schematic (unequal, missing), a record whose code is not the law's, and `docs/trim.md` up to date |
+| `tests/sizing_report.test` | the sizing page's reading of the specification's limits (both bounds, a garbled limit, a nameless row, a missing file) and its margins at exactly 10%, on either side of a window and past a limit |
 
 ## Open items
 
