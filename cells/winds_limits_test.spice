@@ -54,30 +54,30 @@ XL7D1 L7_D_TOP L7_D_BOT cap_cmim w=1.14u l=1.145u
 XL7D2 L7_D_TOP L7_D_BOT cap_cmim w=1.14u l=1.145u
 XL7D3 L7_D_TOP L7_D_BOT cap_cmim w=1.14u l=1.145u
 XL7D4 L7_D_TOP L7_D_BOT cap_cmim w=1.14u l=1.145u
-XL7DUM1 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM2 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM3 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM4 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM5 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM6 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM7 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM8 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM9 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM10 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM11 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM12 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM13 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM14 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM15 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM16 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM17 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM18 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM19 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM20 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM21 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM22 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM23 L7_S L7_S cap_cmim w=1.14u l=1.145u
-XL7DUM24 L7_S L7_S cap_cmim w=1.14u l=1.145u
+XL7DUM1 L7_S L7_S cap_cmim w=1.2u l=1.2u
+XL7DUM2 L7_S L7_S cap_cmim w=1.2u l=1.2u
+XL7DUM3 L7_S L7_S cap_cmim w=1.2u l=1.2u
+XL7DUM4 L7_S L7_S cap_cmim w=1.2u l=1.2u
+XL7DUM5 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM6 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM7 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM8 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM9 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM10 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM11 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM12 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM13 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM14 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM15 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM16 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM17 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM18 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM19 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM20 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM21 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM22 L7_S L7_S cap_cmim w=1.14u l=1.2u
+XL7DUM23 L7_S L7_S cap_cmim w=1.2u l=1.145u
+XL7DUM24 L7_S L7_S cap_cmim w=1.2u l=1.145u
 
 * Capacitor array, two rows
 XL8A1 L8_A_TOP L8_A_BOT cap_cmim w=4u l=6u
@@ -86,32 +86,32 @@ XL8B1 L8_B_TOP L8_B_BOT cap_cmim w=4u l=6u
 XL8B2 L8_B_TOP L8_B_BOT cap_cmim w=4u l=6u
 XL8B3 L8_B_TOP L8_B_BOT cap_cmim w=4u l=6u
 XL8B4 L8_B_TOP L8_B_BOT cap_cmim w=4u l=6u
-XL8DUM1 L8_S L8_S cap_cmim w=4u l=6u
-XL8DUM2 L8_S L8_S cap_cmim w=4u l=6u
-XL8DUM3 L8_S L8_S cap_cmim w=4u l=6u
-XL8DUM4 L8_S L8_S cap_cmim w=4u l=6u
-XL8DUM5 L8_S L8_S cap_cmim w=4u l=6u
-XL8DUM6 L8_S L8_S cap_cmim w=4u l=6u
-XL8DUM7 L8_S L8_S cap_cmim w=4u l=6u
-XL8DUM8 L8_S L8_S cap_cmim w=4u l=6u
-XL8DUM9 L8_S L8_S cap_cmim w=4u l=6u
-XL8DUM10 L8_S L8_S cap_cmim w=4u l=6u
-XL8DUM11 L8_S L8_S cap_cmim w=4u l=6u
-XL8DUM12 L8_S L8_S cap_cmim w=4u l=6u
-XL8DUM13 L8_S L8_S cap_cmim w=4u l=6u
-XL8DUM14 L8_S L8_S cap_cmim w=4u l=6u
+XL8DUM1 L8_S L8_S cap_cmim w=1.2u l=1.2u
+XL8DUM2 L8_S L8_S cap_cmim w=1.2u l=1.2u
+XL8DUM3 L8_S L8_S cap_cmim w=1.2u l=1.2u
+XL8DUM4 L8_S L8_S cap_cmim w=1.2u l=1.2u
+XL8DUM5 L8_S L8_S cap_cmim w=4u l=1.2u
+XL8DUM6 L8_S L8_S cap_cmim w=4u l=1.2u
+XL8DUM7 L8_S L8_S cap_cmim w=4u l=1.2u
+XL8DUM8 L8_S L8_S cap_cmim w=4u l=1.2u
+XL8DUM9 L8_S L8_S cap_cmim w=4u l=1.2u
+XL8DUM10 L8_S L8_S cap_cmim w=4u l=1.2u
+XL8DUM11 L8_S L8_S cap_cmim w=1.2u l=6u
+XL8DUM12 L8_S L8_S cap_cmim w=1.2u l=6u
+XL8DUM13 L8_S L8_S cap_cmim w=1.2u l=6u
+XL8DUM14 L8_S L8_S cap_cmim w=1.2u l=6u
 
 * Capacitor array, units at the longest side
 XL9A1 L9_A_TOP L9_A_BOT cap_cmim w=75u l=1.14u
 XL9A2 L9_A_TOP L9_A_BOT cap_cmim w=75u l=1.14u
-XL9DUM1 L9_S L9_S cap_cmim w=75u l=1.14u
-XL9DUM2 L9_S L9_S cap_cmim w=75u l=1.14u
-XL9DUM3 L9_S L9_S cap_cmim w=75u l=1.14u
-XL9DUM4 L9_S L9_S cap_cmim w=75u l=1.14u
-XL9DUM5 L9_S L9_S cap_cmim w=75u l=1.14u
-XL9DUM6 L9_S L9_S cap_cmim w=75u l=1.14u
-XL9DUM7 L9_S L9_S cap_cmim w=75u l=1.14u
-XL9DUM8 L9_S L9_S cap_cmim w=75u l=1.14u
-XL9DUM9 L9_S L9_S cap_cmim w=75u l=1.14u
-XL9DUM10 L9_S L9_S cap_cmim w=75u l=1.14u
+XL9DUM1 L9_S L9_S cap_cmim w=1.2u l=1.2u
+XL9DUM2 L9_S L9_S cap_cmim w=1.2u l=1.2u
+XL9DUM3 L9_S L9_S cap_cmim w=1.2u l=1.2u
+XL9DUM4 L9_S L9_S cap_cmim w=1.2u l=1.2u
+XL9DUM5 L9_S L9_S cap_cmim w=75u l=1.2u
+XL9DUM6 L9_S L9_S cap_cmim w=75u l=1.2u
+XL9DUM7 L9_S L9_S cap_cmim w=1.2u l=1.14u
+XL9DUM8 L9_S L9_S cap_cmim w=1.2u l=1.14u
+XL9DUM9 L9_S L9_S cap_cmim w=1.2u l=1.14u
+XL9DUM10 L9_S L9_S cap_cmim w=1.2u l=1.14u
 .ends

@@ -79,18 +79,13 @@ winds::layout::pin L5_B m1 [lindex [dict get $rings L5 terminals] 0 2]
 
 # Capacitor arrays at their limits, side by side below the rings
 set x 0.0
-foreach name {L7 L8 L9} {
+foreach {name extra} {L7 {} L8 {rows 2} L9 {}} {
     set units [winds::netlist::capunits $schematic $name]
-    set params [list w [dict get $units w] l [dict get $units l] groups [dict get $units groups] \
-        nets [dict get $units nets] shield [dict get $units shield]]
+    set params [dict merge [list w [dict get $units w] l [dict get $units l] groups [dict get $units groups] \
+        nets [dict get $units nets] shield [dict get $units shield]] $extra]
     lassign [dict get [winds::layout::caparray_plan $params] extent] left bottom - top
     set origin [expr {$y - 3.0 - $top / 1000.0}]
-    set array [winds::layout::caparray {*}$params x [format %.3f [expr {$x - $left / 1000.0}]] \
-        y [format %.3f $origin]]
-    puts "winds_limits_test: $name [dict get $array rows] row(s) [dict get $array pattern]"
-    if {[dict get $array dummies] != [dict get $units dummies]} {
-        error "winds_limits_test: $name has [dict get $array dummies] dummies, the schematic [dict get $units dummies]"
-    }
-    winds::layout::caparray_pins $array
+    set array [winds::layout::caparray_cell "winds_limits_test: $name" $units \
+        [dict merge $extra [list x [format %.3f [expr {$x - $left / 1000.0}]] y [format %.3f $origin]]]]
     set x [expr {[lindex [dict get $array bbox] 2] + 5.0}]
 }

@@ -79,7 +79,7 @@ tcltest::test netlist-mirror-missing {an output that is not there} -body {
 set units [winds::netlist::read [file join $root tests cases capunits_sample.spice]]
 tcltest::test netlist-capunits {groups, plates and dummies of an array} -body {
     winds::netlist::capunits $units G
-} -result {w 10.000 l 10.000 groups {A 1 B 2} nets {A {top A_TOP bot A_BOT} B {top B_TOP bot B_BOT}} shield VSS dummies 2}
+} -result {w 10.000 l 10.000 groups {A 1 B 2} nets {A {top A_TOP bot A_BOT} B {top B_TOP bot B_BOT}} shield VSS dummies 3 sizes {{1.200 10.000 2} {10.000 10.000 1}}}
 tcltest::test netlist-capunits-size {a unit of another size} -body {
     winds::netlist::capunits $units S
 } -returnCodes error -result {winds::netlist: instance XSA2 is 10.000 by 10.005 um, not 10.000 by 10.000 um like the other units}
@@ -101,6 +101,9 @@ tcltest::test netlist-capunits-model {a unit of another model} -body {
 tcltest::test netlist-capunits-no-length {a unit without a length} -body {
     winds::netlist::capunits $units L
 } -returnCodes error -result {winds::netlist: instance XLA1 has no l}
+tcltest::test netlist-capunits-dummy-no-length {a dummy without a length} -body {
+    winds::netlist::capunits $units N
+} -returnCodes error -result {winds::netlist: instance XNDUM1 has no l}
 tcltest::test netlist-capunits-none {a prefix without units} -body {
     winds::netlist::capunits $units Q
 } -returnCodes error -result {winds::netlist: no cap_cmim units named XQ...}

@@ -136,13 +136,17 @@ proc winds::netlist::mirror {devices reference output} {
 }
 
 # Capacitor array units of one prefix: XprefixG1, XprefixG2 for group G and
-# XprefixDUM1 for dummies, all cap_cmim of one size
+# XprefixDUM1 for dummies, all cap_cmim
+#
+# The units of the groups share one size. Dummies may be of other sizes,
+# and are returned as a sorted list of {w l count}.
 proc winds::netlist::capunits {devices prefix} {
     set groups [dict create]
     set nets [dict create]
     set size {}
     set shield {}
     set dummies 0
+    set sizes [dict create]
     foreach name [lsort -dictionary [dict keys $devices]] {
         if {![regexp "^X${prefix}(DUM|\[A-Z\])(\[0-9\]+)\$" $name -> group]} {
             continue
@@ -161,11 +165,6 @@ proc winds::netlist::capunits {devices prefix} {
             fail "instance $name has m = [dict get $params m]; repeat the unit instead"
         }
         set unit [lmap key {w l} {format %.3f [expr {[value [dict get $params $key]] * 1e6}]}]
-        if {$size eq ""} {
-            set size $unit
-        } elseif {$unit ne $size} {
-            fail "instance $name is [join $unit { by }] um, not [join $size { by }] um like the other units"
-        }
         set pins [dict get $device pins]
         if {[llength $pins] != 2} {
             fail "instance $name has [llength $pins] pins, not a top and a bottom plate"
@@ -177,7 +176,13 @@ proc winds::netlist::capunits {devices prefix} {
             }
             set shield $top
             incr dummies
+            dict incr sizes $unit
             continue
+        }
+        if {$size eq ""} {
+            set size $unit
+        } elseif {$unit ne $size} {
+            fail "instance $name is [join $unit { by }] um, not [join $size { by }] um like the other units"
         }
         set plates [dict create top $top bot $bot]
         if {[dict exists $nets $group] && [dict get $nets $group] ne $plates} {
@@ -190,7 +195,12 @@ proc winds::netlist::capunits {devices prefix} {
         fail "no cap_cmim units named X${prefix}..."
     }
     lassign $size w l
-    return [dict create w $w l $l groups $groups nets $nets shield $shield dummies $dummies]
+    set list {}
+    dict for {unit count} $sizes {
+        lappend list [concat $unit $count]
+    }
+    return [dict create w $w l $l groups $groups nets $nets shield $shield dummies $dummies \
+        sizes [lsort -dictionary $list]]
 }
 
 # Ports of one subcircuit, in order

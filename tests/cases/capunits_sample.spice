@@ -1,12 +1,13 @@
 * Capacitor units for the schematic reader
 
 .subckt capunits_sample A_TOP A_BOT B_TOP B_BOT VSS X Y
-* Good array: one unit of A, two of B, two dummies
+* Good array: one unit of A, two of B, three dummies of two sizes
 XGA1 A_TOP A_BOT cap_cmim w=10u l=10u
 XGB1 B_TOP B_BOT cap_cmim w=10u l=10u
 XGB2 B_TOP B_BOT cap_cmim w = 10u l = 10u
 XGDUM1 VSS VSS cap_cmim w=10u l=10u
-XGDUM2 VSS VSS cap_cmim w=10u l=10u
+XGDUM2 VSS VSS cap_cmim w=1.2u l=10u
+XGDUM3 VSS VSS cap_cmim w=1.2u l=10u
 
 * A unit of another size
 XSA1 A_TOP A_BOT cap_cmim w=10u l=10u
@@ -33,4 +34,8 @@ XRA1 A_TOP A_BOT rppd w=1u l=3u
 
 * No length
 XLA1 A_TOP A_BOT cap_cmim w=10u
+
+* A dummy without a length
+XNA1 A_TOP A_BOT cap_cmim w=10u l=10u
+XNDUM1 VSS VSS cap_cmim w=1.2u
 .ends

@@ -3,6 +3,9 @@
 namespace eval winds::layout {
     # MIM unit rules of the kit, in um and um2
     variable mim [dict create wmin 1.14 wmax 75.0 amin 1.3 maxunits 256 maxgroups 4]
+
+    # Width of a dummy unit across the ring, nm
+    variable dummy 1200
 }
 
 # Fetch the groups as an ordered list of names and unit counts
@@ -89,9 +92,72 @@ proc winds::layout::capspread {columns} {
     return $slots
 }
 
+# Gaps of the compact array, in nm
+#
+# Every unit carries a TopMetal1 island 1.6 inside its MIM, or 1.9 wide
+# where the unit is narrower, and each island holds a TopVia2 of 0.9 with
+# its 0.5 enclosures (TV2.a, TV2.c). The inset keeps the island's fringe off
+# the bottom plate that lies bare between the MIMs: at 0.52, the least that
+# TM1.b needs across the 0.6 of MIM.b, the extracted wiring between the
+# plates of eight 10 um units was 5.0 fF, at 1.6 it is 2.0 fF. TopMetal2
+# risers of 2.0 (TM2.a) join the islands of a column, so a same-group pitch
+# is at least 4.0. Between groups the gap holds a grounded TopMetal1 line
+# 1.64 clear of both islands and 0.6 clear of both MIMs (MIM.e), the two
+# Metal5 plates stand 0.6 apart (M5.f on plates over 10 um), and a grounded
+# TopMetal2 line fits between the risers. Next to the dummy ring the Metal5
+# space rules, and below the array the bottom plate reaches 1.06 past the
+# MIM for a Via4 row 0.81 clear of it (MIM.i of the kit's Magic rules).
+proc winds::layout::capgaps {w l} {
+    set ox [expr {max(-1600, 5 * int(ceil((1900 - $w) / 10.0)))}]
+    set oy [expr {max(-1600, 5 * int(ceil((1900 - $l) / 10.0)))}]
+    set same [expr {max(600, 1640 + 2 * $ox, 4000 - $w)}]
+    set row [expr {max(600, 1640 + 2 * $oy)}]
+    set group [expr {max(1800, 2 * (1640 + $ox) + 1640, 2840, 8000 - $w)}]
+    set group [expr {10 * int(ceil($group / 10.0))}]
+    set side [expr {max(1800, 1640 + $ox, 2645 - ($w / 10) * 5)}]
+    set side [expr {5 * int(ceil($side / 5.0))}]
+    set below [expr {max(2260, 1640 + $oy)}]
+    set above [expr {max(1800, 1640 + $oy)}]
+    return [dict create ox $ox oy $oy same $same row $row group $group side $side below $below above $above]
+}
+
+# Place the columns and rows, in nm from the lower left dummy MIM
+#
+# The dummy ring is one row and one column of narrow units, 1.2 wide across
+# the ring and as long as the active unit beside them, so every active unit
+# faces a MIM edge along each of its sides.
+proc winds::layout::capplace {w l rows order count} {
+    variable dummy
+    set gaps [capgaps $w $l]
+    dict with gaps {}
+    set xs {}
+    set at [expr {$dummy + $side}]
+    for {set j 0} {$j < [llength $order]} {incr j} {
+        lappend xs $at
+        if {$j + 1 < [llength $order]} {
+            set gap [expr {[lindex $order $j] eq [lindex $order [expr {$j + 1}]] ? $same : $group}]
+            set at [expr {$at + $w + $gap}]
+        }
+    }
+    set right [expr {[lindex $xs end] + $w + $side}]
+    set ys {}
+    for {set i 0} {$i < $rows} {incr i} {
+        lappend ys [expr {$dummy + $below + $i * ($l + $row)}]
+    }
+    set top [expr {[lindex $ys end] + $l + $above}]
+
+    # Ring and buses: Metal3 bottom-plate buses below, TopMetal1 top-plate
+    # buses above, each bus with its grounded line
+    set ringtop [expr {$top + $dummy + 440}]
+    set extent [list -600 [expr {-600 - 2000 * $count}] [expr {$right + $dummy + 600}] \
+        [expr {$ringtop + 7280 * $count}]]
+    return [dict merge $gaps [dict create xs $xs ys $ys right $right top $top ringtop $ringtop extent $extent]]
+}
+
 # Check the parameters and place the units
 proc winds::layout::caparray_plan {params} {
     variable mim
+    variable dummy
     set who winds::layout::caparray
     known $who $params {w l groups rows nets shield x y}
     set wmin [dict get $mim wmin]
@@ -105,20 +171,9 @@ proc winds::layout::caparray_plan {params} {
         fail $who "unit area w x l = [format %.4f $area] um2 is below the minimum of [dict get $mim amin] um2 (rule MIM.f)"
     }
     set groups [capgroups $who $params]
+    set count [dict size $groups]
 
-    # TopMetal1 over a unit is at least 2.0 wide, for the via pad above it,
-    # and 1.64 long (TM1.a). Between columns lies a grounded TopMetal1 line of
-    # 1.64, 1.64 clear on each side, and above a unit a pad of 2.0 and 1.7 of
-    # space. The TopMetal2 risers stand 8.01 apart, room for a grounded line
-    # of 2.0 between two of them with 2.0 of space (TM2.a, TM2.b) and the
-    # rounding of both centres.
-    set ex [expr {max(0, 5 * int(ceil((2000 - [nm $w]) / 10.0)))}]
-    set ey [expr {max(0, 5 * int(ceil((1640 - [nm $l]) / 10.0)))}]
-    set gap [expr {max(3 * 1640 + 2 * $ex, 8010 - [nm $w])}]
-    set gx [expr {10 * int(ceil($gap / 10.0)) / 1000.0}]
-    set gy [expr {(3700 + $ey) / 1000.0}]
-
-    # Rows: the caller's, or the one nearest a square array
+    # Rows: the caller's, or the count that gives the squarest array
     if {[dict exists $params rows]} {
         set rows [param $who $params rows -integer 1 -min 1 -max 16]
         lassign [capcolumns $groups $rows] columns problem
@@ -127,8 +182,8 @@ proc winds::layout::caparray_plan {params} {
         }
     } else {
         set best {}
-        foreach {name count} $groups {
-            lappend counts $count
+        foreach {name units} $groups {
+            lappend counts $units
         }
         set most [tcl::mathfunc::min {*}$counts]
         for {set rows 1} {$rows <= min($most, 16)} {incr rows} {
@@ -136,11 +191,8 @@ proc winds::layout::caparray_plan {params} {
             if {$problem ne ""} {
                 continue
             }
-            set width 0
-            foreach {name n} $columns {
-                incr width $n
-            }
-            set skew [expr {abs(log(($width + 2) * ($w + $gx) / (($rows + 2) * ($l + $gy))))}]
+            lassign [dict get [capplace [nm $w] [nm $l] $rows [capspread $columns] $count] extent] x1 y1 x2 y2
+            set skew [expr {abs(log(double($x2 - $x1) / ($y2 - $y1)))}]
             if {$best eq "" || $skew < [lindex $best 0] - 1e-9} {
                 set best [list $skew $rows $columns]
             }
@@ -193,18 +245,18 @@ proc winds::layout::caparray_plan {params} {
     set y [param $who $params y -default 0 -grid 1]
     set pattern [join [lmap name $order {expr {[string length $name] == 1 ? $name : "($name)"}}] ""]
 
-    # Extent about the lower left MIM: the ring, the buses below and the
-    # bus stack above, each bus with its shield line
-    set px [expr {[nm $w] + [nm $gx]}]
-    set py [expr {[nm $l] + [nm $gy]}]
-    set side [expr {max(600, $ex + 200)}]
-    set count [dict size $groups]
-    set extent [list [expr {-$side}] [expr {-600 - 2000 * $count}] \
-        [expr {([llength $order] + 1) * $px + [nm $w] + $side}] \
-        [expr {($rows + 1) * $py + [nm $l] + $ey + 300 + 7400 * $count}]]
-    return [dict create w [nm $w] l [nm $l] gx [nm $gx] gy [nm $gy] ex $ex ey $ey rows $rows order $order \
+    # Dummy units by size: corners, then the top and bottom rows, then the sides
+    set place [capplace [nm $w] [nm $l] $rows $order $count]
+    set columns [llength $order]
+    set dummies [list [list $dummy $dummy 4] [list [nm $w] $dummy [expr {2 * $columns}]] \
+        [list $dummy [nm $l] [expr {2 * $rows}]]]
+
+    # Active share of the bounding box
+    lassign [dict get $place extent] x1 y1 x2 y2
+    set share [expr {100.0 * $rows * $columns * [nm $w] * [nm $l] / (double($x2 - $x1) * ($y2 - $y1))}]
+    return [dict merge $place [dict create w [nm $w] l [nm $l] rows $rows order $order \
         pattern $pattern plates $plates shield $shield x [nm $x] y [nm $y] groups $groups \
-        extent $extent]
+        dummies $dummies share [format %.1f $share]]]
 }
 
 # Order the top-plate buses, nearest the array first
@@ -231,155 +283,153 @@ proc winds::layout::capaint {layers x1 y1 x2 y2} {
 
 # Draw the array and return its terminals
 #
-# Every group fills whole columns. Bottom plates leave downwards on Metal4
-# under the dummy row and meet on Metal3 buses, and top plates leave upwards
-# on TopMetal2 over the dummy row and meet on TopMetal1 buses, so that no top
-# plate wire runs near a bottom plate of another group.
+# Columns of one group stand at the smallest legal pitch on one Metal5
+# plate, and a grounded line stands only where two groups meet. Each unit's
+# TopMetal1 island drops through a TopVia2 onto its column's TopMetal2
+# riser, which runs over the column and the dummy row to the group's
+# TopMetal1 bus above the ring. Bottom plates leave downwards through a
+# Via4 row on Metal4 risers under the dummy row to Metal3 buses below.
 proc winds::layout::caparray {args} {
+    variable dummy
     if {[llength $args] == 1} {
         set args [lindex $args 0]
     }
     set plan [caparray_plan $args]
     dict with plan {}
     set columns [llength $order]
+    set d $dummy
+    set xs [lmap value $xs {expr {$x + $value}}]
+    set ys [lmap value $ys {expr {$y + $value}}]
+    set xr [expr {$x + $right}]
+    set yt [expr {$y + $top}]
+    set ringtop [expr {$y + $ringtop}]
+    set outer [expr {$xr + $d}]
 
-    set px [expr {$w + $gx}]
-    set py [expr {$l + $gy}]
-    set rim 600
-    set top [expr {$rows + 1}]
-    set right [expr {$columns + 1}]
-    set xs {}
-    for {set j 0} {$j <= $right} {incr j} {
-        lappend xs [expr {$x + $j * $px}]
+    # Ring: Metal5 and a TopMetal1 band over the dummies, joined to the
+    # Metal5 by a TopVia1 below each lower corner, 1.12 clear of the Vmim
+    foreach {x1 y1 x2 y2} [list $x $y $outer [expr {$y + $d}]  $x $yt $outer [expr {$yt + $d}] \
+        $x $y [expr {$x + $d}] [expr {$yt + $d}]  $xr $y $outer [expr {$yt + $d}]] {
+        capaint m5 [expr {$x1 - 600}] [expr {$y1 - 600}] [expr {$x2 + 600}] [expr {$y2 + 600}]
     }
-    set ys {}
-    for {set i 0} {$i <= $top} {incr i} {
-        lappend ys [expr {$y + $i * $py}]
+    capaint m6 [expr {$x - 440}] [expr {$y - 440}] [expr {$outer + 440}] [expr {$y + $d}]
+    capaint m6 [expr {$x - 440}] $yt [expr {$outer + 440}] $ringtop
+    capaint m6 [expr {$x - 440}] [expr {$y - 440}] [expr {$x + $d}] $ringtop
+    capaint m6 $xr [expr {$y - 440}] [expr {$outer + 440}] $ringtop
+    foreach x1 [list [expr {$x - 440}] $xr] {
+        capaint m6 $x1 [expr {$y - 2440}] [expr {$x1 + 1640}] [expr {$y - 440}]
+        capaint m5 [expr {$x1 + 320}] [expr {$y - 2120}] [expr {$x1 + 1320}] [expr {$y - 600}]
+        capaint via5 [expr {$x1 + 320}] [expr {$y - 2120}] [expr {$x1 + 1320}] [expr {$y - 1120}]
     }
 
-    # Dummy ring: Metal5 and TopMetal1 sides joined, one via per side gap
-    foreach {i1 j1 i2 j2} [list 0 0 0 $right  $top 0 $top $right  0 0 $top 0  0 $right $top $right] {
-        set x1 [lindex $xs $j1]
-        set y1 [lindex $ys $i1]
-        set x2 [expr {[lindex $xs $j2] + $w}]
-        set y2 [expr {[lindex $ys $i2] + $l}]
-        capaint m5 [expr {$x1 - $rim}] [expr {$y1 - $rim}] [expr {$x2 + $rim}] [expr {$y2 + $rim}]
-        capaint m6 [expr {$x1 - $ex}] [expr {$y1 - $ey}] [expr {$x2 + $ex}] [expr {$y2 + $ey}]
-    }
-    foreach j [list 0 $right] side {-1 1} {
-        set x1 [lindex $xs $j]
-        set x2 [expr {$x1 + $w}]
-        for {set i 0} {$i <= $rows} {incr i} {
-            set y1 [expr {[lindex $ys $i] + $l}]
-            set y2 [lindex $ys [expr {$i + 1}]]
-
-            # Widen the TopMetal1 outwards only, 0.6 clear of the MIMs (MIM.e),
-            # so that the via holds its 0.42 enclosure on the narrowest unit
-            if {$side < 0} {
-                capaint m6 [expr {$x1 - $ex - 200}] [expr {$y1 + 600}] $x2 [expr {$y2 - 600}]
-            } else {
-                capaint m6 $x1 [expr {$y1 + 600}] [expr {$x2 + $ex + 200}] [expr {$y2 - 600}]
-            }
-            set xc [expr {$x1 + ($w / 10) * 5 + 100 * $side}]
-            set yc [expr {$y1 + ($gy / 10) * 5}]
-            capaint via5 [expr {$xc - 310}] [expr {$yc - 310}] [expr {$xc + 310}] [expr {$yc + 310}]
+    # Dummy units: corners, top and bottom rows, sides
+    set mims {}
+    foreach x1 [list $x $xr] {
+        foreach y1 [list $y $yt] {
+            lappend mims [list $x1 $y1 [expr {$x1 + $d}] [expr {$y1 + $d}]]
         }
     }
-
-    # Active columns: Metal5 strip, bridges, pad and exit via
-    set terms {}
-    set tops [dict create]
-    set bottoms [dict create]
-    for {set j 1} {$j <= $columns} {incr j} {
-        set name [lindex $order [expr {$j - 1}]]
-        set x1 [lindex $xs $j]
-        set x2 [expr {$x1 + $w}]
-        set xc [expr {$x1 + ($w / 10) * 5}]
-        capaint m5 [expr {$x1 - $rim}] [expr {[lindex $ys 1] - 1060}] [expr {$x2 + $rim}] [expr {[lindex $ys $rows] + $l + $rim}]
-        for {set i 1} {$i <= $rows} {incr i} {
-            capaint m6 [expr {$x1 - $ex}] [expr {[lindex $ys $i] - $ey}] [expr {$x2 + $ex}] [expr {[lindex $ys $i] + $l + $ey}]
-        }
-        for {set i 1} {$i < $rows} {incr i} {
-            capaint m6 [expr {$x1 - $ex}] [expr {[lindex $ys $i] + $l}] [expr {$x2 + $ex}] [lindex $ys [expr {$i + 1}]]
-        }
-        set padtop [expr {[lindex $ys $rows] + $l + 2000}]
-        capaint m6 [expr {$x1 - $ex}] [expr {[lindex $ys $rows] + $l}] [expr {$x2 + $ex}] $padtop
-        dict lappend tops $name [list [expr {$xc - 1000}] [expr {$padtop - 2000}] [expr {$xc + 1000}] $padtop]
-        set half [expr {min($w + 1000, 3000) / 10 * 5}]
-        dict lappend bottoms $name [list [expr {$xc - $half}] [expr {[lindex $ys 1] - 1010}] [expr {$xc + $half}] [expr {[lindex $ys 1] - 810}]]
-    }
-
-    # Shield lines between active columns, joined to the ring rows
-    for {set j 1} {$j < $columns} {incr j} {
-        set xc [expr {[lindex $xs $j] + $w + ($gx / 10) * 5}]
-        capaint m6 [expr {$xc - 820}] [expr {[lindex $ys 0] + $l + $ey}] [expr {$xc + 820}] [expr {[lindex $ys $top] - $ey}]
-        capaint m5 [expr {$xc - 600}] [expr {[lindex $ys 0] + $l + $rim}] [expr {$xc + 600}] [expr {[lindex $ys $top] - $rim}]
-    }
-
-    # Units: every MIM with its Vmim array, dummies included
-    for {set i 0} {$i <= $top} {incr i} {
-        for {set j 0} {$j <= $right} {incr j} {
-            set x1 [lindex $xs $j]
-            set y1 [lindex $ys $i]
-            if {$i == 0 || $i == $top || $j == 0 || $j == $right} {
-                capaint m5 [expr {$x1 - $rim}] [expr {$y1 - $rim}] [expr {$x1 + $w + $rim}] [expr {$y1 + $l + $rim}]
-            }
-            capaint {mimcap mimcc} $x1 $y1 [expr {$x1 + $w}] [expr {$y1 + $l}]
+    foreach x1 $xs {
+        foreach y1 [list $y $yt] {
+            lappend mims [list $x1 $y1 [expr {$x1 + $w}] [expr {$y1 + $d}]]
         }
     }
-
-    # Top-plate buses on TopMetal1 above the ring, TopMetal2 risers
-    #
-    # A grounded TopMetal1 line follows every bus, and a spine over the right
-    # dummy column joins the lines to the ring, so that no two top-plate buses
-    # lie side by side. Grounded TopMetal2 lines stand between the risers of
-    # two groups, dropped onto the outermost line.
-    set ringtop [expr {[lindex $ys $top] + $l + $ey}]
-    set ringend [expr {[lindex $xs $right] + $w + $ex}]
-    set busx1 [expr {[lindex $xs 0] - $rim}]
-    set busy2 [expr {$ringtop + 300}]
-    foreach name [capstack $tops] {
-        set busy1 [expr {$busy2 + 1700}]
-        set busy2 [expr {$busy1 + 2000}]
-        set first [lindex [dict get $tops $name] 0 0]
-        set last [lindex [dict get $tops $name] end 2]
-        capaint m6 $first $busy1 $last $busy2
-        capaint m6 $busx1 [expr {$busy2 + 1700}] $ringend [expr {$busy2 + 3700}]
-        foreach span [dict get $tops $name] {
-            lassign $span a b c d
-            capaint m7 $a $b $c $busy2
-            capaint via6 $a $b $c $d
-            capaint via6 $a $busy1 $c $busy2
+    foreach y1 $ys {
+        foreach x1 [list $x $xr] {
+            lappend mims [list $x1 $y1 [expr {$x1 + $d}] [expr {$y1 + $l}]]
         }
-        lassign [lindex [dict get $tops $name] 0] a b c d
-        lappend terms [list [dict get $plates $name top] m7 [urect [list $a $d $c $busy1]]]
-        set busy2 [expr {$busy2 + 3700}]
     }
-    set spine [capaint m6 [expr {$ringend - 1640}] $ringtop $ringend $busy2]
-    set stacktop $busy2
-    for {set j 1} {$j < $columns} {incr j} {
-        if {[lindex $order [expr {$j - 1}]] eq [lindex $order $j]} {
+    foreach rect $mims {
+        capaint {mimcap mimcc} {*}$rect
+    }
+
+    # Bottom plates: one Metal5 plate for each run of a group's columns
+    set first 0
+    for {set j 0} {$j < $columns} {incr j} {
+        if {$j + 1 < $columns && [lindex $order $j] eq [lindex $order [expr {$j + 1}]]} {
             continue
         }
-        set xc [expr {[lindex $xs $j] + $w + ($gx / 10) * 5}]
-        capaint m7 [expr {$xc - 1000}] [expr {[lindex $ys $rows] + $l}] [expr {$xc + 1000}] $stacktop
+        capaint m5 [expr {[lindex $xs $first] - 600}] [expr {[lindex $ys 0] - 1060}] \
+            [expr {[lindex $xs $j] + $w + 600}] [expr {[lindex $ys end] + $l + 600}]
+        set first [expr {$j + 1}]
+    }
+
+    # Active units: MIM, TopMetal1 island with its Vmim, TopVia2
+    set tops [dict create]
+    set bottoms [dict create]
+    set low [expr {[lindex $ys 0] + ($l / 10) * 5 - 950}]
+    for {set j 0} {$j < $columns} {incr j} {
+        set name [lindex $order $j]
+        set x1 [lindex $xs $j]
+        set xc [expr {$x1 + ($w / 10) * 5}]
+        foreach y1 $ys {
+            set yc [expr {$y1 + ($l / 10) * 5}]
+            set island [list [expr {$x1 - $ox}] [expr {$y1 - $oy}] [expr {$x1 + $w + $ox}] [expr {$y1 + $l + $oy}]]
+            if {$ox > 0 || $oy > 0} {
+                capaint m6 {*}$island
+            }
+            capaint mimcap $x1 $y1 [expr {$x1 + $w}] [expr {$y1 + $l}]
+            capaint mimcc [expr {$x1 - min($ox, 0)}] [expr {$y1 - min($oy, 0)}] \
+                [expr {$x1 + $w + min($ox, 0)}] [expr {$y1 + $l + min($oy, 0)}]
+            capaint via6 [expr {$xc - 950}] [expr {$yc - 950}] [expr {$xc + 950}] [expr {$yc + 950}]
+        }
+        dict lappend tops $name [list [expr {$xc - 1000}] $low [expr {$xc + 1000}] [expr {$low + 1900}]]
+        set half [expr {min($w + 1000, 3000) / 10 * 5}]
+        set y1 [lindex $ys 0]
+        dict lappend bottoms $name [list [expr {$xc - $half}] [expr {$y1 - 1010}] [expr {$xc + $half}] [expr {$y1 - 810}]]
+    }
+
+    # Grounded TopMetal1 lines where two groups meet, joined to the ring
+    set fences {}
+    for {set j 0} {$j + 1 < $columns} {incr j} {
+        if {[lindex $order $j] eq [lindex $order [expr {$j + 1}]]} {
+            continue
+        }
+        set xc [expr {[lindex $xs $j] + $w + $group / 2}]
+        lappend fences $xc
+        capaint m6 [expr {$xc - 820}] [expr {$y + $d}] [expr {$xc + 820}] $yt
+    }
+
+    # Top-plate buses on TopMetal1 above the ring, fed by the risers
+    #
+    # A grounded TopMetal1 line follows every bus, and a spine over the
+    # right side of the ring joins the lines, so that no two top-plate buses
+    # lie side by side.
+    set terms {}
+    set busy2 $ringtop
+    foreach name [capstack $tops] {
+        set busy1 [expr {$busy2 + 1640}]
+        set busy2 [expr {$busy1 + 2000}]
+        set span [dict get $tops $name]
+        capaint m6 [lindex $span 0 0] $busy1 [lindex $span end 2] $busy2
+        capaint m6 [expr {$x - 440}] [expr {$busy2 + 1640}] [expr {$outer + 440}] [expr {$busy2 + 3640}]
+        foreach riser $span {
+            lassign $riser a b c
+            capaint m7 $a $b $c $busy2
+            capaint via6 $a $busy1 $c $busy2
+        }
+        lassign [lindex $span 0] a b c
+        lappend terms [list [dict get $plates $name top] m7 [urect [list $a $ringtop $c $busy1]]]
+        set busy2 [expr {$busy2 + 3640}]
+    }
+    set stacktop $busy2
+    set spine [capaint m6 $xr [expr {$yt + $d}] [expr {$outer + 440}] $stacktop]
+
+    # Grounded TopMetal2 lines between the risers of two groups
+    foreach xc $fences {
+        capaint m7 [expr {$xc - 1000}] $low [expr {$xc + 1000}] $stacktop
         capaint via6 [expr {$xc - 1000}] [expr {$stacktop - 2000}] [expr {$xc + 1000}] $stacktop
     }
 
     # Bottom-plate buses on Metal3 below the ring, Metal4 risers
-    set ringbottom [expr {[lindex $ys 0] - $rim}]
     set k 0
     foreach name [dict keys $plates] {
-        set busy2 [expr {$ringbottom - 1000 - $k * 2000}]
+        set busy2 [expr {$y - 1600 - $k * 2000}]
         set busy1 [expr {$busy2 - 1000}]
-        set spans [dict get $bottoms $name]
-        set busx1 [expr {[lindex $xs 0] - $rim}]
-        set busx2 [expr {[lindex $xs $right] + $w + $rim}]
-        set bus [capaint m3 $busx1 $busy1 $busx2 $busy2]
-        foreach span $spans {
-            lassign $span a b c d
-            capaint m4 [expr {$a - 100}] $busy1 [expr {$c + 100}] [expr {$d + 50}]
-            capaint via4 $a $b $c $d
+        set bus [capaint m3 [expr {$x - 600}] $busy1 [expr {$outer + 600}] $busy2]
+        foreach span [dict get $bottoms $name] {
+            lassign $span a b c e
+            capaint m4 [expr {$a - 100}] $busy1 [expr {$c + 100}] [expr {$e + 50}]
+            capaint via4 $a $b $c $e
             capaint via3 $a [expr {$busy1 + 100}] $c [expr {$busy2 - 100}]
         }
         lappend terms [list [dict get $plates $name bot] m3 [urect $bus]]
@@ -392,9 +442,13 @@ proc winds::layout::caparray {args} {
         error "winds::layout::caparray: the buses span $busy1 to $stacktop nm, not the planned [expr {$y + $y1}] to [expr {$y + $y2}] nm"
     }
     set bbox [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+    set units [expr {($rows + 2) * ($columns + 2)}]
     return [dict create terminals $terms bbox [urect $bbox] \
-        order $order rows $rows pattern $pattern units [expr {($rows + 2) * ($columns + 2)}] \
-        dummies [expr {($rows + 2) * ($columns + 2) - $rows * $columns}]]
+        order $order rows $rows pattern $pattern units $units \
+        dummies [expr {$units - $rows * $columns}] sizes [lmap item [dict get $plan dummies] {
+            lassign $item a b n
+            list [um $a] [um $b] $n
+        }] share $share]
 }
 
 # Label each terminal of a drawn array at its left end, at most 2 um of it
@@ -404,4 +458,24 @@ proc winds::layout::caparray_pins {array} {
         lassign $rect x1 y1 x2 y2
         pin $net $layer [list $x1 $y1 [format %.3f [expr {min($x2, $x1 + 2.0)}]] $y2]
     }
+}
+
+# Draw the array that a schematic's units describe, and label it
+#
+# The schematic must list the dummies that the array draws, by count and
+# size, so that LVS compares every unit.
+proc winds::layout::caparray_cell {cell units {extra {}}} {
+    set params [dict merge [dict create w [dict get $units w] l [dict get $units l] \
+        groups [dict get $units groups] nets [dict get $units nets] shield [dict get $units shield]] $extra]
+    set array [caparray $params]
+    puts "$cell: [dict get $array rows] row(s) [dict get $array pattern], [dict get $array dummies] dummies, active share [dict get $array share]%"
+    if {[dict get $array dummies] != [dict get $units dummies]} {
+        error "$cell: the array has [dict get $array dummies] dummies, the schematic [dict get $units dummies]"
+    }
+    set drawn [lsort -dictionary [dict get $array sizes]]
+    if {$drawn ne [dict get $units sizes]} {
+        error "$cell: the array draws dummies of {w l count} $drawn um, the schematic lists [dict get $units sizes]"
+    }
+    caparray_pins $array
+    return $array
 }
