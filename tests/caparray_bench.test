@@ -6,6 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools process_params.tcl]
 set ::env(PDK) ihp-sg13g2
 set scratch [exec mktemp -d -t winds-caparray.XXXXXX]
+set cells {winds_caparray_test winds_caparray_integ_test winds_caparray_cc_test}
 
 proc slurp {path} {
     set channel [open $path]
@@ -14,25 +15,36 @@ proc slurp {path} {
     return $text
 }
 
-# Run the bench on the schematic, with some lines of the cell changed
+# Run the bench on the schematics, with some lines of one cell changed
 #
 # The models, the temperature and vdd are added here as sign-off adds them.
-proc bench {name edits} {
-    global root scratch
-    set cell [string map $edits [slurp [file join $root cells winds_caparray_test.spice]]]
-    set body [join [lrange [split [slurp [file join $root benches caparray.spice]] \n] 1 end] \n]
-    set deck [join [list "caparray bench check: $name" ".lib cornerCAP.lib cap_typ" ".temp 27" \
-        ".param vdd=3.3" $cell $body] \n]
+# Every figure is kept in the order printed, so ratio_error_pct holds one
+# value for each array.
+proc bench {name {target {}} {edits {}}} {
+    global root scratch cells
+    set lines [list "caparray bench check: $name" ".lib cornerCAP.lib cap_typ" ".temp 27" ".param vdd=3.3"]
+    foreach cell $cells {
+        set text [slurp [file join $root cells $cell.spice]]
+        if {$cell eq $target} {
+            set text [string map $edits $text]
+        }
+        lappend lines $text
+    }
+    lappend lines [join [lrange [split [slurp [file join $root benches caparray.spice]] \n] 1 end] \n]
     set folder [file join $scratch $name]
     puts "caparray bench: $name"
-    winds::process::simulate $folder $deck
+    winds::process::simulate $folder [join $lines \n]
     set figures {}
     foreach line [split [slurp [file join $folder ngspice.log]] \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
-            dict set figures $key $value
+            dict lappend figures $key $value
         }
     }
     return $figures
+}
+
+proc figure {figures key} {
+    lindex [dict get $figures $key] 0
 }
 
 # A cap_cmim unit holds 1.5 fF/um2 and 0.04 fF/um of edge at the typical
@@ -41,37 +53,91 @@ proc unit {w l} {
     expr {1.5 * $w * $l + 0.04 * 2 * ($w + $l)}
 }
 
-tcltest::test caparray-bench-drawn {the drawn units read their hand value and no error} -body {
-    set figures [bench drawn {}]
-    puts "caparray bench: A [dict get $figures a_ff] fF (hand [unit 10 10]), B [dict get $figures b_ff] fF (hand [expr {4 * [unit 10 10]}])"
-    list [expr {abs([dict get $figures a_ff] / [unit 10 10] - 1) < 1e-4}] \
-        [expr {abs([dict get $figures b_ff] / (4 * [unit 10 10]) - 1) < 1e-4}] \
-        [expr {[dict get $figures ratio_error_pct] < 1e-6}]
-} -result {1 1 1}
-tcltest::test caparray-bench-wide {group A's unit 1% wider} -body {
-    set figures [bench wide {"XCA1 A_TOP A_BOT cap_cmim w=10u" "XCA1 A_TOP A_BOT cap_cmim w=10.1u"}]
+proc near {value hand tolerance} {
+    expr {abs($value / $hand - 1) < $tolerance}
+}
+
+set drawn [bench drawn]
+tcltest::test caparray-bench-drawn {every array reads its hand value and no error} -body {
+    set u [unit 10 10]
+    puts "caparray bench: test A [figure $drawn test_a_ff] fF, B [figure $drawn test_b_ff] fF;\
+        integrator A [figure $drawn integ_a_ff] fF, B [figure $drawn integ_b_ff] fF;\
+        Miller [figure $drawn cc_ff] fF (hand unit $u fF)"
+    list [near [figure $drawn test_a_ff] $u 1e-4] [near [figure $drawn test_b_ff] [expr {4 * $u}] 1e-4] \
+        [near [figure $drawn integ_a_ff] [expr {4 * $u}] 1e-4] [near [figure $drawn integ_b_ff] [expr {16 * $u}] 1e-4] \
+        [near [figure $drawn cc_ff] [expr {8 * $u}] 1e-4] [near [figure $drawn cc_unit_ff] $u 1e-4] \
+        [llength [dict get $drawn ratio_error_pct]] \
+        [lmap error [dict get $drawn ratio_error_pct] {expr {$error < 1e-4}}]
+} -result {1 1 1 1 1 1 3 {1 1 1}}
+tcltest::test caparray-bench-drawn-coupling {no coupling between separate plates} -body {
+    lmap key {test_a_from_b_ff test_b_from_a_ff test_tops_ff test_coupling_pct integ_coupling_pct} {
+        expr {abs([figure $drawn $key]) < 1e-6}
+    }
+} -result {1 1 1 1 1}
+
+# Each array's own error, in the order of the cells
+tcltest::test caparray-bench-wide {the test array's unit of A 1% wider} -body {
+    set figures [bench wide winds_caparray_test {"XCA1 A_TOP A_BOT cap_cmim w=10u" "XCA1 A_TOP A_BOT cap_cmim w=10.1u"}]
     set hand [expr {abs(4 * [unit 10 10] / [unit 10.1 10] / 4 - 1) * 100}]
-    set error [dict get $figures ratio_error_pct]
-    puts "caparray bench: A at 10.1 um reads $error % (hand [format %.4f $hand] %)"
-    expr {abs($error - $hand) < 0.005}
-} -result 1
-tcltest::test caparray-bench-short {group B short of one unit} -body {
-    set figures [bench short {"XCB4 B_TOP B_BOT" "XCB4 VSS B_BOT"}]
-    set error [dict get $figures ratio_error_pct]
+    lassign [dict get $figures ratio_error_pct] test integ cc
+    puts "caparray bench: A at 10.1 um reads $test % (hand [format %.4f $hand] %), the others $integ % and $cc %"
+    list [expr {abs($test - $hand) < 0.005}] [expr {$integ < 1e-4}] [expr {$cc < 1e-4}]
+} -result {1 1 1}
+tcltest::test caparray-bench-short {the test array's B short of one unit} -body {
+    set figures [bench short winds_caparray_test {"XCB4 B_TOP B_BOT" "XCB4 VSS B_BOT"}]
+    set error [lindex [dict get $figures ratio_error_pct] 0]
     puts "caparray bench: B with three units reads $error % (hand 25 %)"
     expr {abs($error - 25.0) < 0.01}
 } -result 1
-
-# Coupling from the other group's bottom plate reaches only the cross figures
-tcltest::test caparray-bench-coupling {a coupling onto each top plate shows where it enters} -body {
-    set figures [bench coupling {".ends" "Cab A_TOP B_BOT 1f\nCba B_TOP A_BOT 2f\n.ends"}]
-    puts "caparray bench: 1 fF into A from B reads [dict get $figures a_from_b_ff], 2 fF into B from A reads [dict get $figures b_from_a_ff]"
-    list [expr {abs([dict get $figures a_from_b_ff] - 1.0) < 1e-3}] \
-        [expr {abs([dict get $figures b_from_a_ff] - 2.0) < 1e-3}] \
-        [expr {[dict get $figures ratio_error_pct] < 1e-6}]
+tcltest::test caparray-bench-integ-short {the integrator's B short of one unit} -body {
+    set figures [bench integ_short winds_caparray_integ_test {"XCB16 B_TOP B_BOT" "XCB16 VSS B_BOT"}]
+    lassign [dict get $figures ratio_error_pct] test integ cc
+    puts "caparray bench: integrator B with fifteen units reads $integ % (hand 6.25 %)"
+    list [expr {$test < 1e-4}] [expr {abs($integ - 6.25) < 0.01}] [expr {$cc < 1e-4}]
 } -result {1 1 1}
-tcltest::test caparray-bench-no-cell {a deck without the cell fails} -body {
-    catch {bench nocell {".subckt winds_caparray_test" ".subckt other_cell"}} message
+tcltest::test caparray-bench-cc-short {the Miller array short of one unit} -body {
+    set figures [bench cc_short winds_caparray_cc_test {"XCC8 C_TOP C_BOT" "XCC8 VSS C_BOT"}]
+    set error [lindex [dict get $figures ratio_error_pct] 2]
+    puts "caparray bench: Miller array with seven units reads $error % (hand 12.5 %)"
+    expr {abs($error - 12.5) < 0.01}
+} -result 1
+tcltest::test caparray-bench-cc-extra {the Miller array with 0.5% of wiring between its plates} -body {
+    set extra [expr {0.005 * 8 * [unit 10 10]}]
+    set figures [bench cc_extra winds_caparray_cc_test [list ".ends" "Cwire C_TOP C_BOT ${extra}f\n.ends"]]
+    set error [lindex [dict get $figures ratio_error_pct] 2]
+    puts "caparray bench: $extra fF of wiring reads $error % (hand 0.5 %)"
+    expr {abs($error - 0.5) < 0.001}
+} -result 1
+
+# Coupling enters only the cross figures, and the largest of them counts
+tcltest::test caparray-bench-coupling {a coupling onto each top plate shows where it enters} -body {
+    set figures [bench coupling winds_caparray_test {".ends" "Cab A_TOP B_BOT 1f\nCba B_TOP A_BOT 2f\n.ends"}]
+    set hand [expr {100 * 2.0 / [unit 10 10]}]
+    puts "caparray bench: 1 fF into A from B reads [figure $figures test_a_from_b_ff],\
+        2 fF into B from A reads [figure $figures test_b_from_a_ff], coupling [figure $figures test_coupling_pct] % (hand $hand %)"
+    list [near [figure $figures test_a_from_b_ff] 1.0 1e-3] [near [figure $figures test_b_from_a_ff] 2.0 1e-3] \
+        [near [figure $figures test_coupling_pct] $hand 1e-3] \
+        [expr {[lindex [dict get $figures ratio_error_pct] 0] < 1e-4}]
+} -result {1 1 1 1}
+tcltest::test caparray-bench-coupling-swapped {the larger coupling into the other top plate} -body {
+    set figures [bench coupling_swapped winds_caparray_test {".ends" "Cab A_TOP B_BOT 2f\nCba B_TOP A_BOT 1f\n.ends"}]
+    near [figure $figures test_coupling_pct] [expr {100 * 2.0 / [unit 10 10]}] 1e-3
+} -result 1
+tcltest::test caparray-bench-coupling-tops {a coupling between the top plates} -body {
+    set figures [bench coupling_tops winds_caparray_integ_test {".ends" "Ctops A_TOP B_TOP 0.5f\nCab A_TOP B_BOT 0.2f\n.ends"}]
+    set hand [expr {100 * 0.5 / (4 * [unit 10 10])}]
+    puts "caparray bench: 0.5 fF between the integrator's top plates reads [figure $figures integ_tops_ff] fF,\
+        coupling [figure $figures integ_coupling_pct] % (hand [format %.5f $hand] %)"
+    list [near [figure $figures integ_tops_ff] 0.5 1e-3] [near [figure $figures integ_coupling_pct] $hand 1e-3]
+} -result {1 1}
+tcltest::test caparray-bench-coupling-smaller {the smaller group is A, then B} -body {
+    set big [bench coupling_big_a winds_caparray_test {"XCA1 A_TOP A_BOT cap_cmim w=10u" "XCA1 A_TOP A_BOT cap_cmim w=50u" ".ends" "Cba B_TOP A_BOT 1f\n.ends"}]
+    set small [bench coupling_small_a winds_caparray_test {".ends" "Cba B_TOP A_BOT 1f\n.ends"}]
+    list [near [figure $big test_coupling_pct] [expr {100 * 1.0 / (4 * [unit 10 10])}] 1e-3] \
+        [near [figure $small test_coupling_pct] [expr {100 * 1.0 / [unit 10 10]}] 1e-3]
+} -result {1 1}
+tcltest::test caparray-bench-no-cell {a deck without a cell fails} -body {
+    catch {bench nocell winds_caparray_cc_test {".subckt winds_caparray_cc_test" ".subckt other_cell"}} message
     string match "*ngspice*" $message
 } -result 1
 

@@ -1,0 +1,4 @@
+# No corner here
+
+[[spec]]
+name = "cap_ratio"
