@@ -134,11 +134,13 @@ The ring refuses a box that would leave a part of `active` farther than 20 um fr
 
 ### `winds::layout::caparray`
 
-Draws a common-centroid array of cap_cmim units for one to four groups, such as the sampling and integrating capacitors of an integrator at 1:4. Every unit is a MIM with its Vmim array on a Metal5 bottom plate, covered by TopMetal1, and a ring of dummy units surrounds the array with both plates on the shield net.
+Draws a common-centroid array of cap_cmim units for one to four groups, such as the sampling and integrating capacitors of an integrator at 1:4 or an op-amp's Miller capacitor. Every unit is a MIM with its Vmim array on a Metal5 bottom plate, and a ring of narrow dummy units surrounds the array with both plates on the shield net.
 
-Each group fills whole columns, and the columns form a palindrome about the centre, so every group has its centroid at the centre of the array. A group with an odd number of columns takes the centre column, which is why at most one group may hold an odd number of units. The other groups are nested around it in blocks, the fewest columns first (4:4 draws as BBAAAABB). Nesting keeps each group's top-plate wiring clear of the others, at the price of less interleaving than an ABAB order would give. The rows are your choice or, by default, the count that gives the squarest array. The test cell's 1:4 draws as one row, BBABB.
+Each group fills whole columns, and the columns form a palindrome about the centre, so every group has its centroid at the centre of the array. A group with an odd number of columns takes the centre column, which is why at most one group may hold an odd number of units. The other groups are nested around it in blocks, the fewest columns first (4:4 draws as BBAAAABB). Nesting keeps each group's top-plate wiring clear of the others, at the price of less interleaving than an ABAB order would give. The rows are your choice or, by default, the count that gives the squarest array. The test cell's 1:4 draws as one row, BBABB, and the integrator's 4:16 as four rows of BBABB.
 
-The bottom plate of a column is one Metal5 strip. It leaves downwards through Via4 (0.81 um clear of the MIMs, rule MIM.i of the kit's Magic rules) on a Metal4 riser under the dummy row, and the risers of a group meet on a Metal3 bus below the ring. The top plates of a column are joined in TopMetal1. A TopMetal2 riser takes them up over the dummy row to a TopMetal1 bus above the ring. A grounded TopMetal1 line (with a Metal5 line under it) runs between every two active columns, a grounded TopMetal1 line follows every top-plate bus, and a grounded TopMetal2 line stands between the risers of two groups. The bottom-plate risers pass under the grounded Metal5 of the dummy row, and the bottom-plate buses lie below the ring, away from every top-plate wire. The top-plate buses are stacked with the innermost group nearest the array, so that no riser crosses another group's bus. A top plate therefore couples to another group's plates only through ground.
+Columns of one group stand 0.6 um apart (MIM.b) on one Metal5 plate, which is the group's bottom plate. It leaves downwards through a row of Via4 1.06 um below the lowest unit (0.81 um clear of the MIMs, rule MIM.i of the kit's Magic rules) on a Metal4 riser under the dummy row, and the risers of a group meet on a Metal3 bus below the ring. Each unit carries a TopMetal1 island 1.6 um inside its MIM edges with a TopVia2 at its centre, and a TopMetal2 riser over each column joins the islands of the column and runs on over the dummy row to the group's TopMetal1 bus above the ring. The islands stand clear of the bare Metal5 between the MIMs, because an island's fringe onto it is wiring between the plates of the unit. Where two groups meet, the gap holds a grounded TopMetal1 line, 0.6 um clear of both MIMs (MIM.e), with a grounded TopMetal2 line above it between the two groups' risers, and the two Metal5 plates stand 0.6 um apart (M5.f). A grounded TopMetal1 line follows every top-plate bus, and a spine over the ring's right side joins the lines. The bottom-plate risers pass under the grounded Metal5 of the dummy row, and the bottom-plate buses lie below the ring, away from every top-plate wire. The top-plate buses are stacked with the innermost group nearest the array, so that no riser crosses another group's bus. A top plate therefore couples to another group's plates only through ground.
+
+The dummy ring is one row of units above and one below the array, each as wide as the column it ends, one column at each side, each as tall as the row it ends, and four corners, all 1.2 um across the ring. Every active unit therefore faces a MIM edge along each of its sides. A TopMetal1 band covers the ring and joins the grounded lines, and a TopVia1 below each lower corner, 1.12 um clear of the Vmim, joins it to the ring's Metal5.
 
 | Parameter | Meaning | Range |
 |---|---|---|
@@ -149,7 +151,9 @@ The bottom plate of a column is one Metal5 strip. It leaves downwards through Vi
 | `shield` | net of the dummies, the ring and the shield lines | default `VSS`; no plate net |
 | `x`, `y` | lower left corner of the lower left dummy MIM | default 0 |
 
-The gaps between units follow from the TopMetal1 and TopMetal2 rules. Across, the gap holds the TopMetal1 shield line of 1.64 um with 1.64 um of space on each side (TM1.a and TM1.b), and the column pitch is at least 8.01 um, so that a TopMetal2 line of 2.0 um fits between two risers with 2.0 um of space (TM2.a and TM2.b). Between rows the gap is 3.7 um, a via pad of 2.0 um above the top unit and 1.7 um of space. Units narrower than 2.0 um or shorter than 1.64 um get a TopMetal1 cover of that size, and the gaps grow with it. `caparray_plan` checks the parameters and returns the placement and the array's extent without drawing, so that you can place the array before you draw it. The generator returns as terminals the `bot` buses on Metal3, a stretch of each group's first TopMetal2 riser for its `top` net, and the grounded TopMetal1 spine for the shield, with the column `order`, the `pattern` of one row and the number of `dummies`. `caparray_pins ARRAY` labels each of those terminals as a port over its first 2 um from the left, or its whole width where it is narrower.
+The gaps follow from the rules in `winds::layout::capgaps`. For units of 10 um they are 0.6 um between columns or rows of one group, 2.84 um between two groups, 1.8 um beside the dummy ring and 2.26 um above the lower dummy row, where the Via4 row lies. Units narrower or shorter than 5.1 um get an island of 1.9 um, the TopVia2 with its enclosures, and the gaps grow so that the islands stay 1.64 um apart (TM1.b). Under 3.4 um the pitch of one group's columns is held at 4.0 um so that two TopMetal2 risers fit. Above the ring each group takes 7.28 um of bus and grounded line, and below it 2.0 um of Metal3 bus.
+
+`caparray_plan` checks the parameters and returns the placement and the array's extent without drawing, so that you can place the array before you draw it. It also returns `dummies`, the dummy units by size as `{w l count}` in nm, and `share`, the active MIM area as a percentage of the extent. The generator returns as terminals the `bot` buses on Metal3, a stretch of each group's first TopMetal2 riser for its `top` net, and the grounded TopMetal1 spine for the shield, with the column `order`, the `pattern` of one row, the number of `dummies`, their `sizes` in um and the `share`. `caparray_pins ARRAY` labels each of those terminals as a port over its first 2 um from the left, or its whole width where it is narrower. `caparray_cell CELL UNITS ?EXTRA?` draws the array that `winds::netlist::capunits` read from a schematic, fails unless the schematic lists the dummies that the array draws, by count and size, and labels the ports.
 
 ### `winds::layout::resistor`
 
@@ -187,13 +191,15 @@ The rppd bodies are found from the Magic cell's `ppolyres` tiles. The GDS cannot
 |---|---|---|
 | `winds_pair_test` | N1, the op-amp input pair at 60 um2 of gate per device (four 5 um by 3 um fingers, two rows), in a p+ ring; N2, a small NMOS pair (four 0.5 um by 0.45 um fingers, one row), in a p+ ring; P1, a PMOS pair (four 2.5 um by 1.3 um fingers, two rows) in its n-well with an n+ ring | 1317.6 |
 | `winds_guardring_test` | one NMOS in a p+ ring and one PMOS in an n+ ring, both rings at the minimum width | 78.2 |
-| `winds_limits_test` | the generators at their limits: an NMOS pair at the minimum finger width and length and the fewest fingers of one row (four); a PMOS pair at its minimum size and the fewest fingers of two rows (two), with four dummies at each end; a row with odd end runs (DAAABBBD) in a ring of the maximum width; an empty n-well ring at the smallest box; a PMOS pair at the minimum size with the most fingers in one row (64), on a bulk net of its own; a 1:6 NMOS mirror in one row (ten 3.245 um by 3.065 um reference fingers) with its sources on a ring 0.875 um wide, which is an odd number of grid steps, at a margin of 9.435 um; L7, a capacitor array of four groups (1, 2, 2 and 4 units) at the smallest unit, 1.14 um by 1.145 um; L8, an array of two rows (2 and 4 units of 4 um by 6 um); L9, an array of two units at the longest side, 75 um by 1.14 um | 38071 |
-| `winds_caparray_test` | two groups of 10 um by 10 um cap_cmim units at 1:4 (one unit of A, four of B) in one row, BBABB, in a ring of sixteen dummy units | 5751.1 |
+| `winds_limits_test` | the generators at their limits: an NMOS pair at the minimum finger width and length and the fewest fingers of one row (four); a PMOS pair at its minimum size and the fewest fingers of two rows (two), with four dummies at each end; a row with odd end runs (DAAABBBD) in a ring of the maximum width; an empty n-well ring at the smallest box; a PMOS pair at the minimum size with the most fingers in one row (64), on a bulk net of its own; a 1:6 NMOS mirror in one row (ten 3.245 um by 3.065 um reference fingers) with its sources on a ring 0.875 um wide, which is an odd number of grid steps, at a margin of 9.435 um; L7, a capacitor array of four groups (1, 2, 2 and 4 units) at the smallest unit, 1.14 um by 1.145 um; L8, an array of two rows (2 and 4 units of 4 um by 6 um); L9, an array of two units at the longest side, 75 um by 1.14 um | 34210 |
+| `winds_caparray_test` | two groups of 10 um by 10 um cap_cmim units at 1:4 (one unit of A, four of B) in one row, BBABB, in a ring of sixteen narrow dummy units | 2310.7 |
+| `winds_caparray_integ_test` | an integrator's capacitors, 4 units of A (0.6 pF) and 16 of B (2.4 pF) of 10 um by 10 um, in four rows of BBABB, in a ring of 22 narrow dummy units | 4348.5 |
+| `winds_caparray_cc_test` | one group of eight 10 um by 10 um units, about the op-amp's Miller capacitor of 1.2 pF, in two rows, in a ring of sixteen narrow dummy units | 1831.6 |
 | `winds_mirror_test` | NM, a 1:4 NMOS mirror at the size of the op-amp tail M5 (reference four 9.5 um by 1 um fingers, two rows), in a p+ ring; PM, a 1:2 PMOS mirror at the size of the load M3 (reference four 8.5 um by 1.2 um fingers, one row), in its n-well with an n+ ring | 1492.6 |
 | `winds_resistor_test` | the op-amp's bias trim resistor: 23 rppd segments of 2 um by 7.04 um in series, 944.74 ohm each at tt, with taps after segments 8, 9, 11 and 15, in a p+ ring | 638.0 |
 | `winds_latchup_test` | B, an NMOS pair of six 16.03 um by 6.77 um fingers a device in two rows with one dummy at each row end, in a p+ ring 1.5 um wide at a margin of 4.865 um; M, a 1:3 NMOS mirror (four 11.655 um by 6.24 um reference fingers, two rows, three dummies at each row end) with its sources on a net of their own, in a p+ ring 0.695 um wide at a margin of 6.915 um. Both sets are legal sets that a random probe drew before the tie strips, with parts of their N+ active 22.5 um and 19.6 um from a tie | 10519 |
 
-Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and these mirrors' sources lie on their rings. In `winds_latchup_test` the pair ports are `B_D1` to `B_S`, the mirror ports `M_REF`, `M_OUT` and `M_S` (its sources), and both rings are `VSS`. The array ports are `A_TOP`, `A_BOT`, `B_TOP`, `B_BOT` and the shield `VSS` in `winds_caparray_test`, and `L7_A_TOP` to `L9_A_BOT` with the shields `L7_S`, `L8_S` and `L9_S` in `winds_limits_test`. An array's units are named by group in the schematic (`XCA1`, `XCB1` to `XCB4`, and `XCDUM1` to `XCDUM16` for the dummies), and `winds::netlist::capunits` reads the unit size, the counts and the nets from those names. A mirror's reference and output are named in the cell script (`XNMR` and `XNMA`, for example), and `winds::netlist::mirror` checks that they share the model, w and l, and that the output holds a whole multiple of the reference's fingers, and returns the unit and the ratio.
+Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and these mirrors' sources lie on their rings. In `winds_latchup_test` the pair ports are `B_D1` to `B_S`, the mirror ports `M_REF`, `M_OUT` and `M_S` (its sources), and both rings are `VSS`. The array ports are `A_TOP`, `A_BOT`, `B_TOP`, `B_BOT` and the shield `VSS` in `winds_caparray_test` and `winds_caparray_integ_test`, `C_TOP`, `C_BOT` and `VSS` in `winds_caparray_cc_test`, and `L7_A_TOP` to `L9_A_BOT` with the shields `L7_S`, `L8_S` and `L9_S` in `winds_limits_test`. An array's units are named by group in the schematic (`XCA1`, `XCB1` to `XCB4`, and `XCDUM1` to `XCDUM16` for the dummies), and `winds::netlist::capunits` reads the unit size, the counts, the nets and the dummies by size from those names. The schematics of the three array cells are written by `tools/caparray_schematic.tcl` from the groups and the dummies of the array's plan, and the cell script fails when the drawn dummies differ from the schematic's. A mirror's reference and output are named in the cell script (`XNMR` and `XNMA`, for example), and `winds::netlist::mirror` checks that they share the model, w and l, and that the output holds a whole multiple of the reference's fingers, and returns the unit and the ratio.
 
 `winds_resistor_test` is sized for the bias resistor of the op-amp's trim, R(code) = R0 + code RLSB, which `docs/sizing.md` sets to 15.12 kohm at code 8, so RLSB = 0.9448 kohm and R0 = 8 RLSB. Every segment is one RLSB, and its length is solved from the formula at a width of 2 um, which is chosen for matching. Its ports are Metal2 pads on the chain:
 
@@ -248,17 +254,46 @@ On the schematic both errors are below 1e-9 %, so the whole error comes from the
 
 ## Capacitor ratio
 
-The `caparray` bench (`benches/caparray.spice`) holds both top plates of `winds_caparray_test` at half the supply through sources that read their current, as on an integrator's virtual ground, and drives one group's bottom plate at a time with 1 V at 1 MHz. Each top plate's current gives its group's capacitance, and the current in the other top plate gives the coupling from the driven group. The bench prints `ratio_error_pct`, the magnitude of C(B) / (4 C(A)) - 1 in percent, and sign-off judges it against the row `cap_ratio` (at most 0.5%). The figures below are from `signoff sim signoff/primitives.toml caparray --corner CORNER` on the extracted netlist.
+The `caparray` bench (`benches/caparray.spice`) instantiates every array cell. It holds each top plate at half the supply through a source that reads its current, as on an integrator's virtual ground, and drives one bottom plate of each array at a time with 1 V at 1 MHz. Each top plate's current gives its group's capacitance, and the current in the other top plate gives the coupling from the driven group. A third run drives the first group's top plate and reads the coupling between the two top plates in the other. The bench prints `ratio_error_pct` once for each array, and sign-off judges every value against the row `cap_ratio` (at most 0.5%):
 
-| Corner | C(A), fF | C(B), fF | Ratio error, % | Coupling between the groups, fF |
-|---|---|---|---|---|
-| tt | 152.84 | 611.38 | 0.00029 | below 1e-9 |
-| ss_hot | 167.91 | 671.63 | 0.00025 | below 1e-9 |
-| ff_cold | 137.81 | 551.25 | 0.00020 | below 1e-9 |
+| Array | `ratio_error_pct` |
+|---|---|
+| `winds_caparray_test` | magnitude of C(B) / (4 C(A)) - 1, in percent |
+| `winds_caparray_integ_test` | magnitude of C(B) / (4 C(A)) - 1 |
+| `winds_caparray_cc_test` | magnitude of C / (8 C(unit)) - 1, against one kit cap_cmim of the same size in the deck, so that all the wiring between the plates counts |
 
-On the schematic a unit holds 151.6 fF (1.5 fF/um2 of area and 0.04 fF/um of edge), and the ratio error is below 1e-12 %. Extraction adds 1.244 fF between the plates of every column, from the via pad and riser over the column's own Metal5, which scales with the number of columns and leaves the ratio alone. The two top plates couple by 0.008 fF in the extracted netlist (`signoff extract signoff/primitives.toml winds_caparray_test`), and the top plates of the arrays in `winds_limits_test` by at most 0.026 fF (L7, whose units hold 2.1 fF each). `tests/caparray_bench.test` runs the same deck on the schematic: a unit of A drawn 1% wider reads 0.9849% (hand 0.9849%), B short of one unit reads 25% (hand 25%), and a 1 fF capacitor from B's bottom plate to A's top plate reads 1 fF in the coupling figure and leaves the ratio unchanged.
+For the two-group arrays the bench also prints `test_coupling_pct` and `integ_coupling_pct`, the largest of the three couplings between the groups as a percentage of the smaller group. No row of the specification reads them. `tools/caparray_coupling.tcl` reads them from the bench's logs of the last sign-off run at every corner and fails above 0.1%, and `tests/caparray_coupling.test` runs it after sign-off in `make test`.
 
-The planted fault `cap_spacing` in `signoff/primitives.toml` (`tests/faults/cap_spacing.patch`) draws the first active unit 0.5 um from the dummy beside it, below the kit's MIM space of 0.6 um, and remakes only `winds_caparray_test`. Sign-off's DRC must fail, and in the last run of `signoff run signoff/primitives.toml` it failed on MIM.b.
+The figures below are from `signoff run signoff/primitives.toml` on the extracted netlists, at commit 73cb453.
+
+| Corner | Test array C(A) / C(B), fF | Ratio error, % | Integrator C(A) / C(B), fF | Ratio error, % | Coupling, % | Miller array C, fF | Error against 8 units, % |
+|---|---|---|---|---|---|---|---|
+| tt | 151.87 / 607.50 | 0.0051 | 607.28 / 2429.28 | 0.0064 | 0.0013 | 1214.79 | 0.164 |
+| ss_hot | 166.93 / 667.75 | 0.0047 | 667.53 / 2670.27 | 0.0058 | 0.0012 | 1335.28 | 0.149 |
+| ff_cold | 136.84 / 547.37 | 0.0057 | 547.16 / 2188.77 | 0.0071 | 0.0015 | 1094.53 | 0.182 |
+
+On the schematic a unit holds 151.6 fF (1.5 fF/um2 of area and 0.04 fF/um of edge), and every error is below 1e-12 %. Extraction adds about 0.23 fF between the plates of each unit (0.88 fF on the integrator's A, 3.68 fF on its B, 1.99 fF on the Miller array), mostly the fringe of the TopMetal1 islands onto the bare Metal5 between the MIMs. It is the same for every unit, so it leaves the ratios alone and shows only in the Miller array's error. With the islands 0.52 um inside the MIM, the least inset that TM1.b allows, it was 5.03 fF on the Miller array (0.41% at tt, 0.46% at ff_cold), at 1.0 um 3.26 fF and at 1.6 um 1.99 fF (`signoff extract signoff/primitives.toml winds_caparray_cc_test`, each inset drawn in turn). The two top plates of a two-group array couple by 0.008 fF in the extracted netlist, the largest of the three couplings.
+
+`tests/caparray_bench.test` runs the same deck on the schematics against hand values: a unit of A drawn 1% wider reads 0.9849% (hand 0.9849%), B short of one unit 25%, the integrator's B short of one unit 6.25%, the Miller array short of one unit 12.5%, and 6.064 fF (0.5%) of wiring between its plates 0.5%. A 1 fF and a 2 fF capacitor from one group's bottom plate to the other's top plate read 1 fF and 2 fF in the cross figures, leave the ratio unchanged, and give the larger in the coupling figure in either order, and 0.5 fF between the integrator's top plates reads 0.0825% (hand 0.08245%).
+
+### Active share
+
+The share of the cell's bounding box that holds active MIM, before this layout (the generator of commit e171f69, from `caparray_plan`'s extent) and after it:
+
+| Array | Groups | Unit, um | Before: area, um2 | Share | After: area, um2 | Share |
+|---|---|---|---|---|---|---|
+| `winds_caparray_test` | A 1, B 4 | 10 by 10 | 5751.1 | 8.7% | 2310.7 | 21.6% |
+| `winds_caparray_integ_test` | A 4, B 16 | 10 by 10 | 9890.7 | 20.2% | 4348.5 | 46.0% |
+| `winds_caparray_cc_test` | C 8 | 10 by 10 | 4969.2 | 16.1% | 1831.6 | 43.7% |
+| `winds_limits_test` L7 | A 1, B 2, C 2, D 4 | 1.14 by 1.145 | 4132.0 | 0.28% | 2984.0 | 0.39% |
+| `winds_limits_test` L8 | A 2, B 4, two rows | 4 by 6 | 2240.2 | 6.4% | 1051.6 | 13.7% |
+| `winds_limits_test` L9 | A 2 | 75 by 1.14 | 6363.6 | 2.7% | 1782.1 | 9.6% |
+
+The after areas of the three array cells are the `area_um2` figures of `signoff run signoff/primitives.toml`, and their shares are its goals `caparray_test_share_pct`, `caparray_integ_share_pct` (at least 30) and `caparray_cc_share_pct` (at least 25). The shares of L7 to L9, which share one cell with other structures, are `caparray_plan`'s, which `make layouts` prints with each array. `tests/caparray_params.test` compares the integrator's plan with a hand layout: 64.08 um by 67.86 um, 45.99%.
+
+Small units stay below a few percent, because each unit still needs a TopMetal1 island of 1.9 um for its TopVia2, and the bus stack above the ring is the same for any unit size. The 1.14 um rows of L9 stand 2.4 um apart for the same reason.
+
+The planted fault `cap_spacing` in `signoff/primitives.toml` (`tests/faults/cap_spacing.patch`) draws the lowest unit of the second column 0.1 um to the left, 0.5 um from the unit beside it in the first column, below the kit's MIM space of 0.6 um, and remakes only `winds_caparray_test`. Sign-off's DRC must fail, and in the last run of `signoff run signoff/primitives.toml` it failed on MIM.b.
 
 ## Resistor value
 
@@ -325,6 +360,8 @@ The kit's KLayout deck checks LU.b on whole shapes. It keeps an N+ shape when an
 | `winds_guardring_test` | 1.165 | 1.165 | 1.165 | 1.165 |
 | `winds_latchup_test` | 22.545 (planned, without the strip) | 12.342 | none | none |
 | `winds_caparray_test` | none | none | none | none |
+| `winds_caparray_integ_test` | not built | none | not built | none |
+| `winds_caparray_cc_test` | not built | none | not built | none |
 | `winds_resistor_test` | none | none | none | none |
 
 The before figures are the script's on the cells built at commit 9779aee, before the strips, and the after figures are those of `tests/latchup_cells.test` in the run of this change. `winds_latchup_test` did not exist before. Its figure without the strip is the plan's, which `tests/latchup_ties.test` holds. The largest distance in `winds_limits_test` is that of L6, a one-row mirror at a margin of 9.435 um, and in `winds_mirror_test` that of PM, a one-row mirror.
@@ -436,9 +473,10 @@ The tests that draw in Magic run their scripts through `tests/magic.tcl`, which 
 | `tests/latchup_plan.test` | seven ringed sets drawn in Magic, each clean in Magic's own DRC and measured by the own script within 5 nm of its plan |
 | `tests/latchup_cells.test` | the own latch-up measurement on every built cell, which must hold 20 um for LU.a and LU.b |
 | `tests/mirror_bench.test` | the `mirror` bench on the schematic, with each output resized against a hand calculation |
-| `tests/caparray_params.test` | the array's unit size against MIM.a, MIM.f and the largest side, its groups, rows and nets just past each limit and garbled, the common centroid and nesting of every legal pair of counts up to 16 and of some sets of three and four groups (no riser crosses another group's bus), and the bus order in both orders of the groups |
+| `tests/caparray_params.test` | the array's unit size against MIM.a, MIM.f and the largest side, its groups, rows and nets just past each limit and garbled, the common centroid and nesting of every legal pair of counts up to 16 and of some sets of three and four groups (no riser crosses another group's bus), the gaps of 10 um and of the smallest units, the integrator's extent and share against a hand layout, the Miller array's rows and the dummies by size, and the bus order in both orders of the groups |
 | `tests/caparray_draw.test` | 45 arrays drawn in Magic, nine unit sizes from 1.14 um to 75 um by five group sets, each clean in Magic's own DRC, and a control of two units below the MIM space that Magic's DRC must flag |
-| `tests/caparray_bench.test` | the `caparray` bench on the schematic against a hand calculation of the units, with a unit resized, a unit missing and a coupling between the groups |
+| `tests/caparray_bench.test` | the `caparray` bench on the three array schematics against a hand calculation of the units, with a unit resized, a unit missing from each array, wiring between the Miller array's plates, and couplings between the groups in both orders and into the larger and the smaller group |
+| `tests/caparray_coupling.test` | `tools/caparray_coupling.tcl` on logs written here: a coupling on and just past 0.1%, the worst at the first and at the last corner, and a missing log, figure or corner, a garbled, NaN, negative or repeated figure, all of which must fail; then the logs of the last sign-off run |
 | `tests/netlist.test` | the schematic reader that gives the layout its device sizes, and the reader of capacitor array units (sizes, plates, dummies, multipliers and models refused), and the series chain of a segmented resistor with a branch, a gap, a stray segment and unequal segments |
 | `tests/layout_draw.test` | a row and ring drawn in Magic: terminals, and the devices that extraction finds |
 | `tests/driver.test` | the test driver itself |

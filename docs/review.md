@@ -1,6 +1,6 @@
 # Review table
 
-The design review of the plan found sixteen faults (DR1 to DR16) in three rounds, and every finding needs a test or a run that would fail if the fault came back. This table names that test or run for each finding. Where the part that will hold it is not built yet, the table names that part, and its row stays in `signoff/pending`.
+The design review of the plan found twenty-six faults (DR1 to DR26) in five rounds, and every finding needs a test or a run that would fail if the fault came back. This table names that test or run for each finding. Where the part that will hold it is not built yet, the table names that part, and its row stays in `signoff/pending`.
 
 ## Findings of the first review
 
@@ -37,6 +37,21 @@ Three cases were raised by reading the plan, before any of the blocks they conce
 | DR14 | Bottom-plate sampling had no early phases. | An `integ` case with the early phase delayed onto the late one, against the correct order. | not built yet (`winds:cell:winds_integrator`, `winds:bench:integ`) |
 | DR15 | Refusing to clamp the trim code failed good parts. | The calibration clamps the code to 0 to 15 and measures again (`xschem/bench/calibration.spice`). `tests/calibration.test` tests the code choice on a linear stand-in: a code just past 15 and below 0, a half step, and a failed measurement, which stops the run. `[[fault]] trim_reversed` fails `spec:gbw/schematic` at tt with the clamp in place, landing at 19.49 MHz (the sign-off run kept in `docs/opamp_values.csv`), and `docs/trim.md` repeats the calculation by hand. The sixteen-code `trim` sweep is not built yet. | clamp and fault covered; sweep not built yet (`winds:bench:trim`) |
 | DR16 | With the clamp, R0 = 16 RLSB let a reversed trim pass. | R0 is 8 RLSB in the schematic (`trim-segments` in `tests/trim_report.test`). `docs/trim.md` repeats the calculation with the design's own GBW at code 8 per corner (25.14, 20.0 and 31.4 MHz): under the 1/R law a reversed part lands at 17.5, 13.9 and 21.9 MHz. The simulated part follows R to a power of about -0.76, so the fault lands at 19.49, 26.7 and 24.65 MHz and is caught at tt only. | covered at tt |
+
+## Findings of the fourth and fifth reviews
+
+| DR | Finding | Test or run | State |
+|---|---|---|---|
+| DR17 | A second bench for a second test cell is never run. | The `caparray` deck instantiates every array cell and prints `ratio_error_pct` for each, so `cap_ratio` judges all three arrays at the three corners (see Capacitor array below). The `resistor` deck does not yet hold a short-segment cell. | arrays covered; resistor not built yet (the resistor repair) |
+| DR18 | The trim sweep could not fail and never ran in CI. | The own test of the `trim` sweep is not written yet. | not built yet (`winds:bench:trim`) |
+| DR19 | The Tcl runner would turn CI red on rows that sign-off does not gate. | The runner is not written yet. | not built yet (`winds:cace:runner`) |
+| DR20 | Stretch benches at code 8 measure a part that no user runs. | The stretch benches are not written yet. | not built yet (`winds:bench:psrr`, `winds:bench:cmrr`, `winds:bench:noise`) |
+| DR21 | Tap values that counted the tap's own pad failed the resistor row. | The resistor repair is not built yet. | not built yet |
+| DR22 | M8 and M11 could not share one row. | The op-amp layout is not drawn yet. | not built yet (`winds:cell:winds_opamp`) |
+| DR23 | No generator drew the NMOS bias as one group, and M7 on the far side sent OUT across the cell. | The op-amp layout is not drawn yet. | not built yet (`winds:cell:winds_opamp`) |
+| DR24 | The trim group would fail the ring check on a clean layout. | The op-amp layout is not drawn yet. | not built yet (`winds:cell:winds_opamp`) |
+| DR25 | The op-amp's ring fault would be caught by any ring. | The op-amp layout and its ring fault are not built yet. | not built yet (`winds:cell:winds_opamp`) |
+| DR26 | Matching the first-stage nodes by capacitance could not pass, and the offset that matters had no bound. | The op-amp layout and its offset check are not built yet. | not built yet (`winds:cell:winds_opamp`) |
 
 ## Repair of the first cells
 
@@ -85,11 +100,13 @@ A probe of twenty random legal `ringed` pairs found two sets that broke the latc
 
 | Part | What could go wrong | Test or run | State |
 |---|---|---|---|
-| Capacitance ratio | Wiring between a group's plates that does not scale with its units moves the ratio that the schematic draws exactly. | Row `cap_ratio` on `winds_caparray_test`, extracted, at the three corners: at most 0.00029% (tt) against 0.5%. Every column carries the same via pad and riser, so the extracted 1.244 fF a column scales with the count. `tests/caparray_bench.test` checks the bench against a hand calculation of the units, a resized unit, a missing unit and a planted coupling. | covered |
-| Top-plate shielding | A top plate that runs beside another group's bottom plate takes its charge, which a virtual-ground measurement reads as a ratio error. Top-plate wires of two groups side by side, or one crossing the other, couple the groups. | Grounded TopMetal1 and Metal5 lines between active columns, a grounded line after every top-plate bus, grounded TopMetal2 lines between the risers of two groups, and nested groups, so that no riser crosses another group's bus. The `caparray` bench prints the coupling from each group's bottom plate into the other group's top plate: below 1e-9 fF at every corner. In the extracted netlists the top plates of two groups couple by 0.008 fF in `winds_caparray_test` and by at most 0.026 fF in the arrays of `winds_limits_test`. Before the TopMetal2 lines, `signoff extract` of commit c425102 gave 1.6 fF between the top plates of L7's groups C and D, whose risers stood side by side, nearly one unit of 2.1 fF. The interleaved order of that commit (4:4 as BABAABAB) also let risers cross the other group's bus. | covered |
+| Capacitance ratio | Wiring between a group's plates that does not scale with its units moves the ratio that the schematic draws exactly. | Row `cap_ratio` on `winds_caparray_test` and `winds_caparray_integ_test`, extracted, at the three corners: at most 0.0057% and 0.0071% (ff_cold) against 0.5%. Every unit carries the same island, TopVia2 and riser, so the extracted 0.22 to 0.23 fF a unit scales with the count. The Miller-sized `winds_caparray_cc_test` is judged against eight kit units in the same deck, so all of its wiring counts: 0.182% at ff_cold. `tests/caparray_bench.test` checks the bench against a hand calculation of the units, a resized unit, a missing unit in each array, planted wiring and planted couplings. | covered |
+| Top-plate shielding | A top plate that runs beside another group's bottom plate takes its charge, which a virtual-ground measurement reads as a ratio error. Top-plate wires of two groups side by side, or one crossing the other, couple the groups. | A grounded TopMetal1 line and a grounded TopMetal2 line where two groups meet, a grounded line after every top-plate bus, and nested groups, so that no riser crosses another group's bus. The `caparray` bench prints the largest coupling between the groups of each two-group array as a percentage of the smaller group: at most 0.0060% (`winds_caparray_test`, ff_cold) and 0.0015% (`winds_caparray_integ_test`), against the bound of 0.1%, which `tools/caparray_coupling.tcl` holds on the last sign-off run in `tests/caparray_coupling.test`. The two top plates couple by 0.008 fF in the extracted netlists. Before the TopMetal2 lines, `signoff extract` of commit c425102 gave 1.6 fF between the top plates of L7's groups C and D, whose risers stood side by side, nearly one unit of 2.1 fF. | covered |
 | Common centroid | A unit count that no palindrome of whole columns places would be drawn off centre. | `caparray_plan` refuses two groups of odd counts and a row count that leaves them, with a message. `caparray-centroid-sweep` in `tests/caparray_params.test` places every legal pair of counts from 1 to 16 and checks the palindrome, the counts and that no riser crosses another group's bus, and `caparray-nested-three` does the same for sets of three and four groups. | covered |
-| Unit size | A unit at the kit's minimum width draws TopMetal1 narrower than 1.64 um (TM1.a), and a via pad wider than its unit meets the MIM corner (MIM.e). | Found by L7 of `winds_limits_test` on the kit's deck. Narrow units get a TopMetal1 cover of 2.0 um by 1.64 um. L7 to L9 (smallest unit, two rows, longest side) sign off clean, and `tests/caparray_draw.test` draws 45 arrays over nine sizes in Magic with no DRC error. | covered |
-| Spacing fault | A cut spacing inside the array must not pass sign-off. | `[[fault]] cap_spacing` draws one unit 0.5 um from its neighbour and remakes only the array cell. Sign-off's DRC failed it on MIM.b. | covered |
+| Unit size | A unit at the kit's minimum width draws TopMetal1 narrower than 1.64 um (TM1.a), or an island too small for its TopVia2. | Narrow units get an island of 1.9 um and wider gaps (`caparray-gaps-least`). L7 to L9 of `winds_limits_test` (smallest unit, two rows, longest side) sign off clean, and `tests/caparray_draw.test` draws 45 arrays over nine sizes in Magic with no DRC error. | covered |
+| Area | The array spent 80% to 99% of its bounding box around its capacitors: a grounded TopMetal1 line between every two columns even of one group, a column pitch of at least 8.01 um for the TopMetal2 risers, a via pad and its space in every row gap, and a dummy ring of whole units. A random probe of ten legal sets found active shares of 1.1% to 8.4%, and the integrator-sized 4:16 array held 20.2% of 9,891 um2. | Columns of one group stand 0.6 um apart on one bottom plate, shields stand only where groups meet, the top plates leave on TopMetal2 over the units, and the dummies are 1.2 um across the ring. The goals of `signoff/primitives.toml` hold `winds_caparray_integ_test` at 46.0% (at least 30%) and `winds_caparray_cc_test` at 43.7% (at least 25%), and `winds_caparray_test` went from 8.7% to 21.6%. `caparray-share-integrator` in `tests/caparray_params.test` compares the plan with a hand layout. The README gives the share of every array cell before and after. | covered |
+| One deck for every array (DR17) | A second array cell with a bench of its own would never be judged, because sign-off runs only a bench that a row uses. | The one `caparray` deck instantiates `winds_caparray_test`, `winds_caparray_integ_test` and `winds_caparray_cc_test` and prints `ratio_error_pct` once for each, and the row `cap_ratio` judged all three at the three corners in `signoff run signoff/primitives.toml` (nine values). `caparray-bench-drawn` in `tests/caparray_bench.test` expects three values, and the cases with a unit missing in one array expect the error in that array's value only. | covered for the arrays; the resistor's short-segment cell comes with its repair |
+| Spacing fault | A cut spacing inside the array must not pass sign-off. | `[[fault]] cap_spacing` draws the lowest unit of the second column 0.5 um from its neighbour in the first column and remakes only the array cell. Sign-off's DRC failed it on MIM.b. | covered |
 
 ## Segmented resistor
 
