@@ -338,8 +338,10 @@ proc winds::layout::caparray {args} {
             lappend mims [list $x1 $y1 [expr {$x1 + $d}] [expr {$y1 + $l}]]
         }
     }
+    set drawn [dict create]
     foreach rect $mims {
-        capaint {mimcap mimcc} {*}$rect
+        lassign [capaint {mimcap mimcc} {*}$rect] x1 y1 x2 y2
+        dict incr drawn "[um [expr {$x2 - $x1}]] [um [expr {$y2 - $y1}]]"
     }
 
     # Bottom plates: one Metal5 plate for each run of a group's columns
@@ -442,13 +444,13 @@ proc winds::layout::caparray {args} {
         error "winds::layout::caparray: the buses span $busy1 to $stacktop nm, not the planned [expr {$y + $y1}] to [expr {$y + $y2}] nm"
     }
     set bbox [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
-    set units [expr {($rows + 2) * ($columns + 2)}]
+    set sizes {}
+    dict for {size count} $drawn {
+        lappend sizes [concat $size $count]
+    }
     return [dict create terminals $terms bbox [urect $bbox] \
-        order $order rows $rows pattern $pattern units $units \
-        dummies [expr {$units - $rows * $columns}] sizes [lmap item [dict get $plan dummies] {
-            lassign $item a b n
-            list [um $a] [um $b] $n
-        }] share $share]
+        order $order rows $rows pattern $pattern units [expr {$rows * $columns + [llength $mims]}] \
+        dummies [llength $mims] sizes $sizes share $share]
 }
 
 # Label each terminal of a drawn array at its left end, at most 2 um of it
