@@ -223,11 +223,22 @@ tcltest::test resistor-taps-twice {the tap list given twice} -body {
 } -result refused
 
 # Designed values from the plan
-tcltest::test resistor-values {the whole resistor and each tap are whole segments} -body {
+#
+# Neighbouring taps differ by whole segments, a tap stops in the middle of its
+# boundary, and the whole holds both end pads, 23 bodies and 22 boundaries.
+tcltest::test resistor-values {taps and the whole from bodies, boundaries and ends} -body {
     set values [winds::layout::resistor_values [plan]]
     set segment [dict get $values segment]
-    list [expr {abs([dict get $values value] / $segment - 23) < 1e-9}] \
-        [lmap {tap value} [dict get $values taps] {expr {round($value / $segment)}}]
-} -result {1 {8 9 11 15}}
+    set wiring [dict get $values wiring]
+    set body [expr {$segment - [dict get $wiring boundary]}]
+    set taps [dict get $values taps]
+    set steps [list [expr {[dict get $taps 9] - [dict get $taps 8]}] [expr {[dict get $taps 11] - [dict get $taps 9]}] \
+        [expr {[dict get $taps 15] - [dict get $taps 11]}]]
+    set first [expr {[dict get $wiring end] + 8 * $body + 7 * [dict get $wiring boundary] + [dict get $wiring half]}]
+    set whole [expr {2 * [dict get $wiring end] + 23 * $body + 22 * [dict get $wiring boundary]}]
+    list [lmap step $steps {expr {round($step / $segment * 1e6) / 1e6}}] \
+        [expr {abs([dict get $taps 8] - $first) < 1e-9}] [expr {abs([dict get $values value] - $whole) < 1e-9}] \
+        [dict get $values tapwire]
+} -result {{1.0 2.0 4.0} 1 1 {8 4.5 9 4.5 11 4.5 15 4.5}}
 
 tcltest::cleanupTests

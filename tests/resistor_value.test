@@ -38,7 +38,8 @@ proc figures {path} {
 # The models and the temperature are added here as sign-off adds them.
 proc bench {name edits} {
     global root scratch
-    set cell [string map $edits [slurp [file join $root cells winds_resistor_test.spice]]]
+    set cell [string map $edits [join [list [slurp [file join $root cells winds_resistor_test.spice]] \
+        [slurp [file join $root cells winds_resistor_short_test.spice]]] \n]]
     set body [join [lrange [split [slurp [file join $root benches resistor.spice]] \n] 1 end] \n]
     set deck [join [list "resistor bench check: $name" ".lib cornerRES.lib res_typ" ".temp 27" \
         $cell $body] \n]
@@ -82,14 +83,17 @@ tcltest::test resistor-hand {the formula against the sheet and end resistance by
     expr {$deviation > -1.0 && $deviation < 0.0}
 } -result 1
 
-# One segment of the kit's model at tt, at the cell's size and at both limits
+# One segment of the kit's model at tt, at the cells' sizes and at both limits,
+# as drawn and as extracted (postsim=1, contacts left out)
 tcltest::test resistor-model {the formula against one simulated segment of each size} -body {
-    set sizes [list $w $l 0.5 0.5 10 50]
+    set sizes [list $w $l 5.965 0.93 0.5 0.5 10 50]
     set lines [list "rppd segments" ".lib cornerRES.lib res_typ" ".temp 27"]
     set index 0
-    foreach {width length} $sizes {
-        incr index
-        lappend lines "X$index n$index 0 0 rppd w=${width}u l=${length}u b=0" "I$index 0 n$index 10u"
+    foreach postsim {0 1} {
+        foreach {width length} $sizes {
+            incr index
+            lappend lines "X$index n$index 0 0 rppd w=${width}u l=${length}u b=0 postsim=$postsim" "I$index 0 n$index 10u"
+        }
     }
     lappend lines ".control" "set num_threads=1" "op"
     for {set i 1} {$i <= $index} {incr i} {
@@ -101,47 +105,110 @@ tcltest::test resistor-model {the formula against one simulated segment of each 
     set figures [figures [file join $folder ngspice.log]]
     set worst 0.0
     set index 0
-    foreach {width length} $sizes {
-        incr index
-        set simulated [dict get $figures r$index]
-        set formula [winds::layout::rppd_value $width $length]
-        set deviation [expr {abs($formula / $simulated - 1) * 100}]
-        puts [format "resistor model: w %s l %s: simulated %.3f ohm, formula %.3f ohm, %.5f %%" \
-            $width $length $simulated $formula $deviation]
-        set worst [expr {max($worst, $deviation)}]
+    foreach postsim {0 1} {
+        foreach {width length} $sizes {
+            incr index
+            set simulated [dict get $figures r$index]
+            set formula [winds::layout::rppd_value $width $length $postsim]
+            set deviation [expr {abs($formula / $simulated - 1) * 100}]
+            puts [format "resistor model: w %s l %s postsim %d: simulated %.3f ohm, formula %.3f ohm, %.5f %%" \
+                $width $length $postsim $simulated $formula $deviation]
+            set worst [expr {max($worst, $deviation)}]
+        }
     }
     expr {$worst < 0.01}
 } -result 1
 
-# The bench on the schematic
-tcltest::test resistor-bench-drawn {the drawn sections read no error} -body {
-    set figures [bench drawn {}]
-    set errors [dict get $figures error_pct]
-    list [llength $errors] [llength [lmap error $errors {if {$error < 1e-3} {set error} continue}]]
-} -result {6 6}
+# Hand calculation of the probe's strap and end pad at 5.965 um. A head's
+# contact row is 5.825 um long and holds 17 cuts of 0.16 um at a pitch of
+# 0.34 um, 15 ohm each. The Metal1 plate is 0.81 um tall at 0.11 ohm a square,
+# and carries a head's current over a third of its 5.925 um to the 0.52 um
+# across the gap. The end pad holds two rows of 15 vias of 9 ohm, and its
+# Metal2 feeds them from the middle, over a twelfth of its 6.335 um.
+tcltest::test resistor-wiring-hand {one strap and one end pad by hand} -body {
+    set head [expr {15.0 / 17}]
+    set along [expr {0.110 * 5.925 / 3 / 0.81}]
+    set gap [expr {0.110 * 0.52 / 0.81}]
+    set strap [expr {2 * ($head + $along) + $gap}]
+    set pad [expr {9.0 / 30 + 0.088 * 6.335 / 12 / 0.81 + $head}]
+    set wiring [winds::layout::resistor_wiring [winds::layout::resistor_plan {w 5.965 l 0.93 segments 12}]]
+    puts [format "resistor wiring: strap hand %.4f ohm, generator %.4f ohm; end pad hand %.4f ohm, generator %.4f ohm; tap vias %s" \
+        $strap [dict get $wiring boundary] $pad [dict get $wiring end] [dict get $wiring tapvias]]
+    list [expr {abs([dict get $wiring boundary] / $strap - 1) < 1e-3}] [expr {abs([dict get $wiring end] / $pad - 1) < 1e-3}] \
+        [dict get $wiring endvias] [dict get $wiring tapvias]
+} -result {1 1 30 2}
+
+# Cut counts at the edges of one more cut
+foreach {kind width height cuts} {
+    via1 200 200 1  via1 609 200 1  via1 610 200 2  via1 200 609 1  via1 610 610 4  via1 199 610 0
+    pc 160 160 1  pc 499 160 1  pc 500 160 2  pc 159 160 0
+} {
+    tcltest::test resistor-cuts-$kind-$width-$height "a $kind area of $width by $height nm holds $cuts cut(s)" -body {
+        winds::layout::cut_count $kind $width $height
+    } -result $cuts
+}
+
+# Designed values of the bench, by name
+proc designed {} {
+    global root
+    set values {}
+    foreach line [split [slurp [file join $root benches resistor.spice]] \n] {
+        if {[regexp {^let design_(\w+) = (\S+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# Segments of each section, in the order the bench prints them
+set sections {ra_t8 8 t8_t9 1 t9_t11 2 t11_t15 4 t15_rb 8 ra_rb 23
+    sra_st1 1 st1_st4 3 st4_st5 1 st5_st7 2 st7_srb 5 sra_srb 12}
+
+# On the schematic a section holds its segments as the kit models them, with
+# their contacts and without straps and pads, so it reads the wiring's share
+# of the designed value.
+proc schematic_error {section count {extra 0.0}} {
+    global w l
+    set size [expr {[string index $section 0] eq "s" ? {5.965 0.93} : [list $w $l]}]
+    set drawn [expr {$count * [winds::layout::rppd_value {*}$size] + $extra}]
+    return [expr {abs($drawn / [dict get [designed] $section] - 1) * 100}]
+}
+
+tcltest::test resistor-bench-drawn {the drawn sections read the wiring's share} -body {
+    set errors [dict get [bench drawn {}] error_pct]
+    set result [llength $errors]
+    foreach {section count} $sections error $errors {
+        set hand [schematic_error $section $count]
+        puts [format "resistor bench: %-8s %.4f %% (hand %.4f %%)" $section $error $hand]
+        lappend result [expr {abs($error - $hand) < 1e-3}]
+    }
+    set result
+} -result {12 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # A segment 5% long in one section reads in that section and in the whole.
-# Its body is 909.99 of the segment's 944.74 ohm, so it adds 45.50 ohm: 4.816%
-# of the one-segment section T8 to T9, 0.602% of the eight-segment section T15
-# to RB, and 0.209% of the whole.
-foreach {case instance order count} {second XR9 1 1 last XR20 4 8} {
+# Its body is 909.99 of the segment's 944.74 ohm, so it adds 45.50 ohm to the
+# section and to the whole of winds_resistor_test, and nothing elsewhere.
+foreach {case instance order} {second XR9 1 last XR20 4} {
     tcltest::test resistor-bench-$case "a long segment in the $case section reads there and in the whole" -body {
         set long [format %.3f [expr {$l * 1.05}]]
         set text [slurp [file join $root cells winds_resistor_test.spice]]
         regexp -line "^$instance .*\$" $text line
         set figures [bench $case [list $line [string map [list "l=${l}u" "l=${long}u"] $line]]]
         set errors [dict get $figures error_pct]
-        set section [expr {0.05 * 260.0 * $l / ($w + 0.012) / ($count * [winds::layout::rppd_value $w $l]) * 100}]
-        set whole [expr {$section * $count / 23}]
-        puts [format "resistor bench: %s at %s um: %s (hand %.3f %% in section %d, %.3f %% whole)" \
-            $instance $long $errors $section [expr {$order + 1}] $whole]
+        set extra [expr {0.05 * 260.0 * $l / ($w + 0.012)}]
         set result {}
-        for {set i 0} {$i < 5} {incr i} {
-            set want [expr {$i == $order ? $section : 0.0}]
-            lappend result [expr {abs([lindex $errors $i] - $want) < 0.01}]
+        set index 0
+        foreach {section count} $sections error $errors {
+            set add [expr {$index == $order || $index == 5 ? $extra : 0.0}]
+            set hand [schematic_error $section $count $add]
+            if {$add > 0} {
+                puts [format "resistor bench: %s at %s um: %s %.3f %% (hand %.3f %%)" $instance $long $section $error $hand]
+            }
+            lappend result [expr {abs($error - $hand) < 0.005}]
+            incr index
         }
-        lappend result [expr {abs([lindex $errors 5] - $whole) < 0.005}]
-    } -result {1 1 1 1 1 1}
+        set result
+    } -result {1 1 1 1 1 1 1 1 1 1 1 1}
 }
 
 tcltest::test resistor-bench-no-cell {a deck without the cell fails} -body {
@@ -159,7 +226,7 @@ tcltest::test resistor-values-stale {a changed value is found, then written back
     spit $stale [string map {"let design_t8_t9 = " "let design_t8_t9 = 1"} [slurp [file join $root benches resistor.spice]]]
     list [values -check -bench $stale] [values -bench $stale] [values -check -bench $stale] \
         [expr {[slurp $stale] eq [slurp [file join $root benches resistor.spice]]}]
-} -match glob -result {{1 {*stale.spice is out of date; run tclsh tools/resistor_values.tcl}} {0 {*wrote 6 designed values*}} {0 {*up to date}} 1}
+} -match glob -result {{1 {*stale.spice is out of date; run tclsh tools/resistor_values.tcl}} {0 {*wrote 12 designed values*}} {0 {*up to date}} 1}
 
 tcltest::test resistor-values-no-block {a bench without its block of values} -body {
     set bare [file join $scratch bare.spice]
@@ -172,8 +239,19 @@ tcltest::test resistor-values-no-bench {a bench that is not there} -body {
 } -match glob -result {1 {resistor_values: cannot read *absent.spice}}
 
 tcltest::test resistor-values-branch {a schematic whose segments branch} -body {
-    values -check -schematic [file join $root tests cases resistor_values branch.spice]
+    set folder [file join $scratch branch]
+    file mkdir $folder
+    file copy [file join $root tests cases resistor_values branch.spice] [file join $folder winds_resistor_test.spice]
+    file copy [file join $root cells winds_resistor_short_test.spice] $folder
+    values -check -cells $folder
 } -match glob -result {1 {resistor_values: winds::netlist: net N1 joins 2 further rppd instance(s)*}}
+
+tcltest::test resistor-values-no-short {a schematic folder without the short cell} -body {
+    set folder [file join $scratch noshort]
+    file mkdir $folder
+    file copy [file join $root cells winds_resistor_test.spice] $folder
+    values -check -cells $folder
+} -match glob -result {1 {resistor_values: *winds_resistor_short_test.spice*}}
 
 tcltest::test resistor-values-option {an unknown option} -body {
     values -force

@@ -5,9 +5,16 @@ lappend auto_path $root
 package require winds
 
 set bench [file join $root benches resistor.spice]
-set schematic [file join $root cells winds_resistor_test.spice]
-set first "* Designed values in ohm, written by tools/resistor_values.tcl from the generator's formula"
-set last "* End of the designed values"
+set folder [file join $root cells]
+set blocks {
+    values {"* Designed values in ohm, written by tools/resistor_values.tcl from the generator's formula"
+        "* End of the designed values"}
+    sections {"* Sections between neighbouring ports and the whole, written by tools/resistor_values.tcl"
+        "* End of the sections"}
+}
+
+# Cells of the bench, with the prefix of their nodes
+set cells {winds_resistor_test {} winds_resistor_short_test s}
 
 proc fail {message} {
     puts stderr "resistor_values: $message"
@@ -20,49 +27,65 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     set option [lindex $argv $i]
     if {$option eq "-check"} {
         set check 1
-    } elseif {$option in {-bench -schematic} && $i + 1 < [llength $argv]} {
-        set [string range $option 1 end] [file normalize [lindex $argv [incr i]]]
+    } elseif {$option in {-bench -cells} && $i + 1 < [llength $argv]} {
+        set [expr {$option eq "-bench" ? "bench" : "folder"}] [file normalize [lindex $argv [incr i]]]
     } else {
-        puts stderr "usage: tclsh tools/resistor_values.tcl ?-check? ?-bench FILE? ?-schematic FILE?"
+        puts stderr "usage: tclsh tools/resistor_values.tcl ?-check? ?-bench FILE? ?-cells DIR?"
         exit 2
     }
 }
 
-# Plan the resistor as the cell's layout script does
-puts "resistor_values: reading $schematic"
-if {[catch {
-    set params [winds::netlist::series $schematic winds_resistor_test rppd RA RB]
-    set values [winds::layout::resistor_values [winds::layout::resistor_plan $params]]
-} message]} {
-    fail $message
+# Plan each resistor as its cell's layout script does
+set lines [dict create values {} sections {}]
+set count 0
+foreach {cell prefix} $cells {
+    set schematic [file join $folder $cell.spice]
+    puts "resistor_values: reading $schematic"
+    if {[catch {
+        set params [winds::netlist::series $schematic $cell rppd RA RB]
+        set values [winds::layout::resistor_values [winds::layout::resistor_plan $params]]
+    } message]} {
+        fail $message
+    }
+
+    # Value each section between neighbouring pins, then the whole
+    set pins [lmap pin [concat [dict get $params nets a] [dict get $params tapnets] [dict get $params nets b]] {
+        string tolower $prefix$pin
+    }]
+    set points [concat 0.0 [dict values [dict get $values taps]] [dict get $values value]]
+    set sections {}
+    for {set i 1} {$i < [llength $pins]} {incr i} {
+        lappend sections [lindex $pins [expr {$i - 1}]] [lindex $pins $i] \
+            [expr {[lindex $points $i] - [lindex $points [expr {$i - 1}]]}]
+    }
+    lappend sections [lindex $pins 0] [lindex $pins end] [dict get $values value]
+    foreach {from to value} $sections {
+        set name ${from}_$to
+        dict lappend lines values [format "let design_%s = %.4f" $name $value]
+        dict lappend lines sections "let r_$name = (v($from) - v($to)) / 10u" \
+            "let e_$name = abs(r_$name / design_$name - 1) * 100" \
+            "echo \"r_$name = \$&r_$name\"" "echo \"error_pct = \$&e_$name\""
+        incr count
+    }
 }
 
-# Value each section between neighbouring pins, then the whole
-set pins [concat [dict get $params nets a] [dict get $params tapnets] [dict get $params nets b]]
-set points [concat 0.0 [dict values [dict get $values taps]] [dict get $values value]]
-set lines [list $first]
-for {set i 1} {$i < [llength $pins]} {incr i} {
-    set name [string tolower "design_[lindex $pins [expr {$i - 1}]]_[lindex $pins $i]"]
-    set value [expr {[lindex $points $i] - [lindex $points [expr {$i - 1}]]}]
-    lappend lines [format "let %s = %.4f" $name $value]
-}
-lappend lines [format "let %s = %.4f" [string tolower "design_[lindex $pins 0]_[lindex $pins end]"] \
-    [dict get $values value]]
-lappend lines $last
-
-# Replace the block between its marker lines
+# Replace each block between its marker lines
 if {[catch {open $bench} channel]} {
     fail "cannot read $bench"
 }
 set text [read $channel]
 close $channel
 set old [split [string trimright $text \n] \n]
-set start [lsearch -exact $old $first]
-set end [lsearch -exact $old $last]
-if {$start < 0 || $end < $start} {
-    fail "$bench has no block from '$first' to '$last'"
+set new $old
+dict for {block markers} $blocks {
+    lassign $markers first last
+    set start [lsearch -exact $new $first]
+    set end [lsearch -exact $new $last]
+    if {$start < 0 || $end < $start} {
+        fail "$bench has no block from '$first' to '$last'"
+    }
+    set new [concat [lrange $new 0 $start] [dict get $lines $block] [lrange $new $end end]]
 }
-set new [concat [lrange $old 0 [expr {$start - 1}]] $lines [lrange $old [expr {$end + 1}] end]]
 if {$new eq $old} {
     puts "resistor_values: $bench is up to date"
     exit 0
@@ -73,4 +96,4 @@ if {$check} {
 set channel [open $bench w]
 puts $channel [join $new \n]
 close $channel
-puts "resistor_values: wrote [expr {[llength $lines] - 2}] designed values to $bench"
+puts "resistor_values: wrote $count designed values to $bench"

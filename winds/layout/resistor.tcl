@@ -6,15 +6,25 @@ namespace eval winds::layout {
     # The kit's rppd subcircuit hands its r3_cmc card a width of w + 0.006 um,
     # and the card adds its own xw of 0.006 um on top, so the simulated body is
     # w + 0.012 um wide. The end resistance rzspec / w covers head and contacts.
-    variable rppd [dict create rsh 260.0 dw_subckt 0.006 xw_card 0.006 rzspec 35.0]
+    # An extracted segment carries postsim=1, and the card then drops rqrc / w
+    # of contact at each end, because the extracted contacts stand for it.
+    variable rppd [dict create rsh 260.0 dw_subckt 0.006 xw_card 0.006 rzspec 35.0 rqrc 4.5]
 
     # Segment geometry in nm
     #
     # A head holds one row of single contacts, 0.2 um from the body (Rppd.c),
     # and the poly ends 0.07 um past them. Bodies stand 0.48 um apart, as the
-    # kit's own rppd generator places them.
-    variable resistor_geometry [dict create head 430 cont_near 200 cont_far 360 band_far 500 \
-        space 480 pad 480]
+    # kit's own rppd generator places them. The Metal1 plate over each head
+    # reaches 0.22 um short of the ring (M1.e), and via rows stand 0.05 um
+    # inside it (V1.c1).
+    variable resistor_geometry [dict create head 430 cont_near 200 cont_far 360 plate_far 1010 \
+        space 480 inset 50]
+
+    # Wiring at the typical corner, from the kit's Magic extraction deck:
+    # sheet resistance in ohm a square, contact and via in ohm a cut, and the
+    # cut size, space and border of the kit's GDS output
+    variable wiring [dict create m1 0.110 m2 0.088 pc 15.0 via1 9.0]
+    variable cuts [dict create pc {160 180 0} via1 {190 220 5}]
 
     # Room between the poly and the substrate ring. EXTBlock lies 0.18 um past
     # the poly (Rppd.d) and must stay 0.31 um from the tie's pSD (EXTB.c); the
@@ -26,24 +36,79 @@ namespace eval winds::layout {
     variable resistor_limits [dict create wmin 0.5 wmax 10.0 lmin 0.5 lmax 50.0 most 64]
 }
 
-# Designed resistance of one rppd segment at the typical corner, ohm
-proc winds::layout::rppd_value {w l} {
+# Resistance of one rppd segment at the typical corner, ohm
+#
+# With postsim 1 it is the body of an extracted segment, without the contacts.
+proc winds::layout::rppd_value {w l {postsim 0}} {
     variable rppd
     set model $rppd
     dict with model {}
     set width [expr {$w + $dw_subckt + $xw_card}]
-    return [expr {$rsh * $l / $width + 2.0 * $rzspec / $w}]
+    set ends [expr {$postsim ? $rzspec - $rqrc : $rzspec}]
+    return [expr {$rsh * $l / $width + 2.0 * $ends / $w}]
 }
 
-# Designed values of a planned resistor: one segment, the whole, and each tap from end a
+# Cuts that the kit's GDS output places in a contact or via area of w by h nm
+proc winds::layout::cut_count {kind w h} {
+    variable cuts
+    lassign [dict get $cuts $kind] size space border
+    set pitch [expr {$size + $space}]
+    set across [expr {max(0, ($w - 2 * $border + $space) / $pitch)}]
+    set along [expr {max(0, ($h - 2 * $border + $space) / $pitch)}]
+    return [expr {$across * $along}]
+}
+
+# Wiring of a planned resistor at the typical corner, ohm
+#
+# The contacts of a head spread the current evenly along it, so its Metal1
+# carries it to the gap over a third of the head's length. An end pad's vias
+# stand over the contacts, and only the pad's Metal2 carries the current
+# sideways from its centre. A tap's own vias carry no current while it is open.
+proc winds::layout::resistor_wiring {plan} {
+    variable resistor_geometry
+    variable wiring
+    set geometry $resistor_geometry
+    dict with geometry {}
+    set w [dict get $plan w]
+    set sheet1 [dict get $wiring m1]
+    set sheet2 [dict get $wiring m2]
+    set height [expr {$plate_far - $cont_near}]
+
+    # Head contacts and Metal1 to the gap
+    set head [expr {[dict get $wiring pc] / [cut_count pc [expr {$w - 140}] [expr {$cont_far - $cont_near}]]}]
+    set along [expr {$sheet1 * ($w - 40) / (3.0 * $height)}]
+    set gap [expr {$sheet1 * ($space + 40) / double($height)}]
+
+    # End pads, fed at their centres
+    set length [expr {$w + 370}]
+    set vias [cut_count via1 [expr {$length - 2 * $inset}] [expr {$height - 2 * $inset}]]
+    set end [expr {[dict get $wiring via1] / $vias + $sheet2 * $length / (12.0 * $height) + $head}]
+
+    # Tap pads across the gap
+    set tapvias [cut_count via1 200 [expr {$height - 2 * $inset}]]
+    return [dict create head $head along $along gap $gap \
+        boundary [expr {2 * ($head + $along) + $gap}] half [expr {$head + $along + $gap / 2}] \
+        end $end endvias $vias tap [expr {[dict get $wiring via1] / $tapvias}] tapvias $tapvias]
+}
+
+# Designed values of a planned resistor, wiring included
+#
+# A segment is one body and one boundary, the step between neighbouring taps.
+# A tap counts the chain up to the middle of its boundary, where it leaves.
 proc winds::layout::resistor_values {plan} {
-    set segment [dict get $plan rsegment]
+    set body [dict get $plan rbody]
+    set count [dict get $plan segments]
+    set wire [resistor_wiring $plan]
+    dict with wire {}
     set taps [dict create]
-    foreach tap [dict get $plan taps] {
-        dict set taps $tap [expr {$tap * $segment}]
+    set tapwire [dict create]
+    foreach k [dict get $plan taps] {
+        dict set taps $k [expr {$end + $k * $body + ($k - 1) * $boundary + $half}]
+        dict set tapwire $k $tap
     }
-    return [dict create segment $segment value [expr {[dict get $plan segments] * $segment}] \
-        taps $taps]
+    return [dict create segment [expr {$body + $boundary}] \
+        value [expr {$count * $body + ($count - 1) * $boundary + 2 * $end}] \
+        taps $taps tapwire $tapwire wiring $wire]
 }
 
 proc winds::layout::resistor_plan {params} {
@@ -105,7 +170,30 @@ proc winds::layout::resistor_plan {params} {
     set y [param $who $params y -default 0 -grid 1]
     return [dict create w [nm $w] l [nm $l] segments $count taps $taps \
         nets $nets tapnets $tapnets x [nm $x] y [nm $y] \
-        rsegment [rppd_value $w $l]]
+        rbody [rppd_value $w $l 1]]
+}
+
+# Metal1 plate of each boundary k, from x, to x and gap centre x in nm
+#
+# Boundary k joins segments k and k + 1, and the two ends reach 0.39 um past
+# the outer heads.
+proc winds::layout::resistor_plates {plan} {
+    variable resistor_geometry
+    variable resistor_margin
+    variable resistor_ring
+    set space [dict get $resistor_geometry space]
+    set w [dict get $plan w]
+    set segments [dict get $plan segments]
+    set pitch [expr {$w + $space}]
+    set left [expr {[dict get $plan x] + [nm $resistor_ring] + $resistor_margin}]
+    set plates {}
+    for {set k 0} {$k <= $segments} {incr k} {
+        set xc [expr {$left + $k * $pitch - $space / 2}]
+        set from [expr {$k == 0 ? $xc - 150 : $left + ($k - 1) * $pitch + 20}]
+        set to [expr {$k == $segments ? $xc + 150 : $left + $k * $pitch + $w - 20}]
+        dict set plates $k [list $from $to $xc]
+    }
+    return $plates
 }
 
 # Draw a segmented rppd resistor in its substrate ring and return its terminals
@@ -128,10 +216,10 @@ proc winds::layout::resistor {args} {
     set bottom [expr {$y + $ring + $resistor_margin + $head}]
     set top [expr {$bottom + $l}]
 
-    # Find the contact row and Metal1 band of each end
-    set bands [dict create \
-        bottom [list [expr {$bottom - $band_far}] [expr {$bottom - $cont_near}]] \
-        top [list [expr {$top + $cont_near}] [expr {$top + $band_far}]]]
+    # Find the contact row and Metal1 plate of each end
+    set plates [dict create \
+        bottom [list [expr {$bottom - $plate_far}] [expr {$bottom - $cont_near}]] \
+        top [list [expr {$top + $cont_near}] [expr {$top + $plate_far}]]]
     set contacts [dict create \
         bottom [list [expr {$bottom - $cont_far}] [expr {$bottom - $cont_near}]] \
         top [list [expr {$top + $cont_near}] [expr {$top + $cont_far}]]]
@@ -146,36 +234,34 @@ proc winds::layout::resistor {args} {
         foreach end {bottom top} {
             lassign [dict get $contacts $end] c1 c2
             paintabs pc [expr {$x1 + 70}] $c1 [expr {$x2 - 70}] $c2
-            lassign [dict get $bands $end] b1 b2
-            paintabs m1 [expr {$x1 + 20}] $b1 [expr {$x2 - 20}] $b2
         }
     }
 
-    # Strap every boundary, odd ones at the top, and reach out at both ends
+    # Plate every boundary, odd ones at the top, reaching out at both ends
+    set plan_plates [resistor_plates $plan]
     set terminals {}
-    set pads {}
-    for {set k 0} {$k <= $segments} {incr k} {
-        set end [expr {$k % 2 ? "top" : "bottom"}]
-        lassign [dict get $bands $end] b1 b2
-        set xc [expr {$left + $k * $pitch - $space / 2}]
-        set yc [expr {($b1 + $b2) / 2}]
-
-        set from [expr {$k == 0 ? $xc : $left + ($k - 1) * $pitch + 20}]
-        set to [expr {$k == $segments ? $xc : $left + $k * $pitch + $w - 20}]
-        paintabs m1 [expr {min($from, $xc - 150)}] $b1 [expr {max($to, $xc + 150)}] $b2
-        dict set pads $k [list $xc $yc]
-    }
-
-    # Place Metal2 pads at the ends and taps
-    set half [expr {$pad / 2}]
     set named [list 0 [dict get $nets a] $segments [dict get $nets b]]
     foreach tap $taps net $tapnets {
         lappend named $tap $net
     }
-    foreach {k net} $named {
-        lassign [dict get $pads $k] xc yc
-        via via1 m1 m2 $xc $yc
-        set rect [list [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]]
+    for {set k 0} {$k <= $segments} {incr k} {
+        lassign [dict get $plates [expr {$k % 2 ? "top" : "bottom"}]] y1 y2
+        lassign [dict get $plan_plates $k] from to xc
+        paintabs m1 $from $y1 $to $y2
+        if {![dict exists $named $k]} {
+            continue
+        }
+
+        # Fill the end pads with vias, and the tap pads across the gap
+        set net [dict get $named $k]
+        if {$k == 0 || $k == $segments} {
+            set rect [list $from $y1 $to $y2]
+            set cut [list [expr {$from + $inset}] [expr {$y1 + $inset}] [expr {$to - $inset}] [expr {$y2 - $inset}]]
+        } else {
+            set rect [list [expr {$xc - $space / 2}] $y1 [expr {$xc + $space / 2}] $y2]
+            set cut [list [expr {$xc - 100}] [expr {$y1 + $inset}] [expr {$xc + 100}] [expr {$y2 - $inset}]]
+        }
+        paintabs via1 {*}$cut
         paintabs m2 {*}$rect
         lappend terminals [list $net m2 [urect $rect]]
     }

@@ -1,0 +1,56 @@
+# Draw resistor sets in Magic
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+package require winds
+
+proc quit_with {status message} {
+    puts stderr "resistor_draw: $message"
+    exit $status
+}
+
+# Read the sets, a dictionary of cell name and generator parameters
+foreach name {WINDS_SETS WINDS_RUN} {
+    if {![info exists ::env($name)]} {
+        quit_with 1 "$name is not set"
+    }
+}
+if {[catch {open $env(WINDS_SETS)} channel]} {
+    quit_with 1 "cannot read $env(WINDS_SETS)"
+}
+set sets [read $channel]
+close $channel
+if {[catch {dict size $sets}] || [dict size $sets] == 0} {
+    quit_with 1 "$env(WINDS_SETS) is not a dictionary of cell names and parameters"
+}
+set run [file normalize $env(WINDS_RUN)]
+file mkdir [file join $run mag] [file join $run build gds]
+
+drc off
+dict for {name params} $sets {
+    puts "resistor_draw: $name"
+    load $name -silent
+    if {[catch {winds::layout::resistor $params} drawn]} {
+        quit_with 1 "$name: $drawn"
+    }
+
+    # Label the ends and taps on Metal2 and the ring on Metal1
+    set plan [winds::layout::resistor_plan $params]
+    set terminals [dict get $drawn terminals]
+    foreach net [concat [dict get $plan nets a] [dict get $plan tapnets] [dict get $plan nets b]] {
+        winds::layout::pin $net m2 [winds::layout::find $terminals $net m2]
+    }
+    set bulk [dict get $plan nets bulk]
+    winds::layout::pin $bulk m1 [winds::layout::find $terminals $bulk m1]
+
+    # Write the views and the designed values
+    select top cell
+    cd [file join $run mag]
+    save $name
+    gds write [file join $run build gds $name.gds]
+    set channel [open [file join $run mag $name.values] w]
+    puts $channel [dict remove $drawn terminals]
+    close $channel
+}
+puts "resistor_draw: drew [dict size $sets] sets"
+quit -noprompt
