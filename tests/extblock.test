@@ -59,13 +59,15 @@ foreach cell {resistor two ring rhigh rsil} {
 # The resistor as drawn
 tcltest::test extblock-terminals {ends and tap on Metal2, the ring on Metal1} -body {
     lmap term $terminals {lrange $term 0 1}
-} -result {{RA m2} {RB m2} {T1 m2} {VSS m1} {VSS m1} {VSS m1} {VSS m1}}
+} -result {{RA m2} {T1 m2} {RB m2} {VSS m1} {VSS m1} {VSS m1} {VSS m1}}
 tcltest::test extblock-pads {the tap lies between segments 1 and 2, at the top} -body {
-    lassign [lindex $terminals 2 2] x1 y1 x2 y2
+    lassign [lindex $terminals 1 2] x1 y1 x2 y2
     lassign [lindex $terminals 0 2] a1 b1 a2 b2
-    # Segments start 1.15 um in at a pitch of 0.98 um, and the tap is 0.24 um before segment 2
-    list [format %.3f [expr {($x1 + $x2) / 2}]] [format %.3f [expr {($a1 + $a2) / 2}]] [expr {$y1 > $b2}]
-} -result {1.890 0.910 1}
+    # Segments start 1.15 um in at a pitch of 0.98 um, and the tap is 0.24 um
+    # before segment 2. The pad of RA runs from 0.39 um before segment 1 to
+    # 0.02 um short of its far edge.
+    list [format %.3f [expr {($x1 + $x2) / 2}]] [format %.3f $a1] [format %.3f $a2] [expr {$y1 > $b2}]
+} -result {1.890 0.760 1.630 1}
 tcltest::test extblock-magic-none {Magic writes no EXTBlock} -body {
     file copy -force [file join $work resistor.gds] [file join $work magic.gds]
     dict get [measure [file join $work magic.gds]] extblock_polygons
