@@ -157,9 +157,9 @@ The gaps follow from the rules in `winds::layout::capgaps`. For units of 10 um t
 
 ### `winds::layout::resistor`
 
-Draws an rppd resistor of equal straight segments in series, inside a ring of p+ substrate contacts. The segments stand side by side, 0.48 um apart, and Metal1 straps join their heads alternately at the top and the bottom, so that the current runs up the first segment, down the second and so on. Each head holds one row of single contacts 0.2 um from the body, as the kit's generator draws them with `bar 0`, because a contact bar would need a Metal1 enclosure that the heads do not give (CntB.h1).
+Draws an rppd resistor of equal straight segments in series, inside a ring of p+ substrate contacts. The segments stand side by side, 0.48 um apart, and Metal1 plates join their heads alternately at the top and the bottom, so that the current runs up the first segment, down the second and so on. Each head holds one row of single contacts 0.2 um from the body, as the kit's generator draws them with `bar 0`, because a contact bar would need a Metal1 enclosure that the heads do not give (CntB.h1). A plate covers both heads of its boundary and the gap between them, and reaches 0.81 um out from the contacts, to 0.22 um short of the ring (M1.e), so that it carries the current sideways with little loss.
 
-Boundary k lies between segment k and segment k + 1. Both ends and every tapped boundary get a via onto a Metal2 pad (0.48 um square) in the gap beside the heads, which is returned as a terminal for you to route to, such as to a trim switch. The ring is drawn by `guardring` on the bulk net, which is also the substrate pin of every segment, 0.8 um away from the poly.
+Boundary k lies between segment k and segment k + 1. The two ends get a Metal2 pad over the whole plate of the outer head, which reaches 0.39 um past the outer segment, with as many vias as it holds in two rows (30 at a width of 5.965 um). Every tapped boundary gets a Metal2 pad 0.48 um wide over the gap, with two vias stacked across the plate. The pads are returned as terminals for you to route to, such as to a trim switch. The ring is drawn by `guardring` on the bulk net, which is also the substrate pin of every segment, 0.8 um away from the poly.
 
 | Parameter | Meaning | Range |
 |---|---|---|
@@ -171,11 +171,34 @@ Boundary k lies between segment k and segment k + 1. Both ends and every tapped 
 | `tapnets` | one net for each tap, in the order of `taps` | default `T` and the boundary, such as `T8`; different from each other and from `nets` |
 | `x`, `y` | lower left corner of the ring's outer edge | default 0 |
 
-The dictionary holds, besides `terminals` and `bbox`, the designed values in ohm at the typical corner: `segment` (one segment), `value` (the whole resistor, end a to end b) and `taps` (for each tapped boundary, the resistance from end a). They come from `winds::layout::rppd_value`, the one place where the library computes a resistance:
+The dictionary holds, besides `terminals` and `bbox`, the designed values in ohm at the typical corner, wiring included:
 
-R = rsh l / (w + 0.012 um) + 2 rzspec / w, with rsh = 260 ohm per square and rzspec = 35 ohm um.
+| Key | Value |
+|---|---|
+| `segment` | one body and one boundary's strap, the step between neighbouring taps |
+| `value` | the whole resistor from the middle of pad a to the middle of pad b: every body, every strap between them and both end pads |
+| `taps` | for each tapped boundary, the resistance from end a up to the middle of its gap, where the tap leaves the chain |
+| `tapwire` | for each tap, its own vias and pad, which carry no current while the tap is open, for the path of a trim switch |
+| `wiring` | the parts: `head` (one head's contacts), `along` (one head's plate to the gap), `gap`, `boundary`, `half`, `end`, `tap`, and the via counts `endvias` and `tapvias` |
 
-The second term is the end resistance of the heads and contacts. The kit's rppd subcircuit hands its r3_cmc model a width of w + 0.006 um, and the model adds its own width offset of 0.006 um again, so the simulated width is w + 0.012 um, not the w + 0.006 um that the subcircuit alone suggests. The difference is 0.3% at a width of 2 um. `tests/resistor_value.test` compares the formula with one simulated segment of the kit's model at the test cell's size and at both limits, and in its last run found it within 0.00014%. The formula does not hold the wiring of the straps and pads, which the bench measures on the extracted cell.
+A body is the kit's rppd as the extracted netlist gives it, with `postsim=1`. Its value comes from `winds::layout::rppd_value`:
+
+R = rsh l / (w + 0.012 um) + 2 (rzspec - rqrc) / w, with rsh = 260 ohm per square, rzspec = 35 ohm um and rqrc = 4.5 ohm um.
+
+The second term is the end resistance of the heads. The kit's rppd subcircuit hands its r3_cmc model a width of w + 0.006 um, and the model adds its own width offset of 0.006 um again, so the simulated width is w + 0.012 um, not the w + 0.006 um that the subcircuit alone suggests. The difference is 0.3% at a width of 2 um. With `postsim=1` the model leaves out rqrc / w at each end, because the extracted contacts stand for it. `rppd_value w l` without the third argument gives the schematic's segment, with rzspec whole. `tests/resistor_value.test` compares both forms with one simulated segment of the kit's model at the two cells' sizes and at both limits, and in its last run found them within 0.00014%.
+
+The wiring comes from `winds::layout::resistor_wiring`, which takes the typical resistances of the kit's Magic extraction deck (Metal1 0.110 and Metal2 0.088 ohm per square, 15 ohm a contact and 9 ohm a via) and counts the cuts as the kit's GDS output places them:
+
+| Part | Resistance |
+|---|---|
+| head | 15 ohm / contacts in the row, the row w - 0.14 um long at a pitch of 0.34 um |
+| along | 0.110 (w - 0.04) / (3 x 0.81), because the contacts feed the plate evenly along the head |
+| gap | 0.110 x 0.52 / 0.81 |
+| strap of a boundary | 2 head + 2 along + gap |
+| end pad | 9 ohm / its vias + 0.088 (w + 0.37) / (12 x 0.81) + head, the pad fed at its middle |
+| tap pad | 9 ohm / 2 |
+
+At 5.965 um a strap holds 2.372 ohm and an end pad 1.240 ohm. `resistor-wiring-hand` in `tests/resistor_value.test` checks both against a hand calculation, and `resistor-sweep-wiring` in `tests/resistor_sweep.test` against the resistors of Magic's extracted netlist, which in the last run held 2.368 and 2.373 ohm for the seven untapped straps and 1.252 ohm for both end pads. If you route to an end pad at its edge instead of its middle, add up to 0.088 (w + 0.37) / (4 x 0.81) ohm, 0.17 ohm at a width of 5.965 um.
 
 `winds::netlist::series` reads such a resistor from a schematic: it follows the chain of rppd instances from one net to another, checks that every segment has one size, `b=0` and one substrate net, and takes every port between two segments as a tap. It returns the generator's parameters.
 
@@ -196,24 +219,29 @@ The rppd bodies are found from the Magic cell's `ppolyres` tiles. The GDS cannot
 | `winds_caparray_integ_test` | an integrator's capacitors, 4 units of A (0.6 pF) and 16 of B (2.4 pF) of 10 um by 10 um, in four rows of BBABB, in a ring of 22 narrow dummy units | 4348.5 |
 | `winds_caparray_cc_test` | one group of eight 10 um by 10 um units, about the op-amp's Miller capacitor of 1.2 pF, in two rows, in a ring of sixteen narrow dummy units | 1831.6 |
 | `winds_mirror_test` | NM, a 1:4 NMOS mirror at the size of the op-amp tail M5 (reference four 9.5 um by 1 um fingers, two rows), in a p+ ring; PM, a 1:2 PMOS mirror at the size of the load M3 (reference four 8.5 um by 1.2 um fingers, one row), in its n-well with an n+ ring | 1492.6 |
-| `winds_resistor_test` | the op-amp's bias trim resistor: 23 rppd segments of 2 um by 7.04 um in series, 944.74 ohm each at tt, with taps after segments 8, 9, 11 and 15, in a p+ ring | 638.0 |
+| `winds_resistor_test` | the op-amp's bias trim resistor: 23 rppd segments of 2 um by 7.04 um in series, 945.49 ohm each at tt with its strap, with taps after segments 8, 9, 11 and 15, in a p+ ring | 638.0 |
+| `winds_resistor_short_test` | the short-segment set of the value probe: 12 rppd segments of 5.965 um by 0.93 um in series, 53.05 ohm each at tt with its strap, with taps after segments 1, 4, 5 and 7, in a p+ ring | 369.0 |
 | `winds_latchup_test` | B, an NMOS pair of six 16.03 um by 6.77 um fingers a device in two rows with one dummy at each row end, in a p+ ring 1.5 um wide at a margin of 4.865 um; M, a 1:3 NMOS mirror (four 11.655 um by 6.24 um reference fingers, two rows, three dummies at each row end) with its sources on a net of their own, in a p+ ring 0.695 um wide at a margin of 6.915 um. Both sets are legal sets that a random probe drew before the tie strips, with parts of their N+ active 22.5 um and 19.6 um from a tie | 10519 |
 
 Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and these mirrors' sources lie on their rings. In `winds_latchup_test` the pair ports are `B_D1` to `B_S`, the mirror ports `M_REF`, `M_OUT` and `M_S` (its sources), and both rings are `VSS`. The array ports are `A_TOP`, `A_BOT`, `B_TOP`, `B_BOT` and the shield `VSS` in `winds_caparray_test` and `winds_caparray_integ_test`, `C_TOP`, `C_BOT` and `VSS` in `winds_caparray_cc_test`, and `L7_A_TOP` to `L9_A_BOT` with the shields `L7_S`, `L8_S` and `L9_S` in `winds_limits_test`. An array's units are named by group in the schematic (`XCA1`, `XCB1` to `XCB4`, and `XCDUM1` to `XCDUM16` for the dummies), and `winds::netlist::capunits` reads the unit size, the counts, the nets and the dummies by size from those names. The schematics of the three array cells are written by `tools/caparray_schematic.tcl` from the groups and the dummies of the array's plan, and the cell script fails when the drawn dummies differ from the schematic's. A mirror's reference and output are named in the cell script (`XNMR` and `XNMA`, for example), and `winds::netlist::mirror` checks that they share the model, w and l, and that the output holds a whole multiple of the reference's fingers, and returns the unit and the ratio.
 
-`winds_resistor_test` is sized for the bias resistor of the op-amp's trim, R(code) = R0 + code RLSB, which `docs/sizing.md` sets to 15.12 kohm at code 8, so RLSB = 0.9448 kohm and R0 = 8 RLSB. Every segment is one RLSB, and its length is solved from the formula at a width of 2 um, which is chosen for matching. Its ports are Metal2 pads on the chain:
+`winds_resistor_test` is sized for the bias resistor of the op-amp's trim, R(code) = R0 + code RLSB, which `docs/sizing.md` sets to 15.12 kohm at code 8, so RLSB = 0.9448 kohm and R0 = 8 RLSB. Every segment is one RLSB, and its length is solved from the schematic's rppd at a width of 2 um, which is chosen for matching. The strap adds 0.75 ohm (0.08%) to each segment in the layout. Its ports are Metal2 pads on the chain:
 
 | Port | Place in the chain | Designed value from RA at tt, kohm |
 |---|---|---|
 | `RA` | start of segment 1 | 0 |
-| `T8` | after segment 8, the end of R0 | 7.558 |
-| `T9` | after segment 9 | 8.503 |
-| `T11` | after segment 11 | 10.392 |
-| `T15` | after segment 15 | 14.171 |
-| `RB` | end of segment 23 | 21.729 |
+| `T8` | after segment 8, the end of R0 | 7.5646 |
+| `T9` | after segment 9 | 8.5101 |
+| `T11` | after segment 11 | 10.4010 |
+| `T15` | after segment 15 | 14.1830 |
+| `RB` | end of segment 23 | 21.7476 |
 | `VSS` | ring and substrate pin of every segment | |
 
-The sections between neighbouring ports hold 8, 1, 2, 4 and 8 segments, the R0 and the binary steps of 1, 2, 4 and 8 RLSB of the trim. The cell is extracted with wire resistance (`parasitics = "rc"`), so that the bench sees the straps, vias and pads. The extracted segments then carry `postsim=1`, with which the kit's model leaves 4.5 ohm um / w of each end's resistance to the extracted contacts.
+The sections between neighbouring ports hold 8, 1, 2, 4 and 8 segments, the R0 and the binary steps of 1, 2, 4 and 8 RLSB of the trim.
+
+`winds_resistor_short_test` holds the set at which the value probe found the largest error, 6.23% before the wiring was counted. Its segment's body holds 50.68 ohm and its strap 2.37 ohm, so the wiring weighs eight times more than in `winds_resistor_test`. Its ports are `RA`, `T1`, `T4`, `T5`, `T7`, `RB` and `VSS`, at 0, 53.107, 212.266, 265.320, 371.426 and 636.745 ohm from RA.
+
+Both cells are extracted with wire resistance (`parasitics = "rc"`), so that the bench sees the straps, vias and pads. The extracted segments then carry `postsim=1`, with which the kit's model leaves 4.5 ohm um / w of each end's resistance to the extracted contacts.
 
 ## Matched wiring
 
@@ -297,20 +325,51 @@ The planted fault `cap_spacing` in `signoff/primitives.toml` (`tests/faults/cap_
 
 ## Resistor value
 
-The `resistor` bench (`benches/resistor.spice`) forces 10 uA from RA to RB of `winds_resistor_test`, with RB and VSS at ground and the taps open, and reads the resistance of each section between neighbouring ports and of the whole from the voltages at one operating point. At 10 uA the whole resistor holds 0.22 V. It prints `error_pct` once for each of the six values, the magnitude of the error against the designed value in percent, heads and contacts included. Sign-off judges every one against the row `resistor_value` (at most 2.0%), at tt only, because the kit's resistor corners move the sheet resistance on purpose.
+The `resistor` bench (`benches/resistor.spice`) forces 10 uA from RA to RB of both `winds_resistor_test` and `winds_resistor_short_test`, with RB and VSS at ground and the taps open, and reads the resistance of each section between neighbouring ports and of the whole from the voltages at one operating point. At 10 uA the long resistor holds 0.22 V and the short one 6.4 mV. It prints `error_pct` once for each of the twelve values, the magnitude of the error against the designed value in percent, wiring included. Sign-off runs only a bench that a row reads, so one deck holds both cells, and the row `resistor_value` (at most 2.0%) judges all twelve, at tt only, because the kit's resistor corners move the sheet resistance on purpose.
 
-The designed values in the deck are written by `tclsh tools/resistor_values.tcl` from the generator's formula and the sizes in the schematic, and `tests/resistor_value.test` fails when they are out of date. Run the tool after you change the schematic or the formula.
+The designed values and the lines that measure each section are written by `tclsh tools/resistor_values.tcl` from the generator's values and the sizes in the schematics, and `tests/resistor_value.test` fails when they are out of date. Run the tool after you change a schematic or the generator.
 
-The figures below are from `signoff sim signoff/primitives.toml resistor --corner CORNER` on the netlist extracted with wire resistance.
+The figures below are from `signoff sim signoff/primitives.toml resistor --corner CORNER` on the netlists extracted with wire resistance.
 
 | Corner | RA to T8 | T8 to T9 | T9 to T11 | T11 to T15 | T15 to RB | RA to RB |
 |---|---|---|---|---|---|---|
-| tt, kohm | 7.576 | 0.946 | 1.892 | 3.784 | 7.576 | 21.774 |
-| tt, error % | 0.242 | 0.123 | 0.123 | 0.123 | 0.242 | 0.206 |
-| ss_hot, error % | 11.74 | 11.62 | 11.62 | 11.62 | 11.74 | 11.71 |
-| ff_cold, error % | 10.01 | 10.13 | 10.13 | 10.13 | 10.01 | 10.05 |
+| tt, kohm | 7.5646 | 0.94549 | 1.8910 | 3.7820 | 7.5646 | 21.748 |
+| tt, error % | 0.00056 | 0.00046 | 0.00043 | 0.00041 | 0.00052 | 0.00051 |
+| ss_hot, error % | 11.49 | 11.49 | 11.49 | 11.49 | 11.49 | 11.49 |
+| ff_cold, error % | 10.25 | 10.25 | 10.25 | 10.25 | 10.25 | 10.25 |
 
-At tt every segment adds about 1.16 ohm (0.12%) of strap, head and contact resistance to the model's value, and the via and pad of RA and of RB about 9 ohm each, so the two end sections read twice the error of the inner ones. On the schematic the bench reads below 1e-4% in every section. At ss_hot the sheet resistance is 286 ohm per square at 125 C, and at ff_cold 234 ohm per square at -40 C. Sign-off does not judge these two corners. On the schematic, one segment made 5% longer reads 4.815% in the one-segment section T8 to T9 and 0.602% in the eight-segment section T15 to RB, both as calculated by hand, and 0.209% in the whole (`tests/resistor_value.test`).
+| Corner | RA to T1 | T1 to T4 | T4 to T5 | T5 to T7 | T7 to RB | RA to RB |
+|---|---|---|---|---|---|---|
+| tt, ohm | 53.118 | 159.15 | 53.051 | 106.11 | 265.33 | 636.75 |
+| tt, error % | 0.0207 | 0.0058 | 0.0045 | 0.0009 | 0.0027 | 0.0009 |
+| ss_hot, error % | 7.56 | 7.54 | 7.55 | 7.55 | 7.55 | 7.55 |
+| ff_cold, error % | 7.03 | 7.06 | 7.06 | 7.06 | 7.05 | 7.05 |
+
+Before the wiring was counted and the end pads were filled with vias, `winds_resistor_test` read 0.242% in its end sections and the probe's short set 6.23% in the whole. At ss_hot the sheet resistance is 286 ohm per square at 125 C, and at ff_cold 234 ohm per square at -40 C. The short cell moves less for two reasons. The kit's model moves the heads' end resistance less than the sheet, so that one segment of the short set alone reads 7.9% more at ss_hot where one of the long set reads 11.6% more. The extracted wiring, 4.5% of the short segment, has the same value at every corner. Sign-off does not judge these two corners.
+
+On the schematic every section reads the share of the straps and pads that the schematic leaves out, 0.08% in `winds_resistor_test` and 1.63 to 1.73% in `winds_resistor_short_test`, each as `tests/resistor_value.test` calculates it by hand. One segment made 5% longer reads 4.732% in the one-segment section T8 to T9 and 0.514% in the eight-segment section T15 to RB, both as calculated by hand from the 45.50 ohm that it adds.
+
+### Resistor sweep
+
+`tests/resistor_sweep.test` runs `tclsh tools/resistor_sweep.tcl` on the sets of `tests/cases/resistor_sweep/sets.txt`: both width limits, both length limits, and 1, 2 and 64 segments, with taps at both ends of the chain, and the probe's short set. The tool draws every set in Magic with `tools/resistor_draw.tcl`, adds EXTBlock, writes each chain's schematic, extracts with wire resistance by `signoff extract` in a run folder of its own, forces 10 uA from A to B at tt and compares every section with the generator's values. Each set is a test case and passes when every section lies within 2%. In the last run all thirteen passed:
+
+| Set | w, um | l, um | Segments | Taps | Whole, ohm | Worst section error, % |
+|---|---|---|---|---|---|---|
+| `rs_narrow_short_1` | 0.5 | 0.5 | 1 | none | 410.49 | 0.016 |
+| `rs_wide_short_1` | 10 | 0.5 | 1 | none | 20.707 | 0.197 |
+| `rs_narrow_long_1` | 0.5 | 50 | 1 | none | 25547 | 0.0002 |
+| `rs_wide_long_1` | 10 | 50 | 1 | none | 1306.2 | 0.003 |
+| `rs_narrow_short_2` | 0.5 | 0.5 | 2 | 1 | 816.53 | 0.011 |
+| `rs_wide_short_2` | 10 | 0.5 | 2 | 1 | 41.708 | 0.122 |
+| `rs_narrow_long_2` | 0.5 | 50 | 2 | 1 | 51090 | 0.0002 |
+| `rs_wide_long_2` | 10 | 50 | 2 | 1 | 2612.6 | 0.002 |
+| `rs_narrow_short_64` | 0.5 | 0.5 | 64 | 1, 63 | 25991 | 0.020 |
+| `rs_wide_short_64` | 10 | 0.5 | 64 | 1, 63 | 1344.1 | 0.402 |
+| `rs_narrow_long_64` | 0.5 | 50 | 64 | 1, 63 | 1634780 | 0.005 |
+| `rs_wide_long_64` | 10 | 50 | 64 | 1, 63 | 83614 | 0.006 |
+| `rs_probe_short` | 5.965 | 0.93 | 12 | 1, 4, 5, 7 | 636.75 | 0.021 |
+
+The largest error is that of the widest and shortest segment, whose 20.7 ohm hold 2.0 ohm of strap. There Magic's extraction reads the strap about 0.09 ohm below the generator's figure. A set that misses 2% would stay in the list as `winds:miss:resistor-sweep-NAME` with its figure.
 
 ## Guard-ring check
 
@@ -462,8 +521,9 @@ The tests that draw in Magic run their scripts through `tests/magic.tcl`, which 
 | `tests/layout_params.test` | every parameter limit of the generators, just past and just inside, and missing or garbled values |
 | `tests/mirror_params.test` | the mirror's parameter limits, and the common centroid and finger counts of all 80 legal sets of fingers, ratio and rows |
 | `tests/params_repeat.test` | every generator refuses a parameter given twice (in both orders of two values, and with one value twice), a net or device terminal given twice, and lengths in exponent form (`5e0`, `5e1`) |
-| `tests/resistor_params.test` | every parameter limit of the resistor, just past and just inside, taps outside the boundaries and given twice, net names, missing and garbled values (text, hexadecimal, octal, exponent), a parameter given twice in both orders, and the designed values of the plan |
-| `tests/resistor_value.test` | the resistor formula against a hand calculation from the sheet and end resistance and against one simulated segment of the kit's model, the `resistor` bench on the schematic with a long segment in two sections against a hand calculation, a deck without the cell, and the designed values in the bench, with a stale, a missing and a garbled input |
+| `tests/resistor_params.test` | every parameter limit of the resistor, just past and just inside, taps outside the boundaries and given twice, net names, missing and garbled values (text, hexadecimal, octal, exponent), a parameter given twice in both orders, and the designed values of the plan, taps stopping in the middle of their boundary |
+| `tests/resistor_value.test` | the resistor formula against a hand calculation from the sheet and end resistance and against one simulated segment of the kit's model, drawn and extracted (`postsim=1`), one strap and one end pad against a hand calculation, the cut counts at the edge of one more cut, the `resistor` bench on the schematic of both cells against the wiring's share and with a long segment in two sections against a hand calculation, a deck without the cell, and the designed values in the bench, with a stale, a missing and a garbled input and a missing schematic |
+| `tests/resistor_sweep.test` | thirteen resistor sets at the edges of the ranges, drawn, extracted with wire resistance and simulated at tt, every section within 2% of the generator's values; the probe's straps and end pads against Magic's extracted resistors; a missing and a garbled sets file, a refused set and a missing option |
 | `tests/extblock.test` | the EXTBlock step on cells drawn in Magic: a resistor (enclosure and a second pass), two resistors, a ring alone and an rsil (both left byte for byte), an rhigh (refused), and missing, garbled, truncated, empty and mismatched files |
 | `tests/ring_widths.test` | the ring vias of `ringed_mirror` against a hand calculation and at every ring width from 0.32 to 5 um, and `ringed` and `ringed_mirror` drawn in Magic at every ring width from 0.320 to 1.000 um in 5 nm steps, NMOS and PMOS, one and two rows (1096 cells), each clean in Magic's own DRC |
 | `tests/guard_ring.test` | the guard-ring check on small hand-written cells (closed rings, a one-step gap, a Metal1 bridge, a corner touch, the wrong kind, a device outside, two rings in both orders, a ring without contacts, a missing contact on each side in both orders, corner and edge contacts, a figure-eight ring, refused files) and on a ring drawn in Magic as drawn, with a 5 nm slot and without its left contacts |

@@ -42,11 +42,11 @@ Three cases were raised by reading the plan, before any of the blocks they conce
 
 | DR | Finding | Test or run | State |
 |---|---|---|---|
-| DR17 | A second bench for a second test cell is never run. | The `caparray` deck instantiates every array cell and prints `ratio_error_pct` for each, so `cap_ratio` judges all three arrays at the three corners (see Capacitor array below). The `resistor` deck does not yet hold a short-segment cell. | arrays covered; resistor not built yet (the resistor repair) |
+| DR17 | A second bench for a second test cell is never run. | The `caparray` deck instantiates every array cell and prints `ratio_error_pct` for each, so `cap_ratio` judges all three arrays at the three corners (see Capacitor array below). The `resistor` deck instantiates `winds_resistor_test` and `winds_resistor_short_test` and prints `error_pct` for all twelve sections, and `resistor_value` judged all twelve at tt in `signoff sim signoff/primitives.toml resistor` (at most 0.0207%). `resistor-bench-drawn` in `tests/resistor_value.test` expects twelve values, and `resistor-values-no-short` fails the value tool without the short cell's schematic. | covered |
 | DR18 | The trim sweep could not fail and never ran in CI. | The own test of the `trim` sweep is not written yet. | not built yet (`winds:bench:trim`) |
 | DR19 | The Tcl runner would turn CI red on rows that sign-off does not gate. | The runner is not written yet. | not built yet (`winds:cace:runner`) |
 | DR20 | Stretch benches at code 8 measure a part that no user runs. | The stretch benches are not written yet. | not built yet (`winds:bench:psrr`, `winds:bench:cmrr`, `winds:bench:noise`) |
-| DR21 | Tap values that counted the tap's own pad failed the resistor row. | The resistor repair is not built yet. | not built yet |
+| DR21 | Tap values that counted the tap's own pad failed the resistor row. | A tap's value counts the chain up to the middle of its gap, and its own vias and pad are the separate figure `tapwire` (`resistor-values` in `tests/resistor_params.test`). The `resistor` bench reads RA to T1 of `winds_resistor_short_test` at 0.0207% at tt, and `tests/resistor_sweep.test` reads the taps after segments 1 and 63 of four 64-segment sets within 0.122%. | covered |
 | DR22 | M8 and M11 could not share one row. | The op-amp layout is not drawn yet. | not built yet (`winds:cell:winds_opamp`) |
 | DR23 | No generator drew the NMOS bias as one group, and M7 on the far side sent OUT across the cell. | The op-amp layout is not drawn yet. | not built yet (`winds:cell:winds_opamp`) |
 | DR24 | The trim group would fail the ring check on a clean layout. | The op-amp layout is not drawn yet. | not built yet (`winds:cell:winds_opamp`) |
@@ -114,7 +114,8 @@ A probe of twenty random legal `ringed` pairs found two sets that broke the latc
 
 | Part | What could go wrong | Test or run | State |
 |---|---|---|---|
-| Designed value | The formula could drift from the kit's model, whose card adds a second 0.006 um to the width. | `resistor-model` in `tests/resistor_value.test` against one simulated segment at three sizes (within 0.00014% in the last run), and `resistor-hand` against 260 ohm per square and 35 ohm um per end by hand (formula 0.57% below, within the 1% bound). | covered |
-| Layout value | Straps, vias and pads add resistance that the formula leaves out. | Row `resistor_value` at tt on the extracted cell: at most 0.242% against 2.0%. `tests/resistor_value.test` checks the bench on the schematic with a long segment in two sections against a hand calculation. | covered |
+| Designed value | The formula could drift from the kit's model, whose card adds a second 0.006 um to the width. | `resistor-model` in `tests/resistor_value.test` against one simulated segment at four sizes, drawn and extracted (`postsim=1`), within 0.00014% in the last run, and `resistor-hand` against 260 ohm per square and 35 ohm um per end by hand (formula 0.57% below, within the 1% bound). | covered |
+| Layout value | Straps, vias and pads add resistance that the formula left out. A probe of eight random sets found three beyond 2%, up to 6.23% at 5.965 um by 0.93 um, where each end pad's single via added 9 ohm. | The generator now counts contacts, plates, vias and pads in `segment`, `value` and `taps`, and fills the end pads with vias (30 instead of one at 5.965 um). `resistor-wiring-hand` checks one strap and one end pad by hand, and `resistor-sweep-wiring` against Magic's extracted resistors. Row `resistor_value` at tt on both extracted cells: at most 0.0207% against 2.0%. `tests/resistor_sweep.test` draws, extracts and simulates thirteen sets at the edges of the ranges and the probe's set, each section within 2%: at most 0.402%, at 10 um by 0.5 um with 64 segments. | covered at tt |
+| End pad position | The end pad's value assumes that you route to its middle. | At its edge the pad adds up to 0.088 (w + 0.37) / (4 x 0.81) ohm more, 0.28 ohm at 10 um (README, `winds::layout::resistor`). No test routes to the edge. | stated, not tested |
 | EXTBlock | Without it the deck and LVS see no resistor, and an rhigh would pass as an rppd. | `tests/extblock.test`: enclosure of 0.18 um, two resistors, cells without rppd left byte for byte, rhigh refused, and missing, garbled and mismatched files. | covered |
 | Parameters | A tap off the chain, a tap twice, or a number Tcl reads otherwise. | `tests/resistor_params.test` and the resistor cases of `tests/params_repeat.test`. | covered |
