@@ -34,14 +34,7 @@ dict for {name params} $sets {
         quit_with 1 "$name: $drawn"
     }
 
-    # Label the ends and taps on Metal2 and the ring on Metal1
-    set plan [winds::layout::resistor_plan $params]
-    set terminals [dict get $drawn terminals]
-    foreach net [concat [dict get $plan nets a] [dict get $plan tapnets] [dict get $plan nets b]] {
-        winds::layout::pin $net m2 [winds::layout::find $terminals $net m2]
-    }
-    set bulk [dict get $plan nets bulk]
-    winds::layout::pin $bulk m1 [winds::layout::find $terminals $bulk m1]
+    winds::layout::resistor_pins $params $drawn
 
     # Write the views and the designed values
     select top cell

@@ -277,3 +277,24 @@ proc winds::layout::resistor {args} {
     return [dict merge [dict create terminals $terminals bbox [dict get $drawn bbox]] \
         [resistor_values $plan]]
 }
+
+# Label a drawn resistor's ends and taps on Metal2 and its ring on Metal1
+proc winds::layout::resistor_pins {params drawn} {
+    set plan [resistor_plan $params]
+    set terminals [dict get $drawn terminals]
+    foreach net [concat [dict get $plan nets a] [dict get $plan tapnets] [dict get $plan nets b]] {
+        pin $net m2 [find $terminals $net m2]
+    }
+    set bulk [dict get $plan nets bulk]
+    pin $bulk m1 [find $terminals $bulk m1]
+}
+
+# Draw the resistor of a schematic's series chain from RA to RB, with its ports
+proc winds::layout::resistor_cell {cell schematic} {
+    set params [winds::netlist::series $schematic $cell rppd RA RB]
+    set drawn [resistor $params]
+    puts [format "%s: %d segments of %.2f ohm, taps %s" $cell [dict get $params segments] \
+        [dict get $drawn segment] [dict get $params taps]]
+    resistor_pins $params $drawn
+    return $drawn
+}
