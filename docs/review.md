@@ -110,7 +110,7 @@ A probe of twenty random legal `ringed` pairs found two sets that broke the latc
 
 ## Segmented resistor
 
-`winds::layout::resistor` draws the op-amp's bias trim resistor as equal rppd segments in series, with single contacts in the heads, Metal2 taps at named boundaries and a p+ substrate ring on the bulk net. `winds_resistor_test` holds 23 segments of 2 um by 7.04 um with taps after segments 8, 9, 11 and 15, and signs off clean in DRC, LVS and extraction with wire resistance. Magic leaves EXTBlock out of its GDS, so the build adds it with `tools/extblock.py`, which finds the rppd bodies from the Magic cell because Magic's GDS cannot tell an rppd from an rhigh.
+`winds::layout::resistor` draws the op-amp's bias trim resistor as equal rppd segments in series, with single contacts in the heads, Metal2 taps at named boundaries and a p+ substrate ring on the bulk net. `winds_resistor_test` holds 23 segments of 2 um by 7.04 um with taps after segments 8, 9, 11 and 15, and `winds_resistor_short_test` 12 segments of 5.965 um by 0.93 um with taps after segments 1, 4, 5 and 7. Both sign off clean in DRC, LVS and extraction with wire resistance. Magic leaves EXTBlock out of its GDS, so the build adds it with `tools/extblock.py`, which finds the rppd bodies from the Magic cell because Magic's GDS cannot tell an rppd from an rhigh.
 
 | Part | What could go wrong | Test or run | State |
 |---|---|---|---|
