@@ -121,6 +121,14 @@ tcltest::test resistor-sweep-refused {a set that the generator refuses} -body {
     list [lindex $result 0] [string match "*rs_narrow: winds::layout::resistor: w = 0.495 is below the minimum of 0.5 um*" $said]
 } -result {1 1}
 
+tcltest::test resistor-sweep-no-magic {a PATH without Magic} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) [file dirname [auto_execok tclsh]]
+    set result [sweep -sets $sets -run [file join $scratch nomagic]]
+    set ::env(PATH) $saved
+    set result
+} -result {1 {resistor_sweep: magic is not on PATH}}
+
 tcltest::test resistor-sweep-usage {an option without its value} -body {
     sweep -sets
 } -match glob -result {2 {usage: *}}
