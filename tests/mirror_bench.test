@@ -19,7 +19,8 @@ proc slurp {path} {
 # The models, the temperature and vdd are added here as sign-off adds them.
 proc bench {name edits {extra {}}} {
     global root scratch
-    set cell [string map $edits [slurp [file join $root cells winds_mirror_test.spice]]]
+    set cell [string map $edits [join [lmap file {winds_mirror_test winds_mirror_current_test} {
+        slurp [file join $root cells $file.spice]}] \n]]
     set body [lrange [split [slurp [file join $root benches mirror.spice]] \n] 1 end]
     set body [join $body \n]
     if {$extra ne ""} {
@@ -45,8 +46,8 @@ proc bench {name edits {extra {}}} {
 # an output W scaled by (1 + x) reads an error of x.
 tcltest::test mirror-bench-drawn {the drawn ratios read no error} -body {
     set figures [bench drawn {}]
-    list [expr {[dict get $figures nmos_error_pct] < 1e-4}] [expr {[dict get $figures pmos_error_pct] < 1e-4}]
-} -result {1 1}
+    lmap key {nmos_error_pct pmos_error_pct current_error_pct} {expr {[dict get $figures $key] < 1e-4}}
+} -result {1 1 1}
 tcltest::test mirror-bench-nmos {an NMOS output 5% narrow reads 5%} -body {
     set figures [bench nmos {w=152u w=144.4u} {echo "nout = $&v(nout)"}]
     set error [dict get $figures nmos_error_pct]
@@ -61,13 +62,24 @@ tcltest::test mirror-bench-pmos {a PMOS output 2% wide reads 2%} -body {
     list [expr {$error > 1.9 && $error < 2.1}] [expr {[dict get $figures nmos_error_pct] < 1e-4}] \
         [expr {abs(3.3 - [dict get $figures pout] - [dict get $figures pmos_vsd]) < 1e-4}]
 } -result {1 1 1}
-tcltest::test mirror-bench-judged {both mirrors print under the judged name, NMOS first} -body {
-    set figures [bench both {w=152u w=144.4u w=68u w=69.36u}]
+# The 1:8 output loses one of its 48 fingers rather than width, because at
+# this short channel the current does not follow a narrower finger exactly.
+set one_finger {{w=1457.28u l=0.485u ng=48} {w=1426.92u l=0.485u ng=47}}
+tcltest::test mirror-bench-current {a 1:8 output one finger short reads 1/48} -body {
+    set figures [bench current $one_finger {echo "mout = $&v(mout)"}]
+    set error [dict get $figures current_error_pct]
+    puts "mirror bench: 1:8 output at 47 of 48 fingers: $error % (hand 2.083 %)"
+    list [expr {abs($error - 100.0 / 48) < 0.01}] [expr {[dict get $figures nmos_error_pct] < 1e-4}] \
+        [expr {abs([dict get $figures mout] - [dict get $figures current_vds]) < 1e-4}]
+} -result {1 1 1}
+tcltest::test mirror-bench-judged {every mirror prints under the judged name, NMOS, PMOS, then 1:8} -body {
+    set figures [bench all [concat {w=152u w=144.4u w=68u w=69.36u} $one_finger]]
     set judged [dict get $figures ratio_error_pct]
     list [llength $judged] [expr {[lindex $judged 0] == [dict get $figures nmos_error_pct]}] \
         [expr {[lindex $judged 1] == [dict get $figures pmos_error_pct]}] \
-        [expr {[lindex $judged 0] > [lindex $judged 1]}]
-} -result {2 1 1 1}
+        [expr {[lindex $judged 2] == [dict get $figures current_error_pct]}] \
+        [expr {[lindex $judged 0] > [lindex $judged 1]}] [expr {[lindex $judged 1] < [lindex $judged 2]}]
+} -result {3 1 1 1 1 1}
 tcltest::test mirror-bench-no-cell {a deck without the cell fails} -body {
     catch {bench nocell {".subckt winds_mirror_test" ".subckt other_cell"}} message
     string match "*ngspice*" $message

@@ -109,10 +109,25 @@ Draws a 1:N current mirror. The reference is diode-connected, its gate strapped 
 | `nets` | `ref` (drain and gate of the reference), `out` (drain of the output), `s` (sources), three different nets | default `REF OUT` and the bulk |
 | `bulk` | net of the dummy gates, neither `ref` nor `out` | default `VSS` (NMOS) or `VDD` (PMOS) |
 | `x`, `y` | lower left corner of the first row's diffusion | default 0 |
+| `current` | output current in mA, which the source tracks carry | 0.001 to 100; default none, one source track |
 
 One row refuses a reference and an output that would both hold an odd number of finger pairs (such as 6 fingers at 1:3), because no palindrome places them. Take a multiple of 4 fingers, or two rows.
 
 `winds::layout::ringed_mirror` draws a mirror inside its own guard ring, like `ringed` does for a pair, and takes the same `left`, `margin` and `width`. When the sources lie on the bulk net, each source track runs out over the ring on both sides and drops a via onto it. The via sits in the middle of the ring side. For a ring width that is an odd number of 5 nm grid steps the middle lies between grid points, and both vias are moved 2.5 nm towards the inside of the ring, so that the two sides stay mirror images. `ringed_mirror_plan` returns the plan and its `reach` without drawing, as `ringed_plan` does.
+
+#### Source current
+
+The source tracks carry the current of both devices, and the drop along them is the mirror's own ratio error. Give `current` when a mirror carries enough for that to matter. The generator then estimates the error from the drawn Metal2 tracks and vias at the kit's typical extraction values (Metal2 88 mohm per square, 9 ohm per via1 cut). It lets the current leave the row at the worst source contact, and takes gm/Id from the square law at twice the largest K of `winds/process.tcl`, never above q/kT at -40 C. It adds Metal2 source tracks until the estimate is at most 1%. The estimate reaches 1% at a lower current than the extracted mirror does at any corner (for the probe's mirror 0.59 mA against 1.58 mA at ff_cold with one track, and 8.42 mA against 9.67 mA with four), so the tracks come out wider than the simulation needs. Each track raises the row and its ring by 0.6 um, so a large one-row mirror can pass the 20 um tie reach, and the message then names the current and the number of tracks. A current that needs more than 16 tracks is refused, and the message names the current that 16 tracks carry. Without `current` the mirror draws one source track, as before. The plan and the result hold `sources`, the number of source tracks, and `limit`, the output current in mA at which the drawn tracks reach the estimate.
+
+The `mirror_current` bench (`benches/mirror_current.spice`) sweeps the output current of every test mirror in steps of a fraction of its design current, with the output drain held at the reference drain voltage, and prints the error along the sweep and the current at which it reaches 1%. No row reads it, and `tests/mirror_current.test` runs it at tt. The figures below are from `signoff sim signoff/primitives.toml mirror_current --corner CORNER` on the cells extracted with wire resistance.
+
+| Mirror | Swept to, mA out | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| NM, 1:4 at the tail M5's size | 10.05 | 0.673% at 10.05 mA, 1% not reached | 0.464%, not reached | 0.886%, not reached |
+| PM, 1:2 at the load M3's size | 2.50 | 0.214% at 2.50 mA, 1% not reached | 0.173%, not reached | 0.251%, not reached |
+| M, 1:8 of the probe, four source tracks (`current 6.008`) | 23.7 | 1% at 12.0 mA | 1% at 16.7 mA | 1% at 9.67 mA |
+
+The op-amp's tail and load mirrors carry 0.156 mA and 0.039 mA out, so their source wiring stays at least 64 times below the current at which it would reach 1%. The same probe mirror drawn with one source track, without `current`, reached 1% at 1.90 mA out at tt, 2.51 mA at ss_hot and 1.58 mA at ff_cold in the same sweep in the run of this change, and read 2.03% at its 6 mA, as the probe had found. The generator's estimate for it is 0.59 mA with one track and 8.42 mA with four.
 
 ### `winds::layout::guardring`
 
@@ -220,10 +235,11 @@ The rppd bodies are found from the Magic cell's `ppolyres` tiles. The GDS cannot
 | `winds_caparray_cc_test` | one group of eight 10 um by 10 um units, about the op-amp's Miller capacitor of 1.2 pF, in two rows, in a ring of sixteen narrow dummy units | 1831.6 |
 | `winds_mirror_test` | NM, a 1:4 NMOS mirror at the size of the op-amp tail M5 (reference four 9.5 um by 1 um fingers, two rows), in a p+ ring; PM, a 1:2 PMOS mirror at the size of the load M3 (reference four 8.5 um by 1.2 um fingers, one row), in its n-well with an n+ ring | 1492.6 |
 | `winds_resistor_test` | the op-amp's bias trim resistor: 23 rppd segments of 2 um by 7.04 um in series, 945.49 ohm each at tt with its strap, with taps after segments 8, 9, 11 and 15, in a p+ ring | 638.0 |
+| `winds_mirror_current_test` | M, the 1:8 NMOS mirror that a random probe found at 2.03% at 6 mA out: six 30.36 um by 0.485 um reference fingers in one row, one dummy at each end, its sources on a net of their own, in a p+ ring 0.69 um wide at a margin of 2.3 um, drawn with `current 6.008` and so with four source tracks | 2378.3 |
 | `winds_resistor_short_test` | the short-segment set of the value probe: 12 rppd segments of 5.965 um by 0.93 um in series, 53.05 ohm each at tt with its strap, with taps after segments 1, 4, 5 and 7, in a p+ ring | 369.0 |
 | `winds_latchup_test` | B, an NMOS pair of six 16.03 um by 6.77 um fingers a device in two rows with one dummy at each row end, in a p+ ring 1.5 um wide at a margin of 4.865 um; M, a 1:3 NMOS mirror (four 11.655 um by 6.24 um reference fingers, two rows, three dummies at each row end) with its sources on a net of their own, in a p+ ring 0.695 um wide at a margin of 6.915 um. Both sets are legal sets that a random probe drew before the tie strips, with parts of their N+ active 22.5 um and 19.6 um from a tie | 10519 |
 
-Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and these mirrors' sources lie on their rings. In `winds_latchup_test` the pair ports are `B_D1` to `B_S`, the mirror ports `M_REF`, `M_OUT` and `M_S` (its sources), and both rings are `VSS`. The array ports are `A_TOP`, `A_BOT`, `B_TOP`, `B_BOT` and the shield `VSS` in `winds_caparray_test` and `winds_caparray_integ_test`, `C_TOP`, `C_BOT` and `VSS` in `winds_caparray_cc_test`, and `L7_A_TOP` to `L9_A_BOT` with the shields `L7_S`, `L8_S` and `L9_S` in `winds_limits_test`. An array's units are named by group in the schematic (`XCA1`, `XCB1` to `XCB4`, and `XCDUM1` to `XCDUM16` for the dummies), and `winds::netlist::capunits` reads the unit size, the counts, the nets and the dummies by size from those names. The schematics of the three array cells are written by `tools/caparray_schematic.tcl` from the groups and the dummies of the array's plan, and the cell script fails when the drawn dummies differ from the schematic's. A mirror's reference and output are named in the cell script (`XNMR` and `XNMA`, for example), and `winds::netlist::mirror` checks that they share the model, w and l, and that the output holds a whole multiple of the reference's fingers, and returns the unit and the ratio.
+Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and these mirrors' sources lie on their rings. In `winds_mirror_current_test` they are `M_REF`, `M_OUT` and `M_S` (the sources), with the ring on `VSS`. In `winds_latchup_test` the pair ports are `B_D1` to `B_S`, the mirror ports `M_REF`, `M_OUT` and `M_S` (its sources), and both rings are `VSS`. The array ports are `A_TOP`, `A_BOT`, `B_TOP`, `B_BOT` and the shield `VSS` in `winds_caparray_test` and `winds_caparray_integ_test`, `C_TOP`, `C_BOT` and `VSS` in `winds_caparray_cc_test`, and `L7_A_TOP` to `L9_A_BOT` with the shields `L7_S`, `L8_S` and `L9_S` in `winds_limits_test`. An array's units are named by group in the schematic (`XCA1`, `XCB1` to `XCB4`, and `XCDUM1` to `XCDUM16` for the dummies), and `winds::netlist::capunits` reads the unit size, the counts, the nets and the dummies by size from those names. The schematics of the three array cells are written by `tools/caparray_schematic.tcl` from the groups and the dummies of the array's plan, and the cell script fails when the drawn dummies differ from the schematic's. A mirror's reference and output are named in the cell script (`XNMR` and `XNMA`, for example), and `winds::netlist::mirror` checks that they share the model, w and l, and that the output holds a whole multiple of the reference's fingers, and returns the unit and the ratio.
 
 `winds_resistor_test` is sized for the bias resistor of the op-amp's trim, R(code) = R0 + code RLSB, which `docs/sizing.md` sets to 15.12 kohm at code 8, so RLSB = 0.9448 kohm and R0 = 8 RLSB. Every segment is one RLSB, and its length is solved from the schematic's rppd at a width of 2 um, which is chosen for matching. The strap adds 0.75 ohm (0.08%) to each segment in the layout. Its ports are Metal2 pads on the chain:
 
@@ -270,15 +286,15 @@ Two rows balance to within rounding, because exchanging the rows and the two dev
 
 ## Mirror ratio
 
-The `mirror` bench (`benches/mirror.spice`) feeds each mirror of `winds_mirror_test` a reference current that the op-amp uses at tt, 39 uA for the NMOS tail mirror and 19.5 uA for the PMOS load mirror. A unity-gain source holds each output drain at the voltage of its reference drain. The bench prints `ratio_error_pct` once for each mirror, the magnitude of Iout / (N Iref) - 1 in percent, and sign-off judges both against the row `mirror_ratio` (at most 1.0%). The cell is extracted with wire resistance (`parasitics = "rc"` in `signoff/primitives.toml`), because the IR drop in the sources is the systematic error that the layout adds. The figures below are from `signoff sim signoff/primitives.toml mirror --corner CORNER` on the extracted netlist.
+The `mirror` bench (`benches/mirror.spice`) feeds each mirror of `winds_mirror_test` a reference current that the op-amp uses at tt, 39 uA for the NMOS tail mirror and 19.5 uA for the PMOS load mirror, and the 1:8 mirror of `winds_mirror_current_test` 751 uA, 6 mA out. A unity-gain source holds each output drain at the voltage of its reference drain. The bench prints `ratio_error_pct` once for each mirror, the magnitude of Iout / (N Iref) - 1 in percent, and sign-off judges all three against the row `mirror_ratio` (at most 1.0%). The cells are extracted with wire resistance (`parasitics = "rc"` in `signoff/primitives.toml`), because the IR drop in the sources is the systematic error that the layout adds. The figures below are from `signoff run signoff/primitives.toml` on the extracted netlists.
 
-| Corner | NMOS 1:4 error, % | NMOS VDS, V | PMOS 1:2 error, % | PMOS VSD, V |
-|---|---|---|---|---|
-| tt | 0.075 | 0.746 | 0.028 | 0.847 |
-| ss_hot | 0.062 | 0.727 | 0.023 | 0.812 |
-| ff_cold | 0.084 | 0.732 | 0.032 | 0.837 |
+| Corner | NMOS 1:4 error, % | NMOS VDS, V | PMOS 1:2 error, % | PMOS VSD, V | NMOS 1:8 error, % | NMOS 1:8 VDS, V |
+|---|---|---|---|---|---|---|
+| tt | 0.075 | 0.746 | 0.028 | 0.847 | 0.659 | 0.823 |
+| ss_hot | 0.063 | 0.727 | 0.023 | 0.812 | 0.549 | 0.849 |
+| ff_cold | 0.084 | 0.732 | 0.032 | 0.837 | 0.746 | 0.778 |
 
-On the schematic both errors are below 1e-9 %, so the whole error comes from the extracted wiring. The row is judged without mismatch samples. `tests/mirror_bench.test` runs the same deck on the schematic with one output resized: an NMOS output 5% narrower reads 4.86% (hand 5.0%, since the drain current follows W at equal gate and drain voltages) and a PMOS output 2% wider reads 1.98% (hand 2.0%).
+On the schematic all three errors are below 1e-9 %, so the whole error comes from the extracted wiring. The row is judged without mismatch samples. `tests/mirror_bench.test` runs the same deck on the schematic with one output resized: an NMOS output 5% narrower reads 4.86% (hand 5.0%, since the drain current follows W at equal gate and drain voltages), a PMOS output 2% wider reads 1.98% (hand 2.0%), and the 1:8 output one finger short reads 2.083% (hand 1/48).
 
 ## Capacitor ratio
 
@@ -532,7 +548,8 @@ The tests that draw in Magic run their scripts through `tests/magic.tcl`, which 
 | `tests/latchup_ties.test` | the planned tie distance against hand calculations (two rectangles in both orders, strips that span a row or not, in both orders), the ring's `active` and `ties` just inside and past 20 um and garbled, the probe's sets A (refused), B and M with their distances before and after the strip, and every w and margin limit of the ringed pair and mirror with a case 5 nm past it |
 | `tests/latchup_plan.test` | seven ringed sets drawn in Magic, each clean in Magic's own DRC and measured by the own script within 5 nm of its plan |
 | `tests/latchup_cells.test` | the own latch-up measurement on every built cell, which must hold 20 um for LU.a and LU.b |
-| `tests/mirror_bench.test` | the `mirror` bench on the schematic, with each output resized against a hand calculation |
+| `tests/mirror_bench.test` | the `mirror` bench on the schematic, with each output resized against a hand calculation, and the 1:8 output one finger short |
+| `tests/mirror_current.test` | the mirror's source spread and 1% current against hand calculations, gm/Id at both branches and the largest K in both orders, `current` just inside and past its limits and garbled, 16 tracks and one past, the probe's set refused past four tracks and drawn with four, six mirrors with extra tracks drawn in Magic and clean in its DRC, the sweep's reader on truncated, garbled, unpaired and missing logs, and the `mirror_current` sweep at tt |
 | `tests/caparray_params.test` | the array's unit size against MIM.a, MIM.f and the largest side, its groups, rows and nets just past each limit and garbled, the common centroid and nesting of every legal pair of counts up to 16 and of some sets of three and four groups (no riser crosses another group's bus), the gaps of 10 um and of the smallest units, the integrator's extent and share against a hand layout, the Miller array's rows and the dummies by size, and the bus order in both orders of the groups |
 | `tests/caparray_draw.test` | 45 arrays drawn in Magic, nine unit sizes from 1.14 um to 75 um by five group sets, each clean in Magic's own DRC, and a control of two units below the MIM space that Magic's DRC must flag |
 | `tests/caparray_bench.test` | the `caparray` bench on the three array schematics against a hand calculation of the units, with a unit resized, a unit missing from each array, wiring between the Miller array's plates, and couplings between the groups in both orders and into the larger and the smaller group |

@@ -70,7 +70,8 @@ The first cells were repaired in three parts after a probe of twenty pairs with 
 
 | Part | What could go wrong | Test or run | State |
 |---|---|---|---|
-| Mirror ratio | Wire resistance in the sources moves the ratio of a mirror that the schematic draws exactly. | Row `mirror_ratio` on `winds_mirror_test`, extracted with wire resistance, at the three corners: at most 0.084% (NMOS 1:4, ff_cold) against 1.0%. `tests/mirror_bench.test` checks the bench on resized outputs against a hand calculation. | covered |
+| Mirror ratio | Wire resistance in the sources moves the ratio of a mirror that the schematic draws exactly. | Row `mirror_ratio` on `winds_mirror_test` and `winds_mirror_current_test`, extracted with wire resistance, at the three corners: at most 0.084% for the op-amp's sizes and 0.746% for the probe's 1:8 mirror at 6 mA (ff_cold) against 1.0%. `tests/mirror_bench.test` checks the bench on resized outputs against a hand calculation. | covered |
+| Mirror current | The generator took no current, and a random 1:8 probe (`type sg13_hv_nmos w 30.36 l 0.485 fingers 6 ratio 8 rows 1 dummies 1 nets {ref M_REF out M_OUT s M_S} margin 2.3 width 0.69`) read 2.03% at 6 mA out from the drop in its one source track. | `mirror` takes `current` and adds source tracks until its own estimate of the error is at most 1%, and refuses a current that needs more than 16. The probe's set is `winds_mirror_current_test`, drawn with four tracks, and `mirror_ratio` reads it at 0.659, 0.549 and 0.746% at tt, ss_hot and ff_cold. `tests/mirror_current.test` checks the spread and the 1% current against hand calculations, `current` just past its limits, the probe's set refused past four tracks, and the `mirror_current` sweep at tt, where the op-amp's tail and load mirrors stay below 1% up to 10.05 and 2.50 mA out, 64 times their design currents. The gm/Id bound of the estimate was compared with the kit's models once, by hand, and no test keeps that comparison. | covered; gm/Id bound compared once by hand |
 | Mirror centroid | A finger order whose reference or output is off centre adds a gradient error that no corner shows. | `mirror-centroid-all` in `tests/mirror_params.test` checks the centroid and finger counts of all 80 legal sets; the parameter limits are tested just past each. | covered |
 | Guard-ring continuity | An open ring passes DRC and LVS. | `tools/guard_ring.tcl` on `winds_pair_test`, `winds_guardring_test`, `winds_limits_test` and `winds_mirror_test` (`tests/guard_ring_cells.test`), with its own cases in `tests/guard_ring.test`. `[[fault]] ring_cut` opens every ring and must make `make ring` fail. | covered for the test cells; `winds_opamp` comes with its layout |
 
