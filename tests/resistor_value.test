@@ -119,6 +119,27 @@ tcltest::test resistor-model {the formula against one simulated segment of each 
     expr {$worst < 0.01}
 } -result 1
 
+# One extracted segment of each cell at ss_hot against tt. The heads' end
+# resistance moves less than the sheet, so the short, wide segment moves less.
+tcltest::test resistor-corner-body {a short segment moves less than a long one at ss_hot} -body {
+    set moved {}
+    foreach {corner temp} {res_typ 27 res_wcs 125} {
+        set lines [list "rppd corner $corner" ".lib cornerRES.lib $corner" ".temp $temp" \
+            "X1 a 0 0 rppd w=5.965u l=0.93u b=0 postsim=1" "I1 0 a 10u" \
+            "X2 b 0 0 rppd w=${w}u l=${l}u b=0 postsim=1" "I2 0 b 10u" \
+            ".control" "set num_threads=1" "op" "let short = v(a) / 10u" "let long = v(b) / 10u" \
+            {echo "short = $&short"} {echo "long = $&long"} ".endc" ".end"]
+        set folder [file join $scratch corner_$corner]
+        winds::process::simulate $folder [join $lines \n]
+        lappend moved [figures [file join $folder ngspice.log]]
+    }
+    lassign $moved typical hot
+    set short [expr {([dict get $hot short] / [dict get $typical short] - 1) * 100}]
+    set long [expr {([dict get $hot long] / [dict get $typical long] - 1) * 100}]
+    puts [format "resistor corner: one segment at ss_hot against tt: short %+.2f %%, long %+.2f %%" $short $long]
+    list [expr {$short > 5 && $short < $long}] [expr {$long > 10 && $long < 13}]
+} -result {1 1}
+
 # Hand calculation of the probe's strap and end pad at 5.965 um. A head's
 # contact row is 5.825 um long and holds 17 cuts of 0.16 um at a pitch of
 # 0.34 um, 15 ohm each. The Metal1 plate is 0.81 um tall at 0.11 ohm a square,

@@ -361,7 +361,7 @@ The figures below are from `signoff sim signoff/primitives.toml resistor --corne
 | ss_hot, error % | 7.56 | 7.54 | 7.55 | 7.55 | 7.55 | 7.55 |
 | ff_cold, error % | 7.03 | 7.06 | 7.06 | 7.06 | 7.05 | 7.05 |
 
-Before the wiring was counted and the end pads were filled with vias, `winds_resistor_test` read 0.242% in its end sections and the probe's short set 6.23% in the whole. At ss_hot the sheet resistance is 286 ohm per square at 125 C, and at ff_cold 234 ohm per square at -40 C. The short cell moves less for two reasons. The kit's model moves the heads' end resistance less than the sheet, so that one segment of the short set alone reads 7.9% more at ss_hot where one of the long set reads 11.6% more. The extracted wiring, 4.5% of the short segment, has the same value at every corner. Sign-off does not judge these two corners.
+Before the wiring was counted and the end pads were filled with vias, `winds_resistor_test` read 0.242% in its end sections and the probe's short set 6.23% in the whole. At ss_hot the sheet resistance is 286 ohm per square at 125 C, and at ff_cold 234 ohm per square at -40 C. The short cell moves less for two reasons. The kit's model moves the heads' end resistance less than the sheet, so that one segment of the short set alone reads 7.9% more at ss_hot where one of the long set reads 11.6% more (`resistor-corner-body` in `tests/resistor_value.test`). The extracted wiring, 4.5% of the short segment, has the same value at every corner. Sign-off does not judge these two corners.
 
 On the schematic every section reads the share of the straps and pads that the schematic leaves out, 0.08% in `winds_resistor_test` and 1.63 to 1.73% in `winds_resistor_short_test`, each as `tests/resistor_value.test` calculates it by hand. One segment made 5% longer reads 4.732% in the one-segment section T8 to T9 and 0.514% in the eight-segment section T15 to RB, both as calculated by hand from the 45.50 ohm that it adds.
 
@@ -385,7 +385,7 @@ On the schematic every section reads the share of the straps and pads that the s
 | `rs_wide_long_64` | 10 | 50 | 64 | 1, 63 | 83614 | 0.006 |
 | `rs_probe_short` | 5.965 | 0.93 | 12 | 1, 4, 5, 7 | 636.75 | 0.021 |
 
-The largest error is that of the widest and shortest segment, whose 20.7 ohm hold 2.0 ohm of strap. There Magic's extraction reads the strap about 0.09 ohm below the generator's figure. A set that misses 2% would stay in the list as `winds:miss:resistor-sweep-NAME` with its figure.
+The largest error is that of the widest and shortest segment, whose 20.9 ohm hold 2.0 ohm of strap. Its section T1 to T63 reads 5.26 ohm below the designed 1307.66 ohm, about 0.085 ohm for each of its 62 straps, so Magic's extraction puts a little less into a 10 um strap than the generator's third of the head's length. A set that misses 2% would stay in the list as `winds:miss:resistor-sweep-NAME` with its figure.
 
 ## Guard-ring check
 
@@ -538,8 +538,8 @@ The tests that draw in Magic run their scripts through `tests/magic.tcl`, which 
 | `tests/mirror_params.test` | the mirror's parameter limits, and the common centroid and finger counts of all 80 legal sets of fingers, ratio and rows |
 | `tests/params_repeat.test` | every generator refuses a parameter given twice (in both orders of two values, and with one value twice), a net or device terminal given twice, and lengths in exponent form (`5e0`, `5e1`) |
 | `tests/resistor_params.test` | every parameter limit of the resistor, just past and just inside, taps outside the boundaries and given twice, net names, missing and garbled values (text, hexadecimal, octal, exponent), a parameter given twice in both orders, and the designed values of the plan, taps stopping in the middle of their boundary |
-| `tests/resistor_value.test` | the resistor formula against a hand calculation from the sheet and end resistance and against one simulated segment of the kit's model, drawn and extracted (`postsim=1`), one strap and one end pad against a hand calculation, the cut counts at the edge of one more cut, the `resistor` bench on the schematic of both cells against the wiring's share and with a long segment in two sections against a hand calculation, a deck without the cell, and the designed values in the bench, with a stale, a missing and a garbled input and a missing schematic |
-| `tests/resistor_sweep.test` | thirteen resistor sets at the edges of the ranges, drawn, extracted with wire resistance and simulated at tt, every section within 2% of the generator's values; the probe's straps and end pads against Magic's extracted resistors; a missing and a garbled sets file, a refused set and a missing option |
+| `tests/resistor_value.test` | the resistor formula against a hand calculation from the sheet and end resistance and against one simulated segment of the kit's model, drawn and extracted (`postsim=1`), one segment of each cell at ss_hot against tt, one strap and one end pad against a hand calculation, the cut counts at the edge of one more cut, the `resistor` bench on the schematic of both cells against the wiring's share and with a long segment in two sections against a hand calculation, a deck without the cell, and the designed values in the bench, with a stale, a missing and a garbled input and a missing schematic |
+| `tests/resistor_sweep.test` | twelve resistor sets at the edges of the ranges and the probe's set, drawn, extracted with wire resistance and simulated at tt, every section within 2% of the generator's values; the probe's straps and end pads against Magic's extracted resistors; a missing and a garbled sets file, a refused set and a missing option |
 | `tests/extblock.test` | the EXTBlock step on cells drawn in Magic: a resistor (enclosure and a second pass), two resistors, a ring alone and an rsil (both left byte for byte), an rhigh (refused), and missing, garbled, truncated, empty and mismatched files |
 | `tests/ring_widths.test` | the ring vias of `ringed_mirror` against a hand calculation and at every ring width from 0.32 to 5 um, and `ringed` and `ringed_mirror` drawn in Magic at every ring width from 0.320 to 1.000 um in 5 nm steps, NMOS and PMOS, one and two rows (1096 cells), each clean in Magic's own DRC |
 | `tests/guard_ring.test` | the guard-ring check on small hand-written cells (closed rings, a one-step gap, a Metal1 bridge, a corner touch, the wrong kind, a device outside, two rings in both orders, a ring without contacts, a missing contact on each side in both orders, corner and edge contacts, a figure-eight ring, refused files) and on a ring drawn in Magic as drawn, with a 5 nm slot and without its left contacts |

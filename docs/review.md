@@ -116,7 +116,7 @@ A probe of twenty random legal `ringed` pairs found two sets that broke the latc
 | Part | What could go wrong | Test or run | State |
 |---|---|---|---|
 | Designed value | The formula could drift from the kit's model, whose card adds a second 0.006 um to the width. | `resistor-model` in `tests/resistor_value.test` against one simulated segment at four sizes, drawn and extracted (`postsim=1`), within 0.00014% in the last run, and `resistor-hand` against 260 ohm per square and 35 ohm um per end by hand (formula 0.57% below, within the 1% bound). | covered |
-| Layout value | Straps, vias and pads add resistance that the formula left out. A probe of eight random sets found three beyond 2%, up to 6.23% at 5.965 um by 0.93 um, where each end pad's single via added 9 ohm. | The generator now counts contacts, plates, vias and pads in `segment`, `value` and `taps`, and fills the end pads with vias (30 instead of one at 5.965 um). `resistor-wiring-hand` checks one strap and one end pad by hand, and `resistor-sweep-wiring` against Magic's extracted resistors. Row `resistor_value` at tt on both extracted cells: at most 0.0207% against 2.0%. `tests/resistor_sweep.test` draws, extracts and simulates thirteen sets at the edges of the ranges and the probe's set, each section within 2%: at most 0.402%, at 10 um by 0.5 um with 64 segments. | covered at tt |
+| Layout value | Straps, vias and pads add resistance that the formula left out. A probe of eight random sets found three beyond 2%, up to 6.23% at 5.965 um by 0.93 um, where each end pad's single via added 9 ohm. | The generator now counts contacts, plates, vias and pads in `segment`, `value` and `taps`, and fills the end pads with vias (30 instead of one at 5.965 um). `resistor-wiring-hand` checks one strap and one end pad by hand, and `resistor-sweep-wiring` against Magic's extracted resistors. Row `resistor_value` at tt on both extracted cells: at most 0.0207% against 2.0%. `tests/resistor_sweep.test` draws, extracts and simulates twelve sets at the edges of the ranges and the probe's set, each section within 2%: at most 0.402%, at 10 um by 0.5 um with 64 segments. | covered at tt |
 | End pad position | The end pad's value assumes that you route to its middle. | At its edge the pad adds up to 0.088 (w + 0.37) / (4 x 0.81) ohm more, 0.28 ohm at 10 um (README, `winds::layout::resistor`). No test routes to the edge. | stated, not tested |
 | EXTBlock | Without it the deck and LVS see no resistor, and an rhigh would pass as an rppd. | `tests/extblock.test`: enclosure of 0.18 um, two resistors, cells without rppd left byte for byte, rhigh refused, and missing, garbled and mismatched files. | covered |
 | Parameters | A tap off the chain, a tap twice, or a number Tcl reads otherwise. | `tests/resistor_params.test` and the resistor cases of `tests/params_repeat.test`. | covered |
