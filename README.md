@@ -385,7 +385,7 @@ On the schematic every section reads the share of the straps and pads that the s
 | `rs_wide_long_64` | 10 | 50 | 64 | 1, 63 | 83614 | 0.006 |
 | `rs_probe_short` | 5.965 | 0.93 | 12 | 1, 4, 5, 7 | 636.75 | 0.021 |
 
-The largest error is that of the widest and shortest segment, whose 20.9 ohm hold 2.0 ohm of strap. Its section T1 to T63 reads 5.26 ohm below the designed 1307.66 ohm, about 0.085 ohm for each of its 62 straps, so Magic's extraction puts a little less into a 10 um strap than the generator's third of the head's length. A set that misses 2% would stay in the list as `winds:miss:resistor-sweep-NAME` with its figure.
+The largest error is that of the widest and shortest segment, whose 21.09 ohm hold 2.01 ohm of strap. Its section T1 to T63 reads 5.26 ohm below the designed 1307.66 ohm, about 0.085 ohm for each of its 62 straps, so Magic's extraction puts a little less into a 10 um strap than the generator's third of the head's length. A set that misses 2% would stay in the list as `winds:miss:resistor-sweep-NAME` with its figure.
 
 ## Guard-ring check
 
