@@ -16,9 +16,9 @@ namespace eval winds::layout {
     # and the poly ends 0.07 um past them. Bodies stand 0.48 um apart, as the
     # kit's own rppd generator places them. The Metal1 plate over each head
     # reaches 0.22 um short of the ring (M1.e), and via rows stand 0.05 um
-    # inside it (V1.c1).
+    # inside it (V1.c1). A tap's vias stand in one column in the gap.
     variable resistor_geometry [dict create head 430 cont_near 200 cont_far 360 plate_far 1010 \
-        space 480 inset 50]
+        space 480 inset 50 cont_inset 70 plate_inset 20 tapcut 200]
 
     # Wiring at the typical corner, from the kit's Magic extraction deck:
     # sheet resistance in ohm a square, contact and via in ohm a cut, and the
@@ -75,17 +75,19 @@ proc winds::layout::resistor_wiring {plan} {
     set height [expr {$plate_far - $cont_near}]
 
     # Head contacts and Metal1 to the gap
-    set head [expr {[dict get $wiring pc] / [cut_count pc [expr {$w - 140}] [expr {$cont_far - $cont_near}]]}]
-    set along [expr {$sheet1 * ($w - 40) / (3.0 * $height)}]
-    set gap [expr {$sheet1 * ($space + 40) / double($height)}]
+    set row [expr {$w - 2 * $cont_inset}]
+    set head [expr {[dict get $wiring pc] / [cut_count pc $row [expr {$cont_far - $cont_near}]]}]
+    set along [expr {$sheet1 * ($w - 2 * $plate_inset) / (3.0 * $height)}]
+    set gap [expr {$sheet1 * ($space + 2 * $plate_inset) / double($height)}]
 
-    # End pads, fed at their centres
-    set length [expr {$w + 370}]
+    # End pads over the first plate, fed at their centres
+    lassign [dict get [resistor_plates $plan] 0] from to
+    set length [expr {$to - $from}]
     set vias [cut_count via1 [expr {$length - 2 * $inset}] [expr {$height - 2 * $inset}]]
     set end [expr {[dict get $wiring via1] / $vias + $sheet2 * $length / (12.0 * $height) + $head}]
 
     # Tap pads across the gap
-    set tapvias [cut_count via1 200 [expr {$height - 2 * $inset}]]
+    set tapvias [cut_count via1 $tapcut [expr {$height - 2 * $inset}]]
     return [dict create head $head along $along gap $gap \
         boundary [expr {2 * ($head + $along) + $gap}] half [expr {$head + $along + $gap / 2}] \
         end $end endvias $vias tap [expr {[dict get $wiring via1] / $tapvias}] tapvias $tapvias]
@@ -182,6 +184,7 @@ proc winds::layout::resistor_plates {plan} {
     variable resistor_margin
     variable resistor_ring
     set space [dict get $resistor_geometry space]
+    set inset [dict get $resistor_geometry plate_inset]
     set w [dict get $plan w]
     set segments [dict get $plan segments]
     set pitch [expr {$w + $space}]
@@ -189,8 +192,8 @@ proc winds::layout::resistor_plates {plan} {
     set plates {}
     for {set k 0} {$k <= $segments} {incr k} {
         set xc [expr {$left + $k * $pitch - $space / 2}]
-        set from [expr {$k == 0 ? $xc - 150 : $left + ($k - 1) * $pitch + 20}]
-        set to [expr {$k == $segments ? $xc + 150 : $left + $k * $pitch + $w - 20}]
+        set from [expr {$k == 0 ? $xc - 150 : $left + ($k - 1) * $pitch + $inset}]
+        set to [expr {$k == $segments ? $xc + 150 : $left + $k * $pitch + $w - $inset}]
         dict set plates $k [list $from $to $xc]
     }
     return $plates
@@ -233,7 +236,7 @@ proc winds::layout::resistor {args} {
         paintabs poly $x1 $top $x2 [expr {$top + $head}]
         foreach end {bottom top} {
             lassign [dict get $contacts $end] c1 c2
-            paintabs pc [expr {$x1 + 70}] $c1 [expr {$x2 - 70}] $c2
+            paintabs pc [expr {$x1 + $cont_inset}] $c1 [expr {$x2 - $cont_inset}] $c2
         }
     }
 
@@ -259,7 +262,7 @@ proc winds::layout::resistor {args} {
             set cut [list [expr {$from + $inset}] [expr {$y1 + $inset}] [expr {$to - $inset}] [expr {$y2 - $inset}]]
         } else {
             set rect [list [expr {$xc - $space / 2}] $y1 [expr {$xc + $space / 2}] $y2]
-            set cut [list [expr {$xc - 100}] [expr {$y1 + $inset}] [expr {$xc + 100}] [expr {$y2 - $inset}]]
+            set cut [list [expr {$xc - $tapcut / 2}] [expr {$y1 + $inset}] [expr {$xc + $tapcut / 2}] [expr {$y2 - $inset}]]
         }
         paintabs via1 {*}$cut
         paintabs m2 {*}$rect
