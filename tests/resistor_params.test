@@ -241,4 +241,17 @@ tcltest::test resistor-values {taps and the whole from bodies, boundaries and en
         [dict get $values tapwire]
 } -result {{1.0 2.0 4.0} 1 1 {8 4.5 9 4.5 11 4.5 15 4.5}}
 
+# Sections between neighbouring ports, and the whole only with taps
+tcltest::test resistor-sections {sections of the plan's resistor and of one without taps} -body {
+    set values [winds::layout::resistor_values [plan]]
+    set sections [winds::layout::resistor_sections [plan] $values]
+    set taps [dict get $values taps]
+    set bare [winds::layout::resistor_plan {w 2 l 7.04 segments 3}]
+    set whole [winds::layout::resistor_sections $bare [winds::layout::resistor_values $bare]]
+    list [lmap section $sections {lrange $section 0 1}] \
+        [expr {abs([lindex $sections 1 2] - ([dict get $taps 9] - [dict get $taps 8])) < 1e-9}] \
+        [expr {abs([lindex $sections end 2] - [dict get $values value]) < 1e-9}] \
+        [lmap section $whole {lrange $section 0 1}]
+} -result {{{A T8} {T8 T9} {T9 T11} {T11 T15} {T15 B} {A B}} 1 1 {{A B}}}
+
 tcltest::cleanupTests

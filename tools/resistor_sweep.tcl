@@ -136,25 +136,22 @@ dict for {name params} $list {
     if {![file isfile $netlist]} {
         fail "signoff extract wrote no $netlist"
     }
+    set values [slurp [file join $folder mag $name.values]]
+    if {[catch {dict get $values value}]} {
+        fail "$name.values holds no designed value"
+    }
     lappend deck ".include $netlist"
     set plan [winds::layout::resistor_plan $params]
     set ports [concat [dict get $plan nets a] [dict get $plan tapnets] [dict get $plan nets b]]
     set nodes [lmap port $ports {string tolower ${name}_$port}]
     lappend deck "X$name $nodes 0 $name" "I$name 0 [lindex $nodes 0] 10u" "V$name [lindex $nodes end] 0 0"
 
-    # Sections between neighbouring ports, and the whole of a tapped chain
-    set sections {}
-    for {set i 1} {$i < [llength $ports]} {incr i} {
-        lappend sections [expr {$i - 1}] $i
-    }
-    if {[llength $ports] > 2} {
-        lappend sections 0 [expr {[llength $ports] - 1}]
-    }
-    foreach {from to} $sections {
-        set key [lindex $ports $from]-[lindex $ports $to]
-        set vector [string tolower r_${name}_[lindex $ports $from]_[lindex $ports $to]]
-        dict set measures $name $key [list $vector $from $to]
-        lappend probes "let $vector = (v([lindex $nodes $from]) - v([lindex $nodes $to])) / 10u" \
+    # Measure each section of the drawn values
+    foreach section [winds::layout::resistor_sections $plan $values] {
+        lassign $section from to want
+        set vector [string tolower r_${name}_${from}_$to]
+        dict lappend measures $name [list $from-$to $vector $want]
+        lappend probes "let $vector = (v([string tolower ${name}_$from]) - v([string tolower ${name}_$to])) / 10u" \
             "echo \"$vector = \$&$vector\""
     }
 }
@@ -172,26 +169,19 @@ foreach line [split [slurp [file join $folder sim ngspice.log]] \n] {
 
 # Compare every section and the whole
 set table [list "# set section measured_ohm designed_ohm error_pct"]
-dict for {name params} $list {
-    set values [slurp [file join $folder mag $name.values]]
-    if {[catch {dict get $values value}]} {
-        fail "$name.values holds no designed value"
-    }
-    set plan [winds::layout::resistor_plan $params]
-    set points [concat 0.0 [lmap tap [dict get $plan taps] {dict get $values taps $tap}] [dict get $values value]]
+dict for {name measured} $measures {
     set shown {}
-    dict for {section measure} [dict get $measures $name] {
-        lassign $measure vector from to
+    foreach measure $measured {
+        lassign $measure section vector want
         if {![dict exists $printed $vector]} {
             fail "ngspice printed no $vector"
         }
         set got [dict get $printed $vector]
-        set want [expr {[lindex $points $to] - [lindex $points $from]}]
         set error [expr {abs($got / $want - 1) * 100}]
         lappend table [format "%s %s %.4f %.4f %.4f" $name $section $got $want $error]
         lappend shown [format "%s %.3f %%" $section $error]
     }
-    puts "resistor_sweep: $name ($params): [join $shown {, }]"
+    puts "resistor_sweep: $name ([dict get $list $name]): [join $shown {, }]"
 }
 spit [file join $folder sweep.txt] [join $table \n]\n
 puts "resistor_sweep: wrote [file join $folder sweep.txt]"

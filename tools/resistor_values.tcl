@@ -42,24 +42,17 @@ foreach {cell prefix} $cells {
     set schematic [file join $folder $cell.spice]
     puts "resistor_values: reading $schematic"
     if {[catch {
-        set params [winds::netlist::series $schematic $cell rppd RA RB]
-        set values [winds::layout::resistor_values [winds::layout::resistor_plan $params]]
+        set plan [winds::layout::resistor_plan [winds::netlist::series $schematic $cell rppd RA RB]]
+        set values [winds::layout::resistor_values $plan]
     } message]} {
         fail $message
     }
 
     # Value each section between neighbouring pins, then the whole
-    set pins [lmap pin [concat [dict get $params nets a] [dict get $params tapnets] [dict get $params nets b]] {
-        string tolower $prefix$pin
-    }]
-    set points [concat 0.0 [dict values [dict get $values taps]] [dict get $values value]]
-    set sections {}
-    for {set i 1} {$i < [llength $pins]} {incr i} {
-        lappend sections [lindex $pins [expr {$i - 1}]] [lindex $pins $i] \
-            [expr {[lindex $points $i] - [lindex $points [expr {$i - 1}]]}]
-    }
-    lappend sections [lindex $pins 0] [lindex $pins end] [dict get $values value]
-    foreach {from to value} $sections {
+    foreach section [winds::layout::resistor_sections $plan $values] {
+        lassign $section from to value
+        set from [string tolower $prefix$from]
+        set to [string tolower $prefix$to]
         set name ${from}_$to
         dict lappend lines values [format "let design_%s = %.4f" $name $value]
         dict lappend lines sections "let r_$name = (v($from) - v($to)) / 10u" \

@@ -113,6 +113,26 @@ proc winds::layout::resistor_values {plan} {
         taps $taps tapwire $tapwire wiring $wire]
 }
 
+# Sections between neighbouring ports, then the whole of a tapped resistor,
+# each as its two port nets and its designed value
+proc winds::layout::resistor_sections {plan values} {
+    set ports [concat [dict get $plan nets a] [dict get $plan tapnets] [dict get $plan nets b]]
+    set points [concat 0.0 [lmap tap [dict get $plan taps] {dict get $values taps $tap}] [dict get $values value]]
+    set pairs {}
+    for {set i 1} {$i < [llength $ports]} {incr i} {
+        lappend pairs [expr {$i - 1}] $i
+    }
+    if {[llength $ports] > 2} {
+        lappend pairs 0 [expr {[llength $ports] - 1}]
+    }
+    set sections {}
+    foreach {from to} $pairs {
+        lappend sections [list [lindex $ports $from] [lindex $ports $to] \
+            [expr {[lindex $points $to] - [lindex $points $from]}]]
+    }
+    return $sections
+}
+
 proc winds::layout::resistor_plan {params} {
     variable resistor_limits
     set who winds::layout::resistor

@@ -215,7 +215,7 @@ The wiring comes from `winds::layout::resistor_wiring`, which takes the typical 
 
 At 5.965 um a strap holds 2.372 ohm and an end pad 1.240 ohm. `resistor-wiring-hand` in `tests/resistor_value.test` checks both against a hand calculation, and `resistor-sweep-wiring` in `tests/resistor_sweep.test` against the resistors of Magic's extracted netlist, which in the last run held 2.368 and 2.373 ohm for the seven untapped straps and 1.252 ohm for both end pads. If you route to an end pad at its edge instead of its middle, add up to 0.088 (w + 0.37) / (4 x 0.81) ohm, 0.17 ohm at a width of 5.965 um.
 
-`resistor_pins PARAMS DRAWN` labels the ends and taps of a drawn resistor on Metal2 and its ring on Metal1, and `resistor_cell CELL SCHEMATIC` draws the chain from RA to RB of a schematic with its ports, as both resistor cells do. `winds::netlist::series` reads such a resistor from a schematic: it follows the chain of rppd instances from one net to another, checks that every segment has one size, `b=0` and one substrate net, and takes every port between two segments as a tap. It returns the generator's parameters.
+`resistor_sections PLAN VALUES` lists the sections between neighbouring ports with their designed values, and the whole of a tapped resistor, for the bench and the sweep. `resistor_pins PARAMS DRAWN` labels the ends and taps of a drawn resistor on Metal2 and its ring on Metal1, and `resistor_cell CELL SCHEMATIC` draws the chain from RA to RB of a schematic with its ports, as both resistor cells do. `winds::netlist::series` reads such a resistor from a schematic: it follows the chain of rppd instances from one net to another, checks that every segment has one size, `b=0` and one substrate net, and takes every port between two segments as a tap. It returns the generator's parameters.
 
 ### EXTBlock
 
