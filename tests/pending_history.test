@@ -16,34 +16,61 @@ proc runGit {dir args} {
         -c init.defaultBranch=main -c commit.gpgsign=false {*}$args 2>@1
 }
 
-# Write one version of the pending list
-proc writePending {dir text} {
-    file mkdir [file join $dir signoff]
-    set channel [open [file join $dir signoff pending] w]
+# Write a file of a test repository
+proc writeFile {dir path text} {
+    set path [file join $dir $path]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
     fconfigure $channel -translation lf
     puts -nonewline $channel $text
     close $channel
 }
 
-# Commit one version of the pending list
-proc commitPending {dir text message} {
+# Write one version of the pending list
+proc writePending {dir text} {
+    writeFile $dir signoff/pending $text
+}
+
+# Commit one version of the pending list and any other files
+proc commitPending {dir text message {files {}}} {
     writePending $dir $text
-    runGit $dir add signoff/pending
+    dict for {path content} $files {
+        writeFile $dir $path $content
+    }
+    runGit $dir add -A
     runGit $dir commit -q -m $message
 }
 
 # Build a repository that commits each version in turn
 proc makeRepo {name args} {
+    set pairs {}
+    foreach text $args {
+        lappend pairs $text {}
+    }
+    return [makeRepoFiles $name {*}$pairs]
+}
+
+# Build a repository from pairs of a pending list and the files that change with it
+proc makeRepoFiles {name args} {
     set dir [file join $::scratch $name]
     file delete -force $dir
     file mkdir $dir
     runGit $dir init -q
     set number 0
-    foreach text $args {
-        commitPending $dir $text "Version [incr number] of the pending list"
+    foreach {text files} $args {
+        commitPending $dir $text "Version [incr number] of the pending list" $files
     }
-    puts "  $name: commits [llength $args]"
+    puts "  $name: commits $number"
     return $dir
+}
+
+# Write sign-off tables of one kind
+proc tables {kind args} {
+    set text "# Test block\n\n\[\[corner\]\]\nname = \"tt\"\ntemp = 27\n"
+    foreach name $args {
+        append text "\n\[\[$kind\]\]\nname = \"$name\"\nmin = 1\n"
+    }
+    return $text
 }
 
 # Run the check and return its exit status and output
@@ -69,6 +96,15 @@ set rowGbwAll "opamp:spec:gbw*        the op-amp and its trim calibration are no
 set rowGbw "opamp:spec:gbw         the gain-bandwidth at the slow corner is not met yet\n"
 set rowMissAll "winds:miss:*           an own test case that fails, kept in and listed with its reason\n"
 set rowMissCase "winds:miss:some_case   the case fails until its bench is written\n"
+set rowMismatchAll "opamp:spec:gbw_mismatch*   the rows over calibrated mismatch samples are new and not met yet\n"
+set rowMismatch "opamp:spec:gbw_mismatch    the GBW over calibrated mismatch samples is not met yet\n"
+set rowFaults "opamp:faults:*         a planted fault that the checks do not catch yet\n"
+
+# Sample sign-off files
+set limitsGbw [list signoff/opamp.limits.toml [tables spec dc_gain gbw]]
+set limitsMismatch [list signoff/opamp.limits.toml [tables spec dc_gain gbw gbw_mismatch]]
+set configFaults [list signoff/opamp.toml [tables fault m6_shrink trim_reversed]]
+set configNewFault [list signoff/opamp.toml [tables fault m6_shrink trim_reversed stage2_short]]
 
 # Removals and re-adds
 tcltest::test history-readded {a row re-added in the newest commit fails} -setup {
@@ -153,7 +189,7 @@ tcltest::test history-relabel {a removed row back as a tool row fails} -setup {
 
 # Wildcards and narrowing
 tcltest::test history-wildcard {a key under a removed wildcard row fails} -setup {
-    set dir [makeRepo wildcard $rowSpec$rowB $rowB $rowB$rowGain]
+    set dir [makeRepoFiles wildcard $rowSpec$rowB $limitsGbw $rowB {} $rowB$rowGain {}]
 } -body {
     runCheck -repo $dir
 } -cleanup {
@@ -177,7 +213,7 @@ tcltest::test history-narrowing {a row narrowed in one commit passes} -setup {
 } -match glob -result {0 *PASS, versions 2, removed rows 1, none back}
 
 tcltest::test history-narrowing-late {a narrower row added a commit after the wide one left fails} -setup {
-    set dir [makeRepo narrowing_late $rowGbwAll$rowB $rowB $rowGbw$rowB]
+    set dir [makeRepoFiles narrowing_late $rowGbwAll$rowB $limitsGbw $rowB {} $rowGbw$rowB {}]
 } -body {
     runCheck -repo $dir
 } -cleanup {
@@ -193,12 +229,319 @@ tcltest::test history-rewiden {the wide row back after a narrowing fails} -setup
 } -match glob -result {1 *FAIL opamp:spec:gbw\* was removed in commit * and is back in commit *}
 
 tcltest::test history-rewiden-other {another key of the narrowed row fails} -setup {
-    set dir [makeRepo rewiden_other $rowSpec$rowB $rowGbwAll$rowB $rowGbwAll$rowGain$rowB]
+    set dir [makeRepoFiles rewiden_other $rowSpec$rowB $limitsGbw $rowGbwAll$rowB {} $rowGbwAll$rowGain$rowB {}]
 } -body {
     runCheck -repo $dir
 } -cleanup {
     file delete -force $dir
 } -match glob -result {1 *FAIL opamp:spec:dc_gain\* falls under opamp:spec:\*, removed in commit *}
+
+# Rows and faults of the removal
+tcltest::test history-spec-new {a row added to the limits after the wildcard left passes, wide and narrowed} -setup {
+    set dir [makeRepoFiles spec_new $rowGbwAll$rowB $limitsGbw $rowB {} \
+        $rowB$rowMismatchAll $limitsMismatch $rowB$rowMismatch {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {0 *spec names in signoff/opamp.limits.toml in commit *: 2*outside: opamp:spec:gbw_mismatch\* in commit * names nothing that opamp:spec:gbw\* covered*outside: opamp:spec:gbw_mismatch in commit *PASS, versions 4, removed rows 2, none back}
+
+tcltest::test history-spec-back {a row of the limits at the removal that is listed again fails} -setup {
+    set dir [makeRepoFiles spec_back $rowGbwAll$rowB $limitsGbw $rowB {} $rowB$rowGbw $limitsMismatch]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw falls under opamp:spec:gbw\*, removed in commit *, and is back in commit *}
+
+tcltest::test history-spec-suffix {an item with a suffix counts as its row} -setup {
+    set dir [makeRepoFiles spec_suffix $rowGbwAll$rowB $limitsGbw $rowB {} \
+        "${rowB}opamp:spec:gbw/schematic   the schematic is not met yet\n" {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw/schematic falls under opamp:spec:gbw\*, removed in commit *}
+
+tcltest::test history-spec-suffix-new {an item of a new row with a suffix passes} -setup {
+    set dir [makeRepoFiles spec_suffix_new $rowGbwAll$rowB $limitsGbw $rowB {} \
+        "${rowB}opamp:spec:gbw_mismatch/schematic   the schematic is not met yet\n" $limitsMismatch]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {0 *outside: opamp:spec:gbw_mismatch/schematic *PASS, versions 3, removed rows 1, none back}
+
+tcltest::test history-spec-before {a row added to the limits before the wildcard left fails} -setup {
+    set dir [makeRepoFiles spec_before $rowGbwAll$rowB $limitsGbw $rowGbwAll$rowB$rowTool $limitsMismatch \
+        $rowB {} $rowB$rowMismatch {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw_mismatch falls under opamp:spec:gbw\*, removed in commit *}
+
+tcltest::test history-spec-removal {a row dropped from the limits after the removal still counts} -setup {
+    set dir [makeRepoFiles spec_removal $rowGbwAll$rowB $limitsMismatch $rowB {} $rowB$rowMismatch $limitsGbw]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw_mismatch falls under opamp:spec:gbw\*, removed in commit *}
+
+tcltest::test history-spec-config {a row of the configuration's own spec tables counts} -setup {
+    set dir [makeRepoFiles spec_config $rowGbwAll$rowB \
+        [concat $limitsGbw signoff/opamp.toml [list [tables spec gbw_mismatch]]] $rowB {} $rowB$rowMismatch {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *spec names in signoff/opamp.toml in commit *: 1*FAIL opamp:spec:gbw_mismatch falls under opamp:spec:gbw\*, removed in commit *}
+
+tcltest::test history-spec-corner {a corner or fault of the row's name is no row} -setup {
+    set text "[tables spec gbw]\n\[\[corner\]\]\nname = \"gbw_mismatch\"\n"
+    set files [list signoff/opamp.limits.toml $text signoff/opamp.toml [tables fault gbw_mismatch]]
+    set dir [makeRepoFiles spec_corner $rowGbwAll$rowB $files $rowB {} $rowB$rowMismatch {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {0 *outside: opamp:spec:gbw_mismatch *PASS, versions 3, removed rows 1, none back}
+
+tcltest::test history-spec-wider {a wildcard key that names an old row fails} -setup {
+    set dir [makeRepoFiles spec_wider $rowSpec$rowB $limitsGbw $rowB {} \
+        "${rowB}opamp:spec:gb*   the GBW rows are not met yet\n" $limitsMismatch]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gb\* falls under opamp:spec:\*, removed in commit *}
+
+tcltest::test history-fault-new {a fault added after opamp:faults:* left passes} -setup {
+    set dir [makeRepoFiles fault_new $rowFaults$rowB $configFaults $rowB {} \
+        "${rowB}opamp:faults:stage2_short   the short is not caught yet\n" $configNewFault]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {0 *fault names in signoff/opamp.toml in commit *: 2*outside: opamp:faults:stage2_short *PASS, versions 3, removed rows 1, none back}
+
+tcltest::test history-fault-back {a fault that existed when opamp:faults:* left fails} -setup {
+    set dir [makeRepoFiles fault_back $rowFaults$rowB $configFaults $rowB {} \
+        "${rowB}opamp:faults:trim_reversed   the reversed trim is not caught yet\n" $configNewFault]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:faults:trim_reversed falls under opamp:faults:\*, removed in commit *}
+
+tcltest::test history-fault-spec {a spec row of a fault's name is no fault} -setup {
+    set files [list signoff/opamp.toml [tables fault m6_shrink] signoff/opamp.limits.toml [tables spec stage2_short]]
+    set dir [makeRepoFiles fault_spec $rowFaults$rowB $files $rowB {} \
+        "${rowB}opamp:faults:stage2_short   the short is not caught yet\n" {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {0 *outside: opamp:faults:stage2_short *PASS, versions 3, removed rows 1, none back}
+
+# Order of several removed wildcards
+tcltest::test history-order-covering-last {a key outside one removed wildcard and under a later one fails} -setup {
+    set dir [makeRepoFiles order_covering_last $rowSpec$rowGbwAll$rowB $limitsGbw $rowSpec$rowB {} \
+        $rowB $limitsMismatch $rowB$rowMismatch {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *outside: opamp:spec:gbw_mismatch * opamp:spec:gbw\* *FAIL opamp:spec:gbw_mismatch falls under opamp:spec:\*, removed in commit *}
+
+tcltest::test history-order-covering-first {a key under one removed wildcard and outside a later one fails} -setup {
+    set dir [makeRepoFiles order_covering_first $rowSpec$rowGbwAll$rowB $limitsMismatch $rowGbwAll$rowB {} \
+        $rowB $limitsGbw $rowB$rowMismatch {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw_mismatch falls under opamp:spec:\*, removed in commit *}
+
+tcltest::test history-order-unread-first {a missing limits file fails before a wildcard that leaves the key outside} -setup {
+    set dir [makeRepoFiles order_unread_first $rowSpec$rowGbwAll$rowB {} $rowGbwAll$rowB {} \
+        $rowB $limitsGbw $rowB$rowMismatch {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw_mismatch, listed in commit *, falls under opamp:spec:\*, removed in commit *, but signoff/opamp.limits.toml in commit * is missing*problems in the current file: 1}
+
+tcltest::test history-order-unread-last {a missing limits file fails after a wildcard that leaves the key outside} -setup {
+    set dir [makeRepoFiles order_unread_last $rowSpec$rowGbwAll$rowB $limitsGbw $rowSpec$rowB {}]
+    runGit $dir rm -q signoff/opamp.limits.toml
+    commitPending $dir $rowB "Drop the limits with the last wildcard"
+    commitPending $dir $rowB$rowMismatch "Bring the limits back" $limitsMismatch
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *outside: opamp:spec:gbw_mismatch * opamp:spec:gbw\* *FAIL opamp:spec:gbw_mismatch, listed in commit *, falls under opamp:spec:\*, removed in commit *, but signoff/opamp.limits.toml in commit * is missing*}
+
+# Sign-off files the check cannot read
+tcltest::test history-spec-nolimits {a limits file missing at the removal fails} -setup {
+    set dir [makeRepoFiles spec_nolimits $rowGbwAll$rowB {} $rowB {} $rowB$rowMismatchAll $limitsMismatch]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw_mismatch\*, listed in commit *, falls under opamp:spec:gbw\*, removed in commit *, but signoff/opamp.limits.toml in commit * is missing*}
+
+tcltest::test history-fault-noconfig {a configuration missing at the removal fails} -setup {
+    set dir [makeRepoFiles fault_noconfig $rowFaults$rowB $limitsGbw $rowB {} \
+        "${rowB}opamp:faults:stage2_short   the short is not caught yet\n" $configNewFault]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:faults:stage2_short, listed in commit *, falls under opamp:faults:\*, removed in commit *, but signoff/opamp.toml in commit * is missing*}
+
+tcltest::test history-spec-notfile {a limits path that is a folder at the removal fails} -setup {
+    set dir [makeRepoFiles spec_notfile $rowGbwAll$rowB [list signoff/opamp.limits.toml/rows [tables spec gbw]] \
+        $rowB {} $rowB$rowMismatch {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw_mismatch, * but signoff/opamp.limits.toml in commit * is not a file: *}
+
+tcltest::test history-spec-noname {a spec table without a name at the removal fails} -setup {
+    set text "[tables spec gbw]\n\[\[spec\]\]\nfigure = \"loop.gbw_mismatch_mhz\"\n\n\[\[corner\]\]\nname = \"ss_hot\"\n"
+    set dir [makeRepoFiles spec_noname $rowGbwAll$rowB [list signoff/opamp.limits.toml $text] \
+        $rowB {} $rowB$rowMismatch $limitsMismatch]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw_mismatch, * but signoff/opamp.limits.toml in commit * is garbled: the \[\[spec\]\] table of line 11 has no name*}
+
+tcltest::test history-spec-noname-last {a spec table without a name at the end of the file fails} -setup {
+    set text "[tables spec gbw]\n\[\[spec\]\]\nfigure = \"loop.gbw_mismatch_mhz\"\n"
+    set dir [makeRepoFiles spec_noname_last $rowGbwAll$rowB [list signoff/opamp.limits.toml $text] \
+        $rowB {} $rowB$rowMismatch $limitsMismatch]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw_mismatch, * is garbled: the \[\[spec\]\] table of line 11 has no name*}
+
+tcltest::test history-spec-unquoted {a spec name that is not a quoted string at the removal fails} -setup {
+    set text [string map {{"gbw"} gbw} [tables spec dc_gain gbw]]
+    set dir [makeRepoFiles spec_unquoted $rowGbwAll$rowB [list signoff/opamp.limits.toml $text] \
+        $rowB {} $rowB$rowMismatch $limitsMismatch]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw_mismatch, * is garbled: line 12 gives name = gbw, which is not a quoted name*}
+
+tcltest::test history-spec-empty {an empty spec name at the removal fails} -setup {
+    set text [string map {{"gbw"} {""}} [tables spec gbw]]
+    set dir [makeRepoFiles spec_empty $rowGbwAll$rowB [list signoff/opamp.limits.toml $text] \
+        $rowB {} $rowB$rowMismatch $limitsMismatch]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw_mismatch, * is garbled: line 8 gives name = "", which is not a quoted name*}
+
+tcltest::test history-spec-named-twice {a spec table named twice at the removal fails} -setup {
+    set text [string map {{name = "gbw"} "name = \"gbw\"\nname = \"gbw2\""} [tables spec gbw]]
+    set dir [makeRepoFiles spec_named_twice $rowGbwAll$rowB [list signoff/opamp.limits.toml $text] \
+        $rowB {} $rowB$rowMismatch $limitsMismatch]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw_mismatch, * is garbled: the \[\[spec\]\] table of line 7 is named twice*}
+
+tcltest::test history-spec-row-twice {a spec row given twice at the removal fails} -setup {
+    set dir [makeRepoFiles spec_row_twice $rowGbwAll$rowB [list signoff/opamp.limits.toml [tables spec gbw dc_gain gbw]] \
+        $rowB {} $rowB$rowMismatch $limitsMismatch]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw_mismatch, * is garbled: line 16 names gbw a second time*}
+
+tcltest::test history-spec-config-garbled {garbled spec tables in the configuration at the removal fail} -setup {
+    set files [concat $limitsGbw signoff/opamp.toml [list "\[\[spec\]\]\nname = gbw_mismatch\n"]]
+    set dir [makeRepoFiles spec_config_garbled $rowGbwAll$rowB $files $rowB {} $rowB$rowMismatch {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:spec:gbw_mismatch, * but signoff/opamp.toml in commit * is garbled: line 2 gives name = gbw_mismatch, *}
+
+tcltest::test history-fault-garbled {a fault table without a name at the removal fails} -setup {
+    set text "[tables fault m6_shrink]\n\[\[fault\]\]\npatch = \"tests/faults/stage2_short.patch\"\n"
+    set dir [makeRepoFiles fault_garbled $rowFaults$rowB [list signoff/opamp.toml $text] $rowB {} \
+        "${rowB}opamp:faults:stage2_short   the short is not caught yet\n" $configNewFault]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:faults:stage2_short, * but signoff/opamp.toml in commit * is garbled: the \[\[fault\]\] table of line 11 has no name*}
+
+tcltest::test history-spec-garbled-later {limits garbled only after the removal are not read} -setup {
+    set dir [makeRepoFiles spec_garbled_later $rowGbwAll$rowB $limitsGbw $rowB {} \
+        $rowB$rowMismatch [list signoff/opamp.limits.toml "\[\[spec\]\]\nname = gbw\n"]]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {0 *outside: opamp:spec:gbw_mismatch *PASS, versions 3, removed rows 1, none back}
+
+tcltest::test history-spec-unrelated {a missing limits file is not read for a key under no removed wildcard} -setup {
+    set dir [makeRepoFiles spec_unrelated "primitives:spec:cap_ratio*   the array is not built yet\n$rowB" {} \
+        $rowB {} $rowB$rowMismatchAll {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {0 *PASS, versions 3, removed rows 1, none back}
+
+tcltest::test history-unread-mended {a key under an unreadable removal that leaves again passes} -setup {
+    set dir [makeRepoFiles unread_mended $rowGbwAll$rowB {} $rowB {} $rowB$rowMismatch {} $rowB {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {0 *mended: opamp:spec:gbw_mismatch, listed in commit *, falls under opamp:spec:gbw\*, * is missing, and left again in commit *PASS, versions 4, removed rows 2, none back}
+
+# Other groups keep the wide rule
+tcltest::test history-cell-wide {a cell under a removed winds:cell:* fails with no file read} -setup {
+    set dir [makeRepo cell_wide "winds:cell:*   no cell is built yet\n$rowB" $rowB \
+        "${rowB}winds:cell:winds_new   the new cell is not built yet\n"]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL winds:cell:winds_new falls under winds:cell:\*, removed in commit *}
+
+tcltest::test history-drc-wide {a check under a removed NAME:drc:* fails whatever the files hold} -setup {
+    set dir [makeRepoFiles drc_wide "opamp:drc:*   the layout is not drawn yet\n$rowB" [concat $limitsGbw $configFaults] \
+        $rowB {} "${rowB}opamp:drc:m1_space   the new rule is not met yet\n" {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL opamp:drc:m1_space falls under opamp:drc:\*, removed in commit *}
+
+tcltest::test history-name-wide {a spec key with a wildcard name keeps the wide rule} -setup {
+    set dir [makeRepoFiles name_wide "*:spec:gbw*   no GBW row is met yet\n$rowB" $limitsGbw \
+        $rowB {} "${rowB}*:spec:gbw_mismatch   the new rows are not met yet\n" {}]
+} -body {
+    runCheck -repo $dir
+} -cleanup {
+    file delete -force $dir
+} -match glob -result {1 *FAIL \*:spec:gbw_mismatch falls under \*:spec:gbw\*, removed in commit *}
 
 # Test case misses
 tcltest::test history-miss-open {a miss listed after winds:miss:* left passes} -setup {

@@ -59,7 +59,7 @@ proc versions {repo file} {
             continue
         }
         set text [expr {$blob eq "" ? "" : [git $repo cat-file blob $blob]}]
-        lappend versions "commit [string range $commit 0 11]" $text
+        lappend versions $commit "commit [string range $commit 0 11]" $text
         set last $blob
     }
     if {$last eq ""} {
@@ -71,19 +71,94 @@ proc versions {repo file} {
     set text [string trimright [read $channel] \n]
     close $channel
     if {$text ne [string trimright [lindex $versions end] \n]} {
-        lappend versions "the working tree" $text
+        lappend versions "" "the working tree" $text
         puts "pending history: the working tree differs from HEAD and is read as the current version"
     }
     return $versions
 }
 
+# Read the names of one kind of table in a file of a commit
+proc names {repo commit path table needed} {
+    set where "$path in commit [string range $commit 0 11]"
+    set answer [git $repo cat-file --batch-check << $commit:$path]
+    if {[string match "* missing" $answer]} {
+        if {$needed} {
+            error "$where is missing"
+        }
+        return {}
+    } elseif {![regexp {^(\S+) blob } $answer -> blob]} {
+        error "$where is not a file: $answer"
+    }
+
+    # Collect the name of each table
+    set names {}
+    set start 0
+    set name ""
+    set number 0
+    foreach line [split [git $repo cat-file blob $blob] \n] {
+        incr number
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            if {$start && $name eq ""} {
+                break
+            }
+            set start [expr {[regexp {^\[\[\s*(\w+)\s*\]\]\s*(#.*)?$} $line -> kind] && $kind eq $table ? $number : 0}]
+            set name ""
+        } elseif {$start && [regexp {^name\s*=\s*(.*)$} $line -> value]} {
+            if {$name ne ""} {
+                error "$where is garbled: the \[\[$table\]\] table of line $start is named twice"
+            } elseif {![regexp {^(?:"([^"\\]+)"|'([^']+)')\s*(#.*)?$} $value -> double single]} {
+                error "$where is garbled: line $number gives name = $value, which is not a quoted name"
+            }
+            set name $double$single
+            if {$name in $names} {
+                error "$where is garbled: line $number names $name a second time"
+            }
+            lappend names $name
+        }
+    }
+    if {$start && $name eq ""} {
+        error "$where is garbled: the \[\[$table\]\] table of line $start has no name"
+    }
+    puts "pending history: $table names in $where: [llength $names]"
+    return $names
+}
+
+# Collect the rows or faults that existed in a commit
+proc existing {repo commit name group} {
+    global known
+    set index "$commit $name $group"
+    if {![info exists known($index)]} {
+        if {$group eq "faults"} {
+            set known($index) [names $repo $commit signoff/$name.toml fault 1]
+        } else {
+            set known($index) [concat [names $repo $commit signoff/$name.limits.toml spec 1] \
+                [names $repo $commit signoff/$name.toml spec 0]]
+        }
+    }
+    return $known($index)
+}
+
+# Tell whether a key under a removed wildcard names what the wildcard covered
+proc covered {repo key commit} {
+    if {![regexp {^([A-Za-z0-9_.-]+):(spec|faults):([^/]*)} $key -> name group item]} {
+        return 1
+    }
+    foreach row [existing $repo $commit $name $group] {
+        if {[string match $item $row]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Compare the versions
-proc compare {versions} {
+proc compare {repo versions} {
     set removed [dict create]
     set back [dict create]
     set previous [dict create]
     set faults {}
-    foreach {label text} $versions {
+    foreach {commit label text} $versions {
         foreach fault $faults {
             puts "note: $fault"
         }
@@ -94,14 +169,34 @@ proc compare {versions} {
             if {[dict exists $previous $key]} {
                 continue
             }
-            dict for {old where} $removed {
-                # A winds:miss: row names a failing test case that must be listed when it occurs, and the
-                # removed winds:miss:* only allowed that; so in this group only the same key counts as back.
-                if {$old eq $key || (![string match winds:miss:* $key] && [string match $old $key])} {
-                    set stem [expr {$old eq $key ? "$key was removed in $where" : "$key falls under $old, removed in $where,"}]
-                    dict set back $key [list $stem $label]
+            set unread ""
+            dict for {old entry} $removed {
+                lassign $entry where gone
+                if {$old eq $key} {
+                    dict set back $key [list return "$key was removed in $where" $label]
                     break
                 }
+
+                # A winds:miss: row names a failing test case that must be listed when it occurs, and the
+                # removed winds:miss:* only allowed that; so in this group only the same key counts as back.
+                if {[string match winds:miss:* $key] || ![string match $old $key]} {
+                    continue
+                }
+
+                # Judge spec and fault keys by the rows of the removal
+                if {[catch {covered $repo $key $gone} inside]} {
+                    if {$unread eq ""} {
+                        set unread "$key, listed in $label, falls under $old, removed in $where, but $inside"
+                    }
+                } elseif {$inside} {
+                    dict set back $key [list return "$key falls under $old, removed in $where," $label]
+                    break
+                } else {
+                    puts "outside: $key in $label names nothing that $old covered when it was removed in $where"
+                }
+            }
+            if {$unread ne "" && ![dict exists $back $key]} {
+                dict set back $key [list unread $unread $label]
             }
         }
 
@@ -110,19 +205,26 @@ proc compare {versions} {
             if {[dict exists $rows $key]} {
                 continue
             } elseif {[dict exists $back $key]} {
-                lassign [dict get $back $key] stem since
-                puts "mended: $stem and came back in $since, but left again in $label"
+                lassign [dict get $back $key] kind stem since
+                if {$kind eq "return"} {
+                    puts "mended: $stem and came back in $since, but left again in $label"
+                } else {
+                    puts "mended: $stem, and left again in $label"
+                }
                 dict unset back $key
             }
             if {![string match tool:* $reason]} {
-                dict set removed $key $label
+                dict set removed $key [list $label $commit]
             }
         }
         set previous $rows
     }
 
     # Fail on the current file
-    lappend faults {*}[lmap {key entry} $back {join $entry " and is back in "}]
+    dict for {key entry} $back {
+        lassign $entry kind stem since
+        lappend faults [expr {$kind eq "return" ? "$stem and is back in $since" : $stem}]
+    }
     foreach fault $faults {
         puts "FAIL $fault"
     }
@@ -160,11 +262,16 @@ if {[catch {versions $repo $file} versions]} {
     puts "pending history: FAIL, the check could not run"
     exit 1
 }
-set count [expr {[llength $versions] / 2}]
+set count [expr {[llength $versions] / 3}]
 puts "pending history: versions of $file read: $count"
 
 # Compare them and give the verdict
-lassign [compare $versions] removals problems
+if {[catch {compare $repo $versions} result]} {
+    puts "FAIL $result"
+    puts "pending history: FAIL, the check could not run"
+    exit 1
+}
+lassign $result removals problems
 if {$problems} {
     puts "pending history: FAIL, problems in the current file: $problems"
     exit 1

@@ -557,7 +557,7 @@ The tests that draw in Magic run their scripts through `tests/magic.tcl`, which 
 | `tests/netlist.test` | the schematic reader that gives the layout its device sizes, and the reader of capacitor array units (sizes, plates, dummies, multipliers and models refused), and the series chain of a segmented resistor with a branch, a gap, a stray segment and unequal segments |
 | `tests/layout_draw.test` | a row and ring drawn in Magic: terminals, and the devices that extraction finds |
 | `tests/driver.test` | the test driver itself |
-| `tests/pending_history.test` | the history of `signoff/pending`: a row once removed never comes back |
+| `tests/pending_history.test` | the history of `signoff/pending` in small repositories: removed rows and wildcards that come back, narrowing, `tool:` and miss rows, garbled and doubled lines, repositories the check cannot read, spec rows and faults added after their wildcard left (which pass, with and without a `/` suffix) and those that existed at the removal (which fail, also when defined in `NAME.toml` or dropped from the file later), corners and faults named like a row, a covering and a non-covering wildcard in both orders, a limits file or configuration missing, a folder or garbled at the removal (no name, unquoted, empty, named twice, a row twice), and groups that keep the wide rule |
 | `tests/matched_wiring.test` | the matched-wiring measurement: the limit, either net the larger, garbled and missing input, and two hand calculations of Metal2 coupling |
 | `tests/wiring_cells.test` | every matched pair of every built cell, on the netlists that sign-off extracted |
 | `tests/build.test` | the build stops with a message on a wrong kit and on a Python without KLayout |
@@ -577,4 +577,6 @@ The tests that draw in Magic run their scripts through `tests/magic.tcl`, which 
 
 `signoff/pending` lists every specification row not met yet and every cell, bench, view and fault not built yet. CI prints it at the end of each run.
 
-A row once removed never comes back. `tools/pending_history.tcl` reads every version of the list along the first-parent history and judges the current one. A key in the current list fails when an earlier version removed it, or removed a wildcard row that covers it (removing `opamp:spec:*` and adding `opamp:spec:dc_gain*` later fails). Narrowing a row in one commit, such as `opamp:spec:gbw*` to `opamp:spec:gbw`, is not a return. A row that came back and was removed again in a later commit is printed and does not fail, and so is a garbled line in an old version, while a garbled line in the current list fails. Rows whose reason starts with `tool:` may come and go. A `winds:miss:NAME` row returns only as the same key, because the removed `winds:miss:*` row was the permission to list misses, not an item.
+A row once removed never comes back. `tools/pending_history.tcl` reads every version of the list along the first-parent history and judges the current one. A key in the current list fails when an earlier version removed it, or removed a wildcard row that covers it. Narrowing a row in one commit, such as `opamp:spec:gbw*` to `opamp:spec:gbw`, is not a return. A row that came back and was removed again in a later commit is printed and does not fail, and so is a garbled line in an old version, while a garbled line in the current list fails. Rows whose reason starts with `tool:` may come and go. A `winds:miss:NAME` row returns only as the same key, because the removed `winds:miss:*` row was the permission to list misses, not an item.
+
+A removed wildcard covers only the specification rows and faults that existed when it was removed. For a key `NAME:spec:ITEM` the check reads the names of the `[[spec]]` tables in `signoff/NAME.limits.toml` and `signoff/NAME.toml` at the commit that removed the wildcard, and for `NAME:faults:ITEM` the names of the `[[fault]]` tables in `signoff/NAME.toml`. The part of ITEM before the first `/` is the row, so `gbw/schematic` belongs to `gbw`. The key is a return when it names one of those rows. For example, commit 53bbc8c removed `opamp:spec:gbw*` while the limits held a `gbw` row and no `gbw_mismatch` row, so you can list `opamp:spec:gbw_mismatch*` later. Other groups (such as `winds:cell:*` or `opamp:drc:*`) and keys with `*` in NAME keep the wide rule, in which a removed wildcard covers every key it matches. The old files are read only for a key that matches a removed wildcard. A missing file, a table without a name or a name that is not a quoted string fails the key with the commit, file and problem. Note that a key wider than the removed wildcard, such as `opamp:spec:*` listed after `opamp:spec:gbw*` left, is not judged against it.
