@@ -17,14 +17,14 @@ set cload 5e-12
 #
 # The bench's own title line gives way to a new title, the parameters and the
 # stand-in. Every other line of the generated deck is kept as it is.
-proc deck {path title standin parameters} {
+proc deck {path title standin parameters {models {}}} {
     if {![file isfile $path]} {
         error "$path is missing; run `make netlists` with PDK=ihp-sg13g2 first"
     }
     set channel [open $path r]
     set lines [split [string trimright [read $channel] \n] \n]
     close $channel
-    set header [list "* $title" ".option seed=1" ".param vdd=$::vdd cload=$::cload"]
+    set header [list "* $title" {*}$models ".option seed=1" ".param vdd=$::vdd cload=$::cload"]
     foreach {name value} $parameters {
         lappend header ".param $name=[format %.12g $value]"
     }
@@ -35,17 +35,23 @@ proc deck {path title standin parameters} {
 # Run a bench on a stand-in and read its name = value lines
 #
 # A line whose value is empty or no number goes to the list of unread lines,
-# so a void figure can never pass as a number.
-proc run {name bench standin {parameters {}} {benchfolder ""}} {
+# so a void figure can never pass as a number. A name printed more than once
+# keeps its last value in figures and every value in order in every. ngspice
+# only warns about an initial condition on a missing node, and sign-off voids
+# such a run, so the warning stops the run here too.
+proc run {name bench standin {parameters {}} {benchfolder ""} {models {}}} {
     global scratch benches cases
     if {$benchfolder eq ""} {
         set benchfolder $benches
     }
+    if {[file pathtype $standin] ne "absolute"} {
+        set standin [file join $cases $standin.spice]
+    }
     set folder [file join $scratch $name]
-    puts "opamp_benches: simulating $name ($bench bench, $standin.spice)"
+    puts "opamp_benches: simulating $name ($bench bench, [file tail $standin])"
     set status [catch {
         set text [deck [file join $benchfolder $bench.spice] "$bench bench, $name" \
-            [file join $cases $standin.spice] $parameters]
+            $standin $parameters $models]
         winds::process::simulate $folder $text
     } message]
     set log ""
@@ -53,7 +59,12 @@ proc run {name bench standin {parameters {}} {benchfolder ""}} {
         set log [read $channel]
         close $channel
     }
+    if {!$status && [regexp -line {^Warning : IC on non-existent node.*$} $log warning]} {
+        set status 1
+        set message "ngspice ignored an initial condition: $warning"
+    }
     set figures [dict create]
+    set every [dict create]
     set unread {}
     foreach line [split $log \n] {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$} $line -> key value]} {
@@ -62,6 +73,7 @@ proc run {name bench standin {parameters {}} {benchfolder ""}} {
         set value [string trim $value]
         if {[string is double -strict $value]} {
             dict set figures $key $value
+            dict lappend every $key $value
         } else {
             lappend unread [string trim $line]
         }
@@ -69,7 +81,7 @@ proc run {name bench standin {parameters {}} {benchfolder ""}} {
     if {$status} {
         puts "opamp_benches: $name stopped: $message"
     }
-    return [dict create status $status message $message log $log figures $figures unread $unread]
+    return [dict create status $status message $message log $log figures $figures every $every unread $unread]
 }
 
 # Compare one figure of a good run with its hand value
@@ -89,6 +101,31 @@ proc near {name result key hand tolerance} {
         return [format "%s: %s is %.6g, not %.6g within %g" $name $key $value $hand $tolerance]
     }
     return ""
+}
+
+# Compare every value printed under one name, in order, with its hand value
+proc each {name result key hands tolerance} {
+    if {[dict get $result status]} {
+        return "$name: the run failed: [dict get $result message]"
+    }
+    if {[llength [dict get $result unread]]} {
+        return "$name: the log holds lines without a number: [join [dict get $result unread] {; }]"
+    }
+    set values {}
+    if {[dict exists $result every $key]} {
+        set values [dict get $result every $key]
+    }
+    if {[llength $values] != [llength $hands]} {
+        return "$name: the log prints $key [llength $values] times, not [llength $hands]"
+    }
+    set problems {}
+    foreach value $values hand $hands {
+        puts [format "opamp_benches: %s %s = %.6g, hand %.6g, allowed %g" $name $key $value $hand $tolerance]
+        if {abs($value - $hand) > $tolerance} {
+            lappend problems [format "%s: %s is %.6g, not %.6g within %g" $name $key $value $hand $tolerance]
+        }
+    }
+    return [join $problems \n]
 }
 
 # Find the 0 dB crossing of two poles by hand
@@ -201,7 +238,9 @@ foreach {name offset} {offset-positive 2.5e-3 offset-negative -2.5e-3} {
 # Settle the supply current with the time constant tau after the ramp
 #
 # Each tau is chosen for a shortfall just inside or just outside the row's 5%,
-# and the hand value is 100 exp(-20 us/tau).
+# and the hand value is 100 exp(-20 us/tau). The stand-in charges with the
+# same tau from the end of the ramp and from the release at full VDD, so the
+# bench prints settle_error_pct twice with one hand value, the ramp first.
 set bias 200e-6
 foreach tramp {1e-6 100e-6} {
     set label [format %gu [expr {$tramp * 1e6}]]
@@ -215,27 +254,152 @@ foreach tramp {1e-6 100e-6} {
             near $name $results($name) idd_op_ua [expr {$bias * 1e6}] 0.01
         } -result ""
 
-        tcltest::test opamp_benches-$name "$name prints [format %.4f $settle]% within 0.05 points" -body {
-            set problem [near $name $results($name) settle_error_pct $settle 0.05]
-            if {$problem eq "" && ([dict get $results($name) figures settle_error_pct] > 5) != ($settle > 5)} {
-                set problem "$name: settle_error_pct lands on the wrong side of 5%"
+        tcltest::test opamp_benches-$name "$name prints [format %.4f $settle]% within 0.05 points for the ramp and the release" -body {
+            set problem [each $name $results($name) settle_error_pct [list $settle $settle] 0.05]
+            if {$problem eq ""} {
+                foreach value [dict get $results($name) every settle_error_pct] {
+                    if {($value > 5) != ($settle > 5)} {
+                        set problem "$name: settle_error_pct $value lands on the wrong side of 5%"
+                    }
+                }
+            }
+            set problem
+        } -result ""
+
+        tcltest::test opamp_benches-$name-release "$name prints the release's own error and current" -body {
+            set problem [near $name $results($name) release_error_pct $settle 0.05]
+            if {$problem eq ""} {
+                set problem [near $name $results($name) idd_release_ua [expr {$bias * 1e6 * (1.0 - $settle / 100.0)}] 0.1]
             }
             set problem
         } -result ""
     }
 
-    # Check that a bias which never starts reads 100%
+    # Check that a bias which never starts reads 100% in both cases
     set name startup-dead-$label
     set results($name) [run $name startup startup_dead [list tramp $tramp]]
 
-    tcltest::test opamp_benches-$name "a bias that never starts prints 100% after the $label ramp" -body {
+    tcltest::test opamp_benches-$name "a bias that never starts prints 100% after the $label ramp and after the release" -body {
         set problem [near $name $results($name) idd_op_ua 200 0.01]
         if {$problem eq ""} {
-            set problem [near $name $results($name) settle_error_pct 100 0.05]
+            set problem [each $name $results($name) settle_error_pct {100 100} 0.05]
+        }
+        if {$problem eq ""} {
+            set problem [near $name $results($name) release_error_pct 100 0.05]
+        }
+        set problem
+    } -result ""
+
+    # Check that a bias which starts only during the ramp fails the release
+    set name startup-cut-$label
+    set results($name) [run $name startup startup_cut [list tramp $tramp]]
+
+    tcltest::test opamp_benches-$name "a bias that starts only while VDD ramps prints 0% after the $label ramp and 100% after the release" -body {
+        set problem [near $name $results($name) idd_op_ua 200 0.01]
+        if {$problem eq ""} {
+            set problem [each $name $results($name) settle_error_pct {0 100} 0.05]
+        }
+        if {$problem eq ""} {
+            set problem [near $name $results($name) idd_release_ua 0 0.01]
         }
         set problem
     } -result ""
 }
+
+# Release the gates from 0 V, a deliberate test bug applied to a copy
+#
+# A PMOS gate 1.5 V below VDD starts the dead stand-in, so it tells whether
+# the bench holds p1 and p2 at VDD.
+set name startup-gates-low
+set planted [file join $scratch planted]
+file mkdir $planted
+set results($name) [dict create status 1 message "the planted bug did not apply" log "" figures {} every {} unread {}]
+if {[catch {
+    file copy -force [file join $benches startup.spice] [file join $planted startup.spice]
+    exec patch -s [file join $planted startup.spice] [file join $cases startup_gates_low.patch]
+} message]} {
+    puts "opamp_benches: $name: the planted bug did not apply: $message"
+} else {
+    set results($name) [run $name startup startup_dead {tramp 1e-6} $planted]
+}
+
+tcltest::test opamp_benches-$name "gates released from 0 V start the dead stand-in, so the release reads 0%" -body {
+    set problem [near $name $results($name) release_error_pct 0 0.05]
+    if {$problem eq ""} {
+        set problem [each $name $results($name) settle_error_pct {100 0} 0.05]
+    }
+    set problem
+} -result ""
+
+# Compare the release on the schematic with a second deck's operating point
+#
+# The bench runs at tt with the kit's models as sign-off loads them. The
+# second deck holds the same sources and finds only the operating point.
+proc models {corner} {
+    set folder [file join [winds::process::kit] libs.tech ngspice models]
+    set process [dict get $corner process]
+    return [list \
+        ".lib [file join $folder cornerMOSlv.lib] mos_$process" \
+        ".lib [file join $folder cornerMOShv.lib] mos_$process" \
+        ".lib [file join $folder cornerRES.lib] res_[dict get $corner res]" \
+        ".lib [file join $folder cornerCAP.lib] cap_[dict get $corner cap]" \
+        ".lib [file join $folder cornerHBT.lib] hbt_typ" \
+        ".lib [file join $folder cornerDIO.lib] dio_$process" \
+        ".include [file join $folder sg13g2_bondpad.lib]" \
+        ".temp [dict get $corner temp]"]
+}
+
+proc operating_point {folder corner netlist} {
+    set lines [list "* Operating point of winds_opamp in the start-up bench's sources" \
+        {*}[models $corner] ".include $netlist" \
+        "xdut vdd 0 inp inn out 0 0 0 vdd winds_opamp" \
+        "Vdd vdd 0 [dict get $corner vdd]" \
+        "Ecm inp 0 vdd 0 0.5" \
+        "Vfeedback inn out 0" \
+        "Cload out 0 $::cload" \
+        ".control" "set num_threads=1" "op" \
+        "let idd_ua = -i(vdd)*1e6" \
+        "echo \$&idd_ua > op.txt" ".endc" ".end"]
+    winds::process::simulate $folder [join $lines \n]
+    return [winds::process::columns [file join $folder op.txt] 1]
+}
+
+set netlist [file join $root build netlist winds_opamp.spice]
+set tt [dict get [winds::process::corners [file join $root signoff opamp.limits.toml]] tt]
+set name startup-schematic
+if {![file isfile $netlist]} {
+    set results($name) [dict create status 1 message "no netlist $netlist; run make netlists" log "" figures {} every {} unread {}]
+} elseif {[dict get $tt vdd] != $vdd} {
+    set results($name) [dict create status 1 message "tt runs at [dict get $tt vdd] V, not $vdd V" log "" figures {} every {} unread {}]
+} else {
+    set results($name) [run $name startup $netlist {tramp 1e-6} "" [models $tt]]
+}
+puts "opamp_benches: simulating the operating point of the schematic at tt"
+set status [catch {operating_point [file join $scratch operating-point] $tt $netlist} idd_op2]
+if {$status} {
+    puts "opamp_benches: the operating point stopped: $idd_op2"
+} else {
+    puts [format "opamp_benches: second deck's operating point %.6g uA" $idd_op2]
+}
+
+tcltest::test opamp_benches-$name-op "the bench's operating point on the schematic matches a second deck within 0.01%" -body {
+    if {$status} {
+        return "the second deck failed: $idd_op2"
+    }
+    near $name $results($name) idd_op_ua $idd_op2 [expr {1e-4 * $idd_op2}]
+} -result ""
+
+tcltest::test opamp_benches-$name-release "the schematic settles 20 us after the release to a second deck's operating point within 0.1%" -body {
+    if {$status} {
+        return "the second deck failed: $idd_op2"
+    }
+    set problem [near $name $results($name) idd_release_ua $idd_op2 [expr {1e-3 * $idd_op2}]]
+    if {$problem eq ""} {
+        set hand [expr {abs([dict get $results($name) figures idd_release_ua] / $idd_op2 - 1.0) * 100.0}]
+        set problem [near $name $results($name) release_error_pct $hand 0.01]
+    }
+    set problem
+} -result ""
 
 # Check that a run stopped and printed none of the named figures
 proc void {name result pattern keys} {
@@ -269,6 +433,20 @@ set results(slew-clipped) [run slew-clipped slew slew_clipped]
 
 tcltest::test opamp_benches-slew-clipped "a clipped output fails the edge measures and prints no slew rate" -body {
     void slew-clipped $results(slew-clipped) {meas tran rise_start .* failed} {sr_rise_vus sr_fall_vus sr_vus}
+} -result ""
+
+# Run a stand-in whose bias runs while its gates are held off
+set results(startup-unheld) [run startup-unheld startup startup_unheld {tramp 1e-6}]
+
+tcltest::test opamp_benches-startup-unheld "a bias that runs at the release stops the start-up bench" -body {
+    void startup-unheld $results(startup-unheld) {^Error: startup: } {idd_held_ua idd_release_ua release_error_pct}
+} -result ""
+
+# Run a stand-in without node nb
+set results(startup-no-nb) [run startup-no-nb startup startup_no_nb {tramp 1e-6}]
+
+tcltest::test opamp_benches-startup-no-nb "an initial condition on a missing node stops the start-up bench" -body {
+    void startup-no-nb $results(startup-no-nb) {IC on non-existent node - xdut.nb} {idd_held_ua idd_release_ua release_error_pct}
 } -result ""
 
 # Run against a bench folder without decks
