@@ -497,9 +497,11 @@ Each bench is an xschem schematic in CACE template form in `xschem/bench/`. Its 
 | `loop` | loop gain in unity gain through a probe `Vprobe` between OUT and INN, a gate, so the operating point stays put, trim applied | `gain_db` (at 1 Hz), `gbw_mhz`, `pm_deg`, `idd_ua`, `trim_code`, `gbw8_mhz` |
 | `slew` | a 1 V step around mid-supply in unity gain, edges timed between 0.3 V below and above mid-supply, trim applied | `sr_rise_vus`, `sr_fall_vus`, `sr_vus` (the smaller) |
 | `offset` | operating point in unity gain at code 8 | `vos_mv` |
-| `startup` | VDD ramps from 0 in `{tramp}`, and the supply current 20 us later is compared with the operating point at full VDD | `settle_error_pct`, `idd_op_ua`, `idd_settled_ua` |
+| `startup` | VDD ramps from 0 in `{tramp}`, and the supply current 20 us later is compared with the operating point at full VDD. A second case releases the bias loop from zero current at full VDD and compares the supply current 20 us after the release. | `settle_error_pct` (the ramp, then the release), `release_error_pct`, `idd_op_ua`, `idd_settled_ua`, `idd_release_ua`, `idd_held_ua` |
 
-The start-up bench reads the supply current as the bias current, because every branch mirrors the bias. The `loop` and `slew` benches include the calibration `xschem/bench/calibration.spice`, which measures GBW at code 8, computes the code that brings it to 25 MHz from the drawn ratio R(code)/R(8), rounds it (a half step up), clamps it to 0 to 15, applies it with `alterparam` and `reset`, and stops the run with an error when the loop gain does not cross 0 dB.
+The start-up bench reads the supply current as the bias current, because every branch mirrors the bias. A VDD ramp from 0 alone cannot show a missing start-up, because the PMOS gates start at 0 V and turn the loop on while VDD rises. The release case therefore sets the parameter `release` to 1 with `alterparam` and `reset`, so that VDD starts at its full value, and holds the loop's gates at their zero-current levels at t = 0 with initial conditions: p1 and p2 at VDD, nb at VSS. Node x of the start-up is left to the initial operating point, which puts it where MS3 pulls it, because the copy of the fault `startup_cut` has no node x. With `release` at 0 the same initial conditions are all 0 V, where the ramp puts these nodes anyway, so the operating point and the ramp case read the same figures as without them, to every printed digit. The release is integrated with Gear, because the trapezoidal rule left the supply current 0.4% to 0.6% off 20 us after the release at tt, by an amount that changed with the time step. The run stops with an error when the supply current at the release (`idd_held_ua`) exceeds 1% of the operating point, so a loop that was not held off cannot pass. Both errors are printed as `settle_error_pct`, and the `startup` row judges each of them.
+
+The `loop` and `slew` benches include the calibration `xschem/bench/calibration.spice`, which measures GBW at code 8, computes the code that brings it to 25 MHz from the drawn ratio R(code)/R(8), rounds it (a half step up), clamps it to 0 to 15, applies it with `alterparam` and `reset`, and stops the run with an error when the loop gain does not cross 0 dB.
 
 ### Sign-off
 
@@ -512,7 +514,7 @@ The start-up bench reads the supply current as the bias current, because every b
 | Phase margin, deg | 75.4 | 79.1 | 70.0 | at least 60 |
 | Slew rate, V/us | 23.75 | 29.87 | 22.15 | at least 20 |
 | Supply current, uA | 259.1 | 338.9 | 232.5 | at most 600 |
-| Start-up error, %, larger of the two ramps | 1.9e-5 | 3.5e-5 | 1.5e-5 | at most 5 |
+| Start-up error, %, largest of the two ramps and the release | 1.9e-5 | 3.5e-5 | 1.5e-5 | at most 5 |
 | Trim code | 8 | 5 | 12 | |
 | Figure of merit GBW CL / Idd, MHz pF/mA | 485 | 347 | 580 | |
 
@@ -522,9 +524,15 @@ The offset of 40 samples at tt gives -3.51 and 4.71 mV for the mean minus and pl
 |---|---|---|---|
 | `m6_shrink` | M6 cut to 9 of its 36 fingers | `spec:phase_margin/schematic` | caught, -19.5 deg at ff_cold |
 | `trim_reversed` | TRIM0 and TRIM3, and TRIM1 and TRIM2, exchanged at the inverters | `spec:gbw/schematic` | caught at tt, 19.49 MHz |
-| `startup_cut` | MS1 to MS3 deleted | `spec:startup/schematic` | not caught, listed in `signoff/pending` |
+| `startup_cut` | MS1 to MS3 deleted | `spec:startup/schematic` | caught at every corner, 100% after the release |
 
-Without its start-up the loop still starts during both VDD ramps in simulation, because its currents grow from subthreshold conduction while VDD rises, so the start-up bench cannot tell the fault.
+Without its start-up the loop still starts during both VDD ramps in simulation, because its currents grow from subthreshold conduction while VDD rises. Released from zero current at full VDD, it stays off at every corner. The figures below are those of `signoff run signoff/opamp.toml --only spec,faults -j 2`, the full circuit from its `spec` group and the cut copy from its `faults` group. The release case prints the same figures in the runs of both ramps.
+
+| Corner | Full circuit, ramp error, 1 us and 100 us, % | Full circuit, release error, % | Cut copy, ramp error, % | Cut copy, release error, % | Cut copy, current 20 us after the release |
+|---|---|---|---|---|---|
+| tt | 1.9e-5 and 1.9e-5 | 1.9e-5 | 9.9e-6 | 100 | 10 pA |
+| ss_hot | 3.5e-5 and 3.3e-6 | 3.3e-6 | 9.9e-7 | 99.9996 | 0.95 nA |
+| ff_cold | 1.5e-5 and 1.5e-5 | 1.5e-5 | 3.3e-6 | 100 | 30 pA |
 
 ## Tests
 
@@ -566,7 +574,7 @@ The tests that draw in Magic run their scripts through `tests/magic.tcl`, which 
 | `tests/process.test` | the process-parameter extraction: a wrong kit, the committed parameters against a fresh run, a hand calculation from two operating points, the fit and the file readers, and the ngspice runner, which takes a figure named `error_pct` for no error |
 | `tests/bench_deck.test` | the conversion of CACE bench templates into sign-off decks (each placeholder, dropped lines, unknown and unbalanced placeholders, missing and empty input) and the xschem netlist rules on small schematics, with an empty HOME |
 | `tests/calibration.test` | the trim calibration on a linear stand-in: the nominal code, codes just past 15 and below 0, half steps, a reversed bit order, a loop gain that never crosses 0 dB, and a missing calibration file |
-| `tests/opamp_benches.test` | the op-amp benches' own measurements on stand-ins against hand calculations: loop gain, GBW, phase margin and supply current of a two-pole model, both slew edges in both orders, an offset of each sign, start-up errors just inside and past 5% and a bias that never starts, and runs that must fail |
+| `tests/opamp_benches.test` | the op-amp benches' own measurements on stand-ins against hand calculations: loop gain, GBW, phase margin and supply current of a two-pole model, both slew edges in both orders, an offset of each sign, start-up errors just inside and past 5% after both ramps and after the release, a bias that never starts and one that starts only while VDD ramps, a planted release of the PMOS gates from 0 V, the release on the schematic at tt against the operating point of a second deck, and runs that must fail (among them a bias that runs while its gates are held off and a stand-in without node nb) |
 | `tests/opamp_hand.test` | the op-amp schematic against second simulations and hand calculations at every corner: the probe's loop gain against an open-loop run, GBW against gm1/Cc, both slew edges against I5/Cc and I7/(CL + Cc), and the supply current against the sum of its branches |
 | `tests/opamp_trim.test` | the drawn trim chain of the op-amp at every corner: R(15) and R(0) against the segment table, RLSB against the segment formula, and the switches below half an RLSB at ss_hot and 3.0 V |
 | `tests/opamp_record.test` | the record of the op-amp's sign-off figures: reading a run, a figure just inside and past 0.2%, missing and garbled input, and the committed record against the run of `make test` |
