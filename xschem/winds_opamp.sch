@@ -54,22 +54,22 @@ C {devices/lab_pin.sym} -80 -430 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} -120 -400 0 0 {name=l26 lab=n1}
 C {devices/lab_pin.sym} -80 -370 0 1 {name=l27 lab=n2}
 C {devices/lab_pin.sym} -80 -400 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=M6 l=0.5u w=148.14u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=M6 l=0.5u w=197.52u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l30 lab=n2}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l31 lab=OUT}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=M10 l=0.5u w=4.115u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=M10 l=0.5u w=16.46u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -430 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l34 lab=g10}
 C {devices/lab_pin.sym} 320 -370 0 1 {name=l35 lab=g10}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -250 0 0 {name=M11 l=0.5u w=4.115u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -250 0 0 {name=M11 l=0.5u w=16.46u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -280 0 1 {name=l37 lab=g10}
 C {devices/lab_pin.sym} 280 -250 0 0 {name=l38 lab=g11}
 C {devices/lab_pin.sym} 320 -220 0 1 {name=l39 lab=g11}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -250 0 0 {name=M8 l=0.5u w=20.575u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -250 0 0 {name=M8 l=0.5u w=24.69u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -280 0 1 {name=l41 lab=n2}
 C {devices/lab_pin.sym} 480 -250 0 0 {name=l42 lab=g11}
 C {devices/lab_pin.sym} 520 -220 0 1 {name=l43 lab=cz}
@@ -94,12 +94,12 @@ C {devices/lab_pin.sym} 1520 -430 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l58 lab=TRIM3}
 C {devices/lab_pin.sym} 1520 -370 0 1 {name=l59 lab=g3}
 C {devices/lab_pin.sym} 1520 -400 0 1 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 0 0 0 {name=M16 l=0.5u w=19u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -900 0 0 0 {name=M16 l=0.5u w=57u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -880 -30 0 1 {name=l61 lab=p2}
 C {devices/lab_pin.sym} -920 0 0 0 {name=l62 lab=nb}
 C {devices/lab_pin.sym} -880 30 0 1 {name=l63 lab=ra}
 C {devices/lab_pin.sym} -880 0 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -700 0 0 0 {name=M17 l=0.5u w=4.75u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -700 0 0 0 {name=M17 l=0.5u w=14.25u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -680 -30 0 1 {name=l65 lab=nb}
 C {devices/lab_pin.sym} -720 0 0 0 {name=l66 lab=nb}
 C {devices/lab_pin.sym} -680 30 0 1 {name=l67 lab=VSS}
@@ -129,12 +129,12 @@ C {devices/lab_pin.sym} -180 170 0 1 {name=l85 lab=tail}
 C {devices/lab_pin.sym} -220 200 0 0 {name=l86 lab=nb}
 C {devices/lab_pin.sym} -180 230 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} -180 200 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M7 l=0.5u w=85.5u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M7 l=0.5u w=114u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l89 lab=OUT}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l90 lab=nb}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M9 l=0.5u w=2.375u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M9 l=0.5u w=9.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l93 lab=g11}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l94 lab=nb}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l95 lab=VSS}
@@ -159,22 +159,22 @@ C {devices/lab_pin.sym} 1520 -30 0 1 {name=l109 lab=g3}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l110 lab=TRIM3}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MT0 l=0.45u w=45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MT0 l=0.45u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 170 0 1 {name=l113 lab=t8}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l114 lab=g0}
 C {devices/lab_pin.sym} 920 230 0 1 {name=l115 lab=t9}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=MT1 l=0.45u w=45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=MT1 l=0.45u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 170 0 1 {name=l117 lab=t9}
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l118 lab=g1}
 C {devices/lab_pin.sym} 1120 230 0 1 {name=l119 lab=t11}
 C {devices/lab_pin.sym} 1120 200 0 1 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=MT2 l=0.45u w=45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 200 0 0 {name=MT2 l=0.45u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1320 170 0 1 {name=l121 lab=t11}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l122 lab=g2}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l123 lab=t15}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MT3 l=0.45u w=45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MT3 l=0.45u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 170 0 1 {name=l125 lab=t15}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l126 lab=g3}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l127 lab=VSS}
@@ -203,72 +203,72 @@ C {devices/lab_pin.sym} 1300 630 0 1 {name=l142 lab=OUT}
 C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=CC8 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 570 0 1 {name=l143 lab=cz}
 C {devices/lab_pin.sym} 1400 630 0 1 {name=l144 lab=OUT}
-C {sg13g2_pr/rppd.sym} -1300 900 0 0 {name=R1 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1300 900 0 0 {name=R1 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -1300 870 0 1 {name=l145 lab=ra}
 C {devices/lab_pin.sym} -1300 930 0 1 {name=l146 lab=r1}
-C {sg13g2_pr/rppd.sym} -1200 900 0 0 {name=R2 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1200 900 0 0 {name=R2 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -1200 870 0 1 {name=l147 lab=r1}
 C {devices/lab_pin.sym} -1200 930 0 1 {name=l148 lab=r2}
-C {sg13g2_pr/rppd.sym} -1100 900 0 0 {name=R3 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1100 900 0 0 {name=R3 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -1100 870 0 1 {name=l149 lab=r2}
 C {devices/lab_pin.sym} -1100 930 0 1 {name=l150 lab=r3}
-C {sg13g2_pr/rppd.sym} -1000 900 0 0 {name=R4 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1000 900 0 0 {name=R4 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -1000 870 0 1 {name=l151 lab=r3}
 C {devices/lab_pin.sym} -1000 930 0 1 {name=l152 lab=r4}
-C {sg13g2_pr/rppd.sym} -900 900 0 0 {name=R5 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -900 900 0 0 {name=R5 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -900 870 0 1 {name=l153 lab=r4}
 C {devices/lab_pin.sym} -900 930 0 1 {name=l154 lab=r5}
-C {sg13g2_pr/rppd.sym} -800 900 0 0 {name=R6 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -800 900 0 0 {name=R6 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -800 870 0 1 {name=l155 lab=r5}
 C {devices/lab_pin.sym} -800 930 0 1 {name=l156 lab=r6}
-C {sg13g2_pr/rppd.sym} -700 900 0 0 {name=R7 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -700 900 0 0 {name=R7 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -700 870 0 1 {name=l157 lab=r6}
 C {devices/lab_pin.sym} -700 930 0 1 {name=l158 lab=r7}
-C {sg13g2_pr/rppd.sym} -600 900 0 0 {name=R8 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 900 0 0 {name=R8 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -600 870 0 1 {name=l159 lab=r7}
 C {devices/lab_pin.sym} -600 930 0 1 {name=l160 lab=t8}
-C {sg13g2_pr/rppd.sym} -500 900 0 0 {name=R9 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 900 0 0 {name=R9 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -500 870 0 1 {name=l161 lab=t8}
 C {devices/lab_pin.sym} -500 930 0 1 {name=l162 lab=t9}
-C {sg13g2_pr/rppd.sym} -400 900 0 0 {name=R10 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 900 0 0 {name=R10 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -400 870 0 1 {name=l163 lab=t9}
 C {devices/lab_pin.sym} -400 930 0 1 {name=l164 lab=r10}
-C {sg13g2_pr/rppd.sym} -300 900 0 0 {name=R11 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 900 0 0 {name=R11 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -300 870 0 1 {name=l165 lab=r10}
 C {devices/lab_pin.sym} -300 930 0 1 {name=l166 lab=t11}
-C {sg13g2_pr/rppd.sym} -200 900 0 0 {name=R12 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 900 0 0 {name=R12 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 870 0 1 {name=l167 lab=t11}
 C {devices/lab_pin.sym} -200 930 0 1 {name=l168 lab=r12}
-C {sg13g2_pr/rppd.sym} -100 900 0 0 {name=R13 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 900 0 0 {name=R13 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -100 870 0 1 {name=l169 lab=r12}
 C {devices/lab_pin.sym} -100 930 0 1 {name=l170 lab=r13}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=R14 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=R14 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l171 lab=r13}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l172 lab=r14}
-C {sg13g2_pr/rppd.sym} 100 900 0 0 {name=R15 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 900 0 0 {name=R15 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 870 0 1 {name=l173 lab=r14}
 C {devices/lab_pin.sym} 100 930 0 1 {name=l174 lab=t15}
-C {sg13g2_pr/rppd.sym} 200 900 0 0 {name=R16 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 900 0 0 {name=R16 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 870 0 1 {name=l175 lab=t15}
 C {devices/lab_pin.sym} 200 930 0 1 {name=l176 lab=r16}
-C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=R17 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=R17 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 870 0 1 {name=l177 lab=r16}
 C {devices/lab_pin.sym} 300 930 0 1 {name=l178 lab=r17}
-C {sg13g2_pr/rppd.sym} 400 900 0 0 {name=R18 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 900 0 0 {name=R18 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 870 0 1 {name=l179 lab=r17}
 C {devices/lab_pin.sym} 400 930 0 1 {name=l180 lab=r18}
-C {sg13g2_pr/rppd.sym} 500 900 0 0 {name=R19 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 900 0 0 {name=R19 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 870 0 1 {name=l181 lab=r18}
 C {devices/lab_pin.sym} 500 930 0 1 {name=l182 lab=r19}
-C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=R20 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 900 0 0 {name=R20 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 870 0 1 {name=l183 lab=r19}
 C {devices/lab_pin.sym} 600 930 0 1 {name=l184 lab=r20}
-C {sg13g2_pr/rppd.sym} 700 900 0 0 {name=R21 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 900 0 0 {name=R21 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 870 0 1 {name=l185 lab=r20}
 C {devices/lab_pin.sym} 700 930 0 1 {name=l186 lab=r21}
-C {sg13g2_pr/rppd.sym} 800 900 0 0 {name=R22 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 900 0 0 {name=R22 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 870 0 1 {name=l187 lab=r21}
 C {devices/lab_pin.sym} 800 930 0 1 {name=l188 lab=r22}
-C {sg13g2_pr/rppd.sym} 900 900 0 0 {name=R23 w=3u l=5.89u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 900 0 0 {name=R23 w=3u l=1.995u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 870 0 1 {name=l189 lab=r22}
 C {devices/lab_pin.sym} 900 930 0 1 {name=l190 lab=VSS}

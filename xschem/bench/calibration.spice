@@ -7,6 +7,7 @@
 setplot const
 let cal_target = 25e6
 let cal_r0 = 8
+let cal_power = 0.68
 let cal_gbw8 = -1
 let cal_fine = -1
 
@@ -53,7 +54,12 @@ if cal_valid < 1
 end
 
 * Compute, round and clamp the code
-let cal_computed = (cal_r0 + 8)*cal_gbw8/cal_target - cal_r0
+*
+* GBW follows R(code) to the power -cal_power, not -1, because the input
+* pair sits in moderate inversion and the nulling zero lifts the crossing.
+* The drawn ratio R(code)/R(8) = (8 + code)/16 is therefore raised to
+* 1/cal_power, the exponent that the sixteen codes give at the corners.
+let cal_computed = (cal_r0 + 8)*(cal_gbw8/cal_target)^(1/cal_power) - cal_r0
 let cal_code = floor(cal_computed + 0.5)
 if cal_code < 0
   let cal_code = 0
