@@ -86,7 +86,15 @@ foreach corner [dict keys $corners] {
 
 tcltest::test trim-rlsb-hand {RLSB at tt lies within 1% of the segment formula, 260 ohm a square and 35 ohm um an end} -body {
     lassign [dict get $found tt] rlsb
-    set hand [expr {260.0 * 5.89 / (3.0 + 0.012) + 2 * 35.0 / 3.0}]
+
+    # Read the first segment's size from the netlist
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^XR1 \S+ \S+ \S+ rppd w=([0-9.]+)u l=([0-9.]+)u } $text -> width length]} {
+        error "no segment XR1 in $netlist"
+    }
+    set hand [expr {260.0 * $length / ($width + 0.012) + 2 * 35.0 / $width}]
     puts [format "trim: RLSB at tt %.1f ohm, by hand %.1f ohm" $rlsb $hand]
     expr {abs($rlsb / $hand - 1) < 0.01}
 } -result 1
