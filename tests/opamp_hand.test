@@ -8,7 +8,7 @@ set ::env(PDK) ihp-sg13g2
 set netlist [file join $root build netlist winds_opamp.spice]
 set broken [file join $root tests cases opamp_hand broken.spice]
 set corners [winds::process::corners [file join $root signoff opamp.limits.toml]]
-set codes {tt 8 ss_hot 5 ff_cold 12}
+set record [file join $root docs opamp_values.csv]
 set cload 5e-12
 set pi [expr {acos(-1.0)}]
 set scratch [exec mktemp -d -t winds-opamp-hand.XXXXXX]
@@ -17,11 +17,18 @@ set scratch [exec mktemp -d -t winds-opamp-hand.XXXXXX]
 set sourced {m3 m4 m6 m10 m12 m13 ms3 mip0 mip1 mip2 mip3}
 
 # Bounds of the slew ratios
-#
-# I5/Cc is only 1.3 times I7/(CL + Cc) here, so the rise bound is drawn
-# halfway between the true and the swapped ratio, about 4% from each.
 set rise_bounds {0.8 1.35}
-set fall_bounds {0.7 1.1}
+set fall_bounds {0.6 1.0}
+
+# Bounds of each edge's change when CL doubles
+#
+# I5/Cc and I7/(CL + Cc) lie within 5% of each other, so the hand values
+# alone cannot tell a swapped edge. Doubling CL leaves the rise to I5/Cc and
+# scales the fall by about (CL + Cc)/(2 CL + Cc), 0.55. The slower fall lets
+# nb dip less, so M7 keeps more of its current and the fall reads up to a
+# fifth above that hand value.
+set rise_load_bounds {0.85 1.15}
+set fall_load_bounds {0.45 0.85}
 
 proc slurp {path} {
     set channel [open $path]
@@ -30,8 +37,24 @@ proc slurp {path} {
     return $text
 }
 
+# Read the calibrated codes of the sign-off record
+proc recorded_codes {path} {
+    if {[catch {slurp $path} text]} {
+        error "opamp_hand: cannot read the record $path"
+    }
+    set codes [dict create]
+    foreach corner {tt ss_hot ff_cold} {
+        if {![regexp -line "^trim_code,$corner cload=5p,(\\d+),," $text -> code]} {
+            error "opamp_hand: the record $path holds no trim code at $corner"
+        }
+        dict set codes $corner $code
+    }
+    return $codes
+}
+set codes [recorded_codes $record]
+
 # Top of every deck at one corner and code
-proc header {title corner code path} {
+proc header {title corner code path {load 1}} {
     global corners cload
     if {![file isfile $path]} {
         error "opamp_hand: no netlist $path; run make build/netlist/winds_opamp.spice"
@@ -47,7 +70,7 @@ proc header {title corner code path} {
         ".include $path" \
         "xdut vdd 0 inp inn out trim0 trim1 trim2 trim3 winds_opamp" \
         "Vdd vdd 0 $vdd" \
-        "Cload out 0 $cload"]
+        "Cload out 0 [expr {$load * $cload}]"]
     foreach bit {0 1 2 3} {
         lappend lines "Vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? $vdd : 0}]"
     }
@@ -131,8 +154,8 @@ proc open_deck {corner code path} {
 }
 
 # Rising and falling edges of a 1 V step in unity gain
-proc slew_deck {corner code path} {
-    set lines [header "Slew of a 1 V step" $corner $code $path]
+proc slew_deck {corner code path {load 1}} {
+    set lines [header "Slew of a 1 V step" $corner $code $path $load]
     set middle [expr {[dict get $::corners $corner vdd] / 2.0}]
     set low [expr {$middle - 0.3}]
     set high [expr {$middle + 0.3}]
@@ -213,10 +236,13 @@ proc measure {corner path {tag ""}} {
         dict set figures $name $value
     }
 
-    # Slew of both edges
+    # Slew of both edges, at CL and at twice CL
     lassign [run [file join $folder slew] [slew_deck $corner $code $path] slew.txt 2] rise fall
     dict set figures rise $rise
     dict set figures fall $fall
+    lassign [run [file join $folder slew_load] [slew_deck $corner $code $path 2] slew.txt 2] rise fall
+    dict set figures rise_load $rise
+    dict set figures fall_load $fall
     return $figures
 }
 
@@ -231,8 +257,9 @@ proc derive {corner figures path} {
     dict set hand fall_hand [expr {[dict get $figures i7] / ($cload + $cc)}]
     dict set hand rise_ratio [expr {[dict get $figures rise] / [dict get $hand rise_hand]}]
     dict set hand fall_ratio [expr {[dict get $figures fall] / [dict get $hand fall_hand]}]
-    dict set hand rise_swapped [expr {[dict get $figures rise] / [dict get $hand fall_hand]}]
-    dict set hand fall_swapped [expr {[dict get $figures fall] / [dict get $hand rise_hand]}]
+    dict set hand rise_load_ratio [expr {[dict get $figures rise_load] / [dict get $figures rise]}]
+    dict set hand fall_load_ratio [expr {[dict get $figures fall_load] / [dict get $figures fall]}]
+    dict set hand fall_load_hand [expr {($cload + $cc) / (2.0 * $cload + $cc)}]
     set sum 0.0
     foreach name $sourced {
         set sum [expr {$sum + [dict get $figures $name]}]
@@ -259,12 +286,12 @@ proc report {corner figures hand} {
         $corner [expr {[dict get $f loop_hz] / 1e6}] [expr {[dict get $f gbw] / 1e6}] \
         [expr {[dict get $f gm1] * 1e6}] [expr {[dict get $f cc] * 1e12}] \
         [expr {[dict get $f card_cc] * 1e12}] [dict get $f gbw_ratio] [expr {[dict get $f loop_reach] / 1e6}]]
-    puts [format "opamp_hand: %s rise %.2f V/us, I5/Cc %.2f V/us (I5 %.2f uA), ratio %.3f, against I7/(CL + Cc) %.3f" \
+    puts [format "opamp_hand: %s rise %.2f V/us, I5/Cc %.2f V/us (I5 %.2f uA), ratio %.3f, %.3f times with 2 CL" \
         $corner [expr {[dict get $f rise] / 1e6}] [expr {[dict get $f rise_hand] / 1e6}] \
-        [expr {[dict get $f i5] * 1e6}] [dict get $f rise_ratio] [dict get $f rise_swapped]]
-    puts [format "opamp_hand: %s fall %.2f V/us, I7/(CL + Cc) %.2f V/us (I7 %.2f uA), ratio %.3f, against I5/Cc %.3f" \
+        [expr {[dict get $f i5] * 1e6}] [dict get $f rise_ratio] [dict get $f rise_load_ratio]]
+    puts [format "opamp_hand: %s fall %.2f V/us, I7/(CL + Cc) %.2f V/us (I7 %.2f uA), ratio %.3f, %.3f times with 2 CL (hand %.3f)" \
         $corner [expr {[dict get $f fall] / 1e6}] [expr {[dict get $f fall_hand] / 1e6}] \
-        [expr {[dict get $f i7] * 1e6}] [dict get $f fall_ratio] [dict get $f fall_swapped]]
+        [expr {[dict get $f i7] * 1e6}] [dict get $f fall_ratio] [dict get $f fall_load_ratio] [dict get $f fall_load_hand]]
     puts [format "opamp_hand: %s supply %.3f uA, VDD sources %.3f uA (%+.4f%%)" \
         $corner [expr {[dict get $f idd] * 1e6}] [expr {[dict get $f branches] * 1e6}] \
         [expr {[dict get $f supply_error] * 100.0}]]
@@ -331,18 +358,26 @@ foreach corner {tt ss_hot ff_cold} {
     } -result 1
 
     # The input step lifts the tail and couples into nb, so M5 sinks more than
-    # its quiescent I5 and the rise reads 1.1 to 1.3 times I5/Cc. While OUT
-    # falls, nb dips a few mV and M7 sinks about a tenth less, and the first
-    # stage pushes current through Cc into OUT, so the fall reads about 0.78
-    # times I7/(CL + Cc).
+    # its quiescent I5 and the rise reads up to 1.2 times I5/Cc. While OUT
+    # falls, nb dips a few mV, M7 loses part of the current that its short
+    # channel gains at the quiescent output, and the first stage pushes
+    # current through Cc into OUT, so the fall reads about 0.74 times
+    # I7/(CL + Cc).
     tcltest::test opamp-hand-slew-$corner "both edges lie within their bounds of I5/Cc and I7/(CL + Cc) at $corner" -body {
         set f [figures $corner]
         list [inside [dict get $f rise_ratio] $rise_bounds] [inside [dict get $f fall_ratio] $fall_bounds]
     } -result {1 1}
 
-    tcltest::test opamp-hand-swapped-$corner "swapped hand values fall outside the slew bounds at $corner" -body {
+    tcltest::test opamp-hand-load-$corner "doubling CL keeps the rise and cuts the fall as by hand at $corner" -body {
         set f [figures $corner]
-        list [inside [dict get $f rise_swapped] $rise_bounds] [inside [dict get $f fall_swapped] $fall_bounds]
+        list [inside [dict get $f rise_load_ratio] $rise_load_bounds] \
+            [inside [dict get $f fall_load_ratio] $fall_load_bounds] \
+            [expr {abs([dict get $f fall_load_ratio] / [dict get $f fall_load_hand] - 1.0) < 0.25}]
+    } -result {1 1 1}
+
+    tcltest::test opamp-hand-swapped-$corner "swapped edges fall outside the load bounds at $corner" -body {
+        set f [figures $corner]
+        list [inside [dict get $f fall_load_ratio] $rise_load_bounds] [inside [dict get $f rise_load_ratio] $fall_load_bounds]
     } -result {0 0}
 
     tcltest::test opamp-hand-supply-$corner "the supply current is the sum of the VDD sources within 0.5% at $corner" -body {
@@ -355,11 +390,11 @@ foreach corner {tt ss_hot ff_cold} {
 }
 
 tcltest::test opamp-hand-factor {every bound rejects a factor of 2} -body {
-    lmap bounds [list {0.8 1.25} $rise_bounds $fall_bounds] {
+    lmap bounds [list {0.8 1.25} $rise_bounds $fall_bounds $rise_load_bounds $fall_load_bounds] {
         lassign $bounds low high
         expr {$high < 2.0 * $low}
     }
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
 tcltest::test opamp-hand-no-netlist {a run without the netlist fails} -body {
     measure tt [file join $scratch missing.spice] -missing
