@@ -387,6 +387,106 @@ tcltest::test sizing-own-cc {a Cc below 0.22 CL is refused in the own design too
     refused {winds::sizing::design [dict replace $inputs cc 1.0999e-12] $process}
 } -match glob -result {*step 1*}
 
+# Bias-matching step
+set match_areas {m5 16 m7 64 m9 4 m6 100 m8 16 m10 4 m11 4}
+set match_mismatch {nmos {vt 0.007 beta 0} pmos {vt 0.0045 beta 0}}
+set match_bias {gm_id 10 vov6 0.2 slope 1.5 zero 0.3 step 0.0625 power 0.7}
+
+tcltest::test sizing-match-hand {the edges' spreads match a hand calculation} -body {
+    # replica 10 x 7 mV x sqrt(1/4 + 1/64) = 3.6077%
+    # overdrive 4.5 mV x sqrt(1/4 + 1/4 + 1/16 + 1/100) / 0.2 V = 1.7024%
+    # code 0.7 ln(1.0625)/sqrt(12) = 1.2251%, gm1 sqrt(1.2251^2 + (0.3 x 3.9892)^2) = 1.7126%
+    # rise 1.5 x 1.7126 = 2.5689%, mirror 10 x 7 mV x sqrt(1/16 + 1/64) = 1.9566%
+    # fall sqrt(2.5689^2 + 1.9566^2) = 3.2291%
+    set result [winds::sizing::bias_matching $match_areas $match_mismatch $match_bias]
+    list [within [dict get $result replica_current] 0.036077 0.01] [within [dict get $result resistor] 0.039892 0.01] \
+        [within [dict get $result gm1] 0.017126 0.01] [within [dict get $result rise] 0.025689 0.01] \
+        [within [dict get $result terms mirror] 0.019566 0.01] [within [dict get $result fall] 0.032291 0.01]
+} -result {ok ok ok ok ok ok}
+
+tcltest::test sizing-match-beta {a current-factor coefficient adds to the mirror term} -body {
+    # sqrt((10 x 7 mV)^2 (1/16 + 1/64) + 0.5%^2 (1/16 + 1/64)) = 1.9616%
+    set mismatch {nmos {vt 0.007 beta 0.005} pmos {vt 0.0045 beta 0}}
+    within [dict get [winds::sizing::bias_matching $match_areas $mismatch $match_bias] terms mirror] 0.019616 0.01
+} -result ok
+
+tcltest::test sizing-match-missing-coefficient {a missing mismatch coefficient is named} -body {
+    refused {winds::sizing::bias_matching $match_areas {nmos {vt 0.007 beta 0} pmos {vt 0.0045}} $match_bias}
+} -result {winds::sizing: missing mismatch coefficient pmos beta}
+
+tcltest::test sizing-match-missing-area {a missing gate area is named} -body {
+    refused {winds::sizing::bias_matching [dict remove $match_areas m9] $match_mismatch $match_bias}
+} -result {winds::sizing: bias matching: missing gate area of M9}
+
+tcltest::test sizing-match-missing-bias {a missing sensitivity is named} -body {
+    refused {winds::sizing::bias_matching $match_areas $match_mismatch [dict remove $match_bias zero]}
+} -result {winds::sizing: bias matching: missing 'zero'}
+
+tcltest::test sizing-match-garbled {a garbled gm/Id is refused} -body {
+    refused {winds::sizing::bias_matching $match_areas $match_mismatch [dict replace $match_bias gm_id 1O]}
+} -result {winds::sizing: input 'gm_id' is not a number: '1O'}
+
+tcltest::test sizing-match-zero-area {a gate area of zero is refused} -body {
+    refused {winds::sizing::bias_matching [dict replace $match_areas m10 0] $match_mismatch $match_bias}
+} -match glob -result {*must be above zero*}
+
+foreach {name factor expected} {inside 0.999 ok past 1.001 refused} {
+    tcltest::test sizing-match-check-$name "a floor just $name the mean less 3 sigma is $expected" -body {
+        # 25 (1 - 3 x 0.05) = 21.25
+        set result [refused {winds::sizing::bias_check 25 0.05 [expr {21.25 * $factor}]}]
+        expr {$result eq "ok" ? "ok" : [string match "*below*" $result] ? "refused" : $result}
+    } -result $expected
+}
+
+tcltest::test sizing-match-check-negative {a negative sigma is refused} -body {
+    refused {winds::sizing::bias_check 25 -0.05 20}
+} -match glob -result {*must not be negative*}
+
+tcltest::test sizing-match-gm-id {gm/I at 0.1 V of overdrive and 27 C is 2/(0.1 + 2.6 kT/q)} -body {
+    # 2/(0.1 + 2.6 x 25.865 mV) = 11.958 /V
+    within [winds::sizing::gm_over_id 0.1 27] 11.958 0.01
+} -result ok
+
+tcltest::test sizing-match-power-limits {I follows gm to the power 1 at the weak-inversion limit and towards 2} -body {
+    # a = 2.6 x 25.865 mV = 67.249 mV, so I/gm = 33.63 mV gives 1
+    list [within [winds::sizing::current_power 33.63e-6 1e-3 27] 1.0 0.01] \
+        [within [winds::sizing::current_power 1 1 27] [expr {4.0 / (2.0 + 0.067249)}] 0.01]
+} -result {ok ok}
+
+tcltest::test sizing-match-power-below {I/gm below the weak-inversion limit is refused} -body {
+    refused {winds::sizing::current_power 30e-6 1e-3 27}
+} -match glob -result {*below the weak-inversion limit*}
+
+tcltest::test sizing-match-design {the own design picks a replica and a bias length and reports the margin at ff_cold} -body {
+    set matching [dict get $own matching]
+    list [expr {[dict get $matching replica] in [dict get $inputs replicas]}] \
+        [expr {[dict get $matching length] in [dict get $inputs bias_lengths]}] \
+        [expr {[dict get $matching need] > 1.0}] \
+        [expr {[dict get $matching corner ff_cold terms mirror] <= [dict get $matching corner ff_cold terms code]}]
+} -result {1 1 1 1}
+
+tcltest::test sizing-match-orders {the picks do not depend on the order of the candidates} -body {
+    set reversed [winds::sizing::design [dict replace $inputs replicas [lreverse [dict get $inputs replicas]] \
+        bias_lengths [lreverse [dict get $inputs bias_lengths]]] $process]
+    list [expr {[dict get $reversed matching replica] == [dict get $own matching replica]}] \
+        [expr {[dict get $reversed matching length] == [dict get $own matching length]}]
+} -result {1 1}
+
+tcltest::test sizing-match-no-length {a list of lengths that all miss is refused} -body {
+    set short [expr {[tcl::mathfunc::min {*}[dict get $inputs bias_lengths]] / 2.0}]
+    refused {winds::sizing::design [dict replace $inputs bias_lengths [list $short]] $process}
+} -match glob -result {*no length of*keeps M7 against M5 within the code step*}
+
+tcltest::test sizing-match-trim-power {a calibration without cal_power is refused} -body {
+    close [file tempfile path calibration.spice]
+    set channel [open $path w]
+    puts $channel "let cal_target = 25e6"
+    close $channel
+    set result [refused {winds::sizing::trim_power $path}]
+    file delete $path
+    set result
+} -match glob -result {*sets no cal_power*}
+
 puts "sizing: report"
 
 tcltest::test sizing-report-current {docs/sizing.md is what tools/sizing_report.tcl writes} -body {

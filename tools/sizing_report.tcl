@@ -251,6 +251,26 @@ proc winds::report::build {} {
     line ""
     line "With the drawn areas the estimate of the 3 sigma offset is [show [dict get $offset sigma3] 1e-3 3] mV. The mirror pole that the load area gives is [show [dict get $own corner tt p3] 1e6 3] MHz at tt and [show [dict get $own corner ff_cold p3] 1e6 3] MHz at ff_cold, [show [expr {[dict get $own corner ff_cold p3] / [dict get $in gbw]}] 1 2] times the GBW there, and its cost in phase is part of the phase margin above. The offset row itself is judged on 40 mismatch samples of the schematic."
     line ""
+    line "### Bias matching"
+    line ""
+    set matching [dict get $own matching]
+    line "The trim sets gm1 within half a code step, whatever the constant-gm pair, the PMOS bias or the mirrors to M17 did to GBW at code 8, so the rows over mismatch are set by what the trim cannot see. The bias-matching step (\`winds::sizing::bias_matching\`) estimates the spread of I5 and I7 at the gm1 that the trim aims at from four terms: the code step itself (one step of R, spread evenly, on GBW to the trim's power [show [winds::sizing::trim_power]]); the replica, where M9 against M7 moves I9 and so the overdrive of M8, which moves GBW against gm1 through the nulling zero and sets the spread of the phase margin; the VT of M10, M11, M8 and M6, which add to that overdrive directly; and M7 against M5, which moves the falling edge alone. I5 follows gm1 to a power between 1 (weak inversion) and 2 (square law), from gm/I = 2/(Vov + 2 n UT) with n = 1.3, and the sensitivity of the crossing and of the phase margin to R(M8) comes from the three-pole model above."
+    line ""
+    line "The code step is the one term that no size removes, so the step sizes the other two against it. The replica takes the largest divisor of I6 whose term stays within the code term at every corner, here 1/[dict get $matching replica], and the NMOS bias family the least length at its W/L whose M7 against M5 term does, here [dict get $matching length] um against the [dict get $in length m5] um of the steps above."
+    line ""
+    line "| Term, % of the edge | [join $corners { | }] |"
+    line "|---|[string repeat ---| [llength $corners]]"
+    foreach {label key} {"Code step" code "Replica, M9 against M7" replica "Overdrive of M8, VT of M10, M11, M8, M6" pmos "Mirror, M7 against M5" mirror} {
+        line "| $label | [join [lmap corner $corners {show [expr {100.0 * [dict get $matching corner $corner terms $key]}] 1 3}] { | }] |"
+    }
+    foreach {label key} {"Rising edge, 1 sigma" rise "Falling edge, 1 sigma" fall} {
+        line "| $label | [join [lmap corner $corners {show [expr {100.0 * [dict get $matching corner $corner $key]}] 1 3}] { | }] |"
+    }
+    line "| Phase margin, 1 sigma, deg | [join [lmap corner $corners {show [dict get $matching corner $corner phase] 1 3}] { | }] |"
+    line "| Slew margin needed | [join [lmap corner $corners {show [expr {max([dict get $matching corner $corner need_rise], [dict get $matching corner $corner need_fall])}] 1 3}] { | }] |"
+    line ""
+    line "The last row is the factor by which the edges' currents must exceed this design's for the mean less 3 sigma to hold [show [expr {[dict get $in sr] * [dict get $in sr_mismatch]}] 1e6 3] V/us, the slew rate with a margin of [show [expr {100.0 * ([dict get $in sr_mismatch] - 1.0)}] 1 3]%. The step reports it and does not apply it: at [show [dict get $matching need] 1 3] times the currents the square-law model would draw [show [expr {[dict get $own corner ss_hot idd] * [dict get $matching need]}] 1e-6 4] uA at ss_hot, against a spread of supply current over the corners that the simulated schematic shows to be half as wide. The tuned schematic buys the margin in current and in the sizes of its bias (see The tuned schematic), and \`tests/bias_matching.test\` holds the step's estimate for the schematic at tt within 30% of the sigma of sign-off's 40 samples."
+    line ""
     tuned $own $in $corners
 }
 
@@ -262,8 +282,11 @@ proc winds::report::schematic_sizes {path} {
     set text [read $channel]
     close $channel
     set sizes [dict create]
-    foreach {-> symbol attributes} [regexp -all -inline {\nC \{sg13g2_pr/(sg13_hv_[np]mos)\.sym\} [^\{]*\{([^\}]*)\}} $text] {
+    foreach {-> symbol attributes} [regexp -all -inline {\nC \{sg13g2_pr/(sg13_hv_[np]mos|rppd)\.sym\} [^\{]*\{([^\}]*)\}} $text] {
         set values [dict create]
+        if {$symbol eq "rppd"} {
+            dict set values ng 1
+        }
         foreach pair [split $attributes] {
             if {[regexp {^(\w+)=(.*)$} $pair -> key value]} {
                 dict set values $key $value
@@ -406,14 +429,15 @@ proc winds::report::tuned {own in corners} {
         line "| $name, $role | | | [dict get $device w] x [dict get $device l] | [dict get $device ng] | [show [expr {[dict get $device w] / [dict get $device l]}]] |"
     }
     line ""
-    line "MT1 to MT3 equal MT0, and the other three inverters equal MIN0 and MIP0. Cc is eight cap_cmim units of 10 um by 10 um, [show [expr {8 * (100 * 1.5 + 40 * 0.04)}] 1 4] fF at the typical corner (1.5 fF/um2 and 0.04 fF/um of edge). The trim resistor is 23 rppd segments of 3 um by 5.89 um, one RLSB each, and R0 is eight of them."
+    line "MT1 to MT3 equal MT0, and the other three inverters equal MIN0 and MIP0. Cc is eight cap_cmim units of 10 um by 10 um, [show [expr {8 * (100 * 1.5 + 40 * 0.04)}] 1 4] fF at the typical corner (1.5 fF/um2 and 0.04 fF/um of edge). The trim resistor is 23 rppd segments of [dict get $sizes R1 w] um by [dict get $sizes R1 l] um, one RLSB each, and R0 is eight of them."
     line ""
     line "The changes from the hand sizing have these reasons:"
     line ""
     line "- Input pair. The one-shot calibration holds GBW near 25 MHz at every corner, and GBW follows gm1/Cc (at 0.85 to 0.94 of gm1/(2 pi Cc) in `tests/opamp_hand.test`), so the rising slew rate I5/Cc is set by I1/gm1. M1 and M2 keep the gate area of the offset step (60.5 um2) at a length that leaves gm1/I1 low enough for the slew rate at ff_cold, where the pair is coldest and nearest weak inversion."
-    line "- NMOS bias family. M17, M5, M16, M7 and M9 share one length ([dict get $sizes M17 l] um) and one finger width ([finger $sizes M17] um), so every NMOS ratio is a ratio of whole fingers: M5 is [ratio $sizes M5 M17] times M17, M16 is [ratio $sizes M16 M17] times M17 and M7 is [dict get $sizes M7 ng] fingers against [dict get $sizes M9 ng] of M9. In the tuning sweeps the short length lowered the spread of the supply current between ss_hot and ff_cold, which sets the worst-case figure of merit."
-    line "- Second stage and replica. M6 is [dict get $sizes M6 ng] fingers of [finger $sizes M6] um, and M10 and M11 are [dict get $sizes M10 ng] such finger each, so the replica runs at 1/[ratio $sizes M6 M10] of the second stage at the density of M6, as M9 is 1/[ratio $sizes M7 M9] of M7. The falling slew rate is set by I7 less the current that the first stage drives through Cc into the output, so I7 carries several times I5."
-    line "- Nulling device. M8 is [ratio $sizes M8 M11] fingers of M11 ([dict get $sizes M8 w] um), narrower than the hand value of step 9. Its larger resistance puts the zero below the second pole, which gains phase margin at ff_cold."
+    line "- NMOS bias family. M17, M5, M16, M7 and M9 share one length ([dict get $sizes M17 l] um) and one finger width ([finger $sizes M17] um), so every NMOS ratio is a ratio of whole fingers: M5 is [ratio $sizes M5 M17] times M17, M16 is [ratio $sizes M16 M17] times M17 and M7 is [dict get $sizes M7 ng] fingers against [dict get $sizes M9 ng] of M9. The length stays short, although the bias-matching step would take a longer one, because the falling edge couples OUT into nb through the gate-drain capacitance of M7: in the tuning sweeps a family at 1 um, with M7 sized for the same quiescent current, dipped nb by 22 mV against 8 mV and lost 14% of the falling slew rate at ff_cold. M17 has [dict get $sizes M17 ng] fingers and carries I5/[ratio $sizes M5 M17], so 1/gm17, the impedance of nb, is low enough that nb dips by a few mV, and the larger M16 and M17 narrow the spread of GBW at code 8 over mismatch. M7 carries [show [expr {double([dict get $sizes M7 ng]) / [dict get $sizes M5 ng]}] 1 3] times the fingers of M5, which buys the falling edge its margin over mismatch."
+    line "- Second stage and replica. M6 is [dict get $sizes M6 ng] fingers of [finger $sizes M6] um, and M10 and M11 are [dict get $sizes M10 ng] such fingers each, so the replica runs at 1/[ratio $sizes M6 M10] of the second stage at the density of M6, as M9 is 1/[ratio $sizes M7 M9] of M7. M9 sets the overdrive of M8 and so both GBW against gm1 and the phase margin. At one finger it was the largest single spread of the slew rate after the trim, so it has [dict get $sizes M9 ng]. The falling slew rate is set by I7 less the current that the first stage drives through Cc into the output, so I7 carries several times I5."
+    line "- Nulling device. M8 is [dict get $sizes M8 ng] fingers of M11's size ([dict get $sizes M8 w] um), narrower than the hand value of step 9. Its larger resistance puts the zero near the second pole, which gains phase margin at ff_cold. It is one finger wider than in the first tuned schematic, so the zero lifts the crossing less and GBW follows R(M8) less closely, which narrows the spread that M9 leaves in the slew rate."
+    line "- Trim. The larger bias current in M17 and M16 lowers R, so the segments are shorter and the switches wider, to stay below half an RLSB at ss_hot. The calibration raises the drawn ratio to the power 1/[show [winds::sizing::trim_power]] (see \`docs/trim.md\`)."
     line "- PMOS bias. M12 and M13 form the mirror of the constant-gm loop, and M14 and M15 are its cascodes, with M14 diode-connected, so that both branches see the same drain voltage at every supply. The devices are wider than the hand value so that the stack of two gate voltages still fits at ss_hot, 3.0 V, where the bias current is highest."
     line "- Start-up. MS3, a long PMOS with its gate on VSS, pulls node x high while the loop is off, and MS1 then drives current from the PMOS cascode gate into the NMOS bias line. Once the loop runs, MS2 (a mirror of M17) holds x near VSS, so MS1 is off and only the current of MS3 remains."
     line ""
@@ -464,6 +488,41 @@ proc winds::report::tuned {own in corners} {
     set worst [expr {$low * 5.0 / ($high * 1e-3)}]
     set offset [figure $figures offset tt]
     line "The worst-case figure of merit, the lowest GBW over the highest supply current, is [show $low] MHz times 5 pF over [show $high] uA, [show $worst 1 3] MHz pF/mA. The offset row gives a mean plus and minus 3 sigma of [show [tcl::mathfunc::min {*}$offset] 1 3] and [show [tcl::mathfunc::max {*}$offset] 1 3] mV over 40 mismatch samples at tt, against the estimate of [show [dict get $own offset sigma3] 1e-3 3] mV of the hand sizing. The largest start-up error is [show [tcl::mathfunc::max {*}[concat {*}[lmap corner $corners {figure $figures startup $corner}]]] 1 2]%."
+    line ""
+    line "### Rows over mismatch"
+    line ""
+    line "Sign-off runs GBW, the phase margin and the slew rate on 40 fixed-seed mismatch samples at each corner, each sample calibrated as a part would be, and judges the mean and 3 sigma. The record keeps both ends."
+    line ""
+    line "| Row | [join $corners { | }] | Limit | Least margin |"
+    line "|---|[string repeat ---| [llength $corners]]---|---|"
+    set spread {}
+    foreach {label key} {"GBW, mean -/+ 3 sigma, MHz" gbw_mismatch "Phase margin, mean - 3 sigma, deg" phase_margin_mismatch "Slew rate, mean - 3 sigma, V/us" slew_rate_mismatch} {
+        set cells {}
+        set least_room ""
+        foreach corner $corners {
+            set values [lsort -real [figure $figures $key $corner]]
+            set bounds [dict get $limits $key]
+            set window [expr {[lindex $bounds 1] ne ""}]
+            if {$window} {
+                lappend cells "[show [lindex $values 0]] to [show [lindex $values end]]"
+            } else {
+                lappend cells [show [lindex $values 0]]
+            }
+            foreach value [list [lindex $values 0] [lindex $values end]] {
+                if {$window || $value == [lindex $values 0]} {
+                    set room [margin $bounds $value]
+                    if {$least_room eq "" || $room < [lindex $least_room 0]} {
+                        set least_room [list $room $corner]
+                    }
+                }
+            }
+        }
+        dict set spread $key $least_room
+        line "| $label | [join $cells { | }] | [limit_words [dict get $limits $key]] | [format %.1f [expr {100 * [lindex $least_room 0]}]]% at [lindex $least_room 1] |"
+    }
+    line ""
+    set least_spread [tcl::mathfunc::min {*}[lmap {key entry} $spread {lindex $entry 0}]]
+    line "[expr {$least_spread >= 0.1 ? "Every row over mismatch holds at least 10% of margin." : $least_spread >= 0.05 ? "Every row over mismatch holds at least 5% of margin, and not every row reaches 10%." : "Not every row over mismatch holds 5% of margin."}] The first tuned schematic, sized for the corners alone, reached a worst-case figure of merit of 347 MHz pF/mA in the record of commit 6932350, and missed GBW at ff_cold and the slew rate at tt and ff_cold over mismatch. Holding the slew rate over mismatch cost the current of the wider M7, M6 and replica and of the larger bias, and with it the figure of merit below."
     line ""
     set ratio [expr {[lindex [figure $figures supply_current ss_hot] 0] / [lindex [figure $figures supply_current ff_cold] 0]}]
     lassign $least room key corner

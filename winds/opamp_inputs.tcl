@@ -19,6 +19,9 @@ namespace eval ::winds::sizing {
         sr_margin 1.03
         idd_margin 1.0
         replica 20
+        replicas {20 16 12 10 8 6 4}
+        bias_lengths {0.5 0.75 1.0 1.5 2.0 2.5}
+        sr_mismatch 1.10
         bias_ratio 8
         vov_bias 0.3
         length {m1 2.5 m3 1.2 m5 1.0 m6 0.5 m12 1.0}

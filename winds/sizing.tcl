@@ -153,6 +153,137 @@ proc winds::sizing::offset_sigma3 {gm_ratio vov1 mismatch area1 area3} {
     return [expr {3.0 * sqrt($input / $area1 + $load / $area3)}]
 }
 
+# Transconductance over current across moderate inversion
+#
+# gm/I = 2/(Vov + 2 n UT) joins the square law to the weak-inversion limit
+# 1/(n UT). The slope factor n is taken as 1.3 for the hv devices.
+proc winds::sizing::gm_over_id {vov temp} {
+    set thermal [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    if {!($vov > -2.6 * $thermal)} {
+        fail [format "bias matching: an overdrive of %.4g V lies below the weak-inversion limit" $vov]
+    }
+    return [expr {2.0 / ($vov + 2.6 * $thermal)}]
+}
+
+# Power of gm1 that the tail current follows
+#
+# With gm = 2I/(Vov + a), I follows gm to the power 4x/(2x + a), where x = I/gm
+# and a = 2 n UT: 1 in weak and 2 in strong inversion.
+proc winds::sizing::current_power {current gm temp} {
+    set thermal [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    set x [expr {$current / $gm}]
+    set a [expr {2.6 * $thermal}]
+    if {!($x >= $a / 2.0 * (1 - 1e-9))} {
+        fail [format "bias matching: I/gm = %.4g V lies below the weak-inversion limit n UT = %.4g V" $x [expr {$a / 2.0}]]
+    }
+    return [expr {4.0 * $x / (2.0 * $x + $a)}]
+}
+
+# Crossing of the loop gain of the three-pole model
+#
+# The loop gain is gm1/(2 pi Cc f) with the poles and zeros above the
+# dominant pole, and the crossing is found by bisection on a log scale.
+proc winds::sizing::crossing {gbw poles zeros} {
+    set low [expr {$gbw / 100.0}]
+    set high [expr {$gbw * 100.0}]
+    for {set step 0} {$step < 200} {incr step} {
+        set frequency [expr {sqrt($low * $high)}]
+        set gain [expr {$gbw / $frequency}]
+        foreach pole $poles {
+            set gain [expr {$gain / sqrt(1.0 + pow($frequency / $pole, 2))}]
+        }
+        foreach zero $zeros {
+            set gain [expr {$gain * sqrt(1.0 + pow($frequency / $zero, 2))}]
+        }
+        if {$gain > 1.0} {
+            set low $frequency
+        } else {
+            set high $frequency
+        }
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# Gate-area spreads of one device
+proc winds::sizing::device_spread {mismatch type area} {
+    foreach key {vt beta} {
+        if {![dict exists $mismatch $type $key]} {
+            fail "missing mismatch coefficient $type $key"
+        }
+    }
+    if {!($area > 0)} {
+        fail "bias matching: a $type gate area must be above zero, not $area um2"
+    }
+    return [list [expr {[dict get $mismatch $type vt] / sqrt($area)}] [expr {[dict get $mismatch $type beta] / sqrt($area)}]]
+}
+
+# Relative spread of the current ratio of two devices on one gate
+proc winds::sizing::ratio_spread {mismatch type gm_id area1 area2} {
+    lassign [device_spread $mismatch $type $area1] vt1 beta1
+    lassign [device_spread $mismatch $type $area2] vt2 beta2
+    return [expr {sqrt($gm_id * $gm_id * ($vt1 * $vt1 + $vt2 * $vt2) + $beta1 * $beta1 + $beta2 * $beta2)}]
+}
+
+# Bias-matching step: spread of I5, I7 and both slew edges after the trim
+#
+# The trim sets gm1 to its target within half a code step, whatever the
+# constant-gm pair, the PMOS bias or the mirrors to M17 did to GBW at code 8,
+# because at every corner that spread is several code steps wide. What the
+# trim cannot see stays in the edges:
+# - the code step itself, spread evenly over one step of R, on GBW to the
+#   trim's power;
+# - GBW against gm1, moved by R(M8), whose overdrive is the replica's: I9
+#   against I7 (M9 against M7) moves both Vov10 and Vov11 by half of it, and
+#   the VT of M10, M11, M8 and M6 add to it directly;
+# - I7 against I5, the mirror of M7 against M5 on one gate.
+# The tail current follows gm1 to the power slope, so the rising edge spreads
+# as slope times gm1, and the falling edge adds the mirror of M7 against M5.
+# Areas are whole gate areas in um2; the result is in relative units.
+proc winds::sizing::bias_matching {areas mismatch bias} {
+    foreach key {m5 m7 m9 m6 m8 m10 m11} {
+        if {![dict exists $areas $key]} {
+            fail "bias matching: missing gate area of [string toupper $key]"
+        }
+        set $key [take $areas $key]
+    }
+    foreach key {gm_id vov6 slope zero step power} {
+        if {![dict exists $bias $key]} {
+            fail "bias matching: missing '$key'"
+        }
+        set $key [take $bias $key [expr {$key eq "zero" ? "any" : "positive"}]]
+    }
+
+    # Replica current and the overdrive of M8
+    set replica [ratio_spread $mismatch nmos $gm_id $m9 $m7]
+    set vt 0.0
+    set beta 0.0
+    foreach {area share} [list $m10 0.5 $m11 0.5 $m8 1.0 $m6 0.0] {
+        lassign [device_spread $mismatch pmos $area] device_vt device_beta
+        set vt [expr {$vt + $device_vt * $device_vt}]
+        set beta [expr {$beta + pow($share * $device_beta, 2)}]
+    }
+    set pmos [expr {sqrt($vt / ($vov6 * $vov6) + $beta)}]
+    set resistor [expr {sqrt($replica * $replica + $pmos * $pmos)}]
+
+    # gm1 after the trim
+    set code [expr {$power * log(1.0 + $step) / sqrt(12.0)}]
+    set nulling [expr {abs($zero) * $resistor}]
+    set gm1 [expr {sqrt($code * $code + $nulling * $nulling)}]
+
+    # Both edges
+    set mirror [ratio_spread $mismatch nmos $gm_id $m5 $m7]
+    set i5 [expr {$slope * $gm1}]
+    set i7 [expr {sqrt($i5 * $i5 + $mirror * $mirror)}]
+    return [dict create \
+        terms [dict create \
+            code [expr {$slope * $code}] \
+            replica [expr {$slope * abs($zero) * $replica}] \
+            pmos [expr {$slope * abs($zero) * $pmos}] \
+            mirror $mirror] \
+        replica_current $replica resistor $resistor gm1 $gm1 \
+        i5 $i5 i7 $i7 rise $i5 fall $i7]
+}
+
 # The worked example of section III
 proc winds::sizing::example {inputs} {
     foreach key {kn kp cl cc sr gbw vdd vtp_max vtn_min vtn_max} {
@@ -416,7 +547,11 @@ proc winds::sizing::design {inputs process} {
         set loop_gain [expr {20.0 * log10(
             $gm1c / ($i5c / 2.0 * ([dict get $parameter $corner m1 lambda] + [dict get $parameter $corner m3 lambda]))
             * $gm6c / ($i6c * ([dict get $parameter $corner m6 lambda] + [dict get $parameter $corner m5 lambda])))}]
+        set ib_corner [expr {$ib * $s}]
+        set vov17 [expr {sqrt(2.0 * $ib_corner / ([dict get $parameter $corner m5 k] * $wl17))}]
+        set r_corner [expr {1.0 / sqrt(2.0 * [dict get $parameter $corner m5 k] * $wl17 * $ib_corner)}]
         dict set result corner $corner [dict create scale $s \
+            vov17 $vov17 r $r_corner capacitance $capacitance poles $poles zeros $zeros \
             i5 $i5c i6 $i6c ib [expr {$ib * $s}] irep [expr {$irep * $s}] \
             idd [expr {$i5c + $i6c + 2.0 * $ib * $s + $irep * $s}] \
             sr_rise [expr {$i5c / $capacitance}] sr_fall [expr {$i6c / ($cl + $capacitance)}] \
@@ -442,5 +577,177 @@ proc winds::sizing::design {inputs process} {
             fail [format "DC gain %.4g dB at %s is below %.4g dB" [dict get $values gain] $corner $gain]
         }
     }
+
+    # Bias-matching step
+    set power [expr {[dict exists $inputs trim_power] ? [take $inputs trim_power] : [trim_power]}]
+    dict set result matching [bias_sizing $result $process $power]
     return $result
+}
+
+# Power of R that the trim calibration assumes
+proc winds::sizing::trim_power {{path ""}} {
+    variable here
+    if {$path eq ""} {
+        set path [file join [file dirname $here] xschem bench calibration.spice]
+    }
+    if {[catch {open $path} channel]} {
+        fail "cannot read the calibration $path"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^let cal_power = (\S+)\s*$} $text -> value]} {
+        fail "the calibration $path sets no cal_power"
+    }
+    return [take [dict create cal_power $value] cal_power]
+}
+
+# Bias-matching step of one corner of a design pass
+#
+# A replica divisor or an NMOS bias length may be given in place of the
+# design's own, at the same W/L.
+proc winds::sizing::corner_matching {result process corner power {replica ""} {length5 ""}} {
+    variable pi
+    set inputs [dict get $result inputs]
+    set values [dict get $result corner $corner]
+    set temp [take [dict get $process $corner] temp any]
+    if {$length5 eq ""} {
+        set length5 [take [dict get $inputs length] m5]
+    }
+    set length6 [take [dict get $inputs length] m6]
+    if {$replica eq ""} {
+        set replica [take $inputs replica]
+    }
+    set wl6 [dict get $result wl6]
+    set areas [dict create \
+        m5 [expr {[dict get $result wl5] * $length5 * $length5}] \
+        m7 [expr {[dict get $result wl7] * $length5 * $length5}] \
+        m9 [expr {[dict get $result wl7] / $replica * $length5 * $length5}] \
+        m6 [expr {$wl6 * $length6 * $length6}] \
+        m8 [expr {[dict get $result wl8] * $length6 * $length6}] \
+        m10 [expr {$wl6 / $replica * $length6 * $length6}] \
+        m11 [expr {$wl6 / $replica * $length6 * $length6}]]
+
+    # Sensitivity of the crossing to R(M8)
+    set gbw [expr {[dict get $values gm1] / (2.0 * $pi * [dict get $values capacitance])}]
+    set first [crossing $gbw [dict get $values poles] [dict get $values zeros]]
+    set parameters [dict get $process $corner]
+    set c1 [expr {[dict get $parameters pmos [format %g $length6] cgg] * $wl6 * $length6 * $length6 * 1e-12}]
+    set length3 [take [dict get $inputs length] m3]
+    set c3 [expr {2.0 * [dict get $parameters pmos [format %g $length3] cgg] * [dict get $result wl3] * $length3 * $length3 * 1e-12}]
+    set gm3 [expr {sqrt([dict get $parameters pmos [format %g $length3] k] * [dict get $result wl3] * [dict get $values i5])}]
+    lassign [singularities [dict get $values gm6] [dict get $values capacitance] [dict get $inputs cl] \
+        $c1 [expr {[dict get $values rz] * 1.01}] $gm3 $c3] poles zeros
+    set second [crossing $gbw $poles $zeros]
+    set zero [expr {log($second / $first) / log(1.01)}]
+
+    # Sensitivity of the phase margin to R(M8), in degrees per unit of ln R
+    set phase [expr {([phase_margin $second $poles $zeros] \
+        - [phase_margin $first [dict get $values poles] [dict get $values zeros]]) / log(1.01)}]
+
+    # Code step at the corner's trimmed code
+    set code [expr {16.0 * [dict get $values r] / [dict get $result corner tt r] - 8.0}]
+    set bias [dict create \
+        gm_id [gm_over_id [dict get $values vov17] $temp] \
+        vov6 [expr {2.0 * [dict get $values i6] / [dict get $values gm6]}] \
+        slope [current_power [expr {[dict get $values i5] / 2.0}] [dict get $values gm1] $temp] \
+        zero $zero step [expr {1.0 / (8.0 + max(0.0, min(15.0, $code)))}] power $power]
+    set matching [bias_matching $areas [dict get $process mismatch] $bias]
+    dict set matching phase [expr {abs($phase) * [dict get $matching resistor]}]
+    return [dict merge $matching [dict create areas $areas bias $bias code $code]]
+}
+
+# Bias-matching step: size the bias devices against the code step
+#
+# The code step is the one spread that no size removes, so the replica and
+# the NMOS mirror are sized to add no more than it to the falling edge: the
+# replica takes the largest divisor of I6 (least current) whose term stays
+# within the code's, and the NMOS bias family the least length (at its W/L)
+# whose M7 against M5 term does. The slew margin that the currents then need,
+# for the mean less 3 sigma to hold sr times sr_mismatch at each corner,
+# is reported and not applied, because the square law overstates the supply
+# current at ss_hot.
+proc winds::sizing::bias_sizing {result process power} {
+    set inputs [dict get $result inputs]
+    foreach key {sr sr_mismatch} {
+        set $key [take $inputs $key]
+    }
+    foreach key {replicas bias_lengths} {
+        if {![dict exists $inputs $key] || ![llength [dict get $inputs $key]]} {
+            fail "missing input '$key'"
+        }
+        foreach value [dict get $inputs $key] {
+            take [dict create $key $value] $key
+        }
+    }
+    set corners [dict keys [dict get $result corner]]
+
+    # Replica: the largest divisor within the code term at every corner
+    set replica ""
+    foreach value [lsort -real -decreasing [dict get $inputs replicas]] {
+        if {[within_code $result $process $power $corners replica $value ""]} {
+            set replica $value
+            break
+        }
+    }
+    if {$replica eq ""} {
+        fail "bias matching: no replica of [join [dict get $inputs replicas] {, }] keeps M9 within the code step"
+    }
+
+    # NMOS bias length: the least within the code term at every corner
+    set length ""
+    foreach value [lsort -real -increasing [dict get $inputs bias_lengths]] {
+        if {[within_code $result $process $power $corners mirror $replica $value]} {
+            set length $value
+            break
+        }
+    }
+    if {$length eq ""} {
+        fail "bias matching: no length of [join [dict get $inputs bias_lengths] {, }] um keeps M7 against M5 within the code step"
+    }
+
+    # Slew margin that the currents need
+    set plan [dict create replica $replica length $length]
+    set need 0.0
+    foreach corner $corners {
+        set step [corner_matching $result $process $corner $power $replica $length]
+        set values [dict get $result corner $corner]
+        foreach {edge sigma} [list rise [dict get $step rise] fall [dict get $step fall]] {
+            set floor [expr {1.0 - 3.0 * $sigma}]
+            if {!($floor > 0)} {
+                fail [format "bias matching: 3 sigma of the %s edge at %s is %.3g%%" $edge $corner [expr {300.0 * $sigma}]]
+            }
+            set margin [expr {$sr * $sr_mismatch / ([dict get $values sr_$edge] * $floor)}]
+            dict set step need_$edge $margin
+            set need [expr {max($need, $margin)}]
+        }
+        dict set plan corner $corner $step
+    }
+    dict set plan need $need
+    return $plan
+}
+
+# Tell whether one term stays within the code term at every corner
+proc winds::sizing::within_code {result process power corners term replica length} {
+    foreach corner $corners {
+        set step [corner_matching $result $process $corner $power $replica $length]
+        if {[dict get $step terms $term] > [dict get $step terms code]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Check that an edge's mean less 3 sigma holds a floor
+proc winds::sizing::bias_check {mean sigma floor} {
+    foreach {name value} [list mean $mean sigma $sigma floor $floor] {
+        take [dict create $name $value] $name [expr {$name eq "sigma" ? "any" : "positive"}]
+    }
+    if {$sigma < 0} {
+        fail "bias matching: a sigma must not be negative, not $sigma"
+    }
+    set least [expr {$mean * (1.0 - 3.0 * $sigma)}]
+    if {$least < $floor} {
+        fail [format "bias matching: the mean less 3 sigma is %.4g, below %.4g" $least $floor]
+    }
+    return $least
 }

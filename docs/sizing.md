@@ -168,6 +168,25 @@ The offset step splits the variance of a true 3 sigma of 4.8 mV between the inpu
 
 With the drawn areas the estimate of the 3 sigma offset is 4.48 mV. The mirror pole that the load area gives is 102 MHz at tt and 86.3 MHz at ff_cold, 3.5 times the GBW there, and its cost in phase is part of the phase margin above. The offset row itself is judged on 40 mismatch samples of the schematic.
 
+### Bias matching
+
+The trim sets gm1 within half a code step, whatever the constant-gm pair, the PMOS bias or the mirrors to M17 did to GBW at code 8, so the rows over mismatch are set by what the trim cannot see. The bias-matching step (`winds::sizing::bias_matching`) estimates the spread of I5 and I7 at the gm1 that the trim aims at from four terms: the code step itself (one step of R, spread evenly, on GBW to the trim's power 0.68); the replica, where M9 against M7 moves I9 and so the overdrive of M8, which moves GBW against gm1 through the nulling zero and sets the spread of the phase margin; the VT of M10, M11, M8 and M6, which add to that overdrive directly; and M7 against M5, which moves the falling edge alone. I5 follows gm1 to a power between 1 (weak inversion) and 2 (square law), from gm/I = 2/(Vov + 2 n UT) with n = 1.3, and the sensitivity of the crossing and of the phase margin to R(M8) comes from the three-pole model above.
+
+The code step is the one term that no size removes, so the step sizes the other two against it. The replica takes the largest divisor of I6 whose term stays within the code term at every corner, here 1/20, and the NMOS bias family the least length at its W/L whose M7 against M5 term does, here 1.5 um against the 1.0 um of the steps above.
+
+| Term, % of the edge | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Code step | 1.8 | 2.12 | 1.55 |
+| Replica, M9 against M7 | 0.289 | 0.191 | 0.365 |
+| Overdrive of M8, VT of M10, M11, M8, M6 | 0.325 | 0.206 | 0.426 |
+| Mirror, M7 against M5 | 0.768 | 0.452 | 1.13 |
+| Rising edge, 1 sigma | 1.85 | 2.14 | 1.65 |
+| Falling edge, 1 sigma | 2 | 2.19 | 2 |
+| Phase margin, 1 sigma, deg | 0.333 | 0.205 | 0.457 |
+| Slew margin needed | 0.717 | 0.384 | 1.14 |
+
+The last row is the factor by which the edges' currents must exceed this design's for the mean less 3 sigma to hold 22 V/us, the slew rate with a margin of 10%. The step reports it and does not apply it: at 1.14 times the currents the square-law model would draw 657.2 uA at ss_hot, against a spread of supply current over the corners that the simulated schematic shows to be half as wide. The tuned schematic buys the margin in current and in the sizes of its bias (see The tuned schematic), and `tests/bias_matching.test` holds the step's estimate for the schematic at tt within 30% of the sigma of sign-off's 40 samples.
+
 ## The tuned schematic
 
 `xschem/winds_opamp.sch` is the only place where a size is written. The table sets each device beside its hand value. Tuning was done with scratch sweeps of the schematic at the three corners, which are not part of the project, and the figures below are those of the sign-off run.
@@ -179,33 +198,34 @@ With the drawn areas the estimate of the 3 sigma offset is 4.48 mV. The mirror p
 | M3 | 28.42 | 34.1 x 1.2 | 34.1 x 1.2 | 4 | 28.42 |
 | M4 | 28.42 | 34.1 x 1.2 | 34.1 x 1.2 | 4 | 28.42 |
 | M5 | 38 | 38 x 1.0 | 28.5 x 0.5 | 12 | 57 |
-| M6 | 296.4 | 148.2 x 0.5 | 148.14 x 0.5 | 36 | 296.3 |
-| M7 | 213.9 | 213.9 x 1.0 | 85.5 x 0.5 | 36 | 171 |
-| M8 | 57.37 | 28.69 x 0.5 | 20.575 x 0.5 | 5 | 41.15 |
-| M9 | 10.7 | 10.7 x 1.0 | 2.375 x 0.5 | 1 | 4.75 |
-| M10 | 14.82 | 7.411 x 0.5 | 4.115 x 0.5 | 1 | 8.23 |
-| M11 | 14.82 | 7.411 x 0.5 | 4.115 x 0.5 | 1 | 8.23 |
+| M6 | 296.4 | 148.2 x 0.5 | 197.52 x 0.5 | 48 | 395 |
+| M7 | 213.9 | 213.9 x 1.0 | 114 x 0.5 | 48 | 228 |
+| M8 | 57.37 | 28.69 x 0.5 | 24.69 x 0.5 | 6 | 49.38 |
+| M9 | 10.7 | 10.7 x 1.0 | 9.5 x 0.5 | 4 | 19 |
+| M10 | 14.82 | 7.411 x 0.5 | 16.46 x 0.5 | 4 | 32.92 |
+| M11 | 14.82 | 7.411 x 0.5 | 16.46 x 0.5 | 4 | 32.92 |
 | M12 | 4.214 | 4.214 x 1.0 | 16 x 1 | 2 | 16 |
 | M13 | 4.214 | 4.214 x 1.0 | 16 x 1 | 2 | 16 |
 | M14 | 4.214 | 4.214 x 1.0 | 16 x 1 | 2 | 16 |
 | M15 | 4.214 | 4.214 x 1.0 | 16 x 1 | 2 | 16 |
-| M16 | 19 | 19 x 1.0 | 19 x 0.5 | 8 | 38 |
-| M17 | 4.75 | 4.75 x 1.0 | 4.75 x 0.5 | 2 | 9.5 |
-| MT0, trim switch | | | 45 x 0.45 | 4 | 100 |
+| M16 | 19 | 19 x 1.0 | 57 x 0.5 | 24 | 114 |
+| M17 | 4.75 | 4.75 x 1.0 | 14.25 x 0.5 | 6 | 28.5 |
+| MT0, trim switch | | | 120 x 0.45 | 8 | 266.7 |
 | MIN0, switch driver, NMOS | | | 1 x 0.45 | 1 | 2.222 |
 | MIP0, switch driver, PMOS | | | 2 x 0.4 | 1 | 5 |
 | MS1, start-up injector | | | 1 x 1 | 1 | 1 |
 | MS2, start-up release | | | 19 x 0.5 | 4 | 38 |
 | MS3, start-up pull-up | | | 0.3 x 20 | 1 | 0.015 |
 
-MT1 to MT3 equal MT0, and the other three inverters equal MIN0 and MIP0. Cc is eight cap_cmim units of 10 um by 10 um, 1213 fF at the typical corner (1.5 fF/um2 and 0.04 fF/um of edge). The trim resistor is 23 rppd segments of 3 um by 5.89 um, one RLSB each, and R0 is eight of them.
+MT1 to MT3 equal MT0, and the other three inverters equal MIN0 and MIP0. Cc is eight cap_cmim units of 10 um by 10 um, 1213 fF at the typical corner (1.5 fF/um2 and 0.04 fF/um of edge). The trim resistor is 23 rppd segments of 3 um by 1.995 um, one RLSB each, and R0 is eight of them.
 
 The changes from the hand sizing have these reasons:
 
 - Input pair. The one-shot calibration holds GBW near 25 MHz at every corner, and GBW follows gm1/Cc (at 0.85 to 0.94 of gm1/(2 pi Cc) in `tests/opamp_hand.test`), so the rising slew rate I5/Cc is set by I1/gm1. M1 and M2 keep the gate area of the offset step (60.5 um2) at a length that leaves gm1/I1 low enough for the slew rate at ff_cold, where the pair is coldest and nearest weak inversion.
-- NMOS bias family. M17, M5, M16, M7 and M9 share one length (0.5 um) and one finger width (2.375 um), so every NMOS ratio is a ratio of whole fingers: M5 is 6 times M17, M16 is 4 times M17 and M7 is 36 fingers against 1 of M9. In the tuning sweeps the short length lowered the spread of the supply current between ss_hot and ff_cold, which sets the worst-case figure of merit.
-- Second stage and replica. M6 is 36 fingers of 4.115 um, and M10 and M11 are 1 such finger each, so the replica runs at 1/36 of the second stage at the density of M6, as M9 is 1/36 of M7. The falling slew rate is set by I7 less the current that the first stage drives through Cc into the output, so I7 carries several times I5.
-- Nulling device. M8 is 5 fingers of M11 (20.575 um), narrower than the hand value of step 9. Its larger resistance puts the zero below the second pole, which gains phase margin at ff_cold.
+- NMOS bias family. M17, M5, M16, M7 and M9 share one length (0.5 um) and one finger width (2.375 um), so every NMOS ratio is a ratio of whole fingers: M5 is 2 times M17, M16 is 4 times M17 and M7 is 48 fingers against 4 of M9. The length stays short, although the bias-matching step would take a longer one, because the falling edge couples OUT into nb through the gate-drain capacitance of M7: in the tuning sweeps a family at 1 um, with M7 sized for the same quiescent current, dipped nb by 22 mV against 8 mV and lost 14% of the falling slew rate at ff_cold. M17 has 6 fingers and carries I5/2, so 1/gm17, the impedance of nb, is low enough that nb dips by a few mV, and the larger M16 and M17 narrow the spread of GBW at code 8 over mismatch. M7 carries 4 times the fingers of M5, which buys the falling edge its margin over mismatch.
+- Second stage and replica. M6 is 48 fingers of 4.115 um, and M10 and M11 are 4 such fingers each, so the replica runs at 1/12 of the second stage at the density of M6, as M9 is 1/12 of M7. M9 sets the overdrive of M8 and so both GBW against gm1 and the phase margin. At one finger it was the largest single spread of the slew rate after the trim, so it has 4. The falling slew rate is set by I7 less the current that the first stage drives through Cc into the output, so I7 carries several times I5.
+- Nulling device. M8 is 6 fingers of M11's size (24.69 um), narrower than the hand value of step 9. Its larger resistance puts the zero near the second pole, which gains phase margin at ff_cold. It is one finger wider than in the first tuned schematic, so the zero lifts the crossing less and GBW follows R(M8) less closely, which narrows the spread that M9 leaves in the slew rate.
+- Trim. The larger bias current in M17 and M16 lowers R, so the segments are shorter and the switches wider, to stay below half an RLSB at ss_hot. The calibration raises the drawn ratio to the power 1/0.68 (see `docs/trim.md`).
 - PMOS bias. M12 and M13 form the mirror of the constant-gm loop, and M14 and M15 are its cascodes, with M14 diode-connected, so that both branches see the same drain voltage at every supply. The devices are wider than the hand value so that the stack of two gate voltages still fits at ss_hot, 3.0 V, where the bias current is highest.
 - Start-up. MS3, a long PMOS with its gate on VSS, pulls node x high while the loop is off, and MS1 then drives current from the PMOS cascode gate into the NMOS bias line. Once the loop runs, MS2 (a mirror of M17) holds x near VSS, so MS1 is off and only the current of MS3 remains.
 
@@ -215,15 +235,27 @@ These are the figures of `signoff run signoff/opamp.toml` on the schematic, kept
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Trim code | 8 | 5 | 12 |  |
-| GBW at code 8, MHz | 25.14 | 20 | 31.41 |  |
-| GBW, MHz | 25.14 | 23.5 | 26.99 | 20 to 30 |
-| DC gain, dB | 75.4 | 74.69 | 74.98 | at least 66 |
-| Phase margin, deg | 75.39 | 79.08 | 70 | at least 60 |
-| Slew rate, smaller edge, V/us | 23.75 | 29.87 | 22.15 | at least 20 |
-| Supply current, uA | 259.1 | 338.9 | 232.5 | at most 600 |
-| Figure of merit, MHz pF/mA | 485 | 347 | 580 | |
+| Trim code | 6 | 2 | 11 |  |
+| GBW at code 8, MHz | 22.71 | 18.05 | 28.55 |  |
+| GBW, MHz | 25 | 25.13 | 25.62 | 20 to 30 |
+| DC gain, dB | 75.47 | 74.51 | 75.14 | at least 66 |
+| Phase margin, deg | 76.72 | 80.4 | 71.45 | at least 60 |
+| Slew rate, smaller edge, V/us | 28.7 | 39.97 | 24.82 | at least 20 |
+| Supply current, uA | 353.7 | 528.5 | 290.7 | at most 600 |
+| Figure of merit, MHz pF/mA | 353 | 238 | 441 | |
 
-The worst-case figure of merit, the lowest GBW over the highest supply current, is 23.5 MHz times 5 pF over 338.9 uA, 347 MHz pF/mA. The offset row gives a mean plus and minus 3 sigma of -3.51 and 4.71 mV over 40 mismatch samples at tt, against the estimate of 4.48 mV of the hand sizing. The largest start-up error is 3.5e-05%.
+The worst-case figure of merit, the lowest GBW over the highest supply current, is 25 MHz times 5 pF over 528.5 uA, 237 MHz pF/mA. The offset row gives a mean plus and minus 3 sigma of -3.56 and 4.69 mV over 40 mismatch samples at tt, against the estimate of 4.48 mV of the hand sizing. The largest start-up error is 0.00014%.
 
-The supply current at ss_hot is 1.46 times that at ff_cold, against 3.63 in the square-law model. Every binding row holds with at least 10% of margin at every corner. The least margin is 10.0%, gbw at ff_cold. The worst-case figure of merit falls short of 350 MHz pF/mA. The slew rate at ff_cold fixes I5 and I7 there, ss_hot draws 1.46 times that current, and the calibration lands GBW lowest at ss_hot.
+### Rows over mismatch
+
+Sign-off runs GBW, the phase margin and the slew rate on 40 fixed-seed mismatch samples at each corner, each sample calibrated as a part would be, and judges the mean and 3 sigma. The record keeps both ends.
+
+| Row | tt | ss_hot | ff_cold | Limit | Least margin |
+|---|---|---|---|---|---|
+| GBW, mean -/+ 3 sigma, MHz | 23.91 to 26.49 | 23.82 to 27.04 | 24.28 to 26.17 | 20 to 30 | 9.9% at ss_hot |
+| Phase margin, mean - 3 sigma, deg | 72.95 | 77.75 | 66.79 | at least 60 | 11.3% at ff_cold |
+| Slew rate, mean - 3 sigma, V/us | 24.72 | 35.46 | 21.48 | at least 20 | 7.4% at ff_cold |
+
+Every row over mismatch holds at least 5% of margin, and not every row reaches 10%. The first tuned schematic, sized for the corners alone, reached a worst-case figure of merit of 347 MHz pF/mA in the record of commit 6932350, and missed GBW at ff_cold and the slew rate at tt and ff_cold over mismatch. Holding the slew rate over mismatch cost the current of the wider M7, M6 and replica and of the larger bias, and with it the figure of merit below.
+
+The supply current at ss_hot is 1.82 times that at ff_cold, against 3.63 in the square-law model. Every binding row holds with at least 10% of margin at every corner. The least margin is 11.9%, supply_current at ss_hot. The worst-case figure of merit falls short of 350 MHz pF/mA. The slew rate at ff_cold fixes I5 and I7 there, ss_hot draws 1.82 times that current, and the calibration lands GBW lowest at tt.
