@@ -1,6 +1,6 @@
 # Review table
 
-The design review of the plan found twenty-six faults (DR1 to DR26) in five rounds, and every finding needs a test or a run that would fail if the fault came back. This table names that test or run for each finding. Where the part that will hold it is not built yet, the table names that part, and its row stays in `signoff/pending`.
+The design review of the plan found thirty-three faults (DR1 to DR33) in six rounds, and every finding needs a test or a run that would fail if the fault came back. This table names that test or run for each finding. Where the part that will hold it is not built yet, the table names that part, and its row stays in `signoff/pending`.
 
 ## Findings of the first review
 
@@ -8,13 +8,13 @@ The design review of the plan found twenty-six faults (DR1 to DR26) in five roun
 |---|---|---|---|
 | DR1 | The trim sense contradicted the calibration law. | A high TRIMk turns its switch off through an inverter and so inserts its segment (`xschem/winds_opamp.sch`). `tests/opamp_trim.test` holds R(15) at 23 RLSB and R(0) at 8 RLSB plus the switches at the three corners, within 1%. The sixteen-code `trim` sweep is not built yet. | schematic covered; sweep not built yet (`winds:bench:trim`) |
 | DR2 | The `trim_reversed` fault could pass the GBW row. | Superseded by DR15. | see DR15 |
-| DR3 | The corner spread of R Cc was understated. | The calibration table at the three corners in `docs/trim.md`: codes 8, 5 and 12, GBW at code 8 from 20.0 to 31.4 MHz, from the sign-off run kept in `docs/opamp_values.csv`. The crossings are not run yet. | corners covered; crossings not run yet (`winds:study:crossings`) |
+| DR3 | The corner spread of R Cc was understated. | The calibration table at the three corners in `docs/trim.md`: codes 6, 2 and 11, GBW at code 8 from 18.05 to 28.55 MHz, from the sign-off run kept in `docs/opamp_values.csv`. The crossings are not run yet. | corners covered; crossings not run yet (`winds:study:crossings`) |
 | DR4 | PDK names another kit on this machine. | The Makefile and `.ci/run` export `PDK=ihp-sg13g2`. `tests/build.test` runs the build with `PDK=nokit` and with an empty `PDK_ROOT` and expects the message (cases `build-nokit`, `build-noroot`). `tests/process.test` does the same for the ngspice script `tools/process_params.tcl` (`process-nokit`, `process-noroot`, `process-unset-root`), which copies the kit's `.spiceinit` beside every deck. The op-amp benches run under `signoff`, which loads the kit itself, and the own tests that simulate the op-amp (`tests/opamp_trim.test`, `tests/opamp_hand.test`, `tests/calibration.test`) set the kit and copy its `.spiceinit` the same way. `xschem/xschemrc` stops with a message when PDK or PDK_ROOT does not name the kit. | covered for the layout build, the process extraction and the op-amp benches |
 | DR5 | The nulling resistor M8 did not track M6. | The hand sizing sizes M8 by step 9 with a replica branch (`docs/sizing.md`), and `tests/replica.test` holds R(M8) gm6 near 1 + CL/Cc at the hand sizes at each corner. In the schematic M10 and M11 are one finger of M6 and M9 one finger of M7, so the replica runs at 1/36 of the second stage at its density. The phase margin on the schematic is 75.4, 79.1 and 70.0 deg at tt, ss_hot and ff_cold, and `[[fault]] m6_shrink` (M6 cut to 9 of its 36 fingers) fails `spec:phase_margin/schematic` at -19.5 deg, both from the sign-off run kept in `docs/opamp_values.csv`. The phase margin after extraction comes with the layout. | schematic covered; extraction not built yet (`winds:cell:winds_opamp`) |
 | DR6 | Supply current and the speed rows pulled against each other across corners. | The hand sizing takes steps 2, 4 and 5 at every corner (`sizing-own-corners`, `sizing-idd-past` and `sizing-slew-past` in `tests/sizing.test`). On the schematic the supply current is 259.1, 338.9 and 232.5 uA and the slew rate 23.75, 29.87 and 22.15 V/us at tt, ss_hot and ff_cold, from the sign-off run kept in `docs/opamp_values.csv`, set beside the hand table in `docs/sizing.md`. ss_hot draws 1.46 times the current of ff_cold, against 3.63 in the square-law model. | schematic covered |
-| DR7 | Nothing held the bias start-up. | The `startup` bench ramps VDD from 0 in 1 us and 100 us, and the row holds the supply current 20 us later within 0.00004% of the operating point at the three corners (the sign-off run kept in `docs/opamp_values.csv`). `[[fault]] startup_cut`, which deletes MS1 to MS3, is not caught: in simulation the loop starts during both ramps without the start-up, because its currents already grow from subthreshold conduction while VDD rises. | open (`opamp:faults:startup_cut`, `winds:fault:startup_cut`) |
+| DR7 | Nothing held the bias start-up. | The `startup` bench ramps VDD from 0 in 1 us and 100 us and releases the loop from its zero-current state with VDD up (DR28), and the row holds the supply current 20 us later within 0.00014% of the operating point at the three corners (the sign-off run kept in `docs/opamp_values.csv`). `[[fault]] startup_cut`, which deletes MS1 to MS3, is caught by the release, which leaves the cut copy off. | covered |
 | DR8 | A listed miss would have turned CI red. | `tests/driver.test`: an unlisted failure, a listed failure, a stale listed row, a garbled row (no reason, and a wildcard), a row naming no case, a missing list, a file that dies and a skipped case. `make test` runs sign-off and then the unit tests, each whatever the other gave. | covered |
-| DR9 | A met row could be listed again. | `tests/pending_history.test`: a re-added row still present and one mended by a later commit, a dropped row, a row back only in the working tree, a `tool:` row, a removed wildcard covering a later key, a narrowing and a later re-widening, misses, garbled and doubled lines in old and current versions, a missing file, a shallow clone, and the project's own history, which gates CI. | covered |
+| DR9 | A met row could be listed again. | `tests/pending_history.test`: a re-added row still present and one mended by a later commit, a dropped row, a row back only in the working tree, a `tool:` row, a removed wildcard covering a key that existed at its removal, a narrowing and a later re-widening, misses, garbled and doubled lines in old and current versions, a missing file, a shallow clone, and the project's own history, which gates CI. | covered |
 | DR10 | CI could not end within 60 minutes on two cores. | `.ci/run` prints the time of every stage, and `make test` the time of the unit tests and of each sign-off configuration. Full characterisation stays out of CI. The op-amp's sign-off at schematic level, 40 offset samples and three faults included, took 24 s against its budget of 10 minutes. | covered for the primitives and the op-amp schematic; the integrator's budget comes with that block |
 | DR11 | The nine steps give too little gate area for the offset row. | The offset step of the hand sizing gives 60.5 um2 per input device and 34.6 um2 per load device (`sizing-offset-short`, `sizing-offset-long`), and the schematic draws M1 and M2 at 27.5 um by 2.2 um. The offset row on 40 fixed-seed samples at tt gives -3.51 to 4.71 mV for the mean minus and plus 3 sigma, against the estimate of 4.48 mV, from the sign-off run kept in `docs/opamp_values.csv`. `winds_pair_test` holds the input pair at 60 um2 of gate per device through DRC, LVS and extraction. | schematic covered; extraction not built yet (`winds:cell:winds_opamp`) |
 | DR12 | The worked example cannot be reached from the paper's Table I. | `tests/sizing.test` feeds the example its own inputs: `sizing-example-i5` (115 uA exactly), `sizing-example-i6` and `sizing-example-wl8` (within 3%), `sizing-example-printed` and the `sizing-step*-printed` cases. `sizing-table-one` shows that Table I's 100 MHz gives I6 near 2.47 mA and (W/L)8 near 112, and `docs/sizing.md` says where the paper's arithmetic departs from its formulas. | covered |
@@ -35,8 +35,8 @@ Three cases were raised by reading the plan, before any of the blocks they conce
 |---|---|---|---|
 | DR13 | The integrator had no feedback input. | `integ` bench figures for the input and the feedback path at three corners, and a short closed-loop run with a one-bit quantiser model. | not built yet (`winds:cell:winds_integrator`, `winds:bench:integ`) |
 | DR14 | Bottom-plate sampling had no early phases. | An `integ` case with the early phase delayed onto the late one, against the correct order. | not built yet (`winds:cell:winds_integrator`, `winds:bench:integ`) |
-| DR15 | Refusing to clamp the trim code failed good parts. | The calibration clamps the code to 0 to 15 and measures again (`xschem/bench/calibration.spice`). `tests/calibration.test` tests the code choice on a linear stand-in: a code just past 15 and below 0, a half step, and a failed measurement, which stops the run. `[[fault]] trim_reversed` fails `spec:gbw/schematic` at tt with the clamp in place, landing at 19.49 MHz (the sign-off run kept in `docs/opamp_values.csv`), and `docs/trim.md` repeats the calculation by hand. The sixteen-code `trim` sweep is not built yet. | clamp and fault covered; sweep not built yet (`winds:bench:trim`) |
-| DR16 | With the clamp, R0 = 16 RLSB let a reversed trim pass. | R0 is 8 RLSB in the schematic (`trim-segments` in `tests/trim_report.test`). `docs/trim.md` repeats the calculation with the design's own GBW at code 8 per corner (25.14, 20.0 and 31.4 MHz): under the 1/R law a reversed part lands at 17.5, 13.9 and 21.9 MHz. The simulated part follows R to a power of about -0.76, so the fault lands at 19.49, 26.7 and 24.65 MHz and is caught at tt only. | covered at tt |
+| DR15 | Refusing to clamp the trim code failed good parts. | The calibration clamps the code to 0 to 15 and measures again (`xschem/bench/calibration.spice`). `tests/calibration.test` tests the code choice on a linear stand-in: a code just past 15 and below 0, a half step, and a failed measurement, which stops the run. `[[fault]] trim_reversed` fails `spec:gbw/schematic` at tt with the clamp in place, landing at 17.83 MHz with the law of DR27 (the sign-off run kept in `docs/opamp_values.csv`), and `docs/trim.md` repeats the calculation by hand. The sixteen-code `trim` sweep is not built yet. | clamp and fault covered; sweep not built yet (`winds:bench:trim`) |
+| DR16 | With the clamp, R0 = 16 RLSB let a reversed trim pass. | R0 is 8 RLSB in the schematic (`trim-segments` in `tests/trim_report.test`). `docs/trim.md` repeats the calculation for the calibration law of DR27 with the design's own GBW at code 8 per corner (22.71, 18.05 and 28.55 MHz). The fault lands at 17.83, 21.00 and 22.67 MHz in sign-off and is caught at tt, 2.17 MHz below the window. | covered at tt |
 
 ## Findings of the fourth and fifth reviews
 
@@ -120,3 +120,15 @@ A probe of twenty random legal `ringed` pairs found two sets that broke the latc
 | End pad position | The end pad's value assumes that you route to its middle. | At its edge the pad adds up to 0.088 (w + 0.37) / (4 x 0.81) ohm more, 0.28 ohm at 10 um (README, `winds::layout::resistor`). No test routes to the edge. | stated, not tested |
 | EXTBlock | Without it the deck and LVS see no resistor, and an rhigh would pass as an rppd. | `tests/extblock.test`: enclosure of 0.18 um, two resistors, cells without rppd left byte for byte, rhigh refused, and missing, garbled and mismatched files. | covered |
 | Parameters | A tap off the chain, a tap twice, or a number Tcl reads otherwise. | `tests/resistor_params.test` and the resistor cases of `tests/params_repeat.test`. | covered |
+
+## Findings of the sixth review
+
+| DR | Finding | Test or run | State |
+|---|---|---|---|
+| DR27 | GBW and the slew rate failed over mismatch once the trim was calibrated. | Rows `gbw_mismatch`, `phase_margin_mismatch` and `slew_rate_mismatch` in `signoff run signoff/opamp.toml`, 40 calibrated samples at each corner, met on the schematic with at least 5% of margin (the run kept in `docs/opamp_values.csv`, tabled in `docs/sizing.md`). The calibration raises the drawn ratio to 1/0.68, the power of R that GBW follows. The bias-matching step of `winds::sizing` and its cases in `tests/sizing.test`, and `tests/bias_matching.test`, which holds its estimate for the schematic at tt within 30% of the 40-sample sigma. | met on the schematic; after extraction open (`winds:cell:winds_opamp`) |
+| DR28 | The start-up bench could not fail. | The `startup` bench's release from the zero-current state with VDD up, its stand-ins in `tests/opamp_benches.test`, and `[[fault]] startup_cut` caught in `signoff run signoff/opamp.toml`. | covered |
+| DR29 | The history check blocked every new row under an old wildcard. | `tests/pending_history.test`: a row added later under an old wildcard passes, a row that existed at the removal fails, for spec rows and faults, and a limits file or configuration missing or garbled at the old commit fails. | covered |
+| DR30 | The op-amp's three faults stop working when the layout lands. | The op-amp layout is not drawn yet. | not built yet (`winds:cell:winds_opamp`) |
+| DR31 | The systematic-offset check could not fail. | The op-amp layout and its offset check are not built yet. | not built yet (`winds:cell:winds_opamp`) |
+| DR32 | The rows over mismatch had no margin for extraction. | The repair's sign-off run on the schematic: least margins 9.9% (GBW at ss_hot), 11.3% (phase margin at ff_cold) and 7.4% (slew rate at ff_cold), against the 5% that the repair sets and the 10% it aims at. | met on the schematic, 10% not reached on the slew rate |
+| DR33 | A composition test that runs the kit's DRC deck would be an own runner of sign-off's check. | The composition cell and its ring-gap fault are not built yet. The locked pending list holds no row for them, so they are not listed in `signoff/pending`. | not built yet |
