@@ -4,6 +4,7 @@ tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools process_params.tcl]
+source [file join $root tools trim_report.tcl]
 set ::env(PDK) ihp-sg13g2
 set ::env(ROOT) $root
 set standin [file join $root tests cases calibration standin.spice]
@@ -13,6 +14,7 @@ set cload 1e-12
 set target 25e6
 set correct {1 2 4 8}
 set reversed {8 4 2 1}
+set power [dict get [winds::trim::read_law [file join $root xschem bench calibration.spice]] power]
 
 # Write the stand-in bench for one case
 #
@@ -71,10 +73,13 @@ proc seen {code weights} {
 }
 
 # Predict GBW, the computed code and the applied code by hand
+#
+# The law raises the ratio to 1/power, while the stand-in's GBW follows 1/R,
+# so a correct part lands off 25 MHz by (R(code)/R(8))^(power - 1).
 proc hand {unit weights} {
-    global target
+    global target power
     set gbw8 [expr {$unit * 16.0 / (8 + [seen 8 $weights])}]
-    set computed [expr {16.0 * $gbw8 / $target - 8}]
+    set computed [expr {16.0 * pow($gbw8 / $target, 1.0 / $power) - 8}]
     set code [expr {max(0, min(15, int(floor($computed + 0.5))))}]
     set after [expr {$unit * 16.0 / (8 + [seen $code $weights])}]
     return [dict create gbw8 $gbw8 computed $computed code $code after $after]
@@ -121,6 +126,10 @@ proc report {name result} {
 }
 
 # Run the correct parts, each at the unit that puts its computed code here
+#
+# meas keeps seven digits of GBW(8), which moves the computed code by up to
+# about 2e-5, so a part exactly on a half step may round either way. The cases
+# 1e-4 either side of 3.5 hold the rounding apart from that.
 set codes {
     nominal 8
     above-just 15.2
@@ -128,12 +137,14 @@ set codes {
     below-just -0.2
     below-far -3
     half-step 3.5
+    half-step-above 3.5001
+    half-step-below 3.4999
     under-half-step 3.49
     half-below-zero -0.5
     half-top 14.5
 }
 foreach {name computed} $codes {
-    set unit [expr {$target * (8 + $computed) / 16.0}]
+    set unit [expr {$target * pow((8 + $computed) / 16.0, $power)}]
     set results($name) [run $name $unit $correct]
     report $name $results($name)
     set expected [hand $unit $correct]
@@ -152,6 +163,10 @@ tcltest::test calibration-hand-gbw {the stand-in's GBW at code 8 lies within 1% 
     expr {abs($measured / $hand - 1.0) < 0.01}
 } -result 1
 
+tcltest::test calibration-power {the calibration reads cal_power 0.68, the power that the hand law below uses} -body {
+    set power
+} -result 0.68
+
 tcltest::test calibration-nominal-window {the nominal part lands at 25 MHz within 1%} -body {
     set figures [dict get $results(nominal) figures]
     expr {[dict exists $figures gbw_after] && abs([dict get $figures gbw_after] / $target - 1.0) < 0.01}
@@ -159,9 +174,10 @@ tcltest::test calibration-nominal-window {the nominal part lands at 25 MHz withi
 
 # Run a part with its trim bits reversed at the unit of the nominal part
 #
-# By hand: GBW(8) = 25 x 16/9 = 44.4 MHz, the computed code is 20.44 and is
-# clamped to 15 (1111b, the same in either bit order), so R = 8 + 15 = 23 RLSB
-# and the part lands at 25 x 16/23 = 17.4 MHz.
+# By hand: GBW(8) = 25 x 16/9 = 44.4 MHz, the computed code is
+# 16 (44.44/25)^(1/0.68) - 8 = 29.29 and is clamped to 15 (1111b, the same in
+# either bit order), so R = 8 + 15 = 23 RLSB and the stand-in, whose GBW
+# follows 1/R, lands at 25 x 16/23 = 17.4 MHz.
 set results(reversed) [run reversed $target $reversed]
 report reversed $results(reversed)
 

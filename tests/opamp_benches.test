@@ -4,6 +4,7 @@ tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools process_params.tcl]
+source [file join $root tools trim_report.tcl]
 set ::env(PDK) ihp-sg13g2
 set ::env(ROOT) $root
 set benches [file join $root build benches]
@@ -139,13 +140,15 @@ proc crossing {gain pole1 pole2} {
 # Work out the loop figures of the two-pole stand-in
 #
 # gm is 16 gm8/(8 + code) into R1 || C1, and the buffer drives the load through
-# Rout, so the poles sit at 1/(2 pi R1 C1) and 1/(2 pi Rout Cload).
+# Rout, so the poles sit at 1/(2 pi R1 C1) and 1/(2 pi Rout Cload). The code is
+# 16 (GBW(8)/25 MHz)^(1/p) - 8 with p = cal_power of the calibration file.
 set loop {rbias 16.5e3 gm8 250e-6 r1 50e6 c1 1e-12 rout 800}
+set power [dict get [winds::trim::read_law [file join $root xschem bench calibration.spice]] power]
 dict with loop {
     set pole1 [expr {1.0 / (2.0 * $pi * $r1 * $c1)}]
     set pole2 [expr {1.0 / (2.0 * $pi * $rout * $cload)}]
     set gbw8 [crossing [expr {$gm8 * $r1}] $pole1 $pole2]
-    set computed [expr {16.0 * $gbw8 / 25e6 - 8}]
+    set computed [expr {16.0 * pow($gbw8 / 25e6, 1.0 / $power) - 8}]
     set code [expr {max(0, min(15, int(floor($computed + 0.5))))}]
     set gain [expr {16.0 * $gm8 / (8 + $code) * $r1}]
     set gbw [crossing $gain $pole1 $pole2]
