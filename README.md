@@ -501,7 +501,17 @@ Each bench is an xschem schematic in CACE template form in `xschem/bench/`. Its 
 
 The start-up bench reads the supply current as the bias current, because every branch mirrors the bias. A VDD ramp from 0 alone cannot show a missing start-up, because the PMOS gates start at 0 V and turn the loop on while VDD rises. The release case therefore sets the parameter `release` to 1 with `alterparam` and `reset`, so that VDD starts at its full value, and holds the loop's gates at their zero-current levels at t = 0 with initial conditions: p1 and p2 at VDD, nb at VSS. Node x of the start-up is left to the initial operating point, which puts it where MS3 pulls it, because the copy of the fault `startup_cut` has no node x. With `release` at 0 the same initial conditions are all 0 V, where the ramp puts these nodes anyway, so the operating point and the ramp case read the same figures as without them, to every printed digit. The release is integrated with Gear, because the trapezoidal rule left the supply current 0.4% to 0.6% off 20 us after the release at tt, by an amount that changed with the time step. The run stops with an error when the supply current at the release (`idd_held_ua`) exceeds 1% of the operating point, so a loop that was not held off cannot pass. Both errors are printed as `settle_error_pct`, and the `startup` row judges each of them.
 
-The `loop` and `slew` benches include the calibration `xschem/bench/calibration.spice`, which measures GBW at code 8, computes the code that brings it to 25 MHz from the drawn ratio R(code)/R(8), rounds it (a half step up), clamps it to 0 to 15, applies it with `alterparam` and `reset`, and stops the run with an error when the loop gain does not cross 0 dB.
+The `loop` and `slew` benches include the calibration `xschem/bench/calibration.spice`. It measures GBW at code 8 and computes code = 16 (GBW(8) / 25 MHz)^(1/p) - 8, which inverts GBW ~ R^-p with the drawn ratio R(code)/R(8) = (8 + code)/16. It then rounds the code (a half step up), clamps it to 0 to 15, applies it with `alterparam` and `reset`, and stops the run with an error when the loop gain does not cross 0 dB. The power p (`cal_power`, 0.68), R0 (`cal_r0`) and the target (`cal_target`) are set only in that file, and `tools/trim_report.tcl` and the tests read them from there. Note that `meas` keeps seven digits of GBW(8), so the computed code can be off by up to about 2e-5 and a part exactly on a half step may round either way.
+
+GBW follows R to a power well below 1, because the input pair sits in moderate inversion and the nulling zero lifts the crossing. `tests/trim_power.test` runs the loop gain of the schematic at fixed codes with the kit's models as sign-off loads them, and reports the power log(GBW(a)/GBW(b)) / log(R(b)/R(a)) of each pair of codes. In its run on the current schematic it measured:
+
+| Corner | 0 to 4 | 4 to 8 | 8 to 12 | 12 to 15 | 1 to 8 | 0 to 15 |
+|---|---|---|---|---|---|---|
+| tt | 0.704 | 0.700 | 0.676 | 0.653 | 0.707 | 0.690 |
+| ss_hot | 0.659 | 0.706 | 0.689 | 0.664 | 0.699 | 0.679 |
+| ff_cold | 0.683 | 0.669 | 0.644 | 0.621 | 0.679 | 0.663 |
+
+The test fails when `cal_power` lies more than 0.05 outside the powers of a corner, so the old law, a power of 1, fails at every corner. A power 0.05 off moves the landing of a correct part by up to 3.3% (0.83 MHz) beyond the rounding, over GBW(8) from 16 to 33 MHz, which holds every GBW(8) of the record. The same run compares the calibration's landing in the record with the landing that the measured power gives at the law's code, within 1%: 24.93 against 25.00 MHz at tt (code 6), 25.09 against 25.13 MHz at ss_hot (code 2) and 25.56 against 25.62 MHz at ff_cold (code 11).
 
 ### Sign-off
 
@@ -573,12 +583,13 @@ The tests that draw in Magic run their scripts through `tests/magic.tcl`, which 
 | `tests/replica.test` | the replica bias of the nulling device, simulated at the hand sizes at every corner: R(M8) gm6 against 1 + CL/Cc |
 | `tests/process.test` | the process-parameter extraction: a wrong kit, the committed parameters against a fresh run, a hand calculation from two operating points, the fit and the file readers, and the ngspice runner, which takes a figure named `error_pct` for no error |
 | `tests/bench_deck.test` | the conversion of CACE bench templates into sign-off decks (each placeholder, dropped lines, unknown and unbalanced placeholders, missing and empty input) and the xschem netlist rules on small schematics, with an empty HOME |
-| `tests/calibration.test` | the trim calibration on a linear stand-in: the nominal code, codes just past 15 and below 0, half steps, a reversed bit order, a loop gain that never crosses 0 dB, and a missing calibration file |
-| `tests/opamp_benches.test` | the op-amp benches' own measurements on stand-ins against hand calculations: loop gain, GBW, phase margin and supply current of a two-pole model, both slew edges in both orders, an offset of each sign, start-up errors just inside and past 5% after both ramps and after the release, a bias that never starts and one that starts only while VDD ramps, a planted release of the PMOS gates from 0 V, the release on the schematic at tt against the operating point of a second deck, and runs that must fail (among them a bias that runs while its gates are held off and a stand-in without node nb) |
+| `tests/calibration.test` | the trim calibration on a linear stand-in against the law worked by hand with the file's `cal_power`: the nominal code, codes just past 15 and below 0, half steps (on the step and 1e-4 either side), a reversed bit order, a loop gain that never crosses 0 dB, and a missing calibration file |
+| `tests/opamp_benches.test` | the op-amp benches' own measurements on stand-ins against hand calculations: loop gain, GBW, phase margin, supply current and calibrated code of a two-pole model, both slew edges in both orders, an offset of each sign, start-up errors just inside and past 5% after both ramps and after the release, a bias that never starts and one that starts only while VDD ramps, a planted release of the PMOS gates from 0 V, the release on the schematic at tt against the operating point of a second deck, and runs that must fail (among them a bias that runs while its gates are held off and a stand-in without node nb) |
 | `tests/opamp_hand.test` | the op-amp schematic against second simulations and hand calculations at every corner: the probe's loop gain against an open-loop run, GBW against gm1/Cc, both slew edges against I5/Cc and I7/(CL + Cc), and the supply current against the sum of its branches |
 | `tests/opamp_trim.test` | the drawn trim chain of the op-amp at every corner: R(15) and R(0) against the segment table, RLSB against the segment formula, and the switches below half an RLSB at ss_hot and 3.0 V |
 | `tests/opamp_record.test` | the record of the op-amp's sign-off figures: reading a run, a figure just inside and past 0.2%, missing and garbled input, and the committed record against the run of `make test` |
-| `tests/trim_report.test` | the calibration law and bit reversal of the trim page by hand, the segments of the schematic (unequal, missing), a record whose code is not the law's, and `docs/trim.md` up to date |
+| `tests/trim_report.test` | the calibration law read from `xschem/bench/calibration.spice` (no, a garbled, a negative or a doubled `cal_power`, a garbled target, the old linear law, a missing file) and worked by hand on each side of a half step and past both clamps, the bit reversal and the reversed part by hand at tt and ss_hot, the landing band and the range of GBW(8) that catches a reversed part against scans, the 1 MHz margin outside the window on either side and in both orders, the GBW window of the limits (garbled, missing), the segments of the schematic (unequal, missing), records whose codes are not the law's or that hold a figure twice, the record's reversed part caught at one corner at least, and `docs/trim.md` up to date |
+| `tests/trim_power.test` | the power of R that GBW follows, from the loop gain of the schematic at codes 0, 1, 4, 8, 12 and 15 at every corner: `cal_power` within 0.05 of the measured powers and the old law of 1 refused, the runs at codes 8, 1 and 15 against the record's GBW(8) and the reversed part's figures, the record's landing within 1% of the hand landing at the law's code, and the power, checks and file reader on hand values, edges, both orders, and garbled and missing input |
 | `tests/sizing_report.test` | the sizing page's reading of the specification's limits (both bounds, a garbled limit, a nameless row, a missing file) and its margins at exactly 10%, on either side of a window and past a limit |
 
 ## Open items
