@@ -24,7 +24,9 @@ meas ac cal_gbw8 when cal_loop=0 fall=1 > /dev/null
 *
 * meas interpolates linearly in frequency and keeps seven digits, so the
 * decade sweep alone reads about 5e-5 high. The narrow sweep brings the error
-* below the kept digits, and a code on a half step is computed exactly.
+* to the kept digits. Raised to 1/cal_power, those digits still leave the
+* computed code about 2e-5 of a step uncertain, so a part that lies exactly on
+* a half step may round either way.
 setplot const
 if cal_gbw8 > 0
   let cal_low = 0.99*cal_gbw8

@@ -457,14 +457,14 @@ The figures are those of the run of this change.
 
 ## Hand sizing
 
-`winds::sizing` (`winds/sizing.tcl`) sizes the two-stage Miller op-amp by the nine square-law steps of section III of "Design of Miller Compensated Two-Stage Operational Amplifier for Data Converter Applications" and the constant-gm bias of its section IV, with an offset step, the replica bias of the nulling device and a current table at every corner added. It runs in plain tclsh. The own design's targets and choices (Cc, lengths, margins) are in `winds/opamp_inputs.tcl`, and its process parameters in `winds/process.tcl`, which `tools/process_params.tcl` extracts from the kit's models with ngspice.
+`winds::sizing` (`winds/sizing.tcl`) sizes the two-stage Miller op-amp by the nine square-law steps of section III of "Design of Miller Compensated Two-Stage Operational Amplifier for Data Converter Applications" and the constant-gm bias of its section IV, with an offset step, the replica bias of the nulling device, a current table at every corner and a bias-matching step added. The bias-matching step estimates the spread of both slew edges after the trim from the gate areas and the kit's hv mismatch coefficients: the code step, the replica M9 against M7 (which moves R(M8), GBW against gm1 and the phase margin), the VT of M10, M11, M8 and M6, and M7 against M5. It sizes the replica and the length of the NMOS bias against the code step, and reports the slew margin that the currents need for the mean less 3 sigma to hold 20 V/us with 10% to spare. It runs in plain tclsh. The own design's targets and choices (Cc, lengths, margins) are in `winds/opamp_inputs.tcl`, and its process parameters in `winds/process.tcl`, which `tools/process_params.tcl` extracts from the kit's models with ngspice.
 
 ```
 make process  # extracts K, VT, Cgg and lambda at the corners and lengths of the design
 make sizing   # writes docs/sizing.md from the sizing
 ```
 
-`docs/sizing.md` holds the steps side by side for the paper's worked example and the own design, the bias, the currents at every corner and the offset estimate, and then the tuned sizes of the schematic beside the hand ones, with the schematic's figures at every corner.
+`docs/sizing.md` holds the steps side by side for the paper's worked example and the own design, the bias, the currents at every corner, the offset estimate and the bias matching, and then the tuned sizes of the schematic beside the hand ones, with the schematic's figures at every corner.
 
 ## The op-amp
 
@@ -481,7 +481,7 @@ make sizing   # writes docs/sizing.md from the sizing
 |---|---|
 | first stage | M1, M2 NMOS input pair, M3, M4 PMOS mirror load, M5 tail |
 | second stage | M6 PMOS driver, M7 NMOS sink, Cc of eight 10 um by 10 um cap_cmim units |
-| nulling resistor | M8, a PMOS in triode in series with Cc, its gate set by the replica M9 to M11 at 1/36 of the second stage |
+| nulling resistor | M8, a PMOS in triode in series with Cc, its gate set by the replica M9 to M11 at 1/12 of the second stage |
 | bias | constant-gm loop of M16 and M17, (W/L)16 = 4 (W/L)17, with M12 and M13 as its PMOS mirror and M14 and M15 as cascodes |
 | trim | R(code) = R0 + code RLSB of 23 rppd segments, R0 = 8 RLSB, switches MT0 to MT3 driven through inverters |
 | start-up | MS1 to MS3, which force current into the loop while it is off and turn themselves off |
@@ -515,34 +515,37 @@ The test fails when `cal_power` lies more than 0.05 outside the powers of a corn
 
 ### Sign-off
 
-`signoff/opamp.toml` names the cell with `layout = ""` and its netlisted schematic, the four benches, the faults and one goal. Each binding row is judged as `ROW/schematic` at the three corners, the offset on 40 fixed-seed mismatch samples at tt. The figures below are those of `signoff run signoff/opamp.toml`, kept in `docs/opamp_values.csv` by `make opamp-record`, which also rewrites `docs/sizing.md` and `docs/trim.md` from them.
+`signoff/opamp.toml` names the cell with `layout = ""` and its netlisted schematic, the four benches, the faults and one goal. Each binding row is judged as `ROW/schematic` at the three corners, the offset on 40 fixed-seed mismatch samples at tt, and GBW, the phase margin and the slew rate also on 40 fixed-seed mismatch samples at each corner, every sample calibrated as a part would be. The figures below are those of `signoff run signoff/opamp.toml` on the schematic of this change, kept in `docs/opamp_values.csv` by `make opamp-record`, which also rewrites `docs/sizing.md` and `docs/trim.md` from them.
 
 | Row | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| DC gain, dB | 75.40 | 74.69 | 74.98 | at least 66 |
-| GBW, MHz | 25.14 | 23.50 | 26.99 | 20 to 30 |
-| Phase margin, deg | 75.4 | 79.1 | 70.0 | at least 60 |
-| Slew rate, V/us | 23.75 | 29.87 | 22.15 | at least 20 |
-| Supply current, uA | 259.1 | 338.9 | 232.5 | at most 600 |
-| Start-up error, %, largest of the two ramps and the release | 1.9e-5 | 3.5e-5 | 1.5e-5 | at most 5 |
-| Trim code | 8 | 5 | 12 | |
-| Figure of merit GBW CL / Idd, MHz pF/mA | 485 | 347 | 580 | |
+| DC gain, dB | 75.47 | 74.51 | 75.14 | at least 66 |
+| GBW, MHz | 25.00 | 25.13 | 25.62 | 20 to 30 |
+| Phase margin, deg | 76.7 | 80.4 | 71.5 | at least 60 |
+| Slew rate, V/us | 28.70 | 39.97 | 24.82 | at least 20 |
+| Supply current, uA | 353.7 | 528.5 | 290.7 | at most 600 |
+| Start-up error, %, largest of the two ramps and the release | 6.8e-6 | 1.4e-4 | 8.1e-6 | at most 5 |
+| GBW over mismatch, mean -/+ 3 sigma, MHz | 23.91 to 26.49 | 23.82 to 27.04 | 24.28 to 26.17 | 20 to 30 |
+| Phase margin over mismatch, mean - 3 sigma, deg | 72.95 | 77.75 | 66.79 | at least 60 |
+| Slew rate over mismatch, mean - 3 sigma, V/us | 24.72 | 35.46 | 21.48 | at least 20 |
+| Trim code | 6 | 2 | 11 | |
+| Figure of merit GBW CL / Idd, MHz pF/mA | 353 | 238 | 441 | |
 
-The offset of 40 samples at tt gives -3.51 and 4.71 mV for the mean minus and plus 3 sigma, against plus and minus 6 mV. The worst-case figure of merit, the lowest GBW over the highest supply current, is 347 MHz pF/mA. A goal sees only the figure of each row nearest its limit, so the configuration records `fom_floor_mhz_pf_per_ma`, 20 MHz times 5 pF over the highest supply current (295.1), the figure of merit that the GBW row guarantees. The run took 24 s with its faults.
+Every row at the corners holds at least 10% of margin, the least being the supply current at ss_hot (11.9%). The rows over mismatch hold at least 5%: GBW 9.9% at ss_hot, the phase margin 11.3% and the slew rate 7.4%, both at ff_cold. The slew rate over mismatch is the row that sets the currents, and the supply current at ss_hot bounds them, so the slew rate does not reach 10% over mismatch. The offset of 40 samples at tt gives -3.56 and 4.69 mV for the mean minus and plus 3 sigma, against plus and minus 6 mV. The worst-case figure of merit, the lowest GBW over the highest supply current, is 237 MHz pF/mA, against 347 MHz pF/mA before the rows over mismatch were held (`docs/sizing.md` gives what it cost). A goal sees only the figure of each row nearest its limit, so the configuration records `fom_floor_mhz_pf_per_ma`, 20 MHz times 5 pF over the highest supply current (189.2), the figure of merit that the GBW row guarantees. The run took 3 min 22 s with its faults on this machine's 8 cores. Note that the supply current is judged at the corners only. Over the 40 calibrated samples at ss_hot it reached 579.8 uA, 3.4% below the limit.
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| `m6_shrink` | M6 cut to 9 of its 36 fingers | `spec:phase_margin/schematic` | caught, -19.5 deg at ff_cold |
-| `trim_reversed` | TRIM0 and TRIM3, and TRIM1 and TRIM2, exchanged at the inverters | `spec:gbw/schematic` | caught at tt, 19.49 MHz |
+| `m6_shrink` | M6 cut to 12 of its 48 fingers | `spec:phase_margin/schematic` | caught, -18.3 deg at tt |
+| `trim_reversed` | TRIM0 and TRIM3, and TRIM1 and TRIM2, exchanged at the inverters | `spec:gbw/schematic` | caught at tt, 17.83 MHz |
 | `startup_cut` | MS1 to MS3 deleted | `spec:startup/schematic` | caught at every corner, 100% after the release |
 
-Without its start-up the loop still starts during both VDD ramps in simulation, because its currents grow from subthreshold conduction while VDD rises. Released from zero current at full VDD, it stays off at every corner. The figures below are those of `signoff run signoff/opamp.toml --only spec,faults -j 2`, the full circuit from its `spec` group and the cut copy from its `faults` group. The release case prints the same figures in the runs of both ramps.
+Without its start-up the loop still starts during both VDD ramps in simulation, because its currents grow from subthreshold conduction while VDD rises. Released from zero current at full VDD, it stays off at every corner. The figures below are those of the same run of `signoff run signoff/opamp.toml`, the full circuit from its `spec` group and the cut copy from its `faults` group. The release case prints the same figures in the runs of both ramps.
 
-| Corner | Full circuit, ramp error, 1 us and 100 us, % | Full circuit, release error, % | Cut copy, ramp error, % | Cut copy, release error, % | Cut copy, current 20 us after the release |
-|---|---|---|---|---|---|
-| tt | 1.9e-5 and 1.9e-5 | 1.9e-5 | 9.9e-6 | 100 | 10 pA |
-| ss_hot | 3.5e-5 and 3.3e-6 | 3.3e-6 | 9.9e-7 | 99.9996 | 0.95 nA |
-| ff_cold | 1.5e-5 and 1.5e-5 | 1.5e-5 | 3.3e-6 | 100 | 30 pA |
+| Corner | Full circuit, ramp error, 1 us and 100 us, % | Full circuit, release error, % | Cut copy, release error, % | Cut copy, current 20 us after the release |
+|---|---|---|---|---|
+| tt | 6.8e-6 and 6.8e-6 | 6.8e-6 | 100 | 14 pA |
+| ss_hot | 1.4e-4 and 7.1e-6 | 7.1e-6 | 99.9996 | 1.3 nA |
+| ff_cold | 8.1e-6 and 8.1e-6 | 8.1e-6 | 100 | 30 pA |
 
 ## Tests
 
@@ -579,13 +582,14 @@ The tests that draw in Magic run their scripts through `tests/magic.tcl`, which 
 | `tests/matched_wiring.test` | the matched-wiring measurement: the limit, either net the larger, garbled and missing input, and two hand calculations of Metal2 coupling |
 | `tests/wiring_cells.test` | every matched pair of every built cell, on the netlists that sign-off extracted |
 | `tests/build.test` | the build stops with a message on a wrong kit and on a Python without KLayout |
-| `tests/sizing.test` | the hand sizing: the paper's worked example, each step fed the printed inputs, the constant-gm bias against a hand calculation, bad input, a case just past each limit, the own design at every corner, and `docs/sizing.md` up to date |
+| `tests/sizing.test` | the hand sizing: the paper's worked example, each step fed the printed inputs, the constant-gm bias against a hand calculation, bad input, a case just past each limit, the own design at every corner, the bias-matching step against a hand calculation (a missing coefficient, area or sensitivity, a garbled and a zero value, a floor just inside and past the mean less 3 sigma, the weak-inversion limits, the picks in both orders of the candidates, a list of lengths that all miss, a calibration without `cal_power`), and `docs/sizing.md` up to date |
+| `tests/bias_matching.test` | the bias-matching step on the schematic at tt (areas from the netlist, gm/Id, overdrive and slope from an operating point, the sensitivity to R(M8) from two loop runs with M8 0.98 and 1.02 times as wide), within 30% of the falling edge's sigma of sign-off's 40 samples in the record, and a missing and a short record |
 | `tests/replica.test` | the replica bias of the nulling device, simulated at the hand sizes at every corner: R(M8) gm6 against 1 + CL/Cc |
 | `tests/process.test` | the process-parameter extraction: a wrong kit, the committed parameters against a fresh run, a hand calculation from two operating points, the fit and the file readers, and the ngspice runner, which takes a figure named `error_pct` for no error |
 | `tests/bench_deck.test` | the conversion of CACE bench templates into sign-off decks (each placeholder, dropped lines, unknown and unbalanced placeholders, missing and empty input) and the xschem netlist rules on small schematics, with an empty HOME |
 | `tests/calibration.test` | the trim calibration on a linear stand-in against the law worked by hand with the file's `cal_power`: the nominal code, codes just past 15 and below 0, half steps (on the step and 1e-4 either side), a reversed bit order, a loop gain that never crosses 0 dB, and a missing calibration file |
 | `tests/opamp_benches.test` | the op-amp benches' own measurements on stand-ins against hand calculations: loop gain, GBW, phase margin, supply current and calibrated code of a two-pole model, both slew edges in both orders, an offset of each sign, start-up errors just inside and past 5% after both ramps and after the release, a bias that never starts and one that starts only while VDD ramps, a planted release of the PMOS gates from 0 V, the release on the schematic at tt against the operating point of a second deck, and runs that must fail (among them a bias that runs while its gates are held off and a stand-in without node nb) |
-| `tests/opamp_hand.test` | the op-amp schematic against second simulations and hand calculations at every corner: the probe's loop gain against an open-loop run, GBW against gm1/Cc, both slew edges against I5/Cc and I7/(CL + Cc), and the supply current against the sum of its branches |
+| `tests/opamp_hand.test` | the op-amp schematic against second simulations and hand calculations at every corner: the probe's loop gain against an open-loop run, GBW against gm1/Cc, both slew edges against I5/Cc and I7/(CL + Cc) and their change when CL doubles, which tells a swapped edge, and the supply current against the sum of its branches, at the codes of the record |
 | `tests/opamp_trim.test` | the drawn trim chain of the op-amp at every corner: R(15) and R(0) against the segment table, RLSB against the segment formula, and the switches below half an RLSB at ss_hot and 3.0 V |
 | `tests/opamp_record.test` | the record of the op-amp's sign-off figures: reading a run, a figure just inside and past 0.2%, missing and garbled input, and the committed record against the run of `make test` |
 | `tests/trim_report.test` | the calibration law read from `xschem/bench/calibration.spice` (no, a garbled, a negative or a doubled `cal_power`, a garbled target, the old linear law, a missing file) and worked by hand on each side of a half step and past both clamps, the bit reversal and the reversed part by hand at tt and ss_hot, the landing band and the range of GBW(8) that catches a reversed part against scans, the 1 MHz margin outside the window on either side and in both orders, the GBW window of the limits (garbled, missing), the segments of the schematic (unequal, missing), records whose codes are not the law's or that hold a figure twice, the record's reversed part caught at one corner at least, and `docs/trim.md` up to date |
