@@ -14,7 +14,7 @@ set cload 1e-12
 set target 25e6
 set correct {1 2 4 8}
 set reversed {8 4 2 1}
-set power [dict get [winds::trim::read_law [file join $root xschem bench calibration.spice]] power]
+set power [dict get [winds::sizing::calibration_law [file join $root xschem bench calibration.spice]] power]
 
 # Write the stand-in bench for one case
 #

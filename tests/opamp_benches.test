@@ -143,7 +143,7 @@ proc crossing {gain pole1 pole2} {
 # Rout, so the poles sit at 1/(2 pi R1 C1) and 1/(2 pi Rout Cload). The code is
 # 16 (GBW(8)/25 MHz)^(1/p) - 8 with p = cal_power of the calibration file.
 set loop {rbias 16.5e3 gm8 250e-6 r1 50e6 c1 1e-12 rout 800}
-set power [dict get [winds::trim::read_law [file join $root xschem bench calibration.spice]] power]
+set power [dict get [winds::sizing::calibration_law [file join $root xschem bench calibration.spice]] power]
 dict with loop {
     set pole1 [expr {1.0 / (2.0 * $pi * $r1 * $c1)}]
     set pole2 [expr {1.0 / (2.0 * $pi * $rout * $cload)}]

@@ -430,17 +430,26 @@ tcltest::test sizing-match-zero-area {a gate area of zero is refused} -body {
     refused {winds::sizing::bias_matching [dict replace $match_areas m10 0] $match_mismatch $match_bias}
 } -match glob -result {*must be above zero*}
 
-foreach {name factor expected} {inside 0.999 ok past 1.001 refused} {
-    tcltest::test sizing-match-check-$name "a floor just $name the mean less 3 sigma is $expected" -body {
-        # 25 (1 - 3 x 0.05) = 21.25
-        set result [refused {winds::sizing::bias_check 25 0.05 [expr {21.25 * $factor}]}]
-        expr {$result eq "ok" ? "ok" : [string match "*below*" $result] ? "refused" : $result}
+# Find the length at which M7 against M5 equals the code term
+#
+# At a fixed W/L both gate areas grow with L squared, so the mirror term
+# falls as 1/L and the code term stays, and the least length that the pick
+# may take is the largest over the corners of L times mirror over code.
+set critical 0.0
+set reference [dict get $inputs length m5]
+foreach corner {tt ss_hot ff_cold} {
+    set step [winds::sizing::corner_matching $own $process $corner [winds::sizing::trim_power] "" $reference]
+    set critical [expr {max($critical, $reference * [dict get $step terms mirror] / [dict get $step terms code])}]
+}
+puts [format "sizing: M7 against M5 meets the code step at L = %.4f um" $critical]
+
+foreach {name factor expected} {short 0.999 refused long 1.001 ok} {
+    tcltest::test sizing-match-length-$name "a bias length just $name of the code step's is $expected" -body {
+        set length [format %.6f [expr {$critical * $factor}]]
+        set result [refused {winds::sizing::design [dict replace $inputs bias_lengths [list $length]] $process}]
+        expr {$result eq "ok" ? "ok" : [string match "*no length of*keeps M7 against M5 within the code step*" $result] ? "refused" : $result}
     } -result $expected
 }
-
-tcltest::test sizing-match-check-negative {a negative sigma is refused} -body {
-    refused {winds::sizing::bias_check 25 -0.05 20}
-} -match glob -result {*must not be negative*}
 
 tcltest::test sizing-match-gm-id {gm/I at 0.1 V of overdrive and 27 C is 2/(0.1 + 2.6 kT/q)} -body {
     # 2/(0.1 + 2.6 x 25.865 mV) = 11.958 /V
@@ -481,6 +490,7 @@ tcltest::test sizing-match-trim-power {a calibration without cal_power is refuse
     close [file tempfile path calibration.spice]
     set channel [open $path w]
     puts $channel "let cal_target = 25e6"
+    puts $channel "let cal_r0 = 8"
     close $channel
     set result [refused {winds::sizing::trim_power $path}]
     file delete $path

@@ -14,7 +14,7 @@ set scratch [exec mktemp -d -t winds-trim-power.XXXXXX]
 set cload 5e-12
 set codes {0 1 4 8 12 15}
 set pairs {{0 4} {4 8} {8 12} {12 15} {1 8} {0 15}}
-set law [winds::trim::read_law [file join $root xschem bench calibration.spice]]
+set law [winds::sizing::calibration_law [file join $root xschem bench calibration.spice]]
 set power [dict get $law power]
 set tolerance $winds::trim::power_tolerance
 

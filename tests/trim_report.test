@@ -50,7 +50,7 @@ set limits [file join $root signoff opamp.limits.toml]
 set record [file join $root docs opamp_values.csv]
 
 tcltest::test trim-law-read {the law is read from the calibration file} -body {
-    winds::trim::read_law $calibration
+    winds::sizing::calibration_law $calibration
 } -result {target 25.0 r0 8 power 0.68}
 
 tcltest::test trim-law-nominal {a part at 25 MHz keeps code 8} -body {
@@ -188,34 +188,34 @@ tcltest::test trim-law-garbled-power {a calibration copy with a garbled cal_powe
 
 tcltest::test trim-law-negative-power {a calibration copy with a power below zero is refused} -body {
     set copy [planted $calibration {^let cal_power = .*$} {let cal_power = -0.68}]
-    set status [catch {winds::trim::read_law $copy} message]
+    set status [catch {winds::sizing::calibration_law $copy} message]
     file delete $copy
     list $status [string match {*no positive number*} $message]
 } -result {1 1}
 
 tcltest::test trim-law-twice {a calibration copy that sets cal_power twice is refused} -body {
     set copy [planted $calibration {^(let cal_power = .*)$} "\\1\nlet cal_power = 1"]
-    set status [catch {winds::trim::read_law $copy} message]
+    set status [catch {winds::sizing::calibration_law $copy} message]
     file delete $copy
     list $status [string match {*sets cal_power 2 times*} $message]
 } -result {1 1}
 
 tcltest::test trim-law-garbled-target {a calibration copy with a garbled target is refused} -body {
     set copy [planted $calibration {^let cal_target = .*$} {let cal_target = 25 MHz}]
-    set status [catch {winds::trim::read_law $copy} message]
+    set status [catch {winds::sizing::calibration_law $copy} message]
     file delete $copy
     list $status [string match {*cal_target = '25 MHz'*} $message]
 } -result {1 1}
 
 tcltest::test trim-law-form {a calibration copy with the old linear law is refused} -body {
     set copy [planted $calibration {^let cal_computed = .*$} {let cal_computed = (cal_r0 + 8)*cal_gbw8/cal_target - cal_r0}]
-    set status [catch {winds::trim::read_law $copy} message]
+    set status [catch {winds::sizing::calibration_law $copy} message]
     file delete $copy
     list $status [string match {*not the law of this report*} $message]
 } -result {1 1}
 
 tcltest::test trim-law-missing {a missing calibration file is refused} -body {
-    winds::trim::read_law [file join $cases nothing.spice]
+    winds::sizing::calibration_law [file join $cases nothing.spice]
 } -returnCodes error -match glob -result {*cannot read the calibration*}
 
 tcltest::test trim-window {the GBW window is read from the locked limits} -body {

@@ -9,6 +9,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require winds
+source [file join $root winds sizing.tcl]
 source [file join $root tools opamp_record.tcl]
 
 namespace eval winds::trim {
@@ -43,45 +44,6 @@ proc winds::trim::fixed {value} {
     return [format %.2f $value]
 }
 
-# Read the target, R0 and power of the calibration file
-#
-# The form of the law is checked as well, because the procs below repeat it
-# and would describe a changed calibration wrongly.
-proc winds::trim::read_law {path} {
-    if {[catch {open $path} channel]} {
-        return -code error "trim_report: cannot read the calibration $path"
-    }
-    set text [read $channel]
-    close $channel
-    set found [dict create]
-    foreach name {cal_target cal_r0 cal_power} {
-        set values [regexp -all -inline -line "^\\s*let\\s+$name\\s*=\\s*(.*?)\\s*$" $text]
-        if {![llength $values]} {
-            return -code error "trim_report: $path sets no $name"
-        }
-        if {[llength $values] != 2} {
-            return -code error "trim_report: $path sets $name [expr {[llength $values] / 2}] times"
-        }
-        set value [lindex $values 1]
-        if {![string is double -strict $value] || [string match -nocase *inf* $value] || [string match -nocase *nan* $value] || $value <= 0} {
-            return -code error "trim_report: $name = '$value' in $path is no positive number"
-        }
-        dict set found $name $value
-    }
-    set r0 [dict get $found cal_r0]
-    if {![string is integer -strict $r0]} {
-        return -code error "trim_report: cal_r0 = '$r0' in $path is no whole number of RLSB"
-    }
-    if {![regexp -line {^\s*let\s+cal_computed\s*=\s*(.*?)\s*$} $text -> formula]} {
-        return -code error "trim_report: $path computes no cal_computed"
-    }
-    if {[string map {" " ""} $formula] ne "(cal_r0+8)*(cal_gbw8/cal_target)^(1/cal_power)-cal_r0"} {
-        return -code error "trim_report: $path computes cal_computed = $formula, not the law of this report"
-    }
-    return [dict create target [expr {[dict get $found cal_target] / 1e6}] r0 $r0 \
-        power [dict get $found cal_power]]
-}
-
 # Law of the calibration file, read on first use
 proc winds::trim::law {} {
     variable law
@@ -91,7 +53,7 @@ proc winds::trim::law {} {
         if {$calibration eq ""} {
             set calibration [file join $root xschem bench calibration.spice]
         }
-        set law [read_law $calibration]
+        set law [winds::sizing::calibration_law $calibration]
     }
     return $law
 }
@@ -315,7 +277,7 @@ proc winds::trim::build {} {
     if {$limits eq ""} {
         set limits [file join $root signoff opamp.limits.toml]
     }
-    set law [read_law $calibration]
+    set law [winds::sizing::calibration_law $calibration]
     dict with law {}
     set target_words "[show $target] MHz"
     set gbw_window [window $limits]

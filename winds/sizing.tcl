@@ -153,12 +153,17 @@ proc winds::sizing::offset_sigma3 {gm_ratio vov1 mismatch area1 area3} {
     return [expr {3.0 * sqrt($input / $area1 + $load / $area3)}]
 }
 
+# Thermal voltage kT/q at a temperature in C
+proc winds::sizing::thermal {temp} {
+    return [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+}
+
 # Transconductance over current across moderate inversion
 #
 # gm/I = 2/(Vov + 2 n UT) joins the square law to the weak-inversion limit
 # 1/(n UT). The slope factor n is taken as 1.3 for the hv devices.
 proc winds::sizing::gm_over_id {vov temp} {
-    set thermal [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    set thermal [thermal $temp]
     if {!($vov > -2.6 * $thermal)} {
         fail [format "bias matching: an overdrive of %.4g V lies below the weak-inversion limit" $vov]
     }
@@ -170,7 +175,7 @@ proc winds::sizing::gm_over_id {vov temp} {
 # With gm = 2I/(Vov + a), I follows gm to the power 4x/(2x + a), where x = I/gm
 # and a = 2 n UT: 1 in weak and 2 in strong inversion.
 proc winds::sizing::current_power {current gm temp} {
-    set thermal [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    set thermal [thermal $temp]
     set x [expr {$current / $gm}]
     set a [expr {2.6 * $thermal}]
     if {!($x >= $a / 2.0 * (1 - 1e-9))} {
@@ -584,8 +589,11 @@ proc winds::sizing::design {inputs process} {
     return $result
 }
 
-# Power of R that the trim calibration assumes
-proc winds::sizing::trim_power {{path ""}} {
+# Read the target, R0 and power of the calibration file
+#
+# The form of the law is checked as well, because the sizing and the trim
+# page repeat it and would describe a changed calibration wrongly.
+proc winds::sizing::calibration_law {{path ""}} {
     variable here
     if {$path eq ""} {
         set path [file join [file dirname $here] xschem bench calibration.spice]
@@ -595,10 +603,38 @@ proc winds::sizing::trim_power {{path ""}} {
     }
     set text [read $channel]
     close $channel
-    if {![regexp -line {^let cal_power = (\S+)\s*$} $text -> value]} {
-        fail "the calibration $path sets no cal_power"
+    set found [dict create]
+    foreach name {cal_target cal_r0 cal_power} {
+        set values [regexp -all -inline -line "^\\s*let\\s+$name\\s*=\\s*(.*?)\\s*$" $text]
+        if {![llength $values]} {
+            fail "$path sets no $name"
+        }
+        if {[llength $values] != 2} {
+            fail "$path sets $name [expr {[llength $values] / 2}] times"
+        }
+        set value [lindex $values 1]
+        if {![string is double -strict $value] || [string match -nocase *inf* $value] || [string match -nocase *nan* $value] || $value <= 0} {
+            fail "$name = '$value' in $path is no positive number"
+        }
+        dict set found $name $value
     }
-    return [take [dict create cal_power $value] cal_power]
+    set r0 [dict get $found cal_r0]
+    if {![string is integer -strict $r0]} {
+        fail "cal_r0 = '$r0' in $path is no whole number of RLSB"
+    }
+    if {![regexp -line {^\s*let\s+cal_computed\s*=\s*(.*?)\s*$} $text -> formula]} {
+        fail "$path computes no cal_computed"
+    }
+    if {[string map {" " ""} $formula] ne "(cal_r0+8)*(cal_gbw8/cal_target)^(1/cal_power)-cal_r0"} {
+        fail "$path computes cal_computed = $formula, not the law of this report"
+    }
+    return [dict create target [expr {[dict get $found cal_target] / 1e6}] r0 $r0 \
+        power [dict get $found cal_power]]
+}
+
+# Power of R that the trim calibration assumes
+proc winds::sizing::trim_power {{path ""}} {
+    return [dict get [calibration_law $path] power]
 }
 
 # Bias-matching step of one corner of a design pass
@@ -735,19 +771,4 @@ proc winds::sizing::within_code {result process power corners term replica lengt
         }
     }
     return 1
-}
-
-# Check that an edge's mean less 3 sigma holds a floor
-proc winds::sizing::bias_check {mean sigma floor} {
-    foreach {name value} [list mean $mean sigma $sigma floor $floor] {
-        take [dict create $name $value] $name [expr {$name eq "sigma" ? "any" : "positive"}]
-    }
-    if {$sigma < 0} {
-        fail "bias matching: a sigma must not be negative, not $sigma"
-    }
-    set least [expr {$mean * (1.0 - 3.0 * $sigma)}]
-    if {$least < $floor} {
-        fail [format "bias matching: the mean less 3 sigma is %.4g, below %.4g" $least $floor]
-    }
-    return $least
 }

@@ -582,7 +582,7 @@ The tests that draw in Magic run their scripts through `tests/magic.tcl`, which 
 | `tests/matched_wiring.test` | the matched-wiring measurement: the limit, either net the larger, garbled and missing input, and two hand calculations of Metal2 coupling |
 | `tests/wiring_cells.test` | every matched pair of every built cell, on the netlists that sign-off extracted |
 | `tests/build.test` | the build stops with a message on a wrong kit and on a Python without KLayout |
-| `tests/sizing.test` | the hand sizing: the paper's worked example, each step fed the printed inputs, the constant-gm bias against a hand calculation, bad input, a case just past each limit, the own design at every corner, the bias-matching step against a hand calculation (a missing coefficient, area or sensitivity, a garbled and a zero value, a floor just inside and past the mean less 3 sigma, the weak-inversion limits, the picks in both orders of the candidates, a list of lengths that all miss, a calibration without `cal_power`), and `docs/sizing.md` up to date |
+| `tests/sizing.test` | the hand sizing: the paper's worked example, each step fed the printed inputs, the constant-gm bias against a hand calculation, bad input, a case just past each limit, the own design at every corner, the bias-matching step against a hand calculation (a missing coefficient, area or sensitivity, a garbled and a zero value, a bias length just short and just long of the one at which M7 against M5 meets the code step, the weak-inversion limits, the picks in both orders of the candidates, a list of lengths that all miss, a calibration without `cal_power`), and `docs/sizing.md` up to date |
 | `tests/bias_matching.test` | the bias-matching step on the schematic at tt (areas from the netlist, gm/Id, overdrive and slope from an operating point, the sensitivity to R(M8) from two loop runs with M8 0.98 and 1.02 times as wide), within 30% of the falling edge's sigma of sign-off's 40 samples in the record, and a missing and a short record |
 | `tests/replica.test` | the replica bias of the nulling device, simulated at the hand sizes at every corner: R(M8) gm6 against 1 + CL/Cc |
 | `tests/process.test` | the process-parameter extraction: a wrong kit, the committed parameters against a fresh run, a hand calculation from two operating points, the fit and the file readers, and the ngspice runner, which takes a figure named `error_pct` for no error |
