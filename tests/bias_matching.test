@@ -73,20 +73,14 @@ proc deck {path code widen body} {
 proc operating {path code} {
     global scratch
     set names {}
-    set vectors {}
+    set body [list "op"]
     foreach {device type} {m5 nmos m7 nmos m6 pmos m1 nmos} {
         foreach key {ids gm} {
             lappend names ${device}_$key
-            lappend vectors "abs(@n.xdut.x$device.nsg13_hv_$type\[$key\])"
+            lappend body "let ${device}_$key = abs(@n.xdut.x$device.nsg13_hv_$type\[$key\])"
         }
     }
-    set body [list "op"]
-    set index 0
-    foreach vector $vectors {
-        lappend body "let value$index = $vector"
-        incr index
-    }
-    lappend body "echo [join [lmap number [lsearch -all $vectors *] {string cat {$&value} $number}]] > op.txt"
+    lappend body "echo [join [lmap name $names {string cat {$&} $name}]] > op.txt"
     set folder [file join $scratch op]
     winds::process::simulate $folder [deck $path $code 1.0 $body]
     set figures [dict create]

@@ -557,7 +557,7 @@ proc winds::sizing::design {inputs process} {
         set r_corner [expr {1.0 / sqrt(2.0 * [dict get $parameter $corner m5 k] * $wl17 * $ib_corner)}]
         dict set result corner $corner [dict create scale $s \
             vov17 $vov17 r $r_corner capacitance $capacitance poles $poles zeros $zeros \
-            i5 $i5c i6 $i6c ib [expr {$ib * $s}] irep [expr {$irep * $s}] \
+            i5 $i5c i6 $i6c ib $ib_corner irep [expr {$irep * $s}] \
             idd [expr {$i5c + $i6c + 2.0 * $ib * $s + $irep * $s}] \
             sr_rise [expr {$i5c / $capacitance}] sr_fall [expr {$i6c / ($cl + $capacitance)}] \
             gm1 $gm1c gm6 $gm6c rz $rz rz_ideal [expr {(1.0 + $cl / $capacitance) / $gm6c}] \
