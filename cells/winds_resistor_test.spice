@@ -1,8 +1,9 @@
 * winds_resistor_test schematic
 
-* The op-amp's bias trim resistor: 23 equal rppd segments of one RLSB in
-* series, with taps after segments 8, 9, 11 and 15. R0 lies between RA and T8
-* (8 RLSB), and the binary trim steps of 1, 2, 4 and 8 RLSB follow up to RB.
+* The bias trim resistor of the hand sizing: 23 equal rppd segments of one
+* RLSB in series, with taps after segments 8, 9, 11 and 15. R0 lies between
+* RA and T8 (8 RLSB), and the binary trim steps of 1, 2, 4 and 8 RLSB follow
+* up to RB.
 * Each segment is 2 um wide and 7.04 um long.
 * The substrate pin of every segment is on VSS.
 .subckt winds_resistor_test RA T8 T9 T11 T15 RB VSS

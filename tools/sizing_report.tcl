@@ -155,7 +155,7 @@ proc winds::report::build {} {
     line "| DC gain | at least [show [dict get $in gain]] dB |"
     line "| Phase margin | at least [show [dict get $in pm]] deg |"
     line "| Offset | a true 3 sigma of [show [dict get $in vos_target] 1e-3] mV, against a limit of 6 mV for the mean plus 3 sigma of 40 samples |"
-    line "| Input range | [show [dict get $in vin_min]] to [show [dict get $in vin_max]] V, the 1 V step of the slew bench around 1.65 V |"
+    line "| Input range | [show [dict get $in vin_min]] to [show [dict get $in vin_max]] V, the 1 V step of the slew bench about VDD/2, which is 1.65 V at tt |"
     line ""
     line "The own design follows the same steps with three changes."
     line ""

@@ -127,11 +127,11 @@ The `mirror_current` bench (`benches/mirror_current.spice`) sweeps the output cu
 
 | Mirror | Swept to, mA out | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| NM, 1:4 at the tail M5's size | 10.05 | 0.673% at 10.05 mA, 1% not reached | 0.464%, not reached | 0.886%, not reached |
-| PM, 1:2 at the load M3's size | 2.50 | 0.214% at 2.50 mA, 1% not reached | 0.173%, not reached | 0.251%, not reached |
+| NM, 1:4 at the hand-sized tail M5's size | 10.05 | 0.673% at 10.05 mA, 1% not reached | 0.464%, not reached | 0.886%, not reached |
+| PM, 1:2 at the hand-sized load M3's size | 2.50 | 0.214% at 2.50 mA, 1% not reached | 0.173%, not reached | 0.251%, not reached |
 | M, 1:8 of the probe, four source tracks (`current 6.008`) | 23.7 | 1% at 12.0 mA | 1% at 16.7 mA | 1% at 9.67 mA |
 
-The op-amp's tail and load mirrors carry 0.156 mA and 0.039 mA out, so their source wiring stays at least 64 times below the current at which it would reach 1%. The same probe mirror drawn with one source track, without `current`, reached 1% at 1.90 mA out at tt, 2.51 mA at ss_hot and 1.58 mA at ff_cold in the same sweep in the run of this change, and read 2.03% at its 6 mA, as the probe had found. The generator's estimate for it is 0.59 mA with one track and 8.42 mA with four.
+The probe mirror drawn with one source track, without `current`, reached 1% at 1.90 mA out at tt, 2.51 mA at ss_hot and 1.58 mA at ff_cold in the same sweep in the run of this change, and read 2.03% at its 6 mA, as the probe had found. The generator's estimate for it is 0.59 mA with one track and 8.42 mA with four.
 
 ### `winds::layout::guardring`
 
@@ -281,8 +281,8 @@ The planted fault `compose_gap` (`tests/faults/compose_gap.patch`) moves P3 of `
 | `winds_caparray_small_test` | three groups at 4:2:1 of small 1.89 um by 8.56 um units, as in a loop filter's capacitor bank, in one row, AABCBAA, in a ring of 20 narrow dummy units | 2506.3 |
 | `winds_caparray_short_test` | two groups at 1:1 of 2.79 um by 1.315 um units, in one row, BAAB, in a ring of fourteen narrow dummy units | 1045.0 |
 | `winds_caparray_least_test` | three binary-weighted groups at 1:2:4 of the smallest unit, 1.14 um by 1.145 um, in one row, CCBABCC, in a ring of 20 narrow dummy units | 2277.0 |
-| `winds_mirror_test` | NM, a 1:4 NMOS mirror at the size of the op-amp tail M5 (reference four 9.5 um by 1 um fingers, two rows), in a p+ ring; PM, a 1:2 PMOS mirror at the size of the load M3 (reference four 8.5 um by 1.2 um fingers, one row), in its n-well with an n+ ring | 1492.6 |
-| `winds_resistor_test` | the op-amp's bias trim resistor: 23 rppd segments of 2 um by 7.04 um in series, 945.49 ohm each at tt with its strap, with taps after segments 8, 9, 11 and 15, in a p+ ring | 638.0 |
+| `winds_mirror_test` | NM, a 1:4 NMOS mirror at the size of the hand-sized tail M5 of `docs/sizing.md` (reference four 9.5 um by 1 um fingers, two rows), in a p+ ring; PM, a 1:2 PMOS mirror at the size of the hand-sized load M3 (reference four 8.5 um by 1.2 um fingers, one row), in its n-well with an n+ ring | 1492.6 |
+| `winds_resistor_test` | the bias trim resistor of the hand sizing in `docs/sizing.md`: 23 rppd segments of 2 um by 7.04 um in series, 945.49 ohm each at tt with its strap, with taps after segments 8, 9, 11 and 15, in a p+ ring | 638.0 |
 | `winds_mirror_current_test` | M, the 1:8 NMOS mirror that a random probe found at 2.03% at 6 mA out: six 30.36 um by 0.485 um reference fingers in one row, one dummy at each end, its sources on a net of their own, in a p+ ring 0.69 um wide at a margin of 2.3 um, drawn with `current 6.008` and so with four source tracks | 2378.3 |
 | `winds_resistor_short_test` | the short-segment set of the value probe: 12 rppd segments of 5.965 um by 0.93 um in series, 53.05 ohm each at tt with its strap, with taps after segments 1, 4, 5 and 7, in a p+ ring | 369.0 |
 | `winds_compose_test` | every pair of kinds at its least gap: a row of M1, a 1:2 NMOS mirror, then N2, P3, P4, R5, R6, C7, C8, N9, R10, P11 and C12, each placed by `beside` at its least gap from the one before, and C13 1.48 um above C7. The pairs hold four 0.5 um fingers a device in one row (l 0.45 um for NMOS, 0.4 um for PMOS), the mirror two 0.5 um by 0.45 um reference fingers, each resistor one rppd segment of 0.5 um by 0.5 um and each array one unit of 1.14 um by 1.145 um | 4229.1 |
@@ -290,7 +290,7 @@ The planted fault `compose_gap` (`tests/faults/compose_gap.patch`) moves P3 of `
 
 Each cell's schematic is `cells/CELL.spice`, written apart from the generators, and its layout script `cells/CELL.tcl` reads the device sizes from it. The areas are the figures of `signoff run signoff/primitives.toml`. Ports are labelled on metal in the top cell. The pair ports are `N1_D1`, `N1_D2`, `N1_G1`, `N1_G2`, `N1_S` and likewise for the other pairs. The substrate rings are `VSS`, the PMOS rings are `VDD`, and the ring of L5 is `L5_B`. The mirror ports are `NREF`, `NOUT`, `PREF` and `POUT` in `winds_mirror_test` and `L6_REF` and `L6_OUT` in `winds_limits_test`, and these mirrors' sources lie on their rings. In `winds_mirror_current_test` they are `M_REF`, `M_OUT` and `M_S` (the sources), with the ring on `VSS`. In `winds_latchup_test` the pair ports are `B_D1` to `B_S`, the mirror ports `M_REF`, `M_OUT` and `M_S` (its sources), and both rings are `VSS`. In `winds_compose_test` the ports are named by block, such as `N2_D1` to `N2_S` for a pair, `P3_B` for the ring of a PMOS pair, `M1_REF` and `M1_OUT`, `R5_A` and `R5_B` for a resistor's ends, and `C7_A_TOP`, `C7_A_BOT` and the shield `C7_S` for an array. The substrate rings and the mirror's sources are `VSS`, and the rings are joined in Metal1 below the row. The array ports are `A_TOP`, `A_BOT`, `B_TOP`, `B_BOT` and the shield `VSS` in `winds_caparray_test`, `winds_caparray_integ_test` and `winds_caparray_short_test`, the same with `C_TOP` and `C_BOT` in `winds_caparray_small_test` and `winds_caparray_least_test`, `C_TOP`, `C_BOT` and `VSS` in `winds_caparray_cc_test`, and `L7_A_TOP` to `L9_A_BOT` with the shields `L7_S`, `L8_S` and `L9_S` in `winds_limits_test`. An array's units are named by group in the schematic (`XCA1`, `XCB1` to `XCB4`, and `XCDUM1` to `XCDUM16` for the dummies), and `winds::netlist::capunits` reads the unit size, the counts, the nets and the dummies by size from those names. The schematics of the six array cells are written by `tools/caparray_schematic.tcl` from the groups and the dummies of the array's plan, and the cell script fails when the drawn dummies differ from the schematic's. A mirror's reference and output are named in the cell script (`XNMR` and `XNMA`, for example), and `winds::netlist::mirror` checks that they share the model, w and l, and that the output holds a whole multiple of the reference's fingers, and returns the unit and the ratio.
 
-`winds_resistor_test` is sized for the bias resistor of the op-amp's trim, R(code) = R0 + code RLSB, which `docs/sizing.md` sets to 15.12 kohm at code 8, so RLSB = 0.9448 kohm and R0 = 8 RLSB. Every segment is one RLSB, and its length is solved from the schematic's rppd at a width of 2 um, which is chosen for matching. The strap adds 0.75 ohm (0.08%) to each segment in the layout. Its ports are Metal2 pads on the chain:
+`winds_resistor_test` is sized for the bias resistor of the hand sizing's trim, R(code) = R0 + code RLSB, which `docs/sizing.md` sets to 15.12 kohm at code 8, so RLSB = 0.9448 kohm and R0 = 8 RLSB. Every segment is one RLSB, and its length is solved from the schematic's rppd at a width of 2 um, which is chosen for matching. The strap adds 0.75 ohm (0.08%) to each segment in the layout. Its ports are Metal2 pads on the chain:
 
 | Port | Place in the chain | Designed value from RA at tt, kohm |
 |---|---|---|
@@ -335,7 +335,7 @@ Two rows balance to within rounding, because exchanging the rows and the two dev
 
 ## Mirror ratio
 
-The `mirror` bench (`benches/mirror.spice`) feeds each mirror of `winds_mirror_test` a reference current that the op-amp uses at tt, 39 uA for the NMOS tail mirror and 19.5 uA for the PMOS load mirror, and the 1:8 mirror of `winds_mirror_current_test` 751 uA, 6 mA out. A unity-gain source holds each output drain at the voltage of its reference drain. The bench prints `ratio_error_pct` once for each mirror, the magnitude of Iout / (N Iref) - 1 in percent, and sign-off judges all three against the row `mirror_ratio` (at most 1.0%). The cells are extracted with wire resistance (`parasitics = "rc"` in `signoff/primitives.toml`), because the IR drop in the sources is the systematic error that the layout adds. The figures below are from `signoff run signoff/primitives.toml` on the extracted netlists.
+The `mirror` bench (`benches/mirror.spice`) feeds each mirror of `winds_mirror_test` the current of its hand-sized device at tt in `docs/sizing.md`, 39 uA for the NMOS mirror at the tail M5 and 19.5 uA for the PMOS mirror at the load M3, and the 1:8 mirror of `winds_mirror_current_test` 751 uA, 6 mA out. A unity-gain source holds each output drain at the voltage of its reference drain. The bench prints `ratio_error_pct` once for each mirror, the magnitude of Iout / (N Iref) - 1 in percent, and sign-off judges all three against the row `mirror_ratio` (at most 1.0%). The cells are extracted with wire resistance (`parasitics = "rc"` in `signoff/primitives.toml`), because the IR drop in the sources is the systematic error that the layout adds. The figures below are from `signoff run signoff/primitives.toml` on the extracted netlists.
 
 | Corner | NMOS 1:4 error, % | NMOS VDS, V | PMOS 1:2 error, % | PMOS VSD, V | NMOS 1:8 error, % | NMOS 1:8 VDS, V |
 |---|---|---|---|---|---|---|
@@ -542,7 +542,7 @@ make sizing   # writes docs/sizing.md from the sizing
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 3.3 V, ground and substrate |
-| INP, INN | input | common mode 1.65 V in the benches |
+| INP, INN | input | common mode VDD/2 in the benches, and the calibrated code depends on it, so calibrate at your circuit's common mode |
 | OUT | output | drives 5 pF |
 | TRIM0 to TRIM3 | input | bias trim code, TRIM0 the LSB, high is VDD |
 
@@ -600,7 +600,7 @@ The test fails when `cal_power` lies more than 0.05 outside the powers of a corn
 | Trim code | 6 | 2 | 11 | |
 | Figure of merit GBW CL / Idd, MHz pF/mA | 353 | 238 | 441 | |
 
-Every row at the corners holds at least 10% of margin, the least being the supply current at ss_hot (11.9%). The rows over mismatch hold at least 5%: GBW 9.9% at ss_hot, the phase margin 11.3% and the slew rate 7.4%, both at ff_cold. The slew rate over mismatch is the row that sets the currents, and the supply current at ss_hot bounds them, so the slew rate does not reach 10% over mismatch. The offset of 40 samples at tt gives -3.56 and 4.69 mV for the mean minus and plus 3 sigma, against plus and minus 6 mV. The worst-case figure of merit, the lowest GBW over the highest supply current, is 237 MHz pF/mA, against 347 MHz pF/mA before the rows over mismatch were held (`docs/sizing.md` gives what it cost). A goal sees only the figure of each row nearest its limit, so the configuration records `fom_floor_mhz_pf_per_ma`, 20 MHz times 5 pF over the highest supply current (189.2), the figure of merit that the GBW row guarantees. The run took 3 min 22 s with its faults on this machine's 8 cores. Note that the supply current is judged at the corners only. Over the 40 calibrated samples at ss_hot it reached 579.8 uA, 3.4% below the limit.
+Every row at the corners holds at least 10% of margin, the least being the supply current at ss_hot (11.9%). The slew rate fails 20 V/us with ss transistors and bcs resistors and capacitors at -40 C and 3.0 V, when the step lies about a 1.65 V common mode and the code is calibrated there, a crossing of the ranges that the benches do not run. The rows over mismatch hold at least 5%: GBW 9.9% at ss_hot, the phase margin 11.3% and the slew rate 7.4%, both at ff_cold. The slew rate over mismatch is the row that sets the currents, and the supply current at ss_hot bounds them, so the slew rate does not reach 10% over mismatch. The offset of 40 samples at tt gives -3.56 and 4.69 mV for the mean minus and plus 3 sigma, against plus and minus 6 mV. The worst-case figure of merit, the lowest GBW over the highest supply current, is 237 MHz pF/mA, against 347 MHz pF/mA before the rows over mismatch were held (`docs/sizing.md` gives what it cost). A goal sees only the figure of each row nearest its limit, so the configuration records `fom_floor_mhz_pf_per_ma`, 20 MHz times 5 pF over the highest supply current (189.2), the figure of merit that the GBW row guarantees. The run took 3 min 22 s with its faults on this machine's 8 cores. Note that the supply current is judged at the corners only. Over the 40 calibrated samples at ss_hot it reached 579.8 uA, 3.4% below the limit.
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|

@@ -91,7 +91,7 @@ Table III of the paper lists M16 at 39/1 and M17 at 13/1, a ratio of 3, while se
 | DC gain | at least 66 dB |
 | Phase margin | at least 60 deg |
 | Offset | a true 3 sigma of 4.8 mV, against a limit of 6 mV for the mean plus 3 sigma of 40 samples |
-| Input range | 1.15 to 2.15 V, the 1 V step of the slew bench around 1.65 V |
+| Input range | 1.15 to 2.15 V, the 1 V step of the slew bench about VDD/2, which is 1.65 V at tt |
 
 The own design follows the same steps with three changes.
 
