@@ -2,9 +2,9 @@
 
 * Each reference of winds_mirror_test carries the current of its hand-sized
 * device at tt: the tail M5 for the NMOS mirror and the load M3 for the PMOS
-* one. The 1:8 mirror
-* of winds_mirror_current_test carries 751 uA, 6 mA out. A unity-gain source
-* holds each output drain at its reference's drain voltage.
+* one. The 1:8 mirror of winds_mirror_current_test carries 751 uA, 6 mA out.
+* A unity-gain source holds each output drain at its reference's drain
+* voltage.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Xdut nref nout pref pout vdd vss winds_mirror_test

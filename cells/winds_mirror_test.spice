@@ -1,9 +1,9 @@
 * winds_mirror_test schematic
 
 * NM is a 1:4 NMOS mirror at the size of the hand-sized tail M5, in two rows.
-* PM is a 1:2 PMOS mirror at the size of the hand-sized load M3, in one row. Each reference is
-* diode-connected, the sources lie on the supply, and every row ends in a dummy
-* finger whose gate, source and drain sit on the supply.
+* PM is a 1:2 PMOS mirror at the size of the hand-sized load M3, in one row.
+* Each reference is diode-connected, the sources lie on the supply, and every
+* row ends in a dummy finger whose gate, source and drain sit on the supply.
 .subckt winds_mirror_test NREF NOUT PREF POUT VDD VSS
 
 * NMOS mirror, M5 size
